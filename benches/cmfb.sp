@@ -1,0 +1,49 @@
+* rufvga common-mode loop gain, both loops closed
+
+.include $ROOT/cells/rufvga_gm_in.spice
+.include $ROOT/cells/rufvga_core.spice
+.include $ROOT/benches/fixture.inc
+
+.param vinject=1 iinject=0
+
+* supply and common mode
+vvdd vdd 0 {vdd}
+vvcm vcmsrc 0 1.1
+
+* inputs shorted to vcm through the source resistance
+rip vcmsrc inp 100
+rin vcmsrc inn 100
+
+* the top's blocks, with the sense pins of the loop brought out
+xbias iref vcm vbn vbnc vbp vbpc vbd vbt vbtc vdd vss rufvga_bias
+xcore inp inn vcm vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss outp outn sensep sensen vbn vbnc vbp vbpc vbd vdd vss rufvga_core
+xtrim outp outn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc vdd vss rufvga_trim
+xcomp outp outn vdd vss cmp vdd vss rufvga_comp
+
+* Tian probes in both sense wires, driven alike, so they break the common-mode loop only
+vtianp outp sensep dc 0 ac {vinject}
+itianp 0 outp dc 0 ac {iinject}
+vtiann outn sensen dc 0 ac {vinject}
+itiann 0 outn dc 0 ac {iinject}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* voltage injection
+ac dec 20 1e3 10e9
+let vprobe = v(outp)
+let iprobe = i(vtianp)
+wrdata cmfb_v.dat vprobe iprobe
+
+* current injection
+alterparam vinject = 0
+alterparam iinject = 1
+reset
+ac dec 20 1e3 10e9
+let vprobe = v(outp)
+let iprobe = i(vtianp)
+wrdata cmfb_i.dat vprobe iprobe
+.endc
+.end

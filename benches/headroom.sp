@@ -1,0 +1,67 @@
+* rufvga headroom at code 0, full swing
+
+.include $ROOT/cells/rufvga_gm_in.spice
+.include $ROOT/cells/rufvga_core.spice
+.include $ROOT/cells/rufvga.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/static.inc
+
+.param code=0 trimcode=32 halfon=1 cmpon=0 vid=0.15
+
+* amplifier
+xdut vdd vss inp inn outp outn vcm iref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 trim5 half cmp_en cmp rufvga
+
+* supply and common mode
+vvdd vdd 0 {vdd}
+vvcm vcmsrc 0 1.1
+
+* DC differential input, 75 mV a side
+vip sip vcmsrc dc {vid/2}
+vin sin vcmsrc dc {-vid/2}
+rip sip inp 100
+rin sin inn 100
+
+.control
+set num_threads=1
+let worst = 10
+set worstdev = none
+
+* both signs of the swing
+foreach swing 0.15 -0.15
+  alterparam vid = $swing
+  reset
+  op
+
+  * units: pair, tails and cascodes must be saturated
+  foreach unit xgm.xu0 xgm.xu1 xgm.xu2 xgm.xu3 xgm.xu4 xgm.xu5 xgm.xu6 xgm.xu7 xload
+    foreach dev xm1 xm2 xt1 xt2 xc1 xc2
+      let margin = abs(@m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+      if margin < worst
+        let worst = margin
+        set worstdev = "xcore.{$unit}.{$dev} at {$swing}"
+      end
+    end
+  end
+
+  * loads and DDAs
+  foreach dev xlfp xlfn xltp xltn xlcp xlcn xlqp xlqn xfdx xfdy xsmx xsmy
+    let margin = abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin < worst
+      let worst = margin
+      set worstdev = "xcore.xcm.{$dev} at {$swing}"
+    end
+  end
+  foreach dev xfa1 xfa2 xfb1 xfb2 xfta xftb xsa1 xsa2 xsb1 xsb2 xsta xstb
+    let margin = abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin < worst
+      let worst = margin
+      set worstdev = "xcore.xcm.{$dev} at {$swing}"
+    end
+  end
+end
+
+let headroom_mv = worst*1000
+echo worst device $worstdev
+echo headroom_mv = $&headroom_mv
+.endc
+.end

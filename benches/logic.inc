@@ -1,0 +1,15 @@
+* rufvga calibration logic through d_cosim
+* The deck supplies .model cal d_cosim with the path of the compiled logic.
+
+* logic inputs
+acal_in [clk rst_n gain2 gain1 gain0 cmp] [dclk drst_n dgain2 dgain1 dgain0 dcmp] cal_adc
+
+* calibration logic
+acal [dclk drst_n dgain2 dgain1 dgain0 dcmp] [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dcmp_en dcal_done] cal
+
+* logic outputs, into the kit inverters of the top
+acal_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dcmp_en dcal_done] [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 trim5 trim4 trim3 trim2 trim1 trim0 half cmp_en cal_done] cal_dac
+
+* bridges with 50 ps edges; in_low equals in_high so no level between reaches the logic as x
+.model cal_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p
+.model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p

@@ -1,0 +1,52 @@
+* rufvga StrongARM comparator
+.subckt rufvga_comp inp inn clk cmp_en cmp vdd vss
+
+* Gate the latch clock
+* latchclk is high only while clk is low and cmp_en is high, so nothing toggles when disabled.
+Xenbar cmp_en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+Xgate clk enb vss vss vdd vdd latchclk_raw sky130_fd_sc_hd__nor2_1
+Xclkbuf latchclk_raw vss vss vdd vdd latchclk sky130_fd_sc_hd__buf_2
+
+* Pass the inputs while enabled
+* The pmos (2/0.15) carries the 1.1 V signal and settles a 50 mV step to 1 mV in 5 ns at ss_cold.
+* The nmos conducts little at 1.1 V and is kept at minimum width for a small off capacitance.
+Xtgpn inp cmp_en gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
+Xtgpp inp enb gp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xtgnn inn cmp_en gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
+Xtgnp inn enb gn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* Switch the tail
+* A single 4 um finger, because the ss model of the 2 um finger at L 0.18 fails its parameter check.
+Xtail tail latchclk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* Compare the inputs
+* 10 um2 of gate each side, for an estimated offset sigma near 2 mV.
+Xinp xp gp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.64 ps=44.64
+Xinn xn gn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.64 ps=44.64
+
+* Regenerate
+* 2 um devices resolve 0.5 mV within 3.2 ns at ss_cold and keep the output nodes light.
+Xlnp op on xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xlnn on op xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xlpp op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xlpn on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* Reset to vdd
+* 1 um devices restore all four nodes well within the 10 ns high phase.
+Xrop op latchclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xron on latchclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xrxp xp latchclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xrxn xn latchclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* Buffer the latch outputs
+* Inverters are placed between the latch and the SR gates because the SR gates hold opposite
+* states and would load op and on unequally in reset, which made 0.5 mV decisions repeat the last one.
+Xbufp op vss vss vdd vdd set sky130_fd_sc_hd__inv_1
+Xbufn on vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
+
+* Hold the decision
+Xlatq reset qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
+Xlatqb set q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
+Xout q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
+
+.ends rufvga_comp

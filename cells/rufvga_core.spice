@@ -1,0 +1,27 @@
+* rufvga core
+
+.subckt rufvga_core inp inn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 outp outn sensep sensen vbn vbnc vbp vbpc vbd vdd vss
+
+* input transconductor
+xgm inp inn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 outp outn vbn vbnc vdd vss rufvga_gm_in
+
+* load unit, gates crossed onto the outputs so that each side is a grounded 1/Gm
+xload outn outp vcm vdd vss outp outn vbn vbnc vdd vss rufvga_unit
+
+* loads and common-mode feedback, sensing on their own pins so a loop probe can be placed
+xcm outp outn sensep sensen vcm vbp vbpc vbd vdd vss rufvga_cmfb
+
+* estimated wire loads, removed once the core is extracted
+* outputs across the 3 x 3 array and the load rows: 25 fF a side
+cwop outp vss 25f
+cwon outn vss 25f
+* input and vcm buses over eight units: 20 fF each
+cwip inp vss 20f
+cwin inn vss 20f
+cwcm vcm vss 20f
+* bias lines along the array
+cwbn vbn vss 30f
+cwbc vbnc vss 30f
+cwbp vbp vss 30f
+cwpc vbpc vss 30f
+.ends rufvga_core

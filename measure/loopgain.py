@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Loop gain by Tian's method."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# Put the project root on the path, because signoff runs this file as a script
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.wrdata import MeasureError, data_path, first_fall, read, run  # noqa: E402
+
+PROBE = """\
+The probe is placed in one wire of the loop. Node a is driven by the loop
+output and node b feeds the loop input. The deck contains
+
+    vtian a b dc 0 ac 1      (ac 0 in the current run)
+    itian 0 a dc 0 ac 0      (ac 1 in the current run)
+
+and writes the complex vectors vprobe = v(a) and iprobe = i(vtian) in each
+run. ngspice counts i(vtian) from a to b through the source, which is the
+direction of the loop. T is then the return ratio, positive at DC for
+negative feedback, as in "Striving for small-signal stability" (IEEE
+Circuits and Devices Magazine, 2001).
+"""
+
+
+def load(path, arguments):
+    wave = read(path, "frequency")
+    frequency = wave.scale
+    if frequency[-1] < arguments.fstop * (1 - 1e-6):
+        raise MeasureError(f"{path}: sweep ends at {frequency[-1]:.6g} Hz before the stop "
+                           f"frequency {arguments.fstop:.6g} Hz")
+    return frequency, wave.vector(arguments.voltage, "complex"), wave.vector(arguments.current, "complex")
+
+
+def tian(v1, i1, v2, i2):
+    """Return ratio from run 1 (voltage injection) and run 2 (current injection)."""
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def measure(arguments):
+    voltage_path = data_path(arguments.voltage_run, "cmfb_v.dat")
+    current_path = data_path(arguments.current_run, "cmfb_i.dat")
+    frequency, v1, i1 = load(voltage_path, arguments)
+    other, v2, i2 = load(current_path, arguments)
+
+    # Match the two sweeps
+    if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6, atol=0):
+        raise MeasureError(f"{voltage_path} and {current_path} hold different sweeps")
+
+    # Compute T and its level
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loop = tian(v1, i1, v2, i2)
+        level = 20 * np.log10(np.abs(loop))
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("loop gain is not finite, the probe runs are degenerate")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # Check the loop at the lowest frequency
+    if level[0] <= 0:
+        raise MeasureError(f"|T| is {10 ** (level[0] / 20):.3g} at {frequency[0]:.6g} Hz, there is no loop")
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"T has phase {phase[0]:.1f} degrees at {frequency[0]:.6g} Hz, "
+                           "the loop is positive feedback")
+
+    # Find the crossover
+    crossover = first_fall(frequency, level, frequency[0], 0.0)
+    if crossover is None:
+        raise MeasureError(f"|T| stays above 1 up to {frequency[-1]:.6g} Hz")
+    margin = 180 + float(np.interp(math.log10(crossover), np.log10(frequency), phase))
+
+    return [
+        ("ugf_mhz", crossover / 1e6),
+        ("pm_deg", margin),
+        ("dc_gain_db", float(level[0])),
+    ]
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Unity-gain frequency, phase margin and low-frequency gain of a loop "
+                    "from the two AC runs of Tian's probe.",
+        epilog=PROBE, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("voltage_run", nargs="?", help="run with the probe voltage source at ac 1 "
+                        "(default cmfb_v.dat; relative to SIGNOFF_DIR)")
+    parser.add_argument("current_run", nargs="?", help="run with the probe current source at ac 1 "
+                        "(default cmfb_i.dat)")
+    parser.add_argument("--fstop", type=float, default=10e9,
+                        help="stop frequency in Hz that both sweeps must reach (default 10e9)")
+    parser.add_argument("--voltage", default="vprobe", help="probe node voltage vector (default vprobe)")
+    parser.add_argument("--current", default="iprobe", help="probe current vector (default iprobe)")
+    arguments = parser.parse_args()
+    run(lambda: measure(arguments))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,161 @@
+// rufvga calibration logic reset test
+`timescale 1ns/1ps
+
+module rufvga_cal_reset_tb;
+
+    localparam int TICK_LIMIT = 2000;
+
+    logic       clk = 1'b0;
+    logic       clk_run = 1'b1;
+    logic       rst_n = 1'b1;
+    logic [2:0] gain = 3'd5;
+    logic       cmp;
+    logic [7:0] sel;
+    logic [5:0] trim;
+    logic       half;
+    logic       cmp_en;
+    logic       cal_done;
+
+    bit armed = 1'b0;
+    int samples = 0;
+    int unknown_outputs = 0;
+    int sequence_errors = 0;
+    int seed = 23;
+
+    rufvga_cal dut (
+        .clk(clk), .rst_n(rst_n), .gain(gain), .cmp(cmp),
+        .sel(sel), .trim(trim), .half(half), .cmp_en(cmp_en), .cal_done(cal_done)
+    );
+
+    // The comparator drives x whenever it is disabled, so a read outside the search shows up
+    comparator_model #(.IDLE_UNKNOWN(1'b1), .SEED(5)) model (
+        .clk(clk), .rst_n(rst_n), .cmp_en(cmp_en), .trim(trim), .half(half), .cmp(cmp)
+    );
+
+    // Run the clock and the sampler for a bounded time, so a stalled test ends without a summary
+    initial begin
+        repeat (TICK_LIMIT) begin
+            #10;
+            if (clk_run)
+                clk = ~clk;
+        end
+    end
+
+    // Count a sample with any unknown output
+    task automatic sample(input string where);
+        samples++;
+        if ((^{sel, trim, half, cmp_en, cal_done}) === 1'bx) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 50)
+                $display("UNKNOWN %0t %s: sel %b trim %b half %b cmp_en %b cal_done %b",
+                         $time, where, sel, trim, half, cmp_en, cal_done);
+        end
+    endtask
+
+    // Sample every output once a nanosecond, offset from the clock edges
+    initial begin
+        #0.5;
+        repeat (TICK_LIMIT * 10) begin
+            if (armed)
+                sample("periodic");
+            #1;
+        end
+    end
+
+    always @(posedge clk) begin
+        #0.1;
+        if (armed)
+            sample("after rising edge");
+    end
+
+    always @(negedge rst_n) begin
+        #0.1;
+        if (armed)
+            sample("after reset assertion");
+    end
+
+    // Run to cal_done within 200 edges
+    task automatic run_to_done(input string label);
+        int n;
+        n = 0;
+        while (cal_done !== 1'b1 && n < 200) begin
+            @(posedge clk);
+            #2;
+            gain = 3'($random(seed));
+            n++;
+        end
+        if (cal_done !== 1'b1) begin
+            sequence_errors++;
+            $display("FAIL %0t %s: cal_done not asserted after %0d edges", $time, label, n);
+        end
+    endtask
+
+    task automatic release_reset();
+        @(negedge clk);
+        #5;
+        rst_n = 1'b1;
+    endtask
+
+    initial begin
+        $display("rufvga_cal_reset_tb: unknown outputs after the first reset assertion");
+        model.offset_mv = 4.1;
+
+        // Assert reset on the unknown power-up state
+        #13;
+        rst_n = 1'b0;
+        armed = 1'b1;
+        repeat (3) @(posedge clk);
+        release_reset();
+        run_to_done("power-up");
+        repeat (20) @(posedge clk);
+        $display("power-up: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
+
+        // Reset after calibration
+        #3;
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        release_reset();
+        repeat (30) @(posedge clk);
+
+        // Reset in the wait
+        #7;
+        rst_n = 1'b0;
+        @(posedge clk);
+        release_reset();
+        repeat (66) @(posedge clk);
+
+        // Short reset pulse in the search
+        #4;
+        rst_n = 1'b0;
+        #2;
+        rst_n = 1'b1;
+        model.offset_mv = -12.7;
+        run_to_done("after short reset pulse");
+        $display("reset in wait and search: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
+
+        // Stop the clock, sweep the gain, reset and release without a clock
+        @(negedge clk);
+        #1;
+        clk_run = 1'b0;
+        for (int code = 0; code < 8; code++) begin
+            gain = 3'(code);
+            #9;
+        end
+        rst_n = 1'b0;
+        #15;
+        rst_n = 1'b1;
+        #40;
+        clk_run = 1'b1;
+        model.offset_mv = 19.9;
+        run_to_done("after reset with the clock stopped");
+        repeat (40) @(posedge clk);
+        $display("stopped clock: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
+
+        armed = 1'b0;
+        $display("reset_samples = %0d", samples);
+        $display("reset_sequence_errors = %0d", sequence_errors);
+        $display("reset_unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
