@@ -28,32 +28,40 @@ set num_threads=1
 alterparam vid = 0.01
 reset
 op
-let vplus = v(outp) - v(outn)
+let vout = v(outp) - v(outn)
+set vplus = "$&vout"
 alterparam vid = -0.01
 reset
 op
-let vminus = v(outp) - v(outn)
-let gain7 = (vplus - vminus)/0.02
+let vout = v(outp) - v(outn)
+set vminus = "$&vout"
+let gain7 = (($vplus) - ($vminus))/0.02
+set gain = "$&gain7"
 
 * output at the balanced code and at both ends, half off
+* Each op is a new plot, so results are carried in variables.
 alterparam vid = 0
 reset
 op
-let vmid = v(outp) - v(outn)
+let vout = v(outp) - v(outn)
+set vmid = "$&vout"
 alterparam halfon = 0
 alterparam trimcode = 0
 reset
 op
-let vlow = v(outp) - v(outn)
+let vout = v(outp) - v(outn)
+set vlow = "$&vout"
 alterparam trimcode = 63
 reset
 op
-let vhigh = v(outp) - v(outn)
+let vout = v(outp) - v(outn)
+set vhigh = "$&vout"
 
 * input-referred range, smaller sign
-let range_up = (vhigh - vmid)/gain7*1000
-let range_down = (vmid - vlow)/gain7*1000
-let step_uv = (vhigh - vlow)/63/gain7*1e6
+let gain7 = $gain
+let range_up = (($vhigh) - ($vmid))/gain7*1000
+let range_down = (($vmid) - ($vlow))/gain7*1000
+let step_uv = (($vhigh) - ($vlow))/63/gain7*1e6
 echo gain7_vv = $&gain7
 echo range_up_mv = $&range_up
 echo range_down_mv = $&range_down
