@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all deps rtl logic test whole signoff netlists clean
+.PHONY: all deps rtl logic test whole signoff plots netlists clean
 
 all: rtl
 
@@ -32,6 +32,13 @@ whole: deps rtl
 
 signoff: deps rtl
 	signoff run signoff/rufvga.toml
+
+# Datasheet plots from fresh runs at typical
+plots: deps rtl
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim signoff/rufvga.toml ac --corner tt
+	signoff sim signoff/rufvga.toml whole --corner tt
+	$(PYTHON) doc/plots.py --corner tt
 
 # Regenerate the netlists that a script writes
 netlists:

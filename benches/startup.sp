@@ -27,9 +27,14 @@ let vocm_out = (v(outp) + v(outn))/2
 let vocm_err = abs(vocm_out - v(vcm))
 meas tran tsettle when vocm_err=0.025 fall=last
 meas tran vocm_end avg vocm_out from=1.8u to=2u
-if tsettle > 0
+meas tran vcm_end avg v(vcm) from=1.8u to=2u
+
+* A settling time is printed only if the common mode ends inside the band.
+if abs(vocm_end - vcm_end) < 0.025
   let settle_ns = tsettle*1e9
   echo settle_ns = $&settle_ns
+else
+  echo output common mode did not settle
 end
 echo vocm_v = $&vocm_end
 .endc
