@@ -52,10 +52,21 @@ Slow input settling at ss_cold
    gives 0.8 mV.
 
 Offset under mismatch
-   The first cut had latch devices of 2 um at L 0.18 and an estimated offset sigma of 2 mV. A mismatch run of
-   the comparator alone with the kit's tt_mm models gave offsets from -32 to +11.5 mV over six seeds, and the
-   cal bench missed 1.5 mV on 11 of 20 seeds at tt. The comparator is being resized for a sigma of 2.5 mV or
-   less.
+   The first cut, a bare StrongARM behind its input switches, had an estimated offset sigma of 2 mV. A
+   mismatch run of the comparator alone with the kit's tt_mm models gave offsets from -32 to +11.5 mV over six
+   seeds, and the cal bench missed 1.5 mV on 27 of 80 samples. Shifting each device by 10 mV showed the cause:
+   at the start of each evaluation the latch pulls the input gates down by about 350 mV, and that disturbance
+   still flows through the two input switches when the decision is made, so the switches' mismatch (the
+   minimum nfet near threshold above all) becomes offset. A two-stage resistor-loaded preamplifier, switched
+   off with cmp_en, now keeps the kickback off the switches, and the offset sigma is 1.4 to 1.7 mV over the
+   corners.
+
+Preamplifier stages
+   One preamplifier stage driving the latch was not enough: the latch kickback pushed its cascodes out of
+   saturation and the offset stayed near 2.4 mV sigma. With a slow second stage, a 0.5 mV input right after
+   50 mV of the other sign was decided wrong. With the latch input near 1.45 V, inputs of 5 to 8 mV were decided
+   wrong at ss_cold, which only a slow ramp showed. The second stage has a smaller strong-inversion pair, twice
+   the first-stage current, and 40 kOhm loads that put the latch input near 1.25 V.
 
 Trim DAC
 --------
