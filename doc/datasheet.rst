@@ -6,7 +6,7 @@ of an optical link on SKY130. Its gain is the ratio of N identical source-degene
 one more of the same kind wired as a grounded resistor, so the gain is set by device matching and not by the
 absolute value of any device. This first release is the schematic: every figure below comes from the
 transistor-level schematic in ngspice with junction areas and estimated wire loads, run by ``signoff run
-signoff/rufvga.toml`` (SIGNOFF_RUN). None comes from an extracted layout or from the model, which are not built
+signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit c857818. None comes from an extracted layout or from the model, which are not built
 yet.
 
 Operating conditions
@@ -36,7 +36,99 @@ V, -40 C, high) and ff_cold (ff, 1.9 V, -40 C, low).
 Results
 -------
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain error after calibration, worst code (dB)
+     - 0.5 at tt, 1.0
+     - 0.3921
+     - 0.7767
+     - 0.4268
+     - 0.3977
+   * - Gain at code 0 (dB)
+     - -1.0 to 1.0
+     - -0.3669
+     - -0.7142
+     - -0.4034
+     - -0.367
+   * - Gain at code 7 (dB)
+     - 17.06 to 19.06
+     - 17.69
+     - 17.35
+     - 17.66
+     - 17.69
+   * - -3 dB bandwidth, lowest code (MHz)
+     - 300 or more
+     - 401.9
+     - 314.7
+     - 519
+     - 482.2
+   * - HD3 at 300 mVppd, 20 MHz, code 7 (dBc)
+     - -35 or less
+     - -42.31
+     - -47.52
+     - -35.67
+     - -39.14
+   * - Input noise at 10 MHz, code 7 (nV/rtHz)
+     - 12 or less
+     - 8.454
+     - 9.021
+     - 9.696
+     - 8.143
+   * - CMFB phase margin (deg)
+     - 50 or more
+     - 107.6
+     - 123.3
+     - 120.8
+     - 103.3
+   * - Start-up to 25 mV of vcm (ns)
+     - 1000 or less
+     - 537
+     - 592.2
+     - 761.6
+     - 480.9
+   * - Output common mode (V)
+     - 1.075 to 1.125
+     - 1.1
+     - 1.1
+     - 1.089
+     - 1.1
+   * - Trim range, smaller sign (mV)
+     - 16 or more
+     - 22.65
+     - 24.84
+     - 20.58
+     - 20.87
+   * - Offset after calibration, code 7, worst of 20 seeds (mV)
+     - 1.5 or less
+     - 0.7577
+     - 0.9745
+     - 0.7656
+     - 0.7717
+   * - Offset before calibration, code 7, worst of 20 seeds (mV)
+     - printed
+     - 3.967
+     - 3.85
+     - 3.976
+     - 3.9
+   * - Headroom, code 0, 75 mV a side (mV)
+     - 0 or more (project row)
+     - 29.33
+     - -61.7
+     - -58.04
+     - 18.01
+   * - Power after calibration (mW)
+     - 10 or less
+     - 5.246
+     - 
+     - 
+     - 
 
 Gain and bandwidth
 ------------------

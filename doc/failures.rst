@@ -30,6 +30,16 @@ HD3 at ss_cold
    unit's select switch, in series with the gate, adds distortion at the cold corner. A 3 um pfet gives -35.7
    dBc. Larger pfets or a larger Rs trade directly against the bandwidth at ss_hot.
 
+Headroom at the slow corners
+   The headroom row (smallest Vds - Vdsat of the units, loads and DDAs at code 0 with 75 mV a side) is missed
+   at ss_hot, where the PMOS load cascode leaves saturation at +75 mV because the fixed load and its cascode
+   share 0.525 V at 1.7 V, and at ss_cold, where the slow DDA pairs and tails leave it. Three attempts were
+   run on ss_hot, with the ac and headroom benches at tt and ss_hot. As built, with 0.35 V across the fixed
+   load: -62 mV at ss_hot, +29 mV at tt. With 0.30 V across it: -23 mV at ss_hot, but the fixed load then
+   leaves saturation at tt (-22 mV) and the gain at code 0 falls to -0.51 dB. With 0.30 V, the fixed load
+   widened from 300 to 450 um and the cascode from 150 to 200 um: -6.7 mV at ss_hot and +2.8 mV at tt, but
+   the bandwidth at ss_hot falls to 303 MHz. None was adopted, and the row stays on the pending list.
+
 Pair threshold at L 0.15
    nfet_01v8 at L 0.15 and 3 um fingers has a threshold near 0.7 V and carried less than half the expected
    current, which left no headroom for the tails at the 1.1 V common mode. The pair and its replicas use L

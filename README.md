@@ -29,7 +29,43 @@ at start-up by a successive-approximation search that a StrongARM comparator and
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor-level schematic (junction areas and estimated wire loads, no extracted
+layout, no model), from `signoff run signoff/rufvga.toml` inside `bash .ci/run` on a clean clone at commit c857818. The worst value is taken over
+the four corners tt, ss_hot, ss_cold and ff_cold, and for the offset rows over 20 fixed mismatch seeds at each
+(their tt column is the worst seed at tt).
+
+| Figure | Bench | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|---|
+| Gain error after calibration, worst code | whole | 0.5 dB at tt, 1.0 dB | 0.39 dB | 0.78 dB | ss_hot | met |
+| Gain at code 0 | ac | -1.0 to +1.0 dB | -0.37 dB | -0.71 dB | ss_hot | met |
+| Gain at code 7 | ac | 17.06 to 19.06 dB | 17.69 dB | 17.35 dB | ss_hot | met |
+| Gain spread across corners, every code | ac | 1.0 dB | | 0.35 dB | | met (stretch 0.5 dB met) |
+| -3 dB bandwidth, lowest code | ac | 300 MHz | 402 MHz | 315 MHz | ss_hot | met (stretch 500 MHz missed) |
+| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc | -42.3 dBc | -35.7 dBc | ss_cold | met |
+| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz | 8.45 nV/rtHz | 9.70 nV/rtHz | ss_cold | met |
+| CMFB phase margin, both loops | cmfb | 50 deg | 108 deg | 103 deg | ff_cold | met |
+| CMFB crossover, both loops | cmfb | | 113 MHz | 44 to 154 MHz | | printed |
+| CMFB DC loop gain | cmfb | | 58.9 dB | 29.5 dB | ss_cold | printed |
+| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns | 537 ns | 762 ns | ss_cold | met |
+| Output common mode | startup | 1.075 to 1.125 V | 1.100 V | 1.089 V | ss_cold | met |
+| Power after calibration | whole | 10 mW | 5.25 mW | | tt only | met |
+| Trim range at code 7, smaller sign | trim | 16 mV | 22.7 mV | 20.6 mV | ss_cold | met |
+| Trim step, input-referred | trim | | 0.72 mV | 0.65 to 0.79 mV | | printed |
+| Offset after calibration, code 7 | cal | 1.5 mV | 0.76 mV | 0.97 mV | ss_hot | met |
+| Offset before calibration, code 7 | cal | printed | 3.97 mV | 3.98 mV | | printed |
+| Offset after calibration, code 0 | cal | printed | 6.06 mV | 7.80 mV | | printed |
+| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV | 29 mV | -62 mV | ss_hot | missed at ss_hot and ss_cold |
+| Logic bench failures, unknown outputs after reset | logic | 0, 0 | 0, 0 | | | met |
+| Model against transistors | model | 0.3 dB | | | | not built |
+| Stock flow on the logic | flow | 0 violations, slack 0 | | | | not built |
+
+The offsets at the other codes are printed by the cal bench (offset_c0_mv to offset_c6_mv). Input-referred
+offsets there are the output offset divided by the nominal gain N, and the output offset is nearly the same at
+every code, so the code-0 figure is about eight times the code-7 one.
+
+That run of `.ci/run` took 1218 s of wall time on 8 cores, of which the spec check took 1180 s. One cal run (one
+sample at one corner) takes 88 to 132 s on one thread, 105 s on average, and the 80 samples are most of CI's
+time. One whole run takes 108 to 118 s.
 
 ## Getting started
 
@@ -106,4 +142,9 @@ the gain pins without the clock. A reset at any time restarts calibration from t
 
 ## Status
 
-STATUS_TEXT
+The sign-off ends `SIGNOFF OPEN`: every failing item is on the pending list `signoff/pending`, which CI
+prints. Open today are the headroom row at the slow corners, the Verilog-A model and its bench, the stock flow
+on the calibration logic, the drawn and extracted core with its configuration of kind analog, the layout
+fault, the clock-late calibration run and the runs at the crossings of the ranges. The design review is in
+`doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and the datasheet in
+`doc/datasheet.rst`.
