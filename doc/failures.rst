@@ -81,6 +81,11 @@ Preamplifier stages
 Trim DAC
 --------
 
+Unit current from the bias mirror
+   With an ideal 10 uA the trim unit cell carries 2.50 uA at every corner, but the PMOS mirror of the bias
+   block delivers 9.6 uA at tt and 9.2 uA at ss_cold into the trim branch, so the unit is 4 to 8 % low. The
+   trim range still meets 16 mV at every corner (20.6 mV at ss_cold). The mirror has not been mended yet.
+
 Switch coupling
    The trim switches sit in saturation and couple about 10 % of the bit bus capacitance to the outputs, so a
    fully steered DAC adds 8 to 10 fF on one side instead of 5 fF. Longer switches or smaller cascodes helped
@@ -104,6 +109,11 @@ Icarus unknown test
 
 Comparison in a control block
    ``let x = a > b`` in an ngspice control block is read as output redirection. The benches use ``gt``.
+
+Start-up time printed without settling
+   The first start-up deck took the last fall of the common-mode error through 25 mV as the settling time,
+   so a loop that ran to a rail still printed a time below 1000 ns. It now prints settle_ns only when the
+   common mode ends inside 25 mV of vcm, and the slow-loop sign fault fails the vocm row at every corner.
 
 Results across operating points
    Each ``op`` in a control block starts a new plot, so a vector from the previous one is no longer visible.

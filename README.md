@@ -83,7 +83,7 @@ make whole
 make test
 ```
 
-`make test` installs numpy and pytest if needed, runs the measurement tests and the logic bench, and must pass.
+`make test` installs numpy and pytest if needed, runs the measurement tests, a check that the trim netlist matches its writer, and the logic bench, and must pass.
 Other targets:
 
 | Target | What it does |
@@ -135,7 +135,7 @@ the gain pins without the clock. A reset at any time restarts calibration from t
 | rtl/ | the calibration logic |
 | benches/ | plain ngspice decks, one a bench, with the shared fixture, static logic levels and d_cosim lines |
 | measure/ | Python measurements that read what the decks write |
-| tests/ | pytest tests of the measurements, and the planted faults (tests/faults) |
+| tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and the plot script |
