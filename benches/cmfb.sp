@@ -1,6 +1,5 @@
 * rufvga common-mode loop gain, both loops closed
 
-.include $ROOT/cells/rufvga_gm_in.spice
 .include $ROOT/cells/rufvga_core.spice
 .include $ROOT/benches/fixture.inc
 

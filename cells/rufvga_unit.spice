@@ -17,21 +17,7 @@ xspn inn selb gn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=
 xsnr vcm selb gn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
 xspr vcm sel gn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* degenerated pair
-* W 12 L 0.18: gm near 1.9 mS at 150 uA; L 0.15 has a threshold near 0.7 V in this kit
-xm1 d1 gp s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
-xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
-* Rs about 0.85 kOhm between the sources, gm*Rs/2 near 0.8: HD3 at ss_cold against bandwidth at ss_hot
-xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=2.5
-
-* tails
-* W 24 L 0.5: saturated at about 0.2 V drain at ss_cold
-xt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.18 pd=27.48 ps=34.96
-xt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.18 pd=27.48 ps=34.96
-
-* cascodes
-* L 0.8 for ro, since nine cascoded units set part of G_out; shared drains on the outputs
-xc1 outn vbnc d1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=2 ad=2.32 as=2.78 pd=18.6 ps=21.2
-xc2 outp vbnc d2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=2 ad=2.32 as=2.78 pd=18.6 ps=21.2
+* transconductor
+xgm gp gn outp outn vbn vbnc vss rufvga_gm
 
 .ends rufvga_unit
