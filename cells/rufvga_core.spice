@@ -17,17 +17,4 @@ xload outn outp outp outn vbn vbnc vss rufvga_load
 * loads and common-mode feedback, sensing on their own pins so a loop probe can be placed
 xcm outp outn sensep sensen vcm vbp vbpc vbd vdd vss rufvga_cmfb
 
-* estimated wire loads, removed once the core is extracted
-* outputs across the 3 x 3 array and the load rows: 25 fF a side
-cwop outp vss 25f
-cwon outn vss 25f
-* input and vcm buses over eight units: 20 fF each
-cwip inp vss 20f
-cwin inn vss 20f
-cwcm vcm vss 20f
-* bias lines along the array
-cwbn vbn vss 30f
-cwbc vbnc vss 30f
-cwbp vbp vss 30f
-cwpc vbpc vss 30f
 .ends rufvga_core

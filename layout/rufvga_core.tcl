@@ -1,0 +1,844 @@
+# rufvga core layout
+
+# Device sizes, as in the schematics: total width, length, fingers
+# The pair is drawn one finger a device so that the two halves interleave.
+array set size {
+    pair      {nfet 12   0.18 4}
+    tail      {nfet 24   0.5  4}
+    cascode   {nfet 16   0.8  2}
+    rs        {res_1p41 2.5}
+    sel_n     {nfet 0.5  0.15 1}
+    sel_p     {pfet 3    0.15 1}
+    rgate     {res_0p35 4.4}
+    load_fix  {pfet 300  0.5  60}
+    load_trim {pfet 40   0.5  8}
+    load_casc {pfet 150  0.25 30}
+    load_fast {pfet 30   0.5  6}
+    fast_in   {nfet 4    0.5  1}
+    fast_tail {nfet 15   1    3}
+    fast_load {pfet 16   0.5  4}
+    slow_in   {nfet 1    4    1}
+    slow_tail {nfet 1    5    1}
+    slow_load {pfet 1    2    1}
+    cap_up    {mim 20 20}
+    cap_down  {mim 20 30}
+    dummy     {nfet 3    0.18 1}
+}
+
+# Derive one finger of the pair
+lassign $size(pair) kind width length fingers
+set size(pair_finger) [list $kind [expr {$width / double($fingers)}] $length 1]
+
+# Routing pitches in um
+set track_pitch 0.7
+set column_pitch 1.0
+set device_gap 1.2
+set band_margin 0.35
+
+# Snap to the 5 nm grid
+proc g {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    set xa [g [expr {min($x1, $x2)}]]
+    set xb [g [expr {max($x1, $x2)}]]
+    set ya [g [expr {min($y1, $y2)}]]
+    set yb [g [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Square via with its metal pads
+proc via {level x y} {
+    switch $level {
+        1 {set cut 0.26; set pad 0.32; set low metal1; set high metal2; set type via1}
+        2 {set cut 0.28; set pad 0.40; set low metal2; set high metal3; set type via2}
+        3 {set cut 0.32; set pad 0.40; set low metal3; set high metal4; set type via3}
+        4 {set cut 1.18; set pad 1.60; set low metal4; set high metal5; set type via4}
+    }
+    set h [expr {$pad / 2.0}]
+    rect $low [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $high [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {$cut / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Wire widths by layer
+array set wire_width {metal1 0.23 metal2 0.3 metal3 0.4 metal4 0.6 metal5 1.6}
+
+proc hwire {layer y x1 x2 {width {}}} {
+    global wire_width
+    if {$width eq {}} {set width $wire_width($layer)}
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width {}}} {
+    global wire_width
+    if {$width eq {}} {set width $wire_width($layer)}
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Read a generated device's contacts from its written cell
+proc read_device {def} {
+    set file [open $def.mag]
+    set layer {}
+    set rects {}
+    set fixed {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend rects $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
+        }
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set fixed [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    close $file
+
+    # Find the guard ring's left side
+    set ring_left 1e9
+    set ring_bottom 1e9
+    set ring_top -1e9
+    foreach {layer x1 y1 x2 y2} $rects {
+        if {$layer eq "psubdiffcont" || $layer eq "nsubdiffcont"} {
+            if {$x1 < $ring_left} {set ring_left $x1}
+            if {$y1 < $ring_bottom} {set ring_bottom $y1}
+            if {$y2 > $ring_top} {set ring_top $y2}
+        }
+    }
+
+    # Sort the contacts into stripes, top and bottom contacts
+    set stripes {}
+    set top {}
+    set bottom {}
+    foreach {layer x1 y1 x2 y2} $rects {
+        if {$layer ne "viali"} continue
+        if {$x1 <= $ring_left + 0.001} continue
+        set x [expr {($x1 + $x2) / 2.0}]
+        if {$y1 < 0 && $y2 > 0} {
+            lappend stripes [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
+        } elseif {$y1 >= 0} {
+            lappend top [list $x [expr {($y1 + $y2) / 2.0}] [expr {$y2 + 0.06}]]
+        } else {
+            lappend bottom [list $x [expr {($y1 + $y2) / 2.0}] [expr {$y1 - 0.06}]]
+        }
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    set top [lsort -real -index 0 $top]
+    set bottom [lsort -real -index 0 $bottom]
+
+    # Plates of a MIM capacitor
+    set plate {}
+    set contact {}
+    foreach {layer x1 y1 x2 y2} $rects {
+        if {$layer eq "via3"} {set contact [list $x1 $y1 $x2 $y2]}
+    }
+    return [dict create fixed $fixed stripes $stripes top $top bottom $bottom \
+        ring [list [expr {$ring_left + 0.085}] $ring_bottom $ring_top] contact $contact]
+}
+
+# Place a device from the kit's generator, centred on x y
+set device_cache [dict create]
+proc place {name key x y} {
+    global size device_cache device
+    set entry $size($key)
+    set kind [lindex $entry 0]
+    switch $kind {
+        nfet - pfet {
+            lassign $entry kind width length fingers
+            set finger [expr {$width / double($fingers)}]
+            set params [list w $finger l $length nf $fingers botc 0 viagl 100]
+            if {$length < 0.26 && $fingers > 1} {set params [list w $finger l $length nf $fingers viagl 100]}
+            set type sky130_fd_pr__${kind}_01v8
+        }
+        res_1p41 - res_0p35 {
+            set params [list l [lindex $entry 1] viagl 100]
+            set type sky130_fd_pr__res_high_po_[string range $kind 4 end]
+        }
+        mim {
+            set params [list w [lindex $entry 1] l [lindex $entry 2]]
+            set type sky130_fd_pr__cap_mim_m3_1
+        }
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$params
+    set def [instance list celldef $name]
+    set id "$type $params"
+    if {![dict exists $device_cache $id]} {
+        writeall force $def
+        dict set device_cache $id [read_device $def]
+    }
+    set info [dict get $device_cache $id]
+
+    # Move the origin from the lower left of the fixed box to x y
+    lassign [dict get $info fixed] fx1 fy1 fx2 fy2
+    set dx [g [expr {$x + $fx1}]]
+    set dy [g [expr {$y + $fy1}]]
+    select cell $name
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+    set device($name) [dict merge $info [dict create x $x y $y]]
+}
+
+proc device_width {key} {
+    global dims
+    if {![info exists dims($key)]} {
+        place probe_$key $key 0 0
+        lassign [dict get $::device(probe_$key) fixed] x1 y1 x2 y2
+        select cell probe_$key
+        delete
+        set dims($key) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    }
+    return $dims($key)
+}
+
+# Band of tracks: a net's track y in a band
+proc band {name y0 nets} {
+    global bands track_pitch band_margin
+    set index 0
+    foreach net $nets {
+        dict set bands $name $net [g [expr {$y0 + $band_margin + ($index + 0.5) * $track_pitch}]]
+        incr index
+    }
+    return [expr {$y0 + 2 * $band_margin + [llength $nets] * $track_pitch}]
+}
+
+proc track_y {band net} {
+    return [dict get $::bands $band $net]
+}
+
+# Note a point on a track, so that the track is drawn through it
+proc reach {band net x} {
+    global reaches
+    dict lappend reaches "$band $net" $x
+}
+
+# Take a terminal of a device down or up to a track, in metal1
+proc hook {name terminal band net} {
+    global device
+    set info $device($name)
+    set x0 [dict get $info x]
+    set y0 [dict get $info y]
+    set ty [track_y $band $net]
+    set points {}
+    set stripes [dict get $info stripes]
+    switch $terminal {
+        D {set index 0}
+        S {set index 1}
+    }
+    switch $terminal {
+        D - S {
+            for {set i $index} {$i < [llength $stripes]} {incr i 2} {
+                lassign [lindex $stripes $i] x y1 y2
+                lappend points [expr {$x0 + $x}] [expr {$y0 + $y1}]
+            }
+        }
+        G - A {
+            foreach contact [dict get $info top] {
+                lassign $contact x yc y2
+                lappend points [expr {$x0 + $x}] [expr {$y0 + $yc}]
+            }
+        }
+        GB - B {
+            foreach contact [dict get $info bottom] {
+                lassign $contact x yc y2
+                lappend points [expr {$x0 + $x}] [expr {$y0 + $yc}]
+            }
+        }
+        R {
+            lassign [dict get $info ring] x yb yt
+            lappend points [expr {$x0 + $x}] [expr {$y0 + ($yb + $yt) / 2.0}]
+        }
+    }
+    foreach {x y} $points {
+        vwire metal1 $x $y $ty
+        via 1 $x $ty
+        reach $band $net $x
+    }
+}
+
+# Draw every noted track from its first to its last point
+proc draw_tracks {} {
+    global reaches
+    dict for {key xs} $reaches {
+        lassign $key band net
+        set xs [lsort -real $xs]
+        set y [track_y $band $net]
+        hwire metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+    }
+    set reaches [dict create]
+}
+
+# Vertical metal3 column joining a net's tracks in the given bands
+proc column {net x bands_list {y1 {}} {y2 {}}} {
+    set ys {}
+    foreach band $bands_list {
+        set y [track_y $band $net]
+        lappend ys $y
+        via 2 $x $y
+        reach $band $net $x
+    }
+    if {$y1 ne {}} {lappend ys $y1 $y2}
+    set ys [lsort -real $ys]
+    vwire metal3 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# Place a row of devices centred on x, bottom at y; returns the row's top
+proc row {prefix x y names keys} {
+    global device_gap
+    set widths {}
+    set height 0
+    foreach key $keys {
+        lassign [device_width $key] w h
+        lappend widths $w
+        if {$h > $height} {set height $h}
+    }
+    set total [expr {([llength $keys] - 1) * $device_gap}]
+    foreach w $widths {set total [expr {$total + $w}]}
+    set cursor [expr {$x - $total / 2.0}]
+    set yc [expr {$y + $height / 2.0}]
+    foreach name $names key $keys w $widths {
+        place $prefix$name $key [g [expr {$cursor + $w / 2.0}]] [g $yc]
+        set cursor [expr {$cursor + $w + $device_gap}]
+    }
+    return [expr {$y + $height}]
+}
+
+# Column positions of a unit, from its left and right edges
+set unit_left  {vss vbn outn inp vcm sel vdd s1 d1 gp}
+set unit_right {vbnc selb inn outp gn d2 s2}
+set unit_width 0
+
+proc unit_column {net ox} {
+    global unit_left unit_right unit_width column_pitch
+    set index [lsearch $unit_left $net]
+    if {$index >= 0} {
+        return [g [expr {$ox - $unit_width / 2.0 + 0.6 + $index * $column_pitch}]]
+    }
+    set index [lsearch $unit_right $net]
+    return [g [expr {$ox + $unit_width / 2.0 - 0.6 - $index * $column_pitch}]]
+}
+
+# Draw one input unit or the load unit, centred on ox, bottom at oy; returns its top
+proc draw_unit {p kind ox oy} {
+    global device
+
+    # Tails
+    set y [band ${p}T_b $oy {vss s1 s2}]
+    set y [row $p $ox $y {t1 t2} {tail tail}]
+    set y [band ${p}T_a $y {vbn}]
+    foreach name {t1 t2} side {s1 s2} {
+        hook $p$name D ${p}T_b $side
+        hook $p$name S ${p}T_b vss
+        hook $p$name R ${p}T_b vss
+        hook $p$name G ${p}T_a vbn
+    }
+
+    # Source resistor
+    set y [band ${p}R_b $y {s2 vss}]
+    set y [row $p $ox $y {rs} {rs}]
+    set y [band ${p}R_a $y {s1}]
+    hook ${p}rs A ${p}R_a s1
+    hook ${p}rs B ${p}R_b s2
+    hook ${p}rs R ${p}R_b vss
+
+    # Pair, one finger a device, interleaved ABBAABBA
+    set y [band ${p}P_b $y {s1 d1 vss d2 s2}]
+    set names {m0 m1 m2 m3 m4 m5 m6 m7}
+    set y [row $p $ox $y $names [lrepeat 8 pair_finger]]
+    set y [band ${p}P_a $y {gp gn}]
+    foreach name $names side {1 2 2 1 1 2 2 1} {
+        set gate [expr {$side == 1 ? "gp" : "gn"}]
+        hook $p$name D ${p}P_b d$side
+        hook $p$name S ${p}P_b s$side
+        hook $p$name G ${p}P_a $gate
+        hook $p$name R ${p}P_b vss
+    }
+
+    # Cascodes
+    set y [band ${p}C_b $y {outn d1 vss d2 outp}]
+    set y [row $p $ox $y {c1 c2} {cascode cascode}]
+    set y [band ${p}C_a $y {vbnc}]
+    foreach name {c1 c2} out {outn outp} side {d1 d2} {
+        hook $p$name D ${p}C_b $out
+        hook $p$name S ${p}C_b $side
+        hook $p$name R ${p}C_b vss
+        hook $p$name G ${p}C_a vbnc
+    }
+
+    # Select switches, or the gate resistors of the load unit
+    if {$kind eq "unit"} {
+        set y [band ${p}S_b $y {vss inp vcm gp vdd gn inn}]
+        set names {snp snq spp spq spr spn snr snn}
+        set keys {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}
+        set ybottom $y
+        set y [row $p $ox $y $names $keys]
+        set y [band ${p}S_a $y {sel selb vdd}]
+        foreach name $names input {inp vcm inp vcm vcm inn vcm inn} \
+            output {gp gp gp gp gn gn gn gn} gate {sel selb selb sel sel selb selb sel} \
+            body {vss vss vdd vdd vdd vdd vss vss} {
+            hook $p$name D ${p}S_b $input
+            hook $p$name S ${p}S_b $output
+            hook $p$name G ${p}S_a $gate
+            hook $p$name R ${p}S_b $body
+        }
+
+        # One well under the four pfets
+        set left [dict get $device(${p}spp) x]
+        set right [dict get $device(${p}spn) x]
+        lassign [dict get $device(${p}spp) fixed] fx1 fy1 fx2 fy2
+        set yc [dict get $device(${p}spp) y]
+        rect nwell [expr {$left + $fx1 - 0.3}] [expr {$yc + $fy1 - 0.3}] \
+            [expr {$right + $fx2 + 0.3}] [expr {$yc + $fy2 + 0.3}]
+    } else {
+        set y [band ${p}S_b $y {vss gp gn}]
+        set y [row $p $ox $y {rgp rgn} {rgate rgate}]
+        set y [band ${p}S_a $y {inp inn}]
+        hook ${p}rgp B ${p}S_b gp
+        hook ${p}rgn B ${p}S_b gn
+        hook ${p}rgp A ${p}S_a inp
+        hook ${p}rgn A ${p}S_a inn
+        hook ${p}rgp R ${p}S_b vss
+        hook ${p}rgn R ${p}S_b vss
+    }
+    set top $y
+
+    # Internal columns
+    column s1 [unit_column s1 $ox] [list ${p}T_b ${p}R_a ${p}P_b]
+    column s2 [unit_column s2 $ox] [list ${p}T_b ${p}R_b ${p}P_b]
+    column d1 [unit_column d1 $ox] [list ${p}P_b ${p}C_b]
+    column d2 [unit_column d2 $ox] [list ${p}P_b ${p}C_b]
+    if {$kind eq "unit"} {
+        column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
+        column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
+    } else {
+        column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
+        column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
+    }
+
+    # Pin columns, the unit's full height
+    column vss [unit_column vss $ox] [list ${p}T_b ${p}R_b ${p}P_b ${p}C_b ${p}S_b] $oy $top
+    column vbn [unit_column vbn $ox] [list ${p}T_a] $oy $top
+    column vbnc [unit_column vbnc $ox] [list ${p}C_a] $oy $top
+    column outn [unit_column outn $ox] [list ${p}C_b] $oy $top
+    column outp [unit_column outp $ox] [list ${p}C_b] $oy $top
+    if {$kind eq "unit"} {
+        column inp [unit_column inp $ox] [list ${p}S_b] $oy $top
+        column inn [unit_column inn $ox] [list ${p}S_b] $oy $top
+        column vcm [unit_column vcm $ox] [list ${p}S_b] $oy $top
+        column vdd [unit_column vdd $ox] [list ${p}S_b ${p}S_a] $oy $top
+        column sel [unit_column sel $ox] [list ${p}S_a] $oy $top
+        column selb [unit_column selb $ox] [list ${p}S_a] $oy $top
+    } else {
+        column inp [unit_column inp $ox] [list ${p}S_a] $oy $top
+        column inn [unit_column inn $ox] [list ${p}S_a] $oy $top
+    }
+    draw_tracks
+    return $top
+}
+
+proc row_width {keys} {
+    global device_gap
+    set total [expr {([llength $keys] - 1) * $device_gap}]
+    foreach key $keys {set total [expr {$total + [lindex [device_width $key] 0]}]}
+    return $total
+}
+
+# Metal2 bar inside a device across the stripes of one terminal, out to x
+proc inbar {name terminal yrel xend} {
+    global device
+    set info $device($name)
+    set x0 [dict get $info x]
+    set y [g [expr {[dict get $info y] + $yrel}]]
+    set stripes [dict get $info stripes]
+    set index [expr {$terminal eq "D" ? 0 : 1}]
+    set xs [list $xend]
+    for {set i $index} {$i < [llength $stripes]} {incr i 2} {
+        set x [expr {$x0 + [lindex $stripes $i 0]}]
+        via 1 $x $y
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    hwire metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+    return $y
+}
+
+# Stack of vias from metal2 up to metal5 at a trunk
+proc stack {x y {from 2}} {
+    for {set level $from} {$level <= 4} {incr level} {
+        via $level $x $y
+    }
+}
+
+# Trunks: metal5 columns beside the array, with their y extents
+proc trunk_reach {net y} {
+    global trunk_ys
+    dict lappend trunk_ys $net $y
+}
+
+proc draw_trunks {} {
+    global trunk_ys trunk_x
+    dict for {net ys} $trunk_ys {
+        set ys [lsort -real $ys]
+        vwire metal5 $trunk_x($net) [expr {[lindex $ys 0] - 0.8}] [expr {[lindex $ys end] + 0.8}]
+    }
+}
+
+# Drop a band track to a trunk
+proc to_trunk {band net {key {}}} {
+    global trunk_x
+    if {$key eq {}} {set key $net}
+    set x $trunk_x($key)
+    set y [track_y $band $net]
+    reach $band $net $x
+    stack $x $y
+    trunk_reach $key $y
+}
+
+# Load rows of one side, far row then cascode, stacked from y in the given order
+proc draw_loads {side out cx y order} {
+    global device
+    set x_side xp
+    if {$side eq "n"} {set x_side xn}
+    set bottom $y
+    foreach part $order {
+        if {$part eq "far"} {
+            set y [band ${side}F_b $y [list $x_side vdd $out]]
+            set y [row $side $cx $y {lf lt lq} {load_fix load_trim load_fast}]
+            set y [band ${side}F_a $y {vbp vslow vfast}]
+            foreach name {lf lt lq} drain [list $x_side $x_side $out] gate {vbp vslow vfast} {
+                hook $side$name D ${side}F_b $drain
+                hook $side$name S ${side}F_b vdd
+                hook $side$name G ${side}F_a $gate
+                hook $side$name R ${side}F_b vdd
+            }
+        } else {
+            set y [band ${side}C_b $y {vbpc vdd}]
+            set y [row $side $cx $y {lc} {load_casc}]
+            set y [band ${side}C_a $y [list vbpc $out $x_side]]
+            hook ${side}lc G ${side}C_a vbpc
+            hook ${side}lc GB ${side}C_b vbpc
+            hook ${side}lc R ${side}C_b vdd
+
+            # Alternating gate contacts leave no room under the stripes: bars inside the device
+            set info $device(${side}lc)
+            lassign [dict get $info fixed] fx1 fy1 fx2 fy2
+            set xe [expr {[dict get $info x] + $fx2 + 0.8}]
+            set height [expr {[lindex [dict get $info stripes] 0 2] - [lindex [dict get $info stripes] 0 1]}]
+            set yd [inbar ${side}lc D [expr {$height / 4.0}] $xe]
+            set ys [inbar ${side}lc S [expr {-$height / 4.0}] [expr {$xe + 1.0}]]
+            set column_out [expr {$xe}]
+            set column_x [expr {$xe + 1.0}]
+            via 2 $column_out $yd
+            via 2 $column_x $ys
+            vwire metal3 $column_out $yd [track_y ${side}C_a $out]
+            vwire metal3 $column_x $ys [track_y ${side}C_a $x_side]
+            via 2 $column_out [track_y ${side}C_a $out]
+            via 2 $column_x [track_y ${side}C_a $x_side]
+            reach ${side}C_a $out $column_out
+            reach ${side}C_a $x_side $column_x
+        }
+    }
+
+    # One well over both rows
+    set half [expr {[row_width {load_fix load_trim load_fast}] / 2.0 + 0.8}]
+    rect nwell [expr {$cx - $half}] [expr {$bottom + 0.2}] [expr {$cx + $half}] [expr {$y - 0.2}]
+    return $y
+}
+
+# Common-mode amplifiers and the integrating capacitors, left edge x0, bottom y0
+proc draw_dda {x0 y0} {
+    global device
+
+    # Input pairs and tails
+    set names {fa1 fa2 fb1 fb2 fta ftb sa1 sa2 sb1 sb2 sta stb}
+    set keys {fast_in fast_in fast_in fast_in fast_tail fast_tail slow_in slow_in slow_in slow_in slow_tail slow_tail}
+    set cx [expr {$x0 + 6 + [row_width $keys] / 2.0}]
+    set y [band N_b $y0 {vss fsa fsb ssa ssb fx vfast sx vslow}]
+    set y [row d $cx $y $names $keys]
+    set y [band N_a $y {vbd vcm sensep sensen}]
+    foreach name $names \
+        drain {fx vfast fx vfast fsa fsb sx vslow sx vslow ssa ssb} \
+        gate {sensep vcm sensen vcm vbd vbd sensep vcm sensen vcm vbd vbd} \
+        source {fsa fsa fsb fsb vss vss ssa ssa ssb ssb vss vss} {
+        hook d$name D N_b $drain
+        hook d$name S N_b $source
+        hook d$name G N_a $gate
+        hook d$name R N_b vss
+    }
+
+    # Diode and mirror loads
+    set names {fdx fdy smx smy}
+    set keys {fast_load fast_load slow_load slow_load}
+    set y [expr {$y + 1.0}]
+    set well_bottom $y
+    set y [band P_b $y {vdd fx vfast sx vslow}]
+    set y [row d $cx $y $names $keys]
+    set y [band P_a $y {fx vfast sx}]
+    foreach name $names drain {fx vfast sx vslow} gate {fx vfast sx sx} {
+        hook d$name D P_b $drain
+        hook d$name S P_b vdd
+        hook d$name G P_a $gate
+        hook d$name R P_b vdd
+    }
+    set half [expr {[row_width $keys] / 2.0 + 0.8}]
+    rect nwell [expr {$cx - $half}] [expr {$well_bottom + 0.2}] [expr {$cx + $half}] [expr {$y - 0.2}]
+
+    # Join the bands and reach the trunks
+    column fx [expr {$x0 + 1}] {N_b P_b P_a}
+    column vfast [expr {$x0 + 2}] {N_b P_b P_a}
+    column sx [expr {$x0 + 3}] {N_b P_b P_a}
+    column vslow [expr {$x0 + 4}] {N_b P_b}
+    foreach band {N_b} net {vss} {to_trunk $band $net}
+    to_trunk N_a vcm
+    to_trunk P_b vdd
+    to_trunk P_a vfast
+    to_trunk P_b vslow
+
+    # Port labels of the sense inputs and the tail bias
+    foreach net {sensep sensen vbd} {
+        set ty [track_y N_a $net]
+        set xl [expr {$x0 + 5.0}]
+        reach N_a $net $xl
+        setbox $xl [expr {$ty - 0.15}] [expr {$xl + 0.3}] [expr {$ty + 0.15}]
+        label $net c metal2
+    }
+    draw_tracks
+
+    # Integrating capacitors, lower to vss and upper to vdd
+    set y [expr {$y + 3.0}]
+    foreach name {ci2 ci1} key {cap_down cap_up} top {vslow vdd} bottom {vss vslow} {
+        place $name $key 0 0
+        set info $device($name)
+        lassign [dict get $info fixed] fx1 fy1 fx2 fy2
+        set cxp [g [expr {$x0 + 8 - $fx1}]]
+        set cyp [g [expr {$y - $fy1}]]
+        select cell $name
+        delete
+        place $name $key $cxp $cyp
+        set ymid [g [expr {$cyp + ($fy1 + $fy2) / 4.0}]]
+        set xleft [expr {$cxp + $fx1 + 0.5}]
+        hwire metal4 $ymid $::trunk_x($top) $xleft 1.0
+        via 4 $::trunk_x($top) $ymid
+        trunk_reach $top $ymid
+        lassign [dict get $info contact] kx1 ky1 kx2 ky2
+        set kx [expr {$cxp + ($kx1 + $kx2) / 2.0}]
+        set yabove [expr {$cyp + $fy2 + 1.5}]
+        vwire metal4 $kx [expr {$cyp + $ky2 - 0.5}] [expr {$yabove + 0.5}] 0.6
+        hwire metal4 $yabove $::trunk_x($bottom) [expr {$kx + 0.3}] 1.0
+        via 4 $::trunk_x($bottom) $yabove
+        trunk_reach $bottom $yabove
+        set y [expr {$yabove + 3.0}]
+    }
+    return $y
+}
+
+# Dummy row of shorted devices along the array, tied to vss at a trunk
+proc draw_dummies {p cx y count} {
+    set names {}
+    set keys {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend names dm$i
+        lappend keys dummy
+    }
+    set y [band ${p}b $y {vss}]
+    set y [row $p $cx $y $names $keys]
+    set y [band ${p}a $y {vss}]
+    foreach name $names {
+        hook $p$name D ${p}b vss
+        hook $p$name S ${p}b vss
+        hook $p$name R ${p}b vss
+        hook $p$name G ${p}a vss
+    }
+    to_trunk ${p}b vss
+    to_trunk ${p}a vss
+    draw_tracks
+    return $y
+}
+
+# Draw the core
+
+
+set work [pwd]
+load rufvga_core -silent
+snap internal
+
+# Array geometry: unit width from the switch row and the columns
+set widest [row_width {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}]
+set unit_width [g [expr {$widest + 2 * (1.2 + [llength $unit_left] * $column_pitch)}]]
+set cell_gap 2.0
+set array_width [expr {3 * $unit_width + 2 * $cell_gap}]
+set cx 0.0
+set array_left [expr {$cx - $array_width / 2.0}]
+set array_right [expr {$cx + $array_width / 2.0}]
+
+# Trunk positions beside the array
+set left_trunks {outn_l outp_l inp inn}
+set right_trunks {outp_r outn_r vss vdd vbn vbnc vcm vbp vbpc vslow vfast}
+set index 0
+foreach key $left_trunks {
+    set trunk_x($key) [g [expr {$array_left - 3.0 - $index * 3.4}]]
+    incr index
+}
+set index 0
+foreach key $right_trunks {
+    set trunk_x($key) [g [expr {$array_right + 3.0 + $index * 3.4}]]
+    incr index
+}
+set trunk_ys [dict create]
+set bands [dict create]
+set reaches [dict create]
+
+# Loads of the negative side, cascode row nearest the array
+puts "rufvga_core: loads, negative side"
+set y [draw_loads n outn $cx 0.0 {far casc}]
+column xn [expr {$cx - [row_width {load_fix load_trim load_fast}] / 2.0 - 2.0}] {nF_b nC_a}
+foreach band {nF_b nC_b} {to_trunk $band vdd}
+foreach band {nF_b nC_a} {
+    to_trunk $band outn outn_l
+    to_trunk $band outn outn_r
+}
+foreach band {nC_a nC_b} {to_trunk $band vbpc}
+foreach net {vbp vslow vfast} {to_trunk nF_a $net}
+draw_tracks
+
+# Dummies below the array
+puts "rufvga_core: dummies"
+set y [draw_dummies db $cx [expr {$y + 1.0}] 40]
+
+# Input units about the centre: codes 1, 3, 5 and 7 have their centroid on the load unit
+array set position {
+    0 {0 1} 1 {2 1} 2 {1 0} 3 {1 2} 4 {0 0} 5 {2 2} 6 {2 0} 7 {0 2}
+}
+set shared {vss vbn vbnc outn outp inp inn vcm vdd}
+set y [expr {$y + 1.0}]
+for {set r 0} {$r < 3} {incr r} {
+    puts "rufvga_core: array row $r"
+    set bottom $y
+    set top $y
+    for {set c 0} {$c < 3} {incr c} {
+        set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
+        set unit -1
+        foreach k {0 1 2 3 4 5 6 7} {
+            if {$position($k) eq [list $c $r]} {set unit $k}
+        }
+        if {$unit < 0} {
+            set t [draw_unit ld_ load $ox $bottom]
+            set load_x $ox
+        } else {
+            set t [draw_unit u${unit}_ unit $ox $bottom]
+            set unit_x($unit) $ox
+        }
+        if {$t > $top} {set top $t}
+    }
+
+    # Buses over the row
+    set index 0
+    foreach net [concat $shared {sel0 selb0 sel1 selb1 sel2 selb2}] {
+        set bus_y($net) [g [expr {$bottom + 3.0 + $index * 1.4}]]
+        incr index
+    }
+    foreach net $shared {
+        set xs {}
+        for {set c 0} {$c < 3} {incr c} {
+            set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
+            set pin $net
+            if {$c == 1 && $r == 1} {
+
+                # Load unit: gates crossed onto the outputs
+                if {$net eq "inp" || $net eq "inn" || $net eq "vcm" || $net eq "vdd"} continue
+                if {$net eq "outn"} {lappend xs [unit_column inp $ox]; via 3 [unit_column inp $ox] $bus_y($net)}
+                if {$net eq "outp"} {lappend xs [unit_column inn $ox]; via 3 [unit_column inn $ox] $bus_y($net)}
+            }
+            set x [unit_column $pin $ox]
+            via 3 $x $bus_y($net)
+            lappend xs $x
+        }
+        set keys $net
+        if {$net eq "outp"} {set keys {outp_l outp_r}}
+        if {$net eq "outn"} {set keys {outn_l outn_r}}
+        foreach key $keys {
+            lappend xs $trunk_x($key)
+            via 4 $trunk_x($key) $bus_y($net)
+            trunk_reach $key $bus_y($net)
+        }
+        set xs [lsort -real $xs]
+        hwire metal4 $bus_y($net) [expr {[lindex $xs 0] - 0.8}] [expr {[lindex $xs end] + 0.8}]
+    }
+
+    # Select lines out to the array's edges, labelled there
+    for {set c 0} {$c < 3} {incr c} {
+        set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
+        set unit -1
+        foreach k {0 1 2 3 4 5 6 7} {
+            if {$position($k) eq [list $c $r]} {set unit $k}
+        }
+        if {$unit < 0} continue
+        foreach pin {sel selb} {
+            set yb $bus_y(${pin}$c)
+            set x [unit_column $pin $ox]
+            via 3 $x $yb
+            if {$c < 2} {
+                set xend [expr {$trunk_x(inn) - 3.0}]
+            } else {
+                set xend [expr {$trunk_x(vfast) + 3.0}]
+            }
+            hwire metal4 $yb $x $xend
+            setbox [expr {$xend + 0.3}] [expr {$yb - 0.3}] $xend [expr {$yb + 0.3}]
+            if {$c == 2} {setbox $xend [expr {$yb - 0.3}] [expr {$xend - 0.3}] [expr {$yb + 0.3}]}
+            label ${pin}${unit} c metal4
+        }
+    }
+    set y [expr {$top + 1.0}]
+}
+set array_top $y
+
+# Dummies above the array
+set y [draw_dummies dt $cx $y 40]
+
+# Loads of the positive side, mirrored
+puts "rufvga_core: loads, positive side"
+set y [draw_loads p outp $cx [expr {$y + 1.0}] {casc far}]
+column xp [expr {$cx - [row_width {load_fix load_trim load_fast}] / 2.0 - 2.0}] {pF_b pC_a}
+foreach band {pF_b pC_b} {to_trunk $band vdd}
+foreach band {pF_b pC_a} {
+    to_trunk $band outp outp_l
+    to_trunk $band outp outp_r
+}
+foreach band {pC_a pC_b} {to_trunk $band vbpc}
+foreach net {vbp vslow vfast} {to_trunk pF_a $net}
+draw_tracks
+
+# Common-mode amplifiers beside the right trunks, drawn last
+# They sit above every other block, because their metal4 pads at the trunks would touch the buses
+# that cross the trunks.
+puts "rufvga_core: common-mode amplifiers"
+draw_dda [expr {$trunk_x(vfast) + 4.0}] [expr {$y + 3.0}]
+
+draw_trunks
+
+# Port labels on the trunks
+foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp_r outn_r} {
+    set ys [lsort -real [dict get $trunk_ys $key]]
+    set ym [g [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
+    setbox [expr {$trunk_x($key) - 0.4}] [expr {$ym - 0.4}] [expr {$trunk_x($key) + 0.4}] [expr {$ym + 0.4}]
+    label [lindex [split $key _] 0] c metal5
+}
+
+# Write the layout
+select top cell
+puts "rufvga_core: bounding box [box values]"
+file mkdir $work
+gds write $work/rufvga_core.gds
+puts "rufvga_core: wrote $work/rufvga_core.gds"
+quit -noprompt
