@@ -64,6 +64,11 @@ proc via {level x y} {
     set h [expr {$pad / 2.0}]
     rect $low [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     rect $high [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+
+    # A lone metal3 pad needs 0.24 um2
+    if {$level == 2 || $level == 3} {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
     set h [expr {$cut / 2.0}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
