@@ -431,22 +431,22 @@ proc draw_unit {p kind ox oy} {
         column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
     }
 
-    # Pin columns, the unit's full height
-    column vss [unit_column vss $ox] [list ${p}T_b ${p}R_b ${p}P_b ${p}C_b ${p}S_b] $oy $top
-    column vbn [unit_column vbn $ox] [list ${p}T_a] $oy $top
-    column vbnc [unit_column vbnc $ox] [list ${p}C_a] $oy $top
-    column outn [unit_column outn $ox] [list ${p}C_b] $oy $top
-    column outp [unit_column outp $ox] [list ${p}C_b] $oy $top
+    # Pin columns; the array takes each up or down to its bus
+    column vss [unit_column vss $ox] [list ${p}T_b ${p}R_b ${p}P_b ${p}C_b ${p}S_b]
+    column vbn [unit_column vbn $ox] [list ${p}T_a]
+    column vbnc [unit_column vbnc $ox] [list ${p}C_a]
+    column outn [unit_column outn $ox] [list ${p}C_b]
+    column outp [unit_column outp $ox] [list ${p}C_b]
     if {$kind eq "unit"} {
-        column inp [unit_column inp $ox] [list ${p}S_b] $oy $top
-        column inn [unit_column inn $ox] [list ${p}S_b] $oy $top
-        column vcm [unit_column vcm $ox] [list ${p}S_b] $oy $top
-        column vdd [unit_column vdd $ox] [list ${p}S_b ${p}S_a] $oy $top
-        column sel [unit_column sel $ox] [list ${p}S_a] $oy $top
-        column selb [unit_column selb $ox] [list ${p}S_a] $oy $top
+        column inp [unit_column inp $ox] [list ${p}S_b]
+        column inn [unit_column inn $ox] [list ${p}S_b]
+        column vcm [unit_column vcm $ox] [list ${p}S_b]
+        column vdd [unit_column vdd $ox] [list ${p}S_b ${p}S_a]
+        column sel [unit_column sel $ox] [list ${p}S_a]
+        column selb [unit_column selb $ox] [list ${p}S_a]
     } else {
-        column inp [unit_column inp $ox] [list ${p}S_a] $oy $top
-        column inn [unit_column inn $ox] [list ${p}S_a] $oy $top
+        column inp [unit_column inp $ox] [list ${p}S_a]
+        column inn [unit_column inn $ox] [list ${p}S_a]
     }
     draw_tracks
     return $top
@@ -604,9 +604,9 @@ proc draw_dda {x0 y0} {
     column vfast [expr {$x0 + 2}] {N_b P_b P_a}
     column sx [expr {$x0 + 3}] {N_b P_b P_a}
     column vslow [expr {$x0 + 4}] {N_b P_b}
-    foreach band {N_b} net {vss} {to_trunk $band $net}
-    to_trunk N_a vcm
-    to_trunk P_b vdd
+    to_trunk N_b vss vss_r
+    to_trunk N_a vcm vcm_r
+    to_trunk P_b vdd vdd_r
     to_trunk P_a vfast
     to_trunk P_b vslow
 
@@ -622,7 +622,7 @@ proc draw_dda {x0 y0} {
 
     # Integrating capacitors, lower to vss and upper to vdd
     set y [expr {$y + 3.0}]
-    foreach name {ci2 ci1} key {cap_down cap_up} top {vslow vdd} bottom {vss vslow} {
+    foreach name {ci2 ci1} key {cap_down cap_up} top {vslow vdd_r} bottom {vss_r vslow} {
         place $name $key 0 0
         set info $device($name)
         lassign [dict get $info fixed] fx1 fy1 fx2 fy2
@@ -665,14 +665,25 @@ proc draw_dummies {p cx y count} {
         hook $p$name R ${p}b vss
         hook $p$name G ${p}a vss
     }
-    to_trunk ${p}b vss
-    to_trunk ${p}a vss
+
+    # Take both tracks past the row's end to a metal4 strap, clear of the device contacts
+    global trunk_x
+    lassign [device_width dummy] w h
+    set xr [expr {$cx + [row_width $keys] / 2.0 + 1.5}]
+    foreach band [list ${p}b ${p}a] {
+        set ty [track_y $band vss]
+        reach $band vss $xr
+        via 2 $xr $ty
+        via 3 $xr $ty
+        hwire metal4 $ty $trunk_x(vss) $xr 0.6
+        via 4 $trunk_x(vss) $ty
+        trunk_reach vss $ty
+    }
     draw_tracks
     return $y
 }
 
 # Draw the core
-
 
 set work [pwd]
 load rufvga_core -silent
@@ -687,14 +698,14 @@ set cx 0.0
 set array_left [expr {$cx - $array_width / 2.0}]
 set array_right [expr {$cx + $array_width / 2.0}]
 
-# Trunk positions beside the array
-set left_trunks {outn_l outp_l inp inn}
-set right_trunks {outp_r outn_r vss vdd vbn vbnc vcm vbp vbpc vslow vfast}
-set index 0
-foreach key $left_trunks {
-    set trunk_x($key) [g [expr {$array_left - 3.0 - $index * 3.4}]]
+# Spines over the centre column, mirrored about it, and trunks right of the array
+set spines {outn vdd inn vbn vcm vbnc inp vss outp}
+set index -4
+foreach key $spines {
+    set trunk_x($key) [g [expr {$cx + $index * 3.2}]]
     incr index
 }
+set right_trunks {vss_r vdd_r vcm_r vbp vbpc vslow vfast}
 set index 0
 foreach key $right_trunks {
     set trunk_x($key) [g [expr {$array_right + 3.0 + $index * 3.4}]]
@@ -709,10 +720,7 @@ puts "rufvga_core: loads, negative side"
 set y [draw_loads n outn $cx 0.0 {far casc}]
 column xn [expr {$cx - [row_width {load_fix load_trim load_fast}] / 2.0 - 2.0}] {nF_b nC_a}
 foreach band {nF_b nC_b} {to_trunk $band vdd}
-foreach band {nF_b nC_a} {
-    to_trunk $band outn outn_l
-    to_trunk $band outn outn_r
-}
+foreach band {nF_b nC_a} {to_trunk $band outn}
 foreach band {nC_a nC_b} {to_trunk $band vbpc}
 foreach net {vbp vslow vfast} {to_trunk nF_a $net}
 draw_tracks
@@ -721,92 +729,114 @@ draw_tracks
 puts "rufvga_core: dummies"
 set y [draw_dummies db $cx [expr {$y + 1.0}] 40]
 
+# Straps from the spines to the trunks of the amplifiers
+proc strap {y spine trunk} {
+    global trunk_x
+    hwire metal4 $y $trunk_x($spine) $trunk_x($trunk) 0.6
+    foreach key [list $spine $trunk] {
+        via 4 $trunk_x($key) $y
+        trunk_reach $key $y
+    }
+}
+foreach spine {vss vdd vcm} {
+    set y [expr {$y + 2.0}]
+    strap $y $spine ${spine}_r
+}
+
 # Input units about the centre: codes 1, 3, 5 and 7 have their centroid on the load unit
 array set position {
     0 {0 1} 1 {2 1} 2 {1 0} 3 {1 2} 4 {0 0} 5 {2 2} 6 {2 0} 7 {0 2}
 }
-set shared {vss vbn vbnc outn outp inp inn vcm vdd}
-set y [expr {$y + 1.0}]
+set y [expr {$y + 2.0}]
 for {set r 0} {$r < 3} {incr r} {
     puts "rufvga_core: array row $r"
     set bottom $y
     set top $y
     for {set c 0} {$c < 3} {incr c} {
-        set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
-        set unit -1
+        set ox($c) [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
+        set unit($c) -1
         foreach k {0 1 2 3 4 5 6 7} {
-            if {$position($k) eq [list $c $r]} {set unit $k}
+            if {$position($k) eq [list $c $r]} {set unit($c) $k}
         }
-        if {$unit < 0} {
-            set t [draw_unit ld_ load $ox $bottom]
-            set load_x $ox
+        if {$unit($c) < 0} {
+            set prefix($c) ld_
+            set t [draw_unit ld_ load $ox($c) $bottom]
         } else {
-            set t [draw_unit u${unit}_ unit $ox $bottom]
-            set unit_x($unit) $ox
+            set prefix($c) u$unit($c)_
+            set t [draw_unit u$unit($c)_ unit $ox($c) $bottom]
         }
         if {$t > $top} {set top $t}
     }
 
-    # Buses over the row
+    # Buses over the row, each beside its own band; the outputs have vss between them
+    set p $prefix(0)
+    foreach net {vbn outn vss outp vbnc} band {T_a C_b C_b C_b C_a} {
+        set bus_y($net) [g [expr {[track_y $p$band $net] + 0.35}]]
+        set bus_band($net) $band
+    }
     set index 0
-    foreach net [concat $shared {sel0 selb0 sel1 selb1 sel2 selb2}] {
-        set bus_y($net) [g [expr {$bottom + 3.0 + $index * 1.4}]]
+    foreach net {inp vcm vdd inn} {
+        set bus_y($net) [g [expr {[dict get $bands ${p}S_b vss] + 0.35 + $index * 1.4}]]
+        set bus_band($net) S_b
         incr index
     }
-    foreach net $shared {
-        set xs {}
+    set index 0
+    foreach net {sel0 selb0 sel1 selb1 sel2 selb2} {
+        set bus_y($net) [g [expr {[track_y ${p}S_a sel] + 0.35 + $index * 1.4}]]
+        incr index
+    }
+    foreach net {vss vbn vbnc outn outp inp inn vcm vdd} {
+        set xs [list $trunk_x($net)]
         for {set c 0} {$c < 3} {incr c} {
-            set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
             set pin $net
-            if {$c == 1 && $r == 1} {
+            set band $prefix($c)$bus_band($net)
 
-                # Load unit: gates crossed onto the outputs
-                if {$net eq "inp" || $net eq "inn" || $net eq "vcm" || $net eq "vdd"} continue
-                if {$net eq "outn"} {lappend xs [unit_column inp $ox]; via 3 [unit_column inp $ox] $bus_y($net)}
-                if {$net eq "outp"} {lappend xs [unit_column inn $ox]; via 3 [unit_column inn $ox] $bus_y($net)}
+            # Load unit: gates crossed onto the outputs
+            if {$prefix($c) eq "ld_"} {
+                if {$net in {inp inn vcm vdd}} continue
+                if {$net eq "outn"} {set pin inp; set band ld_S_a}
+                if {$net eq "outp"} {set pin inn; set band ld_S_a}
+                if {$net in {outn outp}} {
+                    set x [unit_column $pin $ox($c)]
+                    vwire metal3 $x [track_y $band $pin] $bus_y($net)
+                    via 3 $x $bus_y($net)
+                    lappend xs $x
+                    set pin $net
+                    set band $prefix($c)$bus_band($net)
+                }
             }
-            set x [unit_column $pin $ox]
+            set x [unit_column $pin $ox($c)]
+            vwire metal3 $x [track_y $band $pin] $bus_y($net)
             via 3 $x $bus_y($net)
             lappend xs $x
         }
-        set keys $net
-        if {$net eq "outp"} {set keys {outp_l outp_r}}
-        if {$net eq "outn"} {set keys {outn_l outn_r}}
-        foreach key $keys {
-            lappend xs $trunk_x($key)
-            via 4 $trunk_x($key) $bus_y($net)
-            trunk_reach $key $bus_y($net)
-        }
+        via 4 $trunk_x($net) $bus_y($net)
+        trunk_reach $net $bus_y($net)
         set xs [lsort -real $xs]
-        hwire metal4 $bus_y($net) [expr {[lindex $xs 0] - 0.8}] [expr {[lindex $xs end] + 0.8}]
+        hwire metal4 $bus_y($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
     }
 
     # Select lines out to the array's edges, labelled there
     for {set c 0} {$c < 3} {incr c} {
-        set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
-        set unit -1
-        foreach k {0 1 2 3 4 5 6 7} {
-            if {$position($k) eq [list $c $r]} {set unit $k}
-        }
-        if {$unit < 0} continue
+        if {$unit($c) < 0} continue
         foreach pin {sel selb} {
             set yb $bus_y(${pin}$c)
-            set x [unit_column $pin $ox]
+            set x [unit_column $pin $ox($c)]
+            vwire metal3 $x [track_y $prefix($c)S_a $pin] $yb
             via 3 $x $yb
             if {$c < 2} {
-                set xend [expr {$trunk_x(inn) - 3.0}]
+                set xend [expr {$array_left - 2.0}]
+                setbox $xend [expr {$yb - 0.3}] [expr {$xend + 0.3}] [expr {$yb + 0.3}]
             } else {
-                set xend [expr {$trunk_x(vfast) + 3.0}]
+                set xend [expr {$array_right + 1.0}]
+                setbox [expr {$xend - 0.3}] [expr {$yb - 0.3}] $xend [expr {$yb + 0.3}]
             }
             hwire metal4 $yb $x $xend
-            setbox [expr {$xend + 0.3}] [expr {$yb - 0.3}] $xend [expr {$yb + 0.3}]
-            if {$c == 2} {setbox $xend [expr {$yb - 0.3}] [expr {$xend - 0.3}] [expr {$yb + 0.3}]}
-            label ${pin}${unit} c metal4
+            label ${pin}$unit($c) c metal4
         }
     }
-    set y [expr {$top + 1.0}]
+    set y [expr {$top + 8.0}]
 }
-set array_top $y
 
 # Dummies above the array
 set y [draw_dummies dt $cx $y 40]
@@ -816,34 +846,30 @@ puts "rufvga_core: loads, positive side"
 set y [draw_loads p outp $cx [expr {$y + 1.0}] {casc far}]
 column xp [expr {$cx - [row_width {load_fix load_trim load_fast}] / 2.0 - 2.0}] {pF_b pC_a}
 foreach band {pF_b pC_b} {to_trunk $band vdd}
-foreach band {pF_b pC_a} {
-    to_trunk $band outp outp_l
-    to_trunk $band outp outp_r
-}
+foreach band {pF_b pC_a} {to_trunk $band outp}
 foreach band {pC_a pC_b} {to_trunk $band vbpc}
 foreach net {vbp vslow vfast} {to_trunk pF_a $net}
 draw_tracks
 
 # Common-mode amplifiers beside the right trunks, drawn last
-# They sit above every other block, because their metal4 pads at the trunks would touch the buses
-# that cross the trunks.
+# They sit above every other block, because their metal4 pads at the trunks would touch the
+# straps and buses that cross the trunks.
 puts "rufvga_core: common-mode amplifiers"
 draw_dda [expr {$trunk_x(vfast) + 4.0}] [expr {$y + 3.0}]
 
 draw_trunks
 
-# Port labels on the trunks
-foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp_r outn_r} {
+# Port labels on the spines and trunks
+foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp outn} {
     set ys [lsort -real [dict get $trunk_ys $key]]
     set ym [g [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
     setbox [expr {$trunk_x($key) - 0.4}] [expr {$ym - 0.4}] [expr {$trunk_x($key) + 0.4}] [expr {$ym + 0.4}]
-    label [lindex [split $key _] 0] c metal5
+    label $key c metal5
 }
 
 # Write the layout
 select top cell
 puts "rufvga_core: bounding box [box values]"
-file mkdir $work
 gds write $work/rufvga_core.gds
 puts "rufvga_core: wrote $work/rufvga_core.gds"
 quit -noprompt
