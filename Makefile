@@ -3,8 +3,11 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 CORNER   ?= tt
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps rtl logic test whole signoff plots netlists clean
+.PHONY: all deps rtl logic test whole signoff plots netlists layout layout-png clean
 
 all: rtl
 
@@ -43,6 +46,26 @@ plots: deps rtl
 # Regenerate the netlists that a script writes
 netlists:
 	$(PYTHON) cells/rufvga_trim.py cells/rufvga_trim.spice
+
+# Drawn core from the kit's device generators in Magic
+# Magic goes on after an error in its script, so a missing GDS is the failure.
+layout: build/layout/rufvga_core.gds
+
+build/layout/rufvga_core.gds: layout/rufvga_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/rufvga_core.tcl </dev/null >magic.log 2>&1 \
+		|| (tail -20 magic.log; false)
+	grep "^rufvga_core:" $(dir $@)magic.log
+	test -s $@ || (tail -20 $(dir $@)magic.log; false)
+
+# Datasheet picture of the drawn core
+layout-png: doc/rufvga_core_layout.png
+
+doc/rufvga_core_layout.png: build/layout/rufvga_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

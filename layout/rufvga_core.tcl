@@ -748,6 +748,7 @@ array set position {
     0 {0 1} 1 {2 1} 2 {1 0} 3 {1 2} 4 {0 0} 5 {2 2} 6 {2 0} 7 {0 2}
 }
 set y [expr {$y + 2.0}]
+set array_bottom $y
 for {set r 0} {$r < 3} {incr r} {
     puts "rufvga_core: array row $r"
     set bottom $y
@@ -852,10 +853,9 @@ foreach net {vbp vslow vfast} {to_trunk pF_a $net}
 draw_tracks
 
 # Common-mode amplifiers beside the right trunks, drawn last
-# They sit above every other block, because their metal4 pads at the trunks would touch the
-# straps and buses that cross the trunks.
+# Their metal4 pads at the trunks must stay clear of the straps at the foot of the array.
 puts "rufvga_core: common-mode amplifiers"
-draw_dda [expr {$trunk_x(vfast) + 4.0}] [expr {$y + 3.0}]
+draw_dda [expr {$trunk_x(vfast) + 4.0}] [expr {$array_bottom + 10.0}]
 
 draw_trunks
 
