@@ -53,17 +53,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Square via with its metal pads
+# Via with its metal pads, width and height of each
+# The metal2 pads are exactly as tall as a track, so that pads and tracks leave no notches.
 proc via {level x y} {
     switch $level {
-        1 {set cut 0.26; set pad 0.32; set low metal1; set high metal2; set type via1}
-        2 {set cut 0.28; set pad 0.40; set low metal2; set high metal3; set type via2}
-        3 {set cut 0.32; set pad 0.40; set low metal3; set high metal4; set type via3}
-        4 {set cut 1.18; set pad 1.60; set low metal4; set high metal5; set type via4}
+        1 {set cut 0.26; set low {metal1 0.26 0.32}; set high {metal2 0.32 0.30}; set type via1}
+        2 {set cut 0.28; set low {metal2 0.40 0.30}; set high {metal3 0.40 0.40}; set type via2}
+        3 {set cut 0.32; set low {metal3 0.40 0.40}; set high {metal4 0.40 0.40}; set type via3}
+        4 {set cut 1.18; set low {metal4 1.60 1.60}; set high {metal5 1.60 1.60}; set type via4}
     }
-    set h [expr {$pad / 2.0}]
-    rect $low [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $high [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    foreach pad [list $low $high] {
+        lassign $pad layer w h
+        rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
 
     # A lone metal3 pad needs 0.24 um2
     if {$level == 2 || $level == 3} {
@@ -478,14 +480,7 @@ proc inbar {name terminal yrel xend} {
     return $y
 }
 
-# Stack of vias from metal2 up to metal5 at a trunk
-proc stack {x y {from 2}} {
-    for {set level $from} {$level <= 4} {incr level} {
-        via $level $x $y
-    }
-}
-
-# Trunks: metal5 columns beside the array, with their y extents
+# Trunks: long metal3 columns in the gaps of the array and beside it, with their y extents
 proc trunk_reach {net y} {
     global trunk_ys
     dict lappend trunk_ys $net $y
@@ -495,7 +490,7 @@ proc draw_trunks {} {
     global trunk_ys trunk_x
     dict for {net ys} $trunk_ys {
         set ys [lsort -real $ys]
-        vwire metal5 $trunk_x($net) [expr {[lindex $ys 0] - 0.8}] [expr {[lindex $ys end] + 0.8}]
+        vwire metal3 $trunk_x($net) [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}]
     }
 }
 
@@ -506,7 +501,7 @@ proc to_trunk {band net {key {}}} {
     set x $trunk_x($key)
     set y [track_y $band $net]
     reach $band $net $x
-    stack $x $y
+    via 2 $x $y
     trunk_reach $key $y
 }
 
@@ -634,14 +629,14 @@ proc draw_dda {x0 y0} {
         set ymid [g [expr {$cyp + ($fy1 + $fy2) / 4.0}]]
         set xleft [expr {$cxp + $fx1 + 0.5}]
         hwire metal4 $ymid $::trunk_x($top) $xleft 1.0
-        via 4 $::trunk_x($top) $ymid
+        via 3 $::trunk_x($top) $ymid
         trunk_reach $top $ymid
         lassign [dict get $info contact] kx1 ky1 kx2 ky2
         set kx [expr {$cxp + ($kx1 + $kx2) / 2.0}]
         set yabove [expr {$cyp + $fy2 + 1.5}]
         vwire metal4 $kx [expr {$cyp + $ky2 - 0.5}] [expr {$yabove + 0.5}] 0.6
         hwire metal4 $yabove $::trunk_x($bottom) [expr {$kx + 0.3}] 1.0
-        via 4 $::trunk_x($bottom) $yabove
+        via 3 $::trunk_x($bottom) $yabove
         trunk_reach $bottom $yabove
         set y [expr {$yabove + 3.0}]
     }
@@ -665,20 +660,8 @@ proc draw_dummies {p cx y count} {
         hook $p$name R ${p}b vss
         hook $p$name G ${p}a vss
     }
-
-    # Take both tracks past the row's end to a metal4 strap, clear of the device contacts
-    global trunk_x
-    lassign [device_width dummy] w h
-    set xr [expr {$cx + [row_width $keys] / 2.0 + 1.5}]
-    foreach band [list ${p}b ${p}a] {
-        set ty [track_y $band vss]
-        reach $band vss $xr
-        via 2 $xr $ty
-        via 3 $xr $ty
-        hwire metal4 $ty $trunk_x(vss) $xr 0.6
-        via 4 $trunk_x(vss) $ty
-        trunk_reach vss $ty
-    }
+    to_trunk ${p}b vss
+    to_trunk ${p}a vss
     draw_tracks
     return $y
 }
@@ -692,23 +675,24 @@ snap internal
 # Array geometry: unit width from the switch row and the columns
 set widest [row_width {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}]
 set unit_width [g [expr {$widest + 2 * (1.2 + [llength $unit_left] * $column_pitch)}]]
-set cell_gap 2.0
+set cell_gap 6.0
 set array_width [expr {3 * $unit_width + 2 * $cell_gap}]
 set cx 0.0
 set array_left [expr {$cx - $array_width / 2.0}]
 set array_right [expr {$cx + $array_width / 2.0}]
 
-# Spines over the centre column, mirrored about it, and trunks right of the array
-set spines {outn vdd inn vbn vcm vbnc inp vss outp}
-set index -4
-foreach key $spines {
-    set trunk_x($key) [g [expr {$cx + $index * 3.2}]]
+# Trunks in the two gaps of the array, mirrored about the centre, and beside it
+set index 0
+foreach left {outn vss inn vbn vdd} right {outp vcm inp vbnc {}} {
+    set offset [expr {$unit_width / 2.0 + 1.0 + $index}]
+    set trunk_x($left) [g [expr {$cx - $offset}]]
+    if {$right ne {}} {set trunk_x($right) [g [expr {$cx + $offset}]]}
     incr index
 }
 set right_trunks {vss_r vdd_r vcm_r vbp vbpc vslow vfast}
 set index 0
 foreach key $right_trunks {
-    set trunk_x($key) [g [expr {$array_right + 3.0 + $index * 3.4}]]
+    set trunk_x($key) [g [expr {$array_right + 2.0 + $index * 1.2}]]
     incr index
 }
 set trunk_ys [dict create]
@@ -732,9 +716,9 @@ set y [draw_dummies db $cx [expr {$y + 1.0}] 40]
 # Straps from the spines to the trunks of the amplifiers
 proc strap {y spine trunk} {
     global trunk_x
-    hwire metal4 $y $trunk_x($spine) $trunk_x($trunk) 0.6
+    hwire metal4 $y $trunk_x($spine) $trunk_x($trunk) 0.4
     foreach key [list $spine $trunk] {
-        via 4 $trunk_x($key) $y
+        via 3 $trunk_x($key) $y
         trunk_reach $key $y
     }
 }
@@ -811,7 +795,7 @@ for {set r 0} {$r < 3} {incr r} {
             via 3 $x $bus_y($net)
             lappend xs $x
         }
-        via 4 $trunk_x($net) $bus_y($net)
+        via 3 $trunk_x($net) $bus_y($net)
         trunk_reach $net $bus_y($net)
         set xs [lsort -real $xs]
         hwire metal4 $bus_y($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
@@ -863,8 +847,8 @@ draw_trunks
 foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp outn} {
     set ys [lsort -real [dict get $trunk_ys $key]]
     set ym [g [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
-    setbox [expr {$trunk_x($key) - 0.4}] [expr {$ym - 0.4}] [expr {$trunk_x($key) + 0.4}] [expr {$ym + 0.4}]
-    label $key c metal5
+    setbox [expr {$trunk_x($key) - 0.15}] [expr {$ym - 0.15}] [expr {$trunk_x($key) + 0.15}] [expr {$ym + 0.15}]
+    label $key c metal3
 }
 
 # Write the layout
