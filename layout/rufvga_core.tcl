@@ -29,6 +29,9 @@ array set size {
 lassign $size(pair) kind width length fingers
 set size(pair_finger) [list $kind [expr {$width / double($fingers)}] $length 1]
 
+# Share of each source and drain stripe that carries metal1, in percent
+set stripe_metal 40
+
 # Routing pitches in um
 set track_pitch 0.7
 set column_pitch 1.0
@@ -123,20 +126,29 @@ proc read_device {def} {
         }
     }
 
-    # Sort the contacts into stripes, top and bottom contacts
+    # Stripes from the diffusion contacts, gate contacts above or below them
     set stripes {}
     set top {}
     set bottom {}
     foreach {layer x1 y1 x2 y2} $rects {
-        if {$layer ne "viali"} continue
-        if {$x1 <= $ring_left + 0.001} continue
-        set x [expr {($x1 + $x2) / 2.0}]
-        if {$y1 < 0 && $y2 > 0} {
-            lappend stripes [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
-        } elseif {$y1 >= 0} {
-            lappend top [list $x [expr {($y1 + $y2) / 2.0}] [expr {$y2 + 0.06}]]
-        } else {
-            lappend bottom [list $x [expr {($y1 + $y2) / 2.0}] [expr {$y1 - 0.06}]]
+        if {$layer eq "ndiffc" || $layer eq "pdiffc"} {
+            lappend stripes [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
+        }
+    }
+    if {[llength $stripes] > 0} {
+        set middle [expr {([lindex $stripes 0 1] + [lindex $stripes 0 2]) / 2.0}]
+        foreach {layer x1 y1 x2 y2} $rects {
+            if {$layer ne "polycont"} continue
+            set contact [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            if {$y1 > $middle} {lappend top $contact} else {lappend bottom $contact}
+        }
+    } else {
+
+        # Resistor ends
+        foreach {layer x1 y1 x2 y2} $rects {
+            if {$layer ne "viali" || $x1 <= $ring_left + 0.001} continue
+            set contact [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            if {$y1 >= 0} {lappend top $contact} else {lappend bottom $contact}
         }
     }
     set stripes [lsort -real -index 0 $stripes]
@@ -156,15 +168,24 @@ proc read_device {def} {
 # Place a device from the kit's generator, centred on x y
 set device_cache [dict create]
 proc place {name key x y} {
-    global size device_cache device
+    global size device_cache device stripe_metal
     set entry $size($key)
     set kind [lindex $entry 0]
     switch $kind {
         nfet - pfet {
             lassign $entry kind width length fingers
             set finger [expr {$width / double($fingers)}]
-            set params [list w $finger l $length nf $fingers botc 0 viagl 100]
-            if {$length < 0.26 && $fingers > 1} {set params [list w $finger l $length nf $fingers viagl 100]}
+            # Metal1 only on the lower part of each stripe, where the wires leave: full stripes
+            # couple drain to source along every finger
+            set cover 100
+            if {$finger >= 2.0} {set cover +$stripe_metal}
+            set params [list w $finger l $length nf $fingers botc 0 viagl 100 \
+                viasrc $cover viadrn $cover]
+
+            # Short fingers take gate contacts on both ends, so their wires run inside the device
+            if {$length < 0.26 && $fingers > 1} {
+                set params [list w $finger l $length nf $fingers viagl 100]
+            }
             set type sky130_fd_pr__${kind}_01v8
         }
         res_1p41 - res_0p35 {
@@ -247,7 +268,7 @@ proc hook {name terminal band net} {
         D - S {
             for {set i $index} {$i < [llength $stripes]} {incr i 2} {
                 lassign [lindex $stripes $i] x y1 y2
-                lappend points [expr {$x0 + $x}] [expr {$y0 + $y1}]
+                lappend points [expr {$x0 + $x}] [expr {$y0 + $y1 + min(0.3, ($y2 - $y1) / 2.0)}]
             }
         }
         G - A {
