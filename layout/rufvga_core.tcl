@@ -365,9 +365,10 @@ proc draw_unit {p kind ox oy} {
     set y [band ${p}T_b $oy {vss s1 s2}]
     set y [row $p $ox $y {t1 t2} {tail tail}]
     set y [band ${p}T_a $y {vbn}]
+    # The node that must stay small takes the inner, shared stripes
     foreach name {t1 t2} side {s1 s2} {
-        hook $p$name D ${p}T_b $side
-        hook $p$name S ${p}T_b vss
+        hook $p$name S ${p}T_b $side
+        hook $p$name D ${p}T_b vss
         hook $p$name R ${p}T_b vss
         hook $p$name G ${p}T_a vbn
     }
@@ -398,8 +399,8 @@ proc draw_unit {p kind ox oy} {
     set y [row $p $ox $y {c1 c2} {cascode cascode}]
     set y [band ${p}C_a $y {vbnc}]
     foreach name {c1 c2} out {outn outp} side {d1 d2} {
-        hook $p$name D ${p}C_b $out
-        hook $p$name S ${p}C_b $side
+        hook $p$name S ${p}C_b $out
+        hook $p$name D ${p}C_b $side
         hook $p$name R ${p}C_b vss
         hook $p$name G ${p}C_a vbnc
     }
@@ -538,8 +539,8 @@ proc draw_loads {side out cx y order} {
             set y [row $side $cx $y {lf lt lq} {load_fix load_trim load_fast}]
             set y [band ${side}F_a $y {vbp vslow vfast}]
             foreach name {lf lt lq} drain [list $x_side $x_side $out] gate {vbp vslow vfast} {
-                hook $side$name D ${side}F_b $drain
-                hook $side$name S ${side}F_b vdd
+                hook $side$name S ${side}F_b $drain
+                hook $side$name D ${side}F_b vdd
                 hook $side$name G ${side}F_a $gate
                 hook $side$name R ${side}F_b vdd
             }
@@ -556,8 +557,8 @@ proc draw_loads {side out cx y order} {
             lassign [dict get $info fixed] fx1 fy1 fx2 fy2
             set xe [expr {[dict get $info x] + $fx2 + 0.8}]
             set height [expr {[lindex [dict get $info stripes] 0 2] - [lindex [dict get $info stripes] 0 1]}]
-            set yd [inbar ${side}lc D [expr {$height / 4.0}] $xe]
-            set ys [inbar ${side}lc S [expr {-$height / 4.0}] [expr {$xe + 1.0}]]
+            set yd [inbar ${side}lc S [expr {$height / 4.0}] $xe]
+            set ys [inbar ${side}lc D [expr {-$height / 4.0}] [expr {$xe + 1.0}]]
             set column_out [expr {$xe}]
             set column_x [expr {$xe + 1.0}]
             via 2 $column_out $yd
