@@ -182,9 +182,10 @@ proc place {name key x y} {
             set params [list w $finger l $length nf $fingers botc 0 viagl 100 \
                 viasrc $cover viadrn $cover]
 
-            # Short fingers take gate contacts on both ends, so their wires run inside the device
+            # Short fingers take gate contacts on both ends, so their wires run inside the device:
+            # sources carry metal1 on the upper half and drains on the lower half
             if {$length < 0.26 && $fingers > 1} {
-                set params [list w $finger l $length nf $fingers viagl 100]
+                set params [list w $finger l $length nf $fingers viagl 100 viasrc -45 viadrn +45]
             }
             set type sky130_fd_pr__${kind}_01v8
         }
@@ -697,7 +698,7 @@ snap internal
 # Array geometry: unit width from the switch row and the columns
 set widest [row_width {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}]
 set unit_width [g [expr {$widest + 2 * (1.2 + [llength $unit_left] * $column_pitch)}]]
-set cell_gap 6.0
+set cell_gap 10.0
 set array_width [expr {3 * $unit_width + 2 * $cell_gap}]
 set cx 0.0
 set array_left [expr {$cx - $array_width / 2.0}]
@@ -705,8 +706,8 @@ set array_right [expr {$cx + $array_width / 2.0}]
 
 # Trunks in the two gaps of the array, mirrored about the centre, and beside it
 set index 0
-foreach left {outn vss inn vbn vdd} right {outp vcm inp vbnc {}} {
-    set offset [expr {$unit_width / 2.0 + 1.0 + $index}]
+foreach left {outn vbn inn vdd vss} right {outp vbnc inp vcm {}} {
+    set offset [expr {$unit_width / 2.0 + 1.0 + 2.0 * $index}]
     set trunk_x($left) [g [expr {$cx - $offset}]]
     if {$right ne {}} {set trunk_x($right) [g [expr {$cx + $offset}]]}
     incr index
@@ -775,16 +776,19 @@ for {set r 0} {$r < 3} {incr r} {
         if {$t > $top} {set top $t}
     }
 
-    # Buses over the row, each beside its own band; the outputs have vss between them
+    # Buses over the row, each beside its own band; the outputs have vss between them, and
+    # the inputs are kept apart from each other and from vbnc
     set p $prefix(0)
     foreach net {vbn outn vss outp vbnc} band {T_a C_b C_b C_b C_a} {
         set bus_y($net) [g [expr {[track_y $p$band $net] + 0.35}]]
         set bus_band($net) $band
     }
     set index 0
-    foreach net {inp vcm vdd inn} {
-        set bus_y($net) [g [expr {[dict get $bands ${p}S_b vss] + 0.35 + $index * 1.4}]]
-        set bus_band($net) S_b
+    foreach net {vdd inp {} inn vcm} {
+        if {$net ne {}} {
+            set bus_y($net) [g [expr {[dict get $bands ${p}S_b vss] + 0.35 + $index * 1.4}]]
+            set bus_band($net) S_b
+        }
         incr index
     }
     set index 0
