@@ -54,7 +54,7 @@ layout: build/layout/rufvga_core.gds
 build/layout/rufvga_core.gds: layout/rufvga_core.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	cd $(dir $@) && $(MAGIC) -dnull -noconsole \
+	cd $(dir $@) && PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/rufvga_core.tcl </dev/null >magic.log 2>&1 \
 		|| (tail -20 magic.log; false)
