@@ -667,7 +667,7 @@ proc draw_dda {x0 y0} {
 }
 
 # Dummy row of shorted devices along the array, tied to vss at a trunk
-proc draw_dummies {p cx y count} {
+proc draw_dummies {p cx y count {column {}}} {
     set names {}
     set keys {}
     for {set i 0} {$i < $count} {incr i} {
@@ -683,8 +683,13 @@ proc draw_dummies {p cx y count} {
         hook $p$name R ${p}b vss
         hook $p$name G ${p}a vss
     }
-    to_trunk ${p}b vss
-    to_trunk ${p}a vss
+    if {$column eq {}} {
+        to_trunk ${p}b vss
+        to_trunk ${p}a vss
+    } else {
+        reach ${p}b vss $column
+        reach ${p}a vss $column
+    }
     draw_tracks
     return $y
 }
@@ -715,7 +720,7 @@ foreach left {outn vbn inn vdd vss} right {outp vbnc inp vcm {}} {
 set right_trunks {vss_r vdd_r vcm_r vbp vbpc vslow vfast}
 set index 0
 foreach key $right_trunks {
-    set trunk_x($key) [g [expr {$array_right + 2.0 + $index * 1.2}]]
+    set trunk_x($key) [g [expr {$array_right + 9.0 + $index * 1.2}]]
     incr index
 }
 set trunk_ys [dict create]
@@ -734,7 +739,9 @@ draw_tracks
 
 # Dummies below the array
 puts "rufvga_core: dummies"
-set y [draw_dummies db $cx [expr {$y + 1.0}] 40]
+lassign [device_width dummy] dummy_width dummy_height
+set dummy_count [expr {int(ceil(($array_width + 16.0) / ($dummy_width + $device_gap)))}]
+set y [draw_dummies db $cx [expr {$y + 1.0}] $dummy_count]
 
 # Straps from the spines to the trunks of the amplifiers
 proc strap {y spine trunk} {
@@ -850,7 +857,26 @@ for {set r 0} {$r < 3} {incr r} {
 }
 
 # Dummies above the array
-set y [draw_dummies dt $cx $y 40]
+set array_top $y
+set y [draw_dummies dt $cx $y $dummy_count]
+
+# Dummies up both sides of the array, one a row, each side on its own vss column
+puts "rufvga_core: side dummies"
+foreach side {l r} sign {-1 1} {
+    set xd [expr {$cx + $sign * ($array_width / 2.0 + 3.5)}]
+    set xcol [expr {$cx + $sign * ($array_width / 2.0 + 6.5)}]
+    set yd [expr {$array_bottom + 1.0}]
+    set column_bands {dbb dba dtb dta}
+    set k 0
+    while {$yd + 8.0 < $array_top} {
+        set yd [draw_dummies s$side${k}_ $xd $yd 1 $xcol]
+        lappend column_bands s$side${k}_b s$side${k}_a
+        incr k
+    }
+    foreach band {dbb dba dtb dta} {reach $band vss $cx}
+    column vss $xcol $column_bands
+}
+draw_tracks
 
 # Loads of the positive side, mirrored
 puts "rufvga_core: loads, positive side"
