@@ -1,7 +1,7 @@
 # rufvga core layout
 
-# Device sizes, as in the schematics: total width, length, fingers
-# The pair is drawn one finger a device so that the two halves interleave.
+# Device sizes, as in the schematics: MOS total width, length and fingers, resistor length,
+# MIM width and length. The pair is drawn one finger a device so that its halves interleave.
 array set size {
     pair      {nfet 12   0.18 4}
     tail      {nfet 24   0.5  4}
@@ -63,7 +63,6 @@ proc via {level x y} {
         1 {set cut 0.26; set low {metal1 0.26 0.32}; set high {metal2 0.32 0.30}; set type via1}
         2 {set cut 0.28; set low {metal2 0.40 0.30}; set high {metal3 0.40 0.40}; set type via2}
         3 {set cut 0.32; set low {metal3 0.40 0.40}; set high {metal4 0.40 0.40}; set type via3}
-        4 {set cut 1.18; set low {metal4 1.60 1.60}; set high {metal5 1.60 1.60}; set type via4}
     }
     foreach pad [list $low $high] {
         lassign $pad layer w h
@@ -79,7 +78,7 @@ proc via {level x y} {
 }
 
 # Wire widths by layer
-array set wire_width {metal1 0.23 metal2 0.3 metal3 0.4 metal4 0.6 metal5 1.6}
+array set wire_width {metal1 0.23 metal2 0.3 metal3 0.4 metal4 0.6}
 
 proc hwire {layer y x1 x2 {width {}}} {
     global wire_width
@@ -155,8 +154,7 @@ proc read_device {def} {
     set top [lsort -real -index 0 $top]
     set bottom [lsort -real -index 0 $bottom]
 
-    # Plates of a MIM capacitor
-    set plate {}
+    # Bottom plate contact of a MIM capacitor
     set contact {}
     foreach {layer x1 y1 x2 y2} $rects {
         if {$layer eq "via3"} {set contact [list $x1 $y1 $x2 $y2]}
@@ -175,6 +173,7 @@ proc place {name key x y} {
         nfet - pfet {
             lassign $entry kind width length fingers
             set finger [expr {$width / double($fingers)}]
+
             # Metal1 only on the lower part of each stripe, where the wires leave: full stripes
             # couple drain to source along every finger
             set cover 100
@@ -261,10 +260,7 @@ proc hook {name terminal band net} {
     set ty [track_y $band $net]
     set points {}
     set stripes [dict get $info stripes]
-    switch $terminal {
-        D {set index 0}
-        S {set index 1}
-    }
+    set index [expr {$terminal eq "S" ? 1 : 0}]
     switch $terminal {
         D - S {
             for {set i $index} {$i < [llength $stripes]} {incr i 2} {
@@ -366,6 +362,7 @@ proc draw_unit {p kind ox oy} {
     set y [band ${p}T_b $oy {vss s1 s2}]
     set y [row $p $ox $y {t1 t2} {tail tail}]
     set y [band ${p}T_a $y {vbn}]
+
     # The node that must stay small takes the inner, shared stripes
     foreach name {t1 t2} side {s1 s2} {
         hook $p$name S ${p}T_b $side
@@ -411,7 +408,6 @@ proc draw_unit {p kind ox oy} {
         set y [band ${p}S_b $y {vss inp vcm gp vdd gn inn}]
         set names {snp snq spp spq spr spn snr snn}
         set keys {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}
-        set ybottom $y
         set y [row $p $ox $y $names $keys]
         set y [band ${p}S_a $y {sel selb vdd}]
         foreach name $names input {inp vcm inp vcm vcm inn vcm inn} \
@@ -448,13 +444,8 @@ proc draw_unit {p kind ox oy} {
     column s2 [unit_column s2 $ox] [list ${p}T_b ${p}R_b ${p}P_b]
     column d1 [unit_column d1 $ox] [list ${p}P_b ${p}C_b]
     column d2 [unit_column d2 $ox] [list ${p}P_b ${p}C_b]
-    if {$kind eq "unit"} {
-        column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
-        column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
-    } else {
-        column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
-        column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
-    }
+    column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
+    column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
 
     # Pin columns; the array takes each up or down to its bus
     column vss [unit_column vss $ox] [list ${p}T_b ${p}R_b ${p}P_b ${p}C_b ${p}S_b]
@@ -531,15 +522,15 @@ proc to_trunk {band net {key {}}} {
 # Load rows of one side, far row then cascode, stacked from y in the given order
 proc draw_loads {side out cx y order} {
     global device
-    set x_side xp
-    if {$side eq "n"} {set x_side xn}
+    set inner xp
+    if {$side eq "n"} {set inner xn}
     set bottom $y
     foreach part $order {
         if {$part eq "far"} {
-            set y [band ${side}F_b $y [list $x_side vdd $out]]
+            set y [band ${side}F_b $y [list $inner vdd $out]]
             set y [row $side $cx $y {lf lt lq} {load_fix load_trim load_fast}]
             set y [band ${side}F_a $y {vbp vslow vfast}]
-            foreach name {lf lt lq} drain [list $x_side $x_side $out] gate {vbp vslow vfast} {
+            foreach name {lf lt lq} drain [list $inner $inner $out] gate {vbp vslow vfast} {
                 hook $side$name S ${side}F_b $drain
                 hook $side$name D ${side}F_b vdd
                 hook $side$name G ${side}F_a $gate
@@ -548,7 +539,7 @@ proc draw_loads {side out cx y order} {
         } else {
             set y [band ${side}C_b $y {vbpc vdd}]
             set y [row $side $cx $y {lc} {load_casc}]
-            set y [band ${side}C_a $y [list vbpc $out $x_side]]
+            set y [band ${side}C_a $y [list vbpc $out $inner]]
             hook ${side}lc G ${side}C_a vbpc
             hook ${side}lc GB ${side}C_b vbpc
             hook ${side}lc R ${side}C_b vdd
@@ -558,18 +549,18 @@ proc draw_loads {side out cx y order} {
             lassign [dict get $info fixed] fx1 fy1 fx2 fy2
             set xe [expr {[dict get $info x] + $fx2 + 0.8}]
             set height [expr {[lindex [dict get $info stripes] 0 2] - [lindex [dict get $info stripes] 0 1]}]
-            set yd [inbar ${side}lc S [expr {$height / 4.0}] $xe]
-            set ys [inbar ${side}lc D [expr {-$height / 4.0}] [expr {$xe + 1.0}]]
-            set column_out [expr {$xe}]
-            set column_x [expr {$xe + 1.0}]
-            via 2 $column_out $yd
-            via 2 $column_x $ys
-            vwire metal3 $column_out $yd [track_y ${side}C_a $out]
-            vwire metal3 $column_x $ys [track_y ${side}C_a $x_side]
+            set y_out [inbar ${side}lc S [expr {$height / 4.0}] $xe]
+            set y_inner [inbar ${side}lc D [expr {-$height / 4.0}] [expr {$xe + 1.0}]]
+            set column_out $xe
+            set column_inner [expr {$xe + 1.0}]
+            via 2 $column_out $y_out
+            via 2 $column_inner $y_inner
+            vwire metal3 $column_out $y_out [track_y ${side}C_a $out]
+            vwire metal3 $column_inner $y_inner [track_y ${side}C_a $inner]
             via 2 $column_out [track_y ${side}C_a $out]
-            via 2 $column_x [track_y ${side}C_a $x_side]
+            via 2 $column_inner [track_y ${side}C_a $inner]
             reach ${side}C_a $out $column_out
-            reach ${side}C_a $x_side $column_x
+            reach ${side}C_a $inner $column_inner
         }
     }
 
@@ -641,13 +632,11 @@ proc draw_dda {x0 y0} {
     # Integrating capacitors, lower to vss and upper to vdd
     set y [expr {$y + 3.0}]
     foreach name {ci2 ci1} key {cap_down cap_up} top {vslow vdd_r} bottom {vss_r vslow} {
-        place $name $key 0 0
-        set info $device($name)
+        device_width $key
+        set info $device(probe_$key)
         lassign [dict get $info fixed] fx1 fy1 fx2 fy2
         set cxp [g [expr {$x0 + 8 - $fx1}]]
         set cyp [g [expr {$y - $fy1}]]
-        select cell $name
-        delete
         place $name $key $cxp $cyp
         set ymid [g [expr {$cyp + ($fy1 + $fy2) / 4.0}]]
         set xleft [expr {$cxp + $fx1 + 0.5}]
