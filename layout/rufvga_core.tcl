@@ -182,8 +182,9 @@ proc place {name key x y} {
                 viasrc $cover viadrn $cover]
 
             # Short fingers take gate contacts on both ends, so their wires run inside the device:
-            # sources carry metal1 on the upper half and drains on the lower half
-            if {$length < 0.26 && $fingers > 1} {
+            # sources carry metal1 on the upper half and drains on the lower half. The load
+            # cascode is always drawn so, whatever its length.
+            if {$key eq "load_casc" || ($length < 0.26 && $fingers > 1)} {
                 set params [list w $finger l $length nf $fingers viagl 100 viasrc -45 viadrn +45]
             }
             set type sky130_fd_pr__${kind}_01v8
