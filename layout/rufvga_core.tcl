@@ -359,10 +359,10 @@ proc unit_column {net ox} {
 proc draw_unit {p kind ox oy} {
     global device
 
-    # Tails
+    # Tails with the source resistor between them
     set y [band ${p}T_b $oy {vss s1 s2}]
-    set y [row $p $ox $y {t1 t2} {tail tail}]
-    set y [band ${p}T_a $y {vbn}]
+    set y [row $p $ox $y {t1 rs t2} {tail rs tail}]
+    set y [band ${p}T_a $y {vbn s1}]
 
     # The node that must stay small takes the inner, shared stripes
     foreach name {t1 t2} side {s1 s2} {
@@ -372,13 +372,9 @@ proc draw_unit {p kind ox oy} {
         hook $p$name G ${p}T_a vbn
     }
 
-    # Source resistor
-    set y [band ${p}R_b $y {s2 vss}]
-    set y [row $p $ox $y {rs} {rs}]
-    set y [band ${p}R_a $y {s1}]
-    hook ${p}rs A ${p}R_a s1
-    hook ${p}rs B ${p}R_b s2
-    hook ${p}rs R ${p}R_b vss
+    hook ${p}rs A ${p}T_a s1
+    hook ${p}rs B ${p}T_b s2
+    hook ${p}rs R ${p}T_b vss
 
     # Pair, one finger a device, interleaved ABBAABBA
     set y [band ${p}P_b $y {s1 d1 vss d2 s2}]
@@ -441,15 +437,15 @@ proc draw_unit {p kind ox oy} {
     set top $y
 
     # Internal columns
-    column s1 [unit_column s1 $ox] [list ${p}T_b ${p}R_a ${p}P_b]
-    column s2 [unit_column s2 $ox] [list ${p}T_b ${p}R_b ${p}P_b]
+    column s1 [unit_column s1 $ox] [list ${p}T_b ${p}T_a ${p}P_b]
+    column s2 [unit_column s2 $ox] [list ${p}T_b ${p}P_b]
     column d1 [unit_column d1 $ox] [list ${p}P_b ${p}C_b]
     column d2 [unit_column d2 $ox] [list ${p}P_b ${p}C_b]
     column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
     column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
 
     # Pin columns; the array takes each up or down to its bus
-    column vss [unit_column vss $ox] [list ${p}T_b ${p}R_b ${p}P_b ${p}C_b ${p}S_b]
+    column vss [unit_column vss $ox] [list ${p}T_b ${p}P_b ${p}C_b ${p}S_b]
     column vbn [unit_column vbn $ox] [list ${p}T_a]
     column vbnc [unit_column vbnc $ox] [list ${p}C_a]
     column outn [unit_column outn $ox] [list ${p}C_b]
@@ -790,7 +786,7 @@ for {set r 0} {$r < 3} {incr r} {
     }
     set index 0
     foreach net {sel0 selb0 sel1 selb1 sel2 selb2} {
-        set bus_y($net) [g [expr {[track_y ${p}S_a sel] + 0.35 + $index * 1.4}]]
+        set bus_y($net) [g [expr {[track_y ${p}S_a sel] + 0.35 + $index * 0.7}]]
         incr index
     }
     foreach net {vss vbn vbnc outn outp inp inn vcm vdd} {
@@ -834,16 +830,16 @@ for {set r 0} {$r < 3} {incr r} {
             via 3 $x $yb
             if {$c < 2} {
                 set xend [expr {$array_left - 2.0}]
-                setbox $xend [expr {$yb - 0.3}] [expr {$xend + 0.3}] [expr {$yb + 0.3}]
+                setbox $xend [expr {$yb - 0.15}] [expr {$xend + 0.3}] [expr {$yb + 0.15}]
             } else {
                 set xend [expr {$array_right + 1.0}]
-                setbox [expr {$xend - 0.3}] [expr {$yb - 0.3}] $xend [expr {$yb + 0.3}]
+                setbox [expr {$xend - 0.3}] [expr {$yb - 0.15}] $xend [expr {$yb + 0.15}]
             }
-            hwire metal4 $yb $x $xend
+            hwire metal4 $yb $x $xend 0.3
             label ${pin}$unit($c) c metal4
         }
     }
-    set y [expr {$top + 8.0}]
+    set y [expr {$top + 4.5}]
 }
 
 # Dummies above the array
