@@ -341,7 +341,7 @@ proc row {prefix x y names keys} {
 }
 
 # Column positions of a unit, from its left and right edges
-set unit_left  {vss vbn outn inp vcm sel vdd s1 d1 gp}
+set unit_left  {vbn vss outn inp vcm sel vdd s1 d1 gp}
 set unit_right {vbnc selb inn outp gn d2 s2}
 set unit_width 0
 
@@ -525,7 +525,16 @@ proc draw_loads {side out cx y order} {
     foreach part $order {
         if {$part eq "far"} {
             set y [band ${side}F_b $y [list $inner vdd $out]]
-            set y [row $side $cx $y {lf lt lq} {load_fix load_trim load_fast}]
+
+            # The negative side is the positive one turned about the centre, so that each fast
+            # load sits beside its own output trunk
+            set names {lf lt lq}
+            set keys {load_fix load_trim load_fast}
+            if {$side eq "n"} {
+                set names [lreverse $names]
+                set keys [lreverse $keys]
+            }
+            set y [row $side $cx $y $names $keys]
             set y [band ${side}F_a $y {vbp vslow vfast}]
             foreach name {lf lt lq} drain [list $inner $inner $out] gate {vbp vslow vfast} {
                 hook $side$name S ${side}F_b $drain
@@ -716,7 +725,7 @@ set reaches [dict create]
 # Loads of the negative side, cascode row nearest the array
 puts "rufvga_core: loads, negative side"
 set y [draw_loads n outn $cx 0.0 {far casc}]
-column xn [expr {$cx - [row_width {load_fix load_trim load_fast}] / 2.0 - 2.0}] {nF_b nC_a}
+column xn [expr {$cx + [row_width {load_fix load_trim load_fast}] / 2.0 + 2.0}] {nF_b nC_a}
 foreach band {nF_b nC_b} {to_trunk $band vdd}
 foreach band {nF_b nC_a} {to_trunk $band outn}
 foreach band {nC_a nC_b} {to_trunk $band vbpc}
