@@ -738,18 +738,18 @@ lassign [device_width dummy] dummy_width dummy_height
 set dummy_count [expr {int(ceil(($array_width + 16.0) / ($dummy_width + $device_gap)))}]
 set y [draw_dummies db $cx [expr {$y + 1.0}] $dummy_count]
 
-# Straps from the spines to the trunks of the amplifiers
-proc strap {y spine trunk} {
+# Strap the array's supply and vcm trunks to those of the amplifiers
+proc strap {y from to} {
     global trunk_x
-    hwire metal4 $y $trunk_x($spine) $trunk_x($trunk) 0.4
-    foreach key [list $spine $trunk] {
+    hwire metal4 $y $trunk_x($from) $trunk_x($to) 0.4
+    foreach key [list $from $to] {
         via 3 $trunk_x($key) $y
         trunk_reach $key $y
     }
 }
-foreach spine {vss vdd vcm} {
+foreach net {vss vdd vcm} {
     set y [expr {$y + 2.0}]
-    strap $y $spine ${spine}_r
+    strap $y $net ${net}_r
 }
 
 # Input units about the centre: codes 1, 3, 5 and 7 have their centroid on the load unit
@@ -884,13 +884,13 @@ foreach net {vbp vslow vfast} {to_trunk pF_a $net}
 draw_tracks
 
 # Common-mode amplifiers beside the right trunks, drawn last
-# Their metal4 pads at the trunks must stay clear of the straps at the foot of the array.
+# The capacitor wires cross the trunks in metal4, so the block stays above the straps.
 puts "rufvga_core: common-mode amplifiers"
 draw_dda [expr {$trunk_x(vfast) + 4.0}] [expr {$array_bottom + 10.0}]
 
 draw_trunks
 
-# Port labels on the spines and trunks
+# Label the ports on their trunks
 foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp outn} {
     set ys [lsort -real [dict get $trunk_ys $key]]
     set ym [g [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
