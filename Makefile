@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all deps rtl logic test whole signoff plots netlists clean
+.PHONY: all deps rtl logic test whole signoff plots netlists clean crossings crossings-table late-clock late-clock-table
 
 all: rtl
 
@@ -43,6 +43,39 @@ plots: deps rtl
 # Regenerate the netlists that a script writes
 netlists:
 	$(PYTHON) cells/rufvga_trim.py cells/rufvga_trim.spice
+
+# Crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS       = ff_hot_lv ss_cold_hv ss_hot_lrc ff_cold_hrc
+CROSSING_BENCHES = ac hd3 noise cmfb startup cal
+
+crossings: deps rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 5 -j 2 \
+	    --out build/crossings/$$corner || echo "signoff sim at $$corner exited non-zero"; \
+	done
+	$(MAKE) crossings-table
+
+crossings-table:
+	$(PYTHON) sweeps/spec_table.py --title "Crossings" $(addprefix build/crossings/,$(CROSSINGS)) \
+	  --output build/crossings/table.md
+
+# Calibration with the clock starting 500 ns after rst_n, outside CI
+LATE_CORNERS = tt ss_hot ss_cold ff_cold
+
+late-clock: deps rtl
+	mkdir -p build/late_clock
+	for corner in $(LATE_CORNERS); do \
+	  echo "late clock at $$corner"; \
+	  signoff sim sweeps/late_clock.toml cal_late --corner $$corner -j 2 \
+	    --out build/late_clock/$$corner || echo "signoff sim at $$corner exited non-zero"; \
+	done
+	$(MAKE) late-clock-table
+
+late-clock-table:
+	$(PYTHON) sweeps/spec_table.py --title "Late clock" $(addprefix build/late_clock/,$(LATE_CORNERS)) \
+	  --output build/late_clock/table.md
 
 clean:
 	rm -rf build

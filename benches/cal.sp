@@ -17,13 +17,17 @@ vvcm vcmsrc 0 pwl(0 0 100n 1.1)
 vrst rst_n 0 pwl(0 0 200n 0 200.1n {vdd})
 
 * 50 MHz clock through 50 Ohm, stopped low after calibration
-vclk clksrc 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 85)
+* A late-clock run raises clock_start, and every time after the start of the clock moves with it.
+.param clock_start=10n
+.param late={clock_start-10n}
+.csparam late={late}
+vclk clksrc 0 pulse(0 {vdd} {clock_start} 100p 100p 9.9n 20n 85)
 rclk clksrc clk 50
 
 * gain code k in the slot from 1.75 us + k*50 ns
-vgain2 gain2 0 pwl(0 0 1950.0n 0 1950.1n {vdd})
-vgain1 gain1 0 pwl(0 0 1850.0n 0 1850.1n {vdd} 1950.0n {vdd} 1950.1n 0 2050.0n 0 2050.1n {vdd})
-vgain0 gain0 0 pwl(0 0 1800.0n 0 1800.1n {vdd} 1850.0n {vdd} 1850.1n 0 1900.0n 0 1900.1n {vdd} 1950.0n {vdd} 1950.1n 0 2000.0n 0 2000.1n {vdd} 2050.0n {vdd} 2050.1n 0 2100.0n 0 2100.1n {vdd})
+vgain2 gain2 0 pwl(0 0 1950.0n 0 1950.1n {vdd}) td={late}
+vgain1 gain1 0 pwl(0 0 1850.0n 0 1850.1n {vdd} 1950.0n {vdd} 1950.1n 0 2050.0n 0 2050.1n {vdd}) td={late}
+vgain0 gain0 0 pwl(0 0 1800.0n 0 1800.1n {vdd} 1850.0n {vdd} 1850.1n 0 1900.0n 0 1900.1n {vdd} 1950.0n {vdd} 1950.1n 0 2000.0n 0 2000.1n {vdd} 2050.0n {vdd} 2050.1n 0 2100.0n 0 2100.1n {vdd}) td={late}
 
 * inputs shorted to vcm through the source resistance
 rip vcmsrc inp 100
@@ -34,22 +38,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 0.1n 2.15u 0 0.2n
+let tstop = 2.15u + late
+tran 0.1n $&tstop 0 0.2n
 
 * calibration result
 meas tran tcal when v(cal_done)=0.9 rise=1
 let cal_done_ns = tcal*1e9
 echo cal_done_ns = $&cal_done_ns
+let tread = 1.7u + late
 let trim_code = 0
 foreach bit 5 4 3 2 1 0
-  meas tran trim_level find v(trim{$bit}) at=1.7u
+  meas tran trim_level find v(trim{$bit}) at=$&tread
   let trim_code = trim_code*2 + (trim_level gt 0.9)
 end
 echo trim_code = $&trim_code
 
 * output common mode after calibration
-meas tran vocm_cal avg v(outp) from=2.1u to=2.15u
-meas tran vocm_caln avg v(outn) from=2.1u to=2.15u
+let tcm = 2.1u + late
+meas tran vocm_cal avg v(outp) from=$&tcm to=$&tstop
+meas tran vocm_caln avg v(outn) from=$&tcm to=$&tstop
 let vocm_v = (vocm_cal + vocm_caln)/2
 echo vocm_v = $&vocm_v
 

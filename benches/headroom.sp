@@ -1,4 +1,5 @@
 * rufvga headroom at code 0, full swing
+* The headroom command bench writes this deck with the corner's header and the schematics ahead of it.
 
 .include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
@@ -22,8 +23,6 @@ rin sin inn 100
 
 .control
 set num_threads=1
-let worst = 10
-set worstdev = none
 
 * both signs of the swing
 foreach swing 0.15 -0.15
@@ -31,36 +30,28 @@ foreach swing 0.15 -0.15
   reset
   op
 
-  * units: pair, tails and cascodes must be saturated
-  foreach unit xgm.xu0 xgm.xu1 xgm.xu2 xgm.xu3 xgm.xu4 xgm.xu5 xgm.xu6 xgm.xu7 xload
+  * input units and the load unit: pair, tails and cascodes
+  foreach unit xgm.xu0.xgm xgm.xu1.xgm xgm.xu2.xgm xgm.xu3.xgm xgm.xu4.xgm xgm.xu5.xgm xgm.xu6.xgm xgm.xu7.xgm xload.xgm
     foreach dev xm1 xm2 xt1 xt2 xc1 xc2
-      let margin = abs(@m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-      if margin < worst
-        let worst = margin
-        set worstdev = "xcore.{$unit}.{$dev} at {$swing}"
-      end
+      let vds = @m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+      let vdsat = @m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      echo probe $swing xcore.{$unit}.{$dev} $&vds $&vdsat
     end
   end
 
-  * loads and DDAs
+  * PMOS loads and DDA loads
   foreach dev xlfp xlfn xltp xltn xlcp xlcn xlqp xlqn xfdx xfdy xsmx xsmy
-    let margin = abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < worst
-      let worst = margin
-      set worstdev = "xcore.xcm.{$dev} at {$swing}"
-    end
+    let vds = @m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__pfet_01v8[vds]
+    let vdsat = @m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+    echo probe $swing xcore.xcm.{$dev} $&vds $&vdsat
   end
+
+  * DDA pairs and tails
   foreach dev xfa1 xfa2 xfb1 xfb2 xfta xftb xsa1 xsa2 xsb1 xsb2 xsta xstb
-    let margin = abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < worst
-      let worst = margin
-      set worstdev = "xcore.xcm.{$dev} at {$swing}"
-    end
+    let vds = @m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat = @m.xdut.xcore.xcm.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    echo probe $swing xcore.xcm.{$dev} $&vds $&vdsat
   end
 end
-
-let headroom_mv = worst*1000
-echo worst device $worstdev
-echo headroom_mv = $&headroom_mv
 .endc
 .end

@@ -1,0 +1,90 @@
+"""Tables of several signoff sim runs."""
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from sweeps.spec_table import TableError, build, read_table
+
+HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+          "|---|---|---|---|---|---|---|---|\n")
+
+
+def run_folder(base, name, rows, netlist="schematic"):
+    """A signoff sim --out folder with a spec table and values."""
+    spec = base / name / "spec"
+    spec.mkdir(parents=True)
+    spec.joinpath("table.md").write_text(HEADER + "".join(
+        f"| {about} | {limit} | {worst} | {unit} | {name} | {worst} | {worst} | {status} |\n"
+        for about, limit, worst, unit, status in rows))
+    spec.joinpath("values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"r,{name},{row[2]},{row[3]},{netlist}\n" for row in rows))
+    return base / name
+
+
+def test_known_answer(tmp_path):
+    print("joining two corners, one with a miss")
+    first = run_folder(tmp_path, "hot", [
+        ("HD3 at 300 mVppd output", "at most -35", "-40.1", "dBc", "met on the schematic"),
+        ("gain at code 0, low side", "at least -1.0", "-0.4", "dB", "met on the schematic"),
+        ("gain at code 0, high side", "at most 1.0", "-0.4", "dB", "met on the schematic")])
+    second = run_folder(tmp_path, "cold", [
+        ("HD3 at 300 mVppd output", "at most -35", "-33.9", "dBc", "missed on the schematic"),
+        ("gain at code 0, low side", "at least -1.0", "-1.2", "dB", "missed on the schematic"),
+        ("gain at code 0, high side", "at most 1.0", "-1.2", "dB", "met on the schematic")])
+    text, failures = build([first, second], "Crossings")
+    lines = text.splitlines()
+    assert "schematic" in lines[0]
+    assert lines[2] == "| Row | Limit | Unit | hot | cold |"
+    assert "| HD3 at 300 mVppd output | at most -35 | dBc | -40.1 met | -33.9 missed |" in lines
+    assert "| gain at code 0 | -1.0 to 1.0 | dB | -0.4 met | -1.2 missed |" in lines
+    assert failures == 2
+
+
+def test_run_without_table_is_a_miss(tmp_path):
+    print("keeping a run that left no table as a column of misses")
+    good = run_folder(tmp_path, "good", [("noise", "at most 12", "9.0", "nV/rtHz", "met on the schematic")])
+    (tmp_path / "crashed").mkdir()
+    text, failures = build([good, tmp_path / "crashed"], "Crossings")
+    assert "| noise | at most 12 | nV/rtHz | 9.0 met | not run |" in text
+    assert failures == 1
+
+
+def test_not_measured_counts(tmp_path):
+    run = run_folder(tmp_path, "tt", [("noise", "at most 12", "", "nV/rtHz", "not measured")])
+    text, failures = build([run], "Runs")
+    assert "not measured" in text
+    assert failures == 1
+
+
+@pytest.mark.parametrize("content, reason", [
+    ("", "no rows"),
+    ("| Row | Limit |\n|---|---|\n| a | b |\n", "unexpected header"),
+    (HEADER.splitlines()[0] + "\nrule\n| a |\n", "not a table rule"),
+    (HEADER + "| a | b | c |\n", "3 cells"),
+    (HEADER + "a | b | c | d | e | f | g | h\n", "not a table row"),
+])
+def test_garbled_table_fails(tmp_path, content, reason):
+    print(f"expecting a failure on: {reason}")
+    path = tmp_path / "table.md"
+    path.write_text(content)
+    with pytest.raises(TableError, match=reason):
+        read_table(path)
+
+
+def test_command_fails_with_no_runs(tmp_path):
+    completed = subprocess.run([sys.executable, str(ROOT / "sweeps" / "spec_table.py"), str(tmp_path / "a")],
+                               cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+
+
+def test_command_writes_table_with_misses(tmp_path):
+    run = run_folder(tmp_path, "cold", [("hd3", "at most -35", "-33.9", "dBc", "missed on the schematic")])
+    output = tmp_path / "table.md"
+    completed = subprocess.run([sys.executable, str(ROOT / "sweeps" / "spec_table.py"), str(run),
+                                "--output", str(output)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert "-33.9 missed" in output.read_text()
