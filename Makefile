@@ -53,13 +53,20 @@ crossings: deps rtl
 	for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
 	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 5 -j 2 \
-	    --out build/crossings/$$corner || echo "signoff sim at $$corner exited non-zero"; \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+	    || echo "signoff sim at $$corner exited non-zero" >> build/crossings/$$corner.log; \
+	  cat build/crossings/$$corner.log; \
 	done
 	$(MAKE) crossings-table
 
+# The rows judge the nominal run; a failed mismatch run of another bench is listed below the table
 crossings-table:
 	$(PYTHON) sweeps/spec_table.py --title "Crossings" $(addprefix build/crossings/,$(CROSSINGS)) \
-	  --output build/crossings/table.md
+	  --omit "at code [0-6] after calibration" --output build/crossings/table.md; \
+	status=$$?; \
+	grep -h -e "runs failed" -e "exited non-zero" $(addsuffix .log,$(addprefix build/crossings/,$(CROSSINGS))) \
+	  | sed 's/^/- /' | tee -a build/crossings/table.md; \
+	exit $$status
 
 # Calibration with the clock starting 500 ns after rst_n, outside CI
 LATE_CORNERS = tt ss_hot ss_cold ff_cold
@@ -69,13 +76,19 @@ late-clock: deps rtl
 	for corner in $(LATE_CORNERS); do \
 	  echo "late clock at $$corner"; \
 	  signoff sim sweeps/late_clock.toml cal_late --corner $$corner -j 2 \
-	    --out build/late_clock/$$corner || echo "signoff sim at $$corner exited non-zero"; \
+	    --out build/late_clock/$$corner > build/late_clock/$$corner.log 2>&1 \
+	    || echo "signoff sim at $$corner exited non-zero" >> build/late_clock/$$corner.log; \
+	  cat build/late_clock/$$corner.log; \
 	done
 	$(MAKE) late-clock-table
 
 late-clock-table:
 	$(PYTHON) sweeps/spec_table.py --title "Late clock" $(addprefix build/late_clock/,$(LATE_CORNERS)) \
-	  --output build/late_clock/table.md
+	  --output build/late_clock/table.md; \
+	status=$$?; \
+	grep -h -e "runs failed" -e "exited non-zero" $(addsuffix .log,$(addprefix build/late_clock/,$(LATE_CORNERS))) \
+	  | sed 's/^/- /' | tee -a build/late_clock/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build

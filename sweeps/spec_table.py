@@ -54,16 +54,24 @@ def read_netlists(path):
 
 
 def outcome(status):
-    """met, missed, printed or the status as signoff gave it."""
-    for word in ("met", "missed", "printed"):
-        if status == word or status.startswith(word + " "):
-            return word
-    return status
+    """met, missed or printed, marked (stretch) where signoff says so, else signoff's own words."""
+    words = {"met": "met", "missed": "missed", "measured": "printed", "printed": "printed"}
+    first = status.split()[0] if status.split() else ""
+    if first not in words:
+        return status
+    stretch = "(stretch)" in status and words[first] != "printed"
+    return words[first] + (" (stretch)" if stretch else "")
+
+
+def gates(status):
+    """Whether a cell counts against the run: anything but met, printed or a stretch row."""
+    word = outcome(status)
+    return not (word in ("met", "printed") or word.endswith("(stretch)"))
 
 
 def cell(row):
     value = row["Worst"]
-    if row["Least"] and row["Greatest"] and row["Least"] != row["Greatest"]:
+    if row["Limit"] in ("", "no limit") and row["Least"] and row["Least"] != row["Greatest"]:
         value = f"{row['Least']} to {row['Greatest']}"
     return f"{value} {outcome(row['Status'])}".strip()
 
@@ -86,12 +94,13 @@ def merge_sides(rows):
         limits = [part for part in (first["Limit"], row["Limit"]) if part]
         text = " to ".join(part.split()[-1] for part in limits) if len(limits) == 2 else first["Limit"]
         first["Limit"] = text
-        if outcome(first["Status"]) == "met":
+        if gates(row["Status"]):
             first["Status"] = row["Status"]
+            first["Worst"] = row["Worst"]
     return [merged[name] for name in order]
 
 
-def build(runs, title):
+def build(runs, title, omit=None):
     """Markdown table and the count of cells that are not met or printed."""
     columns = []
     netlists = set()
@@ -113,11 +122,17 @@ def build(runs, title):
     names = []
     for _, rows in columns:
         names += [name for name in rows if name not in names]
+
+    # Leave out printed rows only, so that no miss is hidden
+    if omit:
+        printed = {name for _, rows in columns for name, row in rows.items()
+                   if row["Limit"] in ("", "no limit")}
+        names = [name for name in names if not (name in printed and re.search(omit, name))]
     if not names:
         raise TableError("no run left a table")
 
-    lines = [f"{title}: figures from the {', '.join(sorted(netlists)) or 'unknown netlist'}, "
-             "worst over the samples at each corner.", ""]
+    lines = [f"{title}: figures from the {', '.join(sorted(netlists)) or 'unknown netlist'}. "
+             "A row with mismatch samples gives its worst seed at each corner.", ""]
     lines.append("| Row | Limit | Unit | " + " | ".join(name for name, _ in columns) + " |")
     lines.append("|---|---|---|" + "---|" * len(columns))
     failures = 0
@@ -130,7 +145,7 @@ def build(runs, title):
                 failures += 1
                 continue
             cells.append(cell(rows[name]))
-            if outcome(rows[name]["Status"]) not in ("met", "printed"):
+            if gates(rows[name]["Status"]):
                 failures += 1
         lines.append(f"| {name} | {first['Limit']} | {first['Unit']} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n", failures
@@ -141,9 +156,10 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="signoff sim --out folders, one a column")
     parser.add_argument("--title", default="Runs")
     parser.add_argument("--output", type=Path)
+    parser.add_argument("--omit", help="leave out the rows whose name matches this pattern")
     arguments = parser.parse_args(argv)
     try:
-        text, failures = build(arguments.runs, arguments.title)
+        text, failures = build(arguments.runs, arguments.title, arguments.omit)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -88,3 +88,37 @@ def test_command_writes_table_with_misses(tmp_path):
                                 "--output", str(output)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert completed.returncode == 1
     assert "-33.9 missed" in output.read_text()
+
+
+def test_stretch_and_printed_rows_do_not_count(tmp_path):
+    print("reading a stretch miss and a printed row")
+    run = run_folder(tmp_path, "hot", [
+        ("bandwidth (stretch)", "at least 500", "350", "MHz", "missed on the schematic (stretch)"),
+        ("offset before calibration", "no limit", "2.0", "mV", "measured on the schematic (stretch)")])
+    text, failures = build([run], "Crossings")
+    assert "| bandwidth (stretch) | at least 500 | MHz | 350 missed (stretch) |" in text
+    assert "| offset before calibration | no limit | mV | 2.0 printed |" in text
+    assert failures == 0
+
+
+def test_omit_leaves_rows_with_limits(tmp_path):
+    print("omitting by pattern, which never hides a row with a limit")
+    run = run_folder(tmp_path, "hot", [
+        ("offset at code 0", "no limit", "5.0", "mV", "measured on the schematic (stretch)"),
+        ("offset at code 7", "at most 1.5", "1.7", "mV", "missed on the schematic")])
+    text, failures = build([run], "Crossings", omit="offset at code")
+    assert "offset at code 0" not in text
+    assert "| offset at code 7 | at most 1.5 | mV | 1.7 missed |" in text
+    assert failures == 1
+
+
+def test_high_side_miss_shows_its_value(tmp_path):
+    run = tmp_path / "cold" / "spec"
+    run.mkdir(parents=True)
+    run.joinpath("table.md").write_text(
+        HEADER + "| gain, low side | at least 17 | 17.5 | dB | cold | 17.5 | 19.5 | met on the schematic |\n"
+        "| gain, high side | at most 19 | 19.5 | dB | cold | 17.5 | 19.5 | missed on the schematic |\n")
+    run.joinpath("values.csv").write_text("row,where,value,unit,netlist\n")
+    text, failures = build([tmp_path / "cold"], "Runs")
+    assert "| gain | 17 to 19 | dB | 19.5 missed |" in text
+    assert failures == 1
