@@ -66,6 +66,8 @@ def outcome(status):
 def gates(status):
     """Whether a cell counts against the run: anything but met, printed or a stretch row."""
     word = outcome(status)
+    if word.split()[0] not in ("met", "missed", "printed"):
+        return True
     return not (word in ("met", "printed") or word.endswith("(stretch)"))
 
 
@@ -131,8 +133,8 @@ def build(runs, title, omit=None):
     if not names:
         raise TableError("no run left a table")
 
-    lines = [f"{title}: figures from the {', '.join(sorted(netlists)) or 'unknown netlist'}. "
-             "A row with mismatch samples gives its worst seed at each corner.", ""]
+    source = f"figures from the {', '.join(sorted(netlists))}" if netlists else "no figure was measured"
+    lines = [f"{title}: {source}. A row with mismatch samples gives its worst seed at each corner.", ""]
     lines.append("| Row | Limit | Unit | " + " | ".join(name for name, _ in columns) + " |")
     lines.append("|---|---|---|" + "---|" * len(columns))
     failures = 0

@@ -122,3 +122,11 @@ def test_high_side_miss_shows_its_value(tmp_path):
     text, failures = build([tmp_path / "cold"], "Runs")
     assert "| gain | 17 to 19 | dB | 19.5 missed |" in text
     assert failures == 1
+
+
+def test_stretch_row_not_measured_counts(tmp_path):
+    print("counting a stretch row that gave no value")
+    run = run_folder(tmp_path, "tt", [("cal_done", "no limit", "", "ns", "not measured (stretch)")])
+    text, failures = build([run], "Late clock")
+    assert "no figure was measured" in text
+    assert failures == 1
