@@ -127,6 +127,7 @@ def test_high_side_miss_shows_its_value(tmp_path):
 def test_stretch_row_not_measured_counts(tmp_path):
     print("counting a stretch row that gave no value")
     run = run_folder(tmp_path, "tt", [("cal_done", "no limit", "", "ns", "not measured (stretch)")])
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     text, failures = build([run], "Late clock")
     assert "no figure was measured" in text
     assert failures == 1
