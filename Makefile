@@ -7,7 +7,7 @@ MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps rtl logic test whole signoff plots netlists layout layout-png clean
+.PHONY: all deps rtl logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
 
 all: rtl
 
@@ -30,14 +30,14 @@ test: deps rtl
 	$(PYTHON) tb/run_logic.py
 
 # Whole-circuit bench at one corner, gain at every code
-whole: deps rtl
+whole: deps rtl layout
 	signoff sim signoff/rufvga.toml whole --corner $(CORNER)
 
-signoff: deps rtl
+signoff: deps rtl layout
 	signoff run signoff/rufvga.toml
 
 # Datasheet plots from fresh runs at typical
-plots: deps rtl
+plots: deps rtl layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	signoff sim signoff/rufvga.toml ac --corner tt
 	signoff sim signoff/rufvga.toml whole --corner tt
@@ -66,6 +66,52 @@ layout-png: doc/rufvga_core_layout.png
 
 doc/rufvga_core_layout.png: build/layout/rufvga_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# Crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS       = ff_hot_lv ss_cold_hv ss_hot_lrc ff_cold_hrc
+CROSSING_BENCHES = ac hd3 noise cmfb startup cal
+
+crossings: deps rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 5 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+	    || echo "signoff sim at $$corner exited non-zero" >> build/crossings/$$corner.log; \
+	  cat build/crossings/$$corner.log; \
+	done
+	$(MAKE) crossings-table
+
+# The rows judge the nominal run; a failed mismatch run of another bench is listed below the table
+crossings-table:
+	$(PYTHON) sweeps/spec_table.py --title "Crossings" $(addprefix build/crossings/,$(CROSSINGS)) \
+	  --omit "at code [0-6] after calibration" --output build/crossings/table.md; \
+	status=$$?; \
+	grep -h -e "runs failed" -e "exited non-zero" $(addsuffix .log,$(addprefix build/crossings/,$(CROSSINGS))) \
+	  | sed 's/^/- /' | tee -a build/crossings/table.md; \
+	exit $$status
+
+# Calibration with the clock starting 500 ns after rst_n, outside CI
+LATE_CORNERS = tt ss_hot ss_cold ff_cold
+
+late-clock: deps rtl layout
+	mkdir -p build/late_clock
+	for corner in $(LATE_CORNERS); do \
+	  echo "late clock at $$corner"; \
+	  signoff sim sweeps/late_clock.toml cal_late --corner $$corner -j 2 \
+	    --out build/late_clock/$$corner > build/late_clock/$$corner.log 2>&1 \
+	    || echo "signoff sim at $$corner exited non-zero" >> build/late_clock/$$corner.log; \
+	  cat build/late_clock/$$corner.log; \
+	done
+	$(MAKE) late-clock-table
+
+late-clock-table:
+	$(PYTHON) sweeps/spec_table.py --title "Late clock" $(addprefix build/late_clock/,$(LATE_CORNERS)) \
+	  --output build/late_clock/table.md; \
+	status=$$?; \
+	grep -h -e "runs failed" -e "exited non-zero" $(addsuffix .log,$(addprefix build/late_clock/,$(LATE_CORNERS))) \
+	  | sed 's/^/- /' | tee -a build/late_clock/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build
