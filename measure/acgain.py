@@ -42,7 +42,11 @@ def measure_code(path, arguments):
     if corner is None:
         raise MeasureError(f"{path}: gain does not fall 3 dB below its 1 MHz value "
                            f"before {frequency[-1]:.6g} Hz")
-    return reference, corner
+
+    # Take the largest gain from 1 MHz up, against the gain at 1 MHz
+    above = level[frequency >= REFERENCE_HZ]
+    peaking = max(float(np.max(above)), reference) - reference
+    return reference, corner, peaking
 
 
 def measure(arguments):
@@ -55,21 +59,30 @@ def measure(arguments):
 
     gains = []
     bandwidths = []
+    peakings = []
     for path in paths:
-        gain, corner = measure_code(path, arguments)
+        gain, corner, peaking = measure_code(path, arguments)
         gains.append(gain)
         bandwidths.append(corner / 1e6)
+        peakings.append(peaking)
+
+    # Compare code k with its ideal gain of k + 1
+    errors = [abs(gain - 20 * math.log10(code + 1)) for code, gain in enumerate(gains)]
 
     figures = [(f"gain_c{code}_db", value) for code, value in enumerate(gains)]
     figures += [(f"bw_c{code}_mhz", value) for code, value in enumerate(bandwidths)]
     figures.append(("bw_min_mhz", min(bandwidths)))
+    figures.append(("peaking_db", max(peakings)))
+    figures.append(("gain_err_db", max(errors)))
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(
         description="Gain in dB at 1 MHz and -3 dB (half-power) bandwidth above it, per code, "
-                    "from AC sweeps of the differential output driven by a 1 V differential input.")
+                    "from AC sweeps of the differential output driven by a 1 V differential input; "
+                    "also the worst peaking above the 1 MHz gain and the worst gain error from "
+                    "20 log10(k + 1) over the codes k.")
     parser.add_argument("files", nargs="*", help="one wrdata file per code, in code order "
                         "(default ac_c0.dat ...; relative to SIGNOFF_DIR)")
     parser.add_argument("--codes", type=int, default=8, help="number of codes (default 8)")

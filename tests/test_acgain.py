@@ -159,3 +159,90 @@ def test_ngspice_eight_codes(ngspice, measure):
     corners = [1 / (2 * math.pi * (1e3 + 100 * code) * 0.2e-12) for code in range(CODES)]
     check(figures, gains, corners)
     assert figures["bw_min_mhz"] == figures["bw_c7_mhz"]
+
+
+def second_order(frequency, gain, natural, quality):
+    ratio = 1j * frequency / natural
+    return gain / (1 + ratio / quality + ratio ** 2)
+
+
+def peak_db(quality):
+    """Resonant peak of a second-order low-pass over its DC gain."""
+    return 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+
+
+@pytest.fixture
+def responses(tmp_path, wrdata):
+    def make(shapes):
+        frequency = sweep(per_decade=200)
+        for code, shape in enumerate(shapes):
+            wrdata(tmp_path / f"ac_c{code}.dat", "frequency", frequency, {"gain": shape(frequency)})
+        return tmp_path
+    return make
+
+
+def test_peaking_known_second_order(responses, measure):
+    shapes = [lambda f, k=code: one_pole(f, k + 1, 600e6) for code in range(CODES)]
+    shapes[3] = lambda f: second_order(f, 4, 500e6, 1.0)
+    responses(shapes)
+    figures = measure("acgain.py").passed()
+    assert peak_db(1.0) == pytest.approx(1.249, abs=0.001)
+    assert figures["peaking_db"] == pytest.approx(peak_db(1.0), abs=0.02)
+
+
+def test_peaking_of_flat_one_pole_is_zero(codes, measure):
+    codes([600e6 - 20e6 * code for code in range(CODES)])
+    figures = measure("acgain.py").passed()
+    assert figures["peaking_db"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, CODES - 1), (CODES - 1, 0)])
+def test_peaking_takes_the_worst_code(responses, measure, order):
+    low, high = order
+    shapes = [lambda f, k=code: one_pole(f, k + 1, 600e6) for code in range(CODES)]
+    shapes[low] = lambda f, k=low: second_order(f, k + 1, 500e6, 0.8)
+    shapes[high] = lambda f, k=high: second_order(f, k + 1, 500e6, 2.0)
+    responses(shapes)
+    figures = measure("acgain.py").passed()
+    assert peak_db(0.8) < 0.3 < peak_db(2.0)
+    assert figures["peaking_db"] == pytest.approx(peak_db(2.0), abs=0.05)
+
+
+def test_gain_error_known_value(codes, measure):
+    gains = [code + 1 for code in range(CODES)]
+    gains[5] = 6 * 10 ** (0.4 / 20)
+    codes([400e9] * CODES, gains=gains, frequency=sweep(stop=1e12))
+    figures = measure("acgain.py", "--fstop", 1e12).passed()
+    assert figures["gain_err_db"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(1, 6), (6, 1)])
+def test_gain_error_takes_the_worst_code(codes, measure, order):
+    small, large = order
+    gains = [code + 1 for code in range(CODES)]
+    gains[small] = (small + 1) * 10 ** (0.3 / 20)
+    gains[large] = (large + 1) * 10 ** (-0.8 / 20)
+    codes([100e9] * CODES, gains=gains, frequency=sweep(stop=1e12))
+    figures = measure("acgain.py", "--fstop", 1e12).passed()
+    assert figures["gain_err_db"] == pytest.approx(0.8, abs=0.01)
+    assert figures[f"gain_c{large}_db"] == pytest.approx(20 * math.log10(large + 1) - 0.8, abs=0.01)
+
+
+def test_gain_error_of_ideal_codes_is_zero(codes, measure):
+    codes([400e9] * CODES, frequency=sweep(stop=1e12))
+    figures = measure("acgain.py", "--fstop", 1e12).passed()
+    assert figures["gain_err_db"] == pytest.approx(0, abs=0.005)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "empty"])
+def test_new_figures_need_every_input(responses, measure, tmp_path, damage):
+    shapes = [lambda f, k=code: second_order(f, k + 1, 500e6, 1.5) for code in range(CODES)]
+    responses(shapes)
+    path = tmp_path / "ac_c4.dat"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("e+0", "e+x", 3))
+    else:
+        path.write_text("")
+    measure("acgain.py").failed("ac_c4.dat")
