@@ -31,5 +31,12 @@ if abs(f10 - 10e6) < 1
   let vn_nv = vn*1e9
   echo vn_nv = $&vn_nv
 end
+
+* per-device contributions at 10 MHz, squared, for the flicker share
+set sqrnoise
+noise v(outp,outn) vdiff lin 1 10e6 10e6 1
+setplot noise3
+set filetype=ascii
+write noise_10mhz.raw
 .endc
 .end
