@@ -58,6 +58,36 @@ def read_raw(path):
     return dict(zip(names, values))
 
 
+def extracted_pairs(netlist, gates):
+    """Noise-vector prefixes of the pair devices of an extracted core, or None for a schematic core.
+
+    Extraction renumbers the devices but keeps the net names, so a pair device is found by its gate.
+    """
+    try:
+        lines = netlist.read_text().splitlines()
+    except FileNotFoundError:
+        return None
+    try:
+        start = next(index for index, line in enumerate(lines)
+                     if line.lower().startswith(".subckt rufvga_core "))
+    except StopIteration:
+        return None
+    body = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line.split())
+
+    # A schematic core holds subcircuits, an extracted one the kit's devices
+    devices = [fields for fields in body if len(fields) > 5 and fields[0][0] in "xX"
+               and fields[5].startswith("sky130_fd_pr__")]
+    if not devices:
+        return None
+    pattern = re.compile(gates)
+    return {f"onoise.m.xdut.xcore.{fields[0].lower()}" for fields in devices
+            if "fet" in fields[5] and pattern.search(fields[2])}
+
+
 def measure(arguments):
     path = data_path(arguments.file, "noise_10mhz.raw")
     values = read_raw(path)
@@ -68,9 +98,14 @@ def measure(arguments):
         raise MeasureError(f"{path}: total output noise is {total}, not positive")
 
     # Sum the flicker terms of the pair devices
-    pattern = re.compile(arguments.pair)
-    terms = [value for name, value in values.items()
-             if name.endswith(".1overf") and pattern.search(name)]
+    prefixes = extracted_pairs(path.parent / arguments.netlist, arguments.gates)
+    if prefixes is None:
+        pattern = re.compile(arguments.pair)
+        terms = [value for name, value in values.items()
+                 if name.endswith(".1overf") and pattern.search(name)]
+    else:
+        terms = [value for name, value in values.items()
+                 if name.endswith(".1overf") and name.split(".msky130")[0] in prefixes]
     if not terms:
         raise MeasureError(f"{path}: no flicker term matches {arguments.pair}")
     if any(value < 0 or not math.isfinite(value) for value in terms):
@@ -89,6 +124,10 @@ def main():
     parser.add_argument("file", nargs="?", help="rawfile (default noise_10mhz.raw; relative to SIGNOFF_DIR)")
     parser.add_argument("--pair", default=r"^onoise\.m\.xdut\.xcore\..*xgm\.xm[12]\.",
                         help="regular expression for the pair devices' noise vectors")
+    parser.add_argument("--netlist", default="cells.spice",
+                        help="the run's netlist; an extracted core there is searched by gate net")
+    parser.add_argument("--gates", default=r"^(xgm_xu\d+|xload)_g[pn]$",
+                        help="regular expression for the pair gates' nets in an extracted core")
     arguments = parser.parse_args()
     run(lambda: measure(arguments))
 

@@ -87,3 +87,42 @@ def test_missing_total_fails(measure, tmp_path):
 def test_several_points_fail(measure, tmp_path):
     rawfile(tmp_path / "noise_10mhz.raw", noise(), points=2)
     measure("noiseshare.py").failed("expected one")
+
+
+def extracted_netlist(path):
+    """An extracted core: renumbered devices, the pair found by its gate nets."""
+    path.write_text("\n".join([
+        "* extracted",
+        ".subckt rufvga_core inp inn outp outn vss",
+        "X0 xgm_xu0_xgm_s1 xgm_xu0_gp xgm_xu0_xgm_d1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.18",
+        "X1 xload_xgm_s2 xload_gn xload_xgm_d2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.18",
+        "X2 outn vbnc xgm_xu3_xgm_d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.8",
+        "X3 xgm_xu0_gp sel0 inp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+        ".ends",
+        ""]))
+
+
+def extracted_noise(flicker=1e-18):
+    device = "onoise.m.xdut.xcore.x{index}.msky130_fd_pr__nfet_01v8"
+    values = {"inoise_spectrum": 1.5e-18}
+    for index in range(4):
+        values[device.format(index=index) + ".1overf"] = flicker * (index + 1)
+    values["onoise_spectrum"] = 1e-16
+    return values
+
+
+def test_extracted_pairs_by_gate(measure, tmp_path):
+    extracted_netlist(tmp_path / "cells.spice")
+    rawfile(tmp_path / "noise_10mhz.raw", extracted_noise())
+    figures = measure("noiseshare.py").passed()
+    # X0 and X1 have pair gates; the cascode X2 and the switch X3 do not
+    assert figures["pair_devices"] == 2
+    assert figures["pair_flicker_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_extracted_without_pair_fails(measure, tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt rufvga_core outp outn vss\n"
+        "X2 outn vbnc d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.8\n.ends\n")
+    rawfile(tmp_path / "noise_10mhz.raw", extracted_noise())
+    measure("noiseshare.py").failed()
