@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first cut was brought up, with its cause and its fix. Figures are from the schematic,
-run by ``signoff sim`` at the corner named.
+Each failure met while the circuit and its layout were brought up, with its cause and its fix. Figures are from
+the schematic, run by ``signoff sim`` at the corner named, unless they say that they come from the extracted core.
 
 Amplifier
 ---------
@@ -39,6 +39,31 @@ Headroom at the slow corners
    leaves saturation at tt (-22 mV) and the gain at code 0 falls to -0.51 dB. With 0.30 V, the fixed load
    widened from 300 to 450 um and the cascode from 150 to 200 um: -6.7 mV at ss_hot and +2.8 mV at tt, but
    the bandwidth at ss_hot falls to 303 MHz. None was adopted, and the row stays on the pending list.
+
+Slow DDA out of saturation at ss_cold
+   At ss_cold the trim part of the PMOS load (W 40) needed 1.35 V of Vsg, which held the slow loop's control
+   node at 0.35 V. The L 4 input pair had its sources at 0.27 V, which left 80 mV across ``xsa2`` against a
+   Vdsat of 136 mV. The DC loop gain was 29.5 dB, and under mismatch the output common mode fell below
+   1.075 V on 4 of 20 seeds at ss_cold. The trim part is now W 100, which raises the node to 0.445 V, and
+   the slow DDA has W 0.5 L 2 inputs and a W 2 L 2 mirror: 52.8 dB, and 1.0944 to 1.1150 V over 20 seeds.
+
+Load unit select switch
+   The always-on transmission gate in series with each gate of the load unit carried the whole output swing
+   and set HD3 at ss_cold (-35.7 dBc). It is replaced by a res_high_po_0p35 in each gate lead. The
+   resistor's lag of the load current raises the bandwidth, so it was lengthened from 4.4 to 9 um (about
+   8 kOhm) once the real next-stage load was in place, with no peaking at any corner or code.
+
+Bandwidth lost to the real next-stage load
+   Loading the outputs with a second core, with its input bus, and adding 15 fF a side for the top's output
+   wiring took the schematic bandwidth at ss_hot from 327.6 to 304.0 MHz. The longer gate resistor of the
+   load unit brought it back to 362 MHz.
+
+ss_cold as the slowest corner
+   With 3 um select pfets the bandwidth at ss_cold fell to 309.5 MHz once the load unit's switch was gone,
+   because the signal pfet at 1.1 V is near its threshold there and its on-resistance with the pair's gate
+   makes a pole. The vcm pfets, which only hold an idle gate, went to 1 um (326 MHz) and the signal pfets to
+   4 um (345 MHz on the schematic, at a cost of 12 MHz at ss_hot). Narrower unit cascodes and a 1.5 um
+   pfet both lost bandwidth, and a shorter Rs bought bandwidth for 3 dB of HD3, so neither was kept.
 
 Pair threshold at L 0.15
    nfet_01v8 at L 0.15 and 3 um fingers has a threshold near 0.7 V and carried less than half the expected
@@ -91,6 +116,43 @@ Switch coupling
    fully steered DAC adds 8 to 10 fF on one side instead of 5 fF. Longer switches or smaller cascodes helped
    little and cost headroom. The extra capacitance is inside the bandwidth figures above.
 
+Layout
+------
+
+Interleaved pair shorted
+   The pair was first drawn from its table entry, so each interleaved finger was itself a four-finger device.
+   Below 0.26 um of length the generator puts the gate contacts alternately at the top and the bottom, and
+   the wires leaving downward shorted d1, s1 and gp. Each interleaved device is now one finger.
+
+Bias lines shorted at the trunks
+   The 1.6 um metal4 pads of the via stacks down from metal5 trunks touched metal4 buses that crossed the
+   trunks, and shorted vbn, vbnc and vdd. The trunks are now metal3 columns reached from metal2 by via2 only.
+
+Port labels off their metal
+   Labels of left-going select lines sat past the wire end, and the sensen and vbd labels on a stub 0.05 um
+   short of its track, so netgen reported ports with no devices. Labels now sit inside their wires.
+
+Minimum area and spacing
+   Lone metal3 via pads were under 0.24 um2 (met3.6), a via2 pad beside via1 pads left notches under
+   0.14 um (met2.2), and select lines at 0.7 um pitch broke metal4 spacing at the default width. Every via2
+   and via3 now gets a 0.5 um metal3 pad, metal2 pads are as tall as a track, and the select lines are 0.3 um
+   wide.
+
+Schematic blocks beside a drawn core
+   In the core's own configuration, listing the bias, trim DAC and comparator as cells without a layout made
+   the row read as met on the schematic. They are included as SPICE instead, together with the kit's
+   standard-cell netlist for the comparator's gates.
+
+Magic without the kit's root
+   sky130A.magicrc reads PDK_ROOT from the environment and fell back to a path that does not exist here, and
+   Magic goes on after a script error. The Makefile passes PDK_ROOT, deletes the GDS first and checks that
+   it exists afterwards.
+
+Output wiring of the first floorplan
+   The first drawn core spread each unit over about 60 x 70 um with a guard ring around every device. Its
+   extracted wiring was 109 and 121 fF on outp and outn, 76 to 95 fF on the inputs and 148 fF on vcm, four to
+   seven times what the schematic had allowed, and the extracted bandwidth at ss_cold was 203 MHz.
+
 Calibration logic and benches
 -----------------------------
 
@@ -122,3 +184,9 @@ Results across operating points
 Cubic test signal
    In a behavioural source ngspice computes ``x^3`` as ``|x|^3``, which has no third harmonic. The HD3 tests
    write ``x*x*x``.
+
+Late clock never calibrated
+   With the clock starting 500 ns after rst_n rose, cal_done never rose at any corner. d_cosim passes no event
+   for a level that holds from time 0, so Icarus saw no falling edge of rst_n, and with no clock edge while
+   rst_n was low the registers started unknown. The cal bench now holds rst_n high for the first 5 ns, which
+   gives the logic its reset edge; with the late clock, calibration then ends at 2080 ns at tt.
