@@ -123,3 +123,91 @@ of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
      - sel is decoded combinationally from the gain pins, gated by the registered cal_done.
      - The whole bench stops the clock at 1.71 us, after cal_done, before it steps through the codes; the logic
        bench checks sel with the clock stopped.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed again on its netlists and on the waveforms of its CI run, with short decks on the same
+netlists at one corner each (cases 16 to 20). A reading of the later work against the specification added cases
+21 to 25. The figures in the last column are from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 16
+     - The load unit's always-on select switch carries the whole output swing, which set HD3 at ss_cold
+       (-35.7 dBc), and its on-resistance with the gate capacitance hid about 50 fF of output capacitance.
+     - serious
+     - The load unit is rufvga_load, a transconductor with a res_high_po_0p35 of 9 um (about 8 kOhm) in each
+       gate lead. The resistor keeps the lag that raises the bandwidth, without the distortion.
+     - ``ac.peaking_db`` (a project row, at most 0.5 dB) at every corner and code, ``hd3.hd3_dbc`` and
+       ``noise.vn_nv`` at every corner, the gain rows. On the schematic: HD3 -42.9 dBc at ss_cold, peaking
+       0 dB. @EXTRACTED_16@
+   * - 17
+     - The output capacitance is half the specified load, and the slow DDA's L 4 um inputs added 15 fF a side
+       that the slow loop does not need.
+     - serious
+     - The slow DDA's inputs are W 0.5 L 2 (a quarter of the gate area). The drawn core replaces the wire
+       estimates of the schematic. @WIRING_17@
+     - ``ac.bw_min_mhz`` and ``core_bandwidth`` on the extracted core; the extracted wiring is the pex figure of
+       the core's own configuration.
+   * - 18
+     - The output common mode left its window under mismatch at ss_cold (4 of 20 seeds below 1.075 V), because
+       the slow DDA left saturation there.
+     - serious
+     - The trim part of the PMOS load is W 100, so the slow loop's control node sits at 0.445 V, and the slow DDA
+       has W 0.5 L 2 inputs and a W 2 L 2 mirror. Its DC loop gain at ss_cold rose from 29.5 to 52.8 dB.
+     - ``vocm_cal``, a project row holding ``cal.vocm_v`` within 1.075 to 1.125 V over 20 seeds at every
+       corner. On the schematic at ss_cold: 1.0944 to 1.1150 V.
+   * - 19
+     - After calibration the offset at code 0 is 6 to 8 times the code-7 figure.
+     - minor
+     - None in the circuit. One trim word nulls the output at code 7, and what is left at the output (half a
+       step and the comparator's offset) is divided by N. The datasheet states it with the figures.
+     - ``cal.offset_c0_mv`` to ``offset_c6_mv``, printed at every corner over 20 seeds.
+   * - 20
+     - A deck run by hand, without signoff's start-up file, gives other figures (HD3 at ss_cold -34.0 against
+       -35.7 dBc).
+     - minor
+     - Benches are run through ``signoff sim`` and ``signoff run`` only, and the Makefile's targets do so.
+     - None needed.
+   * - 21
+     - The circuit faults would stop being caught once the core is extracted, because their patches reached
+       only schematics that the extracted core replaces.
+     - serious
+     - The swapped select is planted in the top, which is simulated from its schematic: the top drives unit 7
+       with its select lines exchanged. The slow-loop sign fault patches the CMFB schematic and the layout
+       script alike and rebuilds the layout, so LVS still matches and the extraction carries the fault.
+     - The faults check in CI: ``swapped_select`` fails ``gain_c0_hi``, ``slow_loop_sign`` fails ``vocm``.
+   * - 22
+     - A model compared at its own fit points reads near 0 dB by construction.
+     - serious
+     - Not built yet: the model is fitted at 1 MHz and the -3 dB point and compared at 10 and 150 MHz.
+     - Listed in ``signoff/pending`` (model).
+   * - 23
+     - A model without the logic's ports, or with its offset referred to the input, cannot run the
+       calibration record.
+     - serious
+     - Not built yet: the model has the top's ports, the trim step as an output current, and its offset at the
+       output.
+     - Listed in ``signoff/pending`` (model).
+   * - 24
+     - The bandwidth was checked with less load than the real output: the copy of the input stage had no
+       input wiring, and the top had no output wiring.
+     - serious
+     - The load is a second extracted core at code 7 on its own supply and bias, and the top carries 15 fF a
+       side for its output wiring until it is drawn.
+     - ``ac.bw_min_mhz`` in ``signoff/rufvga.toml`` and ``core_bandwidth`` in ``signoff/rufvga_core.toml``.
+   * - 25
+     - The headroom deck probes devices by name inside the core, which extraction renumbers, so the run would
+       be voided.
+     - serious
+     - The headroom bench is a command bench that writes its deck from the schematics and never reads the
+       extracted netlist. Its row says that the figure is from the schematic.
+     - ``headroom.headroom_mv``, pending with its best figure.
