@@ -7,13 +7,14 @@
 * L stays at 0.5 because pfet_01v8 has |Vth| near 1 V and would need W above 1 mm at L 2; the cascode hides its ro.
 xlfp xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.2 pd=620 ps=630
 * trim part, about 11 %, gate held by the slow loop
-xltp xp vslow vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.5 pd=83 ps=93
+* W 100 keeps vslow above 0.4 V at ss_cold, so the slow DDA below it stays saturated.
+xltp xp vslow vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=203 ps=213
 * short cascode at L 0.25 for gm/gds; its drain is on the output, so shared drains keep it near 60 fF
 xlcp outp vbpc xp vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=30 ad=21.8 as=22.5 pd=315 ps=325
 
 * fixed loads, negative side
 xlfn xn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.2 pd=620 ps=630
-xltn xn vslow vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.5 pd=83 ps=93
+xltn xn vslow vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=203 ps=213
 xlcn outn vbpc xn vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=30 ad=21.8 as=22.5 pd=315 ps=325
 
 * fast loads, about 10 %, mirrors of the fast DDA diode
@@ -33,15 +34,16 @@ xfdx fx fx vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.78 pd=19
 xfdy vfast vfast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.78 pd=19.2 ps=24.3
 
 * slow DDA: same sense, mirror load, integrates on the MIM capacitors
-xsa1 sx sensep ssa vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa2 vslow vcm ssa vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1 sx sensen ssb vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2 vslow vcm ssb vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 0.5 L 2 gates put a few fF on each output; L 2 keeps their sources low enough for the tails
+xsa1 sx sensep ssa vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsa2 vslow vcm ssa vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb1 sx sensen ssb vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb2 vslow vcm ssb vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tails near 1 uA each: low gm sets the slow loop below 2 MHz
 xsta ssa vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstb ssb vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsmx sx sx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsmy vslow sx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmx sx sx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmy vslow sx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * integrating capacitor split to vdd and vss so vslow powers up near its working point
 xci1 vdd vslow sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xci2 vslow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=30

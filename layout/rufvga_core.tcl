@@ -8,35 +8,43 @@ array set size {
     cascode   {nfet 16   0.8  2}
     rs        {res_1p41 2.5}
     sel_n     {nfet 0.5  0.15 1}
-    sel_p     {pfet 3    0.15 1}
-    rgate     {res_0p35 4.4}
+    sel_p     {pfet 4    0.15 1}
+    sel_q     {pfet 1    0.15 1}
+    rgate     {res_0p35 9}
     load_fix  {pfet 300  0.5  60}
-    load_trim {pfet 40   0.5  8}
+    load_trim {pfet 100  0.5  20}
     load_casc {pfet 150  0.25 30}
     load_fast {pfet 30   0.5  6}
     fast_in   {nfet 4    0.5  1}
     fast_tail {nfet 15   1    3}
     fast_load {pfet 16   0.5  4}
-    slow_in   {nfet 1    4    1}
+    slow_in   {nfet 0.5  2    1}
     slow_tail {nfet 1    5    1}
-    slow_load {pfet 1    2    1}
+    slow_load {pfet 2    2    1}
     cap_up    {mim 20 20}
     cap_down  {mim 20 30}
     dummy     {nfet 3    0.18 1}
 }
 
+# Fingers drawn where they differ from the schematic, at the same total width. LVS merges the
+# fingers, and the cascode's outputs stay on shared inner stripes.
+array set drawn_fingers {cascode 4}
+
 # Derive one finger of the pair
 lassign $size(pair) kind width length fingers
 set size(pair_finger) [list $kind [expr {$width / double($fingers)}] $length 1]
+
+# Devices of the array go without their own guard rings: each unit has one tap ring
+set bare_keys {pair_finger tail cascode rs sel_n sel_p sel_q rgate}
 
 # Share of each source and drain stripe that carries metal1, in percent
 set stripe_metal 40
 
 # Routing pitches in um
-set track_pitch 0.7
-set column_pitch 1.0
+set track_pitch 0.6
+set column_pitch 0.8
 set device_gap 1.2
-set band_margin 0.35
+set band_margin 0.3
 
 # Snap to the 5 nm grid
 proc g {value} {
@@ -113,7 +121,18 @@ proc read_device {def} {
     }
     close $file
 
-    # Find the guard ring's left side
+    # A device without a guard ring has no fixed box: take its drawn extent
+    if {$fixed eq {}} {
+        set fixed {1e9 1e9 -1e9 -1e9}
+        foreach {layer x1 y1 x2 y2} $rects {
+            if {$layer eq "checkpaint"} continue
+            lassign $fixed fx1 fy1 fx2 fy2
+            set fixed [list [expr {min($fx1, $x1)}] [expr {min($fy1, $y1)}] \
+                [expr {max($fx2, $x2)}] [expr {max($fy2, $y2)}]]
+        }
+    }
+
+    # Find the guard ring's left side; a bare device has none
     set ring_left 1e9
     set ring_bottom 1e9
     set ring_top -1e9
@@ -124,6 +143,8 @@ proc read_device {def} {
             if {$y2 > $ring_top} {set ring_top $y2}
         }
     }
+
+    if {$ring_left > 1e8} {set ring_left -1e9}
 
     # Stripes from the diffusion contacts, gate contacts above or below them
     set stripes {}
@@ -163,15 +184,31 @@ proc read_device {def} {
         ring [list [expr {$ring_left + 0.085}] $ring_bottom $ring_top] contact $contact]
 }
 
-# Place a device from the kit's generator, centred on x y
+# Turn a device's contacts and box a quarter clockwise, as Magic turns the cell
+proc turn_info {info} {
+    lassign [dict get $info fixed] x1 y1 x2 y2
+    dict set info fixed [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+    foreach end {top bottom} {
+        set turned {}
+        foreach contact [dict get $info $end] {
+            lassign $contact x y
+            lappend turned [list $y [expr {-$x}]]
+        }
+        dict set info $end $turned
+    }
+    return $info
+}
+
+# Place a device from the kit's generator, centred on x y, turned a quarter clockwise if asked
 set device_cache [dict create]
-proc place {name key x y} {
-    global size device_cache device stripe_metal
+proc place {name key x y {turn 0}} {
+    global size device_cache device stripe_metal bare_keys
     set entry $size($key)
     set kind [lindex $entry 0]
     switch $kind {
         nfet - pfet {
             lassign $entry kind width length fingers
+            if {[info exists ::drawn_fingers($key)]} {set fingers $::drawn_fingers($key)}
             set finger [expr {$width / double($fingers)}]
 
             # Metal1 only on the lower part of each stripe, where the wires leave: full stripes
@@ -198,6 +235,7 @@ proc place {name key x y} {
             set type sky130_fd_pr__cap_mim_m3_1
         }
     }
+    if {$key in $bare_keys} {lappend params guard 0}
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
     set def [instance list celldef $name]
@@ -207,6 +245,12 @@ proc place {name key x y} {
         dict set device_cache $id [read_device $def]
     }
     set info [dict get $device_cache $id]
+    if {$turn} {
+        select cell $name
+        clockwise 90
+        select clear
+        set info [turn_info $info]
+    }
 
     # Move the origin from the lower left of the fixed box to x y
     lassign [dict get $info fixed] fx1 fy1 fx2 fy2
@@ -226,19 +270,20 @@ proc device_width {key} {
         lassign [dict get $::device(probe_$key) fixed] x1 y1 x2 y2
         select cell probe_$key
         delete
-        set dims($key) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        set dims($key) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1]
     }
     return $dims($key)
 }
 
 # Band of tracks: a net's track y in a band
-proc band {name y0 nets} {
+proc band {name y0 nets {shared {}}} {
     global bands track_pitch band_margin
     set index 0
     foreach net $nets {
         dict set bands $name $net [g [expr {$y0 + $band_margin + ($index + 0.5) * $track_pitch}]]
         incr index
     }
+    if {$shared ne {}} {share_band $name $shared}
     return [expr {$y0 + 2 * $band_margin + [llength $nets] * $track_pitch}]
 }
 
@@ -248,8 +293,19 @@ proc track_y {band net} {
 
 # Note a point on a track, so that the track is drawn through it
 proc reach {band net x} {
-    global reaches
+    global reaches row_band row_nets
+    if {$net in $row_nets && [info exists row_band($band)]} {set band $row_band($band)}
     dict lappend reaches "$band $net" $x
+}
+
+# Units of one array row share the y of every band, so the tracks of these nets run on through
+# the row and are its buses
+set row_nets {vss vbn vbnc outn outp inp inn vcm vdd}
+
+proc share_band {band shared} {
+    global bands row_band
+    set row_band($band) $shared
+    dict for {net y} [dict get $bands $band] {dict set bands $shared $net $y}
 }
 
 # Take a terminal of a device down or up to a track, in metal1
@@ -290,12 +346,25 @@ proc hook {name terminal band net} {
         vwire metal1 $x $y $ty
         via 1 $x $ty
         reach $band $net $x
+        dict lappend ::pads "$net $ty" $x
     }
 }
 
 # Draw every noted track from its first to its last point
 proc draw_tracks {} {
-    global reaches
+    global reaches pads
+
+    # Join via pads of one net that stand closer than metal1 spacing
+    dict for {key xs} $pads {
+        lassign $key net y
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a > 0.01 && $b - $a < 0.45} {
+                rect metal1 [expr {$a - 0.13}] [expr {$y - 0.16}] [expr {$b + 0.13}] [expr {$y + 0.16}]
+            }
+        }
+    }
+    set pads [dict create]
     dict for {key xs} $reaches {
         lassign $key band net
         set xs [lsort -real $xs]
@@ -303,6 +372,7 @@ proc draw_tracks {} {
         hwire metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
     }
     set reaches [dict create]
+set pads [dict create]
 }
 
 # Vertical metal3 column joining a net's tracks in the given bands
@@ -320,8 +390,9 @@ proc column {net x bands_list {y1 {}} {y2 {}}} {
 }
 
 # Place a row of devices centred on x, bottom at y; returns the row's top
-proc row {prefix x y names keys} {
+proc row {prefix x y names keys {gaps {}}} {
     global device_gap
+    if {$gaps eq {}} {set gaps [lrepeat [expr {[llength $keys] - 1}] $device_gap]}
     set widths {}
     set height 0
     foreach key $keys {
@@ -329,145 +400,165 @@ proc row {prefix x y names keys} {
         lappend widths $w
         if {$h > $height} {set height $h}
     }
-    set total [expr {([llength $keys] - 1) * $device_gap}]
+    set total 0
     foreach w $widths {set total [expr {$total + $w}]}
+    foreach gap $gaps {set total [expr {$total + $gap}]}
     set cursor [expr {$x - $total / 2.0}]
     set yc [expr {$y + $height / 2.0}]
-    foreach name $names key $keys w $widths {
-        place $prefix$name $key [g [expr {$cursor + $w / 2.0}]] [g $yc]
-        set cursor [expr {$cursor + $w + $device_gap}]
+    foreach name $names key $keys w $widths gap [concat $gaps 0] {
+        lassign [device_width $key] w h fx1 fy1
+        place $prefix$name $key [g [expr {$cursor - $fx1}]] [g [expr {$y + ($height - $h) / 2.0 - $fy1}]]
+        set cursor [expr {$cursor + $w + $gap}]
     }
     return [expr {$y + $height}]
 }
 
-# Column positions of a unit, from its left and right edges
-set unit_left  {vbn vss outn inp vcm sel vdd s1 d1 gp}
-set unit_right {vbnc selb inn outp gn d2 s2}
+# Inner columns of a unit, from its left and right edges; the load unit takes its crossed
+# gate leads down on the outermost pair
+set unit_left  {outn gp s1}
+set unit_right {outp gn s2}
 set unit_width 0
+set unit_margin 0.5
 
 proc unit_column {net ox} {
-    global unit_left unit_right unit_width column_pitch
+    global unit_left unit_right unit_width column_pitch unit_margin
     set index [lsearch $unit_left $net]
     if {$index >= 0} {
-        return [g [expr {$ox - $unit_width / 2.0 + 0.6 + $index * $column_pitch}]]
+        return [g [expr {$ox - $unit_width / 2.0 + $unit_margin + 0.3 + $index * $column_pitch}]]
     }
     set index [lsearch $unit_right $net]
-    return [g [expr {$ox + $unit_width / 2.0 - 0.6 - $index * $column_pitch}]]
+    return [g [expr {$ox + $unit_width / 2.0 - $unit_margin - 0.3 - $index * $column_pitch}]]
 }
 
-# Draw one input unit or the load unit, centred on ox, bottom at oy; returns its top
-proc draw_unit {p kind ox oy} {
-    global device
+# Tie a tap ring to a track with a metal1 strap at x
+proc tie {x y band net} {
+    set h 0.085
+    rect viali [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set ty [track_y $band $net]
+    vwire metal1 $x [expr {min($y, $ty) - 0.15}] [expr {max($y, $ty) + 0.15}]
+    via 1 $x $ty
+    reach $band $net $x
+}
+
+# Tap ring on the contact centrelines of a box, p (substrate) or n (well)
+proc tap_ring {type x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    if {$type eq "p"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+}
+
+# Switch row: nfets at the ends, the four pfets in one well between them
+set switch_names {snp snq spp spq spr spn snr snn}
+set switch_keys {sel_n sel_n sel_p sel_q sel_q sel_p sel_n sel_n}
+set switch_gaps {0.5 1.6 0.5 0.5 0.5 1.6 0.5}
+
+# Draw one input unit or the load unit of array row r, centred on ox, bottom at oy; returns its top
+proc draw_unit {p kind ox oy r} {
+    global device unit_width unit_margin switch_names switch_keys switch_gaps
+    set left [expr {$ox - $unit_width / 2.0}]
+    set right [expr {$ox + $unit_width / 2.0}]
+    set ring_y [expr {$oy + $unit_margin}]
 
     # Tails with the source resistor between them
-    set y [band ${p}T_b $oy {vss s1 s2}]
-    set y [row $p $ox $y {t1 rs t2} {tail rs tail}]
-    set y [band ${p}T_a $y {vbn s1}]
+    set y [band ${p}T_b [expr {$ring_y + 0.3}] {vss s1 s2} r${r}T_b]
+    set y [row $p $ox $y {t1 rs t2} {tail rs tail} {0.9 0.9}]
+    set y [band ${p}T_a $y {vbn} r${r}T_a]
 
     # The node that must stay small takes the inner, shared stripes
     foreach name {t1 t2} side {s1 s2} {
         hook $p$name S ${p}T_b $side
         hook $p$name D ${p}T_b vss
-        hook $p$name R ${p}T_b vss
         hook $p$name G ${p}T_a vbn
     }
-
-    hook ${p}rs A ${p}T_a s1
     hook ${p}rs B ${p}T_b s2
-    hook ${p}rs R ${p}T_b vss
 
-    # Pair, one finger a device, interleaved ABBAABBA
-    set y [band ${p}P_b $y {s1 d1 vss d2 s2}]
-    set names {m0 m1 m2 m3 m4 m5 m6 m7}
-    set y [row $p $ox $y $names [lrepeat 8 pair_finger]]
-    set y [band ${p}P_a $y {gp gn}]
-    foreach name $names side {1 2 2 1 1 2 2 1} {
+    # Pair, one finger a device, interleaved ABBAABBA between the cascodes
+    set y [band ${p}P_b $y {outn s1 d1 d2 s2 outp} r${r}P_b]
+    hook ${p}rs A ${p}P_b s1
+    set names {c1 m0 m1 m2 m3 m4 m5 m6 m7 c2}
+    set keys [concat cascode [lrepeat 8 pair_finger] cascode]
+    set y [row $p $ox $y $names $keys [concat 0.6 [lrepeat 7 0.4] 0.6]]
+    set y [band ${p}P_a $y {gp gn vbnc} r${r}P_a]
+    foreach name [lrange $names 1 end-1] side {1 2 2 1 1 2 2 1} {
         set gate [expr {$side == 1 ? "gp" : "gn"}]
         hook $p$name D ${p}P_b d$side
         hook $p$name S ${p}P_b s$side
         hook $p$name G ${p}P_a $gate
-        hook $p$name R ${p}P_b vss
     }
-
-    # Cascodes
-    set y [band ${p}C_b $y {outn d1 vss d2 outp}]
-    set y [row $p $ox $y {c1 c2} {cascode cascode}]
-    set y [band ${p}C_a $y {vbnc}]
     foreach name {c1 c2} out {outn outp} side {d1 d2} {
-        hook $p$name S ${p}C_b $out
-        hook $p$name D ${p}C_b $side
-        hook $p$name R ${p}C_b vss
-        hook $p$name G ${p}C_a vbnc
+        hook $p$name S ${p}P_b $out
+        hook $p$name D ${p}P_b $side
+        hook $p$name G ${p}P_a vbnc
     }
 
     # Select switches, or the gate resistors of the load unit
+    set y [band ${p}S_b $y {vdd inp gp vcm gn inn} r${r}S_b]
     if {$kind eq "unit"} {
-        set y [band ${p}S_b $y {vss inp vcm gp vdd gn inn}]
-        set names {snp snq spp spq spr spn snr snn}
-        set keys {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}
-        set y [row $p $ox $y $names $keys]
-        set y [band ${p}S_a $y {sel selb vdd}]
-        foreach name $names input {inp vcm inp vcm vcm inn vcm inn} \
-            output {gp gp gp gp gn gn gn gn} gate {sel selb selb sel sel selb selb sel} \
-            body {vss vss vdd vdd vdd vdd vss vss} {
+        set row_bottom [expr {$y + 0.9}]
+        set y [row $p $ox $row_bottom $switch_names $switch_keys $switch_gaps]
+        # One well and its tap ring round the four pfets, tied to vdd
+        set xl [expr {[dict get $device(${p}spp) x] + [lindex [dict get $device(${p}spp) fixed] 0] - 0.55}]
+        set xr [expr {[dict get $device(${p}spn) x] + [lindex [dict get $device(${p}spn) fixed] 2] + 0.55}]
+        set yb [expr {$row_bottom - 0.55}]
+        set yt [expr {$y + 0.55}]
+        tap_ring n $xl $yb $xr $yt
+        set y [band ${p}S_a [expr {$yt + 0.3}] {sel selb}]
+        tie $xl $yb ${p}S_b vdd
+        tie $xr $yb ${p}S_b vdd
+
+        foreach name $switch_names input {inp vcm inp vcm vcm inn vcm inn} \
+            output {gp gp gp gp gn gn gn gn} gate {sel selb selb sel sel selb selb sel} {
             hook $p$name D ${p}S_b $input
             hook $p$name S ${p}S_b $output
             hook $p$name G ${p}S_a $gate
-            hook $p$name R ${p}S_b $body
         }
 
-        # One well under the four pfets
-        set left [dict get $device(${p}spp) x]
-        set right [dict get $device(${p}spn) x]
-        lassign [dict get $device(${p}spp) fixed] fx1 fy1 fx2 fy2
-        set yc [dict get $device(${p}spp) y]
-        rect nwell [expr {$left + $fx1 - 0.3}] [expr {$yc + $fy1 - 0.3}] \
-            [expr {$right + $fx2 + 0.3}] [expr {$yc + $fy2 + 0.3}]
+        # Label the unit's select pins on their tracks
+        set k [string range $p 1 end-1]
+        foreach pin {sel selb} {
+            reach ${p}S_a $pin $ox
+            set ty [track_y ${p}S_a $pin]
+            setbox [expr {$ox - 0.15}] [expr {$ty - 0.15}] [expr {$ox + 0.15}] [expr {$ty + 0.15}]
+            label $pin$k c metal2
+        }
     } else {
-        set y [band ${p}S_b $y {vss gp gn}]
-        set y [row $p $ox $y {rgp rgn} {rgate rgate}]
-        set y [band ${p}S_a $y {inp inn}]
+        # Gate resistors laid flat and staggered, so that each end's lead passes the other's body
+        set yp [expr {$y + 0.5}]
+        set yn [expr {$yp + 1.2}]
+        place ${p}rgp rgate [g [expr {$ox - 1.0}]] [g $yp] 1
+        place ${p}rgn rgate [g [expr {$ox + 1.0}]] [g $yn] 1
+        set y [band ${p}S_a [expr {$yn + 0.5}] {outn outp}]
         hook ${p}rgp B ${p}S_b gp
         hook ${p}rgn B ${p}S_b gn
-        hook ${p}rgp A ${p}S_a inp
-        hook ${p}rgn A ${p}S_a inn
-        hook ${p}rgp R ${p}S_b vss
-        hook ${p}rgn R ${p}S_b vss
+
+        # Gates crossed onto the outputs, so that each side is a grounded 1/Gm
+        foreach name {rgp rgn} out {outn outp} {
+            hook ${p}$name A ${p}S_a $out
+        }
+        foreach out {outn outp} {
+            column $out [unit_column $out $ox] [list ${p}S_a ${p}P_b]
+        }
     }
-    set top $y
+    set top [expr {$y + 0.3 + $unit_margin}]
+
+    # Tap ring round the unit, tied to the tails' vss track
+    tap_ring p [expr {$left + $unit_margin}] $ring_y [expr {$right - $unit_margin}] [expr {$top - $unit_margin}]
+    tie [expr {$left + $unit_margin}] $ring_y ${p}T_b vss
+    tie [expr {$right - $unit_margin}] $ring_y ${p}T_b vss
 
     # Internal columns
-    column s1 [unit_column s1 $ox] [list ${p}T_b ${p}T_a ${p}P_b]
+    column s1 [unit_column s1 $ox] [list ${p}T_b ${p}P_b]
     column s2 [unit_column s2 $ox] [list ${p}T_b ${p}P_b]
-    column d1 [unit_column d1 $ox] [list ${p}P_b ${p}C_b]
-    column d2 [unit_column d2 $ox] [list ${p}P_b ${p}C_b]
     column gp [unit_column gp $ox] [list ${p}P_a ${p}S_b]
     column gn [unit_column gn $ox] [list ${p}P_a ${p}S_b]
 
-    # Pin columns; the array takes each up or down to its bus
-    column vss [unit_column vss $ox] [list ${p}T_b ${p}P_b ${p}C_b ${p}S_b]
-    column vbn [unit_column vbn $ox] [list ${p}T_a]
-    column vbnc [unit_column vbnc $ox] [list ${p}C_a]
-    column outn [unit_column outn $ox] [list ${p}C_b]
-    column outp [unit_column outp $ox] [list ${p}C_b]
-    if {$kind eq "unit"} {
-        column inp [unit_column inp $ox] [list ${p}S_b]
-        column inn [unit_column inn $ox] [list ${p}S_b]
-        column vcm [unit_column vcm $ox] [list ${p}S_b]
-        column vdd [unit_column vdd $ox] [list ${p}S_b ${p}S_a]
-        column sel [unit_column sel $ox] [list ${p}S_a]
-        column selb [unit_column selb $ox] [list ${p}S_a]
-    } else {
-        column inp [unit_column inp $ox] [list ${p}S_a]
-        column inn [unit_column inn $ox] [list ${p}S_a]
-    }
-    draw_tracks
     return $top
 }
 
-proc row_width {keys} {
+proc row_width {keys {gaps {}}} {
     global device_gap
-    set total [expr {([llength $keys] - 1) * $device_gap}]
+    if {$gaps eq {}} {set gaps [lrepeat [expr {[llength $keys] - 1}] $device_gap]}
+    set total 0
+    foreach gap $gaps {set total [expr {$total + $gap}]}
     foreach key $keys {set total [expr {$total + [lindex [device_width $key] 0]}]}
     return $total
 }
@@ -696,9 +787,10 @@ load rufvga_core -silent
 snap internal
 
 # Array geometry: unit width from the switch row and the columns
-set widest [row_width {sel_n sel_n sel_p sel_p sel_p sel_p sel_n sel_n}]
-set unit_width [g [expr {$widest + 2 * (1.2 + [llength $unit_left] * $column_pitch)}]]
-set cell_gap 10.0
+set widest [row_width [concat cascode [lrepeat 8 pair_finger] cascode] [concat 0.6 [lrepeat 7 0.4] 0.6]]
+set unit_width [g [expr {$widest + 2 * ($unit_margin + 0.8)}]]
+set trunk_pitch 1.0
+set cell_gap [expr {6 * $trunk_pitch + 0.6}]
 set array_width [expr {3 * $unit_width + 2 * $cell_gap}]
 set cx 0.0
 set array_left [expr {$cx - $array_width / 2.0}]
@@ -706,9 +798,9 @@ set array_right [expr {$cx + $array_width / 2.0}]
 
 # Trunks in the two gaps of the array, mirrored about the centre, and beside it
 set index 0
-foreach left {outn vbn inn vdd vss} right {outp vbnc inp vcm {}} {
-    set offset [expr {$unit_width / 2.0 + 1.0 + 2.0 * $index}]
-    set trunk_x($left) [g [expr {$cx - $offset}]]
+foreach left {outn {} vss vbn vdd inn} right {outp {} vbnc vcm {} inp} {
+    set offset [expr {$unit_width / 2.0 + 0.8 + $trunk_pitch * $index}]
+    if {$left ne {}} {set trunk_x($left) [g [expr {$cx - $offset}]]}
     if {$right ne {}} {set trunk_x($right) [g [expr {$cx + $offset}]]}
     incr index
 }
@@ -721,6 +813,7 @@ foreach key $right_trunks {
 set trunk_ys [dict create]
 set bands [dict create]
 set reaches [dict create]
+set pads [dict create]
 
 # Loads of the negative side, cascode row nearest the array
 puts "rufvga_core: loads, negative side"
@@ -738,20 +831,6 @@ lassign [device_width dummy] dummy_width dummy_height
 set dummy_count [expr {int(ceil(($array_width + 16.0) / ($dummy_width + $device_gap)))}]
 set y [draw_dummies db $cx [expr {$y + 1.0}] $dummy_count]
 
-# Strap the array's supply and vcm trunks to those of the amplifiers
-proc strap {y from to} {
-    global trunk_x
-    hwire metal4 $y $trunk_x($from) $trunk_x($to) 0.4
-    foreach key [list $from $to] {
-        via 3 $trunk_x($key) $y
-        trunk_reach $key $y
-    }
-}
-foreach net {vss vdd vcm} {
-    set y [expr {$y + 2.0}]
-    strap $y $net ${net}_r
-}
-
 # Input units about the centre: codes 1, 3, 5 and 7 have their centroid on the load unit
 array set position {
     0 {0 1} 1 {2 1} 2 {1 0} 3 {1 2} 4 {0 0} 5 {2 2} 6 {2 0} 7 {0 2}
@@ -760,95 +839,28 @@ set y [expr {$y + 2.0}]
 set array_bottom $y
 for {set r 0} {$r < 3} {incr r} {
     puts "rufvga_core: array row $r"
-    set bottom $y
     set top $y
     for {set c 0} {$c < 3} {incr c} {
-        set ox($c) [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
-        set unit($c) -1
+        set ox [expr {$array_left + $unit_width / 2.0 + $c * ($unit_width + $cell_gap)}]
+        set p ld_
+        set kind load
         foreach k {0 1 2 3 4 5 6 7} {
-            if {$position($k) eq [list $c $r]} {set unit($c) $k}
+            if {$position($k) eq [list $c $r]} {set p u${k}_; set kind unit}
         }
-        if {$unit($c) < 0} {
-            set prefix($c) ld_
-            set t [draw_unit ld_ load $ox($c) $bottom]
-        } else {
-            set prefix($c) u$unit($c)_
-            set t [draw_unit u$unit($c)_ unit $ox($c) $bottom]
-        }
-        if {$t > $top} {set top $t}
+        set top [expr {max($top, [draw_unit $p $kind $ox $y $r])}]
     }
 
-    # Buses over the row, each beside its own band; the outputs have vss between them, and
-    # the inputs are kept apart from each other and from vbnc
-    set p $prefix(0)
-    foreach net {vbn outn vss outp vbnc} band {T_a C_b C_b C_b C_a} {
-        set bus_y($net) [g [expr {[track_y $p$band $net] + 0.35}]]
-        set bus_band($net) $band
-    }
-    set index 0
-    foreach net {vdd inp {} inn vcm} {
-        if {$net ne {}} {
-            set bus_y($net) [g [expr {[dict get $bands ${p}S_b vss] + 0.35 + $index * 1.4}]]
-            set bus_band($net) S_b
-        }
-        incr index
-    }
-    set index 0
-    foreach net {sel0 selb0 sel1 selb1 sel2 selb2} {
-        set bus_y($net) [g [expr {[track_y ${p}S_a sel] + 0.35 + $index * 0.7}]]
-        incr index
-    }
-    foreach net {vss vbn vbnc outn outp inp inn vcm vdd} {
-        set xs [list $trunk_x($net)]
-        for {set c 0} {$c < 3} {incr c} {
-            set pin $net
-            set band $prefix($c)$bus_band($net)
-
-            # Load unit: gates crossed onto the outputs
-            if {$prefix($c) eq "ld_"} {
-                if {$net in {inp inn vcm vdd}} continue
-                if {$net eq "outn"} {set pin inp; set band ld_S_a}
-                if {$net eq "outp"} {set pin inn; set band ld_S_a}
-                if {$net in {outn outp}} {
-                    set x [unit_column $pin $ox($c)]
-                    vwire metal3 $x [track_y $band $pin] $bus_y($net)
-                    via 3 $x $bus_y($net)
-                    lappend xs $x
-                    set pin $net
-                    set band $prefix($c)$bus_band($net)
-                }
-            }
-            set x [unit_column $pin $ox($c)]
-            vwire metal3 $x [track_y $band $pin] $bus_y($net)
-            via 3 $x $bus_y($net)
-            lappend xs $x
-        }
-        via 3 $trunk_x($net) $bus_y($net)
-        trunk_reach $net $bus_y($net)
-        set xs [lsort -real $xs]
-        hwire metal4 $bus_y($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+    # Take each row bus to its trunk
+    foreach net {vss vbn outn outp vbnc inp inn vcm vdd} band {T_b T_a P_b P_b P_a S_b S_b S_b S_b} {
+        to_trunk r$r$band $net
     }
 
-    # Select lines out to the array's edges, labelled there
-    for {set c 0} {$c < 3} {incr c} {
-        if {$unit($c) < 0} continue
-        foreach pin {sel selb} {
-            set yb $bus_y(${pin}$c)
-            set x [unit_column $pin $ox($c)]
-            vwire metal3 $x [track_y $prefix($c)S_a $pin] $yb
-            via 3 $x $yb
-            if {$c < 2} {
-                set xend [expr {$array_left - 2.0}]
-                setbox $xend [expr {$yb - 0.15}] [expr {$xend + 0.3}] [expr {$yb + 0.15}]
-            } else {
-                set xend [expr {$array_right + 1.0}]
-                setbox [expr {$xend - 0.3}] [expr {$yb - 0.15}] $xend [expr {$yb + 0.15}]
-            }
-            hwire metal4 $yb $x $xend 0.3
-            label ${pin}$unit($c) c metal4
-        }
+    # The bottom row's supply and vcm buses run on to the amplifiers' trunks
+    if {$r == 0} {
+        foreach net {vss vdd vcm} band {T_b S_b S_b} {to_trunk r0$band $net ${net}_r}
     }
-    set y [expr {$top + 4.5}]
+    draw_tracks
+    set y [expr {$top + 0.2}]
 }
 
 # Dummies above the array
