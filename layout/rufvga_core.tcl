@@ -472,7 +472,7 @@ proc draw_unit {p kind ox oy r} {
     hook ${p}rs B ${p}T_b s2
 
     # Pair, one finger a device, interleaved ABBAABBA between the cascodes
-    set y [band ${p}P_b $y {outn s1 d1 d2 s2 outp} r${r}P_b]
+    set y [band ${p}P_b $y {- outn - s1 d1 d2 s2 - outp} r${r}P_b]
     hook ${p}rs A ${p}P_b s1
     set names {c1 m0 m1 m2 m3 m4 m5 m6 m7 c2}
     set keys [concat cascode [lrepeat 8 pair_finger] cascode]
@@ -491,7 +491,7 @@ proc draw_unit {p kind ox oy r} {
     }
 
     # Select switches, or the gate resistors of the load unit
-    set y [band ${p}S_b $y {vdd inp gp vcm gn inn} r${r}S_b]
+    set y [band ${p}S_b $y {gp - inp - vcm - inn - gn vdd} r${r}S_b]
     if {$kind eq "unit"} {
         set row_bottom [expr {$y + 0.9}]
         set y [row $p $ox $row_bottom $switch_names $switch_keys $switch_gaps]
@@ -753,7 +753,7 @@ proc draw_dda {x0 y0} {
 }
 
 # Dummy row of shorted devices along the array, tied to vss at a trunk
-proc draw_dummies {p cx y count {column {}}} {
+proc draw_dummies {p cx y count {column {}} {also {}}} {
     set names {}
     set keys {}
     for {set i 0} {$i < $count} {incr i} {
@@ -772,6 +772,7 @@ proc draw_dummies {p cx y count {column {}}} {
     if {$column eq {}} {
         to_trunk ${p}b vss
         to_trunk ${p}a vss
+        if {$also ne {}} {to_trunk ${p}b vss $also}
     } else {
         reach ${p}b vss $column
         reach ${p}a vss $column
@@ -798,7 +799,7 @@ set array_right [expr {$cx + $array_width / 2.0}]
 
 # Trunks in the two gaps of the array, mirrored about the centre, and beside it
 set index 0
-foreach left {outn {} vss vbn vdd inn} right {outp {} vbnc vcm {} inp} {
+foreach left {outn {} vbn vbnc {} inn} right {outp {} vcm {} {} inp} {
     set offset [expr {$unit_width / 2.0 + 0.8 + $trunk_pitch * $index}]
     if {$left ne {}} {set trunk_x($left) [g [expr {$cx - $offset}]]}
     if {$right ne {}} {set trunk_x($right) [g [expr {$cx + $offset}]]}
@@ -810,6 +811,11 @@ foreach key $right_trunks {
     set trunk_x($key) [g [expr {$array_right + 9.0 + $index * 1.2}]]
     incr index
 }
+
+# Supply trunks along the left edge of the array, inside the side dummies, joined to the
+# amplifiers' trunks below the array
+set trunk_x(vss) [g [expr {$array_left - 0.7}]]
+set trunk_x(vdd) [g [expr {$array_left - 1.7}]]
 set trunk_ys [dict create]
 set bands [dict create]
 set reaches [dict create]
@@ -820,6 +826,7 @@ puts "rufvga_core: loads, negative side"
 set y [draw_loads n outn $cx 0.0 {far casc}]
 column xn [expr {$cx + [row_width {load_fix load_trim load_fast}] / 2.0 + 2.0}] {nF_b nC_a}
 foreach band {nF_b nC_b} {to_trunk $band vdd}
+to_trunk nF_b vdd vdd_r
 foreach band {nF_b nC_a} {to_trunk $band outn}
 foreach band {nC_a nC_b} {to_trunk $band vbpc}
 foreach net {vbp vslow vfast} {to_trunk nF_a $net}
@@ -829,7 +836,7 @@ draw_tracks
 puts "rufvga_core: dummies"
 lassign [device_width dummy] dummy_width dummy_height
 set dummy_count [expr {int(ceil(($array_width + 16.0) / ($dummy_width + $device_gap)))}]
-set y [draw_dummies db $cx [expr {$y + 1.0}] $dummy_count]
+set y [draw_dummies db $cx [expr {$y + 1.0}] $dummy_count {} vss_r]
 
 # Input units about the centre: codes 1, 3, 5 and 7 have their centroid on the load unit
 array set position {
@@ -855,9 +862,14 @@ for {set r 0} {$r < 3} {incr r} {
         to_trunk r$r$band $net
     }
 
-    # The bottom row's supply and vcm buses run on to the amplifiers' trunks
+    # Strap vcm to the amplifiers' trunk in metal4 over the bottom row's bus
     if {$r == 0} {
-        foreach net {vss vdd vcm} band {T_b S_b S_b} {to_trunk r0$band $net ${net}_r}
+        set ys [track_y r0S_b vcm]
+        hwire metal4 $ys $trunk_x(vcm) $trunk_x(vcm_r) 0.4
+        foreach key {vcm vcm_r} {
+            via 3 $trunk_x($key) $ys
+            trunk_reach $key $ys
+        }
     }
     draw_tracks
     set y [expr {$top + 0.2}]
