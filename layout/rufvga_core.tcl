@@ -275,7 +275,8 @@ proc device_width {key} {
     return $dims($key)
 }
 
-# Band of tracks: a net's track y in a band
+# Band of tracks: a net's track y in a band. A "-" leaves a track free, and a shared band name
+# joins the row-bus nets of every unit in an array row.
 proc band {name y0 nets {shared {}}} {
     global bands track_pitch band_margin
     set index 0
@@ -404,7 +405,6 @@ proc row {prefix x y names keys {gaps {}}} {
     foreach w $widths {set total [expr {$total + $w}]}
     foreach gap $gaps {set total [expr {$total + $gap}]}
     set cursor [expr {$x - $total / 2.0}]
-    set yc [expr {$y + $height / 2.0}]
     foreach name $names key $keys w $widths gap [concat $gaps 0] {
         lassign [device_width $key] w h fx1 fy1
         place $prefix$name $key [g [expr {$cursor - $fx1}]] [g [expr {$y + ($height - $h) / 2.0 - $fy1}]]
@@ -472,6 +472,7 @@ proc draw_unit {p kind ox oy r} {
     hook ${p}rs B ${p}T_b s2
 
     # Pair, one finger a device, interleaved ABBAABBA between the cascodes
+    # Free tracks keep the output buses off the bias bus below and the unit's own nodes.
     set y [band ${p}P_b $y {- outn - s1 d1 d2 s2 - outp} r${r}P_b]
     hook ${p}rs A ${p}P_b s1
     set names {c1 m0 m1 m2 m3 m4 m5 m6 m7 c2}
@@ -490,12 +491,14 @@ proc draw_unit {p kind ox oy r} {
         hook $p$name G ${p}P_a vbnc
     }
 
-    # Select switches, or the gate resistors of the load unit
+    # Select switches, or the gate resistors of the load unit. Free tracks keep the input buses
+    # off their neighbours.
     set y [band ${p}S_b $y {gp - inp - vcm - inn - gn vdd} r${r}S_b]
     if {$kind eq "unit"} {
         set row_bottom [expr {$y + 0.9}]
         set y [row $p $ox $row_bottom $switch_names $switch_keys $switch_gaps]
-        # One well and its tap ring round the four pfets, tied to vdd
+
+        # Put one well and its tap ring round the four pfets, tied to vdd
         set xl [expr {[dict get $device(${p}spp) x] + [lindex [dict get $device(${p}spp) fixed] 0] - 0.55}]
         set xr [expr {[dict get $device(${p}spn) x] + [lindex [dict get $device(${p}spn) fixed] 2] + 0.55}]
         set yb [expr {$row_bottom - 0.55}]
@@ -505,6 +508,7 @@ proc draw_unit {p kind ox oy r} {
         tie $xl $yb ${p}S_b vdd
         tie $xr $yb ${p}S_b vdd
 
+        # Hook up the switches
         foreach name $switch_names input {inp vcm inp vcm vcm inn vcm inn} \
             output {gp gp gp gp gn gn gn gn} gate {sel selb selb sel sel selb selb sel} {
             hook $p$name D ${p}S_b $input
@@ -787,7 +791,7 @@ set work [pwd]
 load rufvga_core -silent
 snap internal
 
-# Array geometry: unit width from the switch row and the columns
+# Array geometry: unit width from the pair row, with room for the inner columns
 set widest [row_width [concat cascode [lrepeat 8 pair_finger] cascode] [concat 0.6 [lrepeat 7 0.4] 0.6]]
 set unit_width [g [expr {$widest + 2 * ($unit_margin + 0.8)}]]
 set trunk_pitch 1.0
@@ -797,7 +801,8 @@ set cx 0.0
 set array_left [expr {$cx - $array_width / 2.0}]
 set array_right [expr {$cx + $array_width / 2.0}]
 
-# Trunks in the two gaps of the array, mirrored about the centre, and beside it
+# Trunks in the two gaps of the array, each output nearest the centre with a free track beside
+# it, and the amplifiers' trunks right of the array
 set index 0
 foreach left {outn {} vbn vbnc {} inn} right {outp {} vcm {} {} inp} {
     set offset [expr {$unit_width / 2.0 + 0.8 + $trunk_pitch * $index}]
