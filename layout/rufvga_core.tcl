@@ -26,10 +26,6 @@ array set size {
     dummy     {nfet 3    0.18 1}
 }
 
-# Fingers drawn where they differ from the schematic, at the same total width. LVS merges the
-# fingers, and the cascode's outputs stay on shared inner stripes.
-array set drawn_fingers {cascode 4}
-
 # Derive one finger of the pair
 lassign $size(pair) kind width length fingers
 set size(pair_finger) [list $kind [expr {$width / double($fingers)}] $length 1]
@@ -208,7 +204,6 @@ proc place {name key x y {turn 0}} {
     switch $kind {
         nfet - pfet {
             lassign $entry kind width length fingers
-            if {[info exists ::drawn_fingers($key)]} {set fingers $::drawn_fingers($key)}
             set finger [expr {$width / double($fingers)}]
 
             # Metal1 only on the lower part of each stripe, where the wires leave: full stripes
@@ -453,7 +448,7 @@ set switch_gaps {0.5 1.6 0.5 0.5 0.5 1.6 0.5}
 
 # Draw one input unit or the load unit of array row r, centred on ox, bottom at oy; returns its top
 proc draw_unit {p kind ox oy r} {
-    global device unit_width unit_margin switch_names switch_keys switch_gaps
+    global device unit_width unit_margin switch_names switch_keys switch_gaps pair_keys pair_gaps
     set left [expr {$ox - $unit_width / 2.0}]
     set right [expr {$ox + $unit_width / 2.0}]
     set ring_y [expr {$oy + $unit_margin}]
@@ -476,8 +471,7 @@ proc draw_unit {p kind ox oy r} {
     set y [band ${p}P_b $y {- outn - s1 d1 d2 s2 - outp} r${r}P_b]
     hook ${p}rs A ${p}P_b s1
     set names {c1 m0 m1 m2 m3 m4 m5 m6 m7 c2}
-    set keys [concat cascode [lrepeat 8 pair_finger] cascode]
-    set y [row $p $ox $y $names $keys [concat 0.6 [lrepeat 7 0.4] 0.6]]
+    set y [row $p $ox $y $names $pair_keys $pair_gaps]
     set y [band ${p}P_a $y {gp gn vbnc} r${r}P_a]
     foreach name [lrange $names 1 end-1] side {1 2 2 1 1 2 2 1} {
         set gate [expr {$side == 1 ? "gp" : "gn"}]
@@ -791,8 +785,10 @@ set work [pwd]
 load rufvga_core -silent
 snap internal
 
-# Array geometry: unit width from the pair row, with room for the inner columns
-set widest [row_width [concat cascode [lrepeat 8 pair_finger] cascode] [concat 0.6 [lrepeat 7 0.4] 0.6]]
+# Array geometry: unit width from its widest row, with room for the inner columns
+set pair_keys [concat cascode [lrepeat 8 pair_finger] cascode]
+set pair_gaps [concat 0.6 [lrepeat 7 0.4] 0.6]
+set widest [expr {max([row_width $pair_keys $pair_gaps], [row_width $switch_keys $switch_gaps])}]
 set unit_width [g [expr {$widest + 2 * ($unit_margin + 0.8)}]]
 set trunk_pitch 1.0
 set cell_gap [expr {6 * $trunk_pitch + 0.6}]
@@ -810,10 +806,10 @@ foreach left {outn {} vbn vbnc {} inn} right {outp {} vcm {} {} inp} {
     if {$right ne {}} {set trunk_x($right) [g [expr {$cx + $offset}]]}
     incr index
 }
-set right_trunks {vss_r vdd_r vcm_r vbp vbpc vslow vfast}
+# The load biases run the whole height, so the supplies go between them and the loop nodes
 set index 0
-foreach key $right_trunks {
-    set trunk_x($key) [g [expr {$array_right + 9.0 + $index * 1.2}]]
+foreach key {vbp vss_r vbpc vdd_r vslow vcm_r vfast} {
+    set trunk_x($key) [g [expr {$array_right + 9.0 + $index * 1.5}]]
     incr index
 }
 
