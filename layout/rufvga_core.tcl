@@ -586,11 +586,20 @@ proc trunk_reach {net y} {
     dict lappend trunk_ys $net $y
 }
 
+# The output and input trunks go up on metal4, minimum width, above the metal3 trunks beside them
+set high_trunks {outp outn inp inn}
+
+proc trunk_layer {net} {
+    return [expr {$net in $::high_trunks ? "metal4" : "metal3"}]
+}
+
 proc draw_trunks {} {
     global trunk_ys trunk_x
     dict for {net ys} $trunk_ys {
         set ys [lsort -real $ys]
-        vwire metal3 $trunk_x($net) [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}]
+        set layer [trunk_layer $net]
+        set width [expr {$layer eq "metal4" ? 0.3 : 0.4}]
+        vwire $layer $trunk_x($net) [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] $width
     }
 }
 
@@ -602,6 +611,7 @@ proc to_trunk {band net {key {}}} {
     set y [track_y $band $net]
     reach $band $net $x
     via 2 $x $y
+    if {[trunk_layer $key] eq "metal4"} {via 3 $x $y}
     trunk_reach $key $y
 }
 
@@ -863,9 +873,9 @@ for {set r 0} {$r < 3} {incr r} {
         to_trunk r$r$band $net
     }
 
-    # Strap vcm to the amplifiers' trunk in metal4 over the bottom row's bus
+    # Strap vcm to the amplifiers' trunk in metal4 below the input trunks' ends
     if {$r == 0} {
-        set ys [track_y r0S_b vcm]
+        set ys [track_y r0T_b vss]
         hwire metal4 $ys $trunk_x(vcm) $trunk_x(vcm_r) 0.4
         foreach key {vcm vcm_r} {
             via 3 $trunk_x($key) $ys
@@ -920,7 +930,7 @@ foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp outn} {
     set ys [lsort -real [dict get $trunk_ys $key]]
     set ym [g [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
     setbox [expr {$trunk_x($key) - 0.15}] [expr {$ym - 0.15}] [expr {$trunk_x($key) + 0.15}] [expr {$ym + 0.15}]
-    label $key c metal3
+    label $key c [trunk_layer $key]
 }
 
 # Write the layout
