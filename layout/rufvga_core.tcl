@@ -627,8 +627,8 @@ proc draw_loads {side out cx y order} {
 
             # The negative side is the positive one turned about the centre, so that each fast
             # load sits beside its own output trunk
-            set names {lf lt lq}
-            set keys {load_fix load_trim load_fast}
+            set names {lf lq lt}
+            set keys {load_fix load_fast load_trim}
             if {$side eq "n"} {
                 set names [lreverse $names]
                 set keys [lreverse $keys]
@@ -652,12 +652,14 @@ proc draw_loads {side out cx y order} {
             # Alternating gate contacts leave no room under the stripes: bars inside the device
             set info $device(${side}lc)
             lassign [dict get $info fixed] fx1 fy1 fx2 fy2
-            set xe [expr {[dict get $info x] + $fx2 + 0.8}]
+            # The columns leave on the side of the output's own trunk
+            set sign [expr {$side eq "n" ? -1 : 1}]
+            set edge [expr {$side eq "n" ? $fx1 : $fx2}]
+            set column_out [expr {[dict get $info x] + $edge + $sign * 0.8}]
+            set column_inner [expr {$column_out + $sign * 1.0}]
             set height [expr {[lindex [dict get $info stripes] 0 2] - [lindex [dict get $info stripes] 0 1]}]
-            set y_out [inbar ${side}lc S [expr {$height / 4.0}] $xe]
-            set y_inner [inbar ${side}lc D [expr {-$height / 4.0}] [expr {$xe + 1.0}]]
-            set column_out $xe
-            set column_inner [expr {$xe + 1.0}]
+            set y_out [inbar ${side}lc S [expr {$height / 4.0}] $column_out]
+            set y_inner [inbar ${side}lc D [expr {-$height / 4.0}] $column_inner]
             via 2 $column_out $y_out
             via 2 $column_inner $y_inner
             vwire metal3 $column_out $y_out [track_y ${side}C_a $out]
@@ -816,6 +818,7 @@ foreach left {outn {} vbn vbnc {} inn} right {outp {} vcm {} {} inp} {
     if {$right ne {}} {set trunk_x($right) [g [expr {$cx + $offset}]]}
     incr index
 }
+
 # The load biases run the whole height, so the supplies go between them and the loop nodes
 set index 0
 foreach key {vbp vss_r vbpc vdd_r vslow vcm_r vfast} {
@@ -853,7 +856,7 @@ set y [draw_dummies db $cx [expr {$y + 1.0}] $dummy_count {} vss_r]
 array set position {
     0 {0 1} 1 {2 1} 2 {1 0} 3 {1 2} 4 {0 0} 5 {2 2} 6 {2 0} 7 {0 2}
 }
-set y [expr {$y + 2.0}]
+set y [expr {$y + 1.0}]
 set array_bottom $y
 for {set r 0} {$r < 3} {incr r} {
     puts "rufvga_core: array row $r"
@@ -919,7 +922,7 @@ foreach net {vbp vslow vfast} {to_trunk pF_a $net}
 draw_tracks
 
 # Common-mode amplifiers beside the right trunks, drawn last
-# The capacitor wires cross the trunks in metal4, so the block stays above the straps.
+# The capacitor wires cross the right trunks in metal4, so the block stays above the vcm strap.
 puts "rufvga_core: common-mode amplifiers"
 draw_dda [expr {$trunk_x(vfast) + 4.0}] [expr {$array_bottom + 10.0}]
 
