@@ -36,6 +36,12 @@ set bare_keys {pair_finger tail cascode rs sel_n sel_p sel_q rgate}
 # Share of each source and drain stripe that carries metal1, in percent
 set stripe_metal 40
 
+# Contacts and local interconnect on the middle part of the cascodes' stripes only, in percent.
+# Full stripes couple each output to the cascode's gate and source along every finger. The
+# uncontacted stripe ends add a little series resistance (an estimated 1 to 2 mV at the load
+# current), which c-only extraction does not show.
+array set contact_cover {cascode 50 load_casc 70}
+
 # Routing pitches in um
 set track_pitch 0.6
 set column_pitch 0.8
@@ -198,7 +204,7 @@ proc turn_info {info} {
 # Place a device from the kit's generator, centred on x y, turned a quarter clockwise if asked
 set device_cache [dict create]
 proc place {name key x y {turn 0}} {
-    global size device_cache device stripe_metal bare_keys
+    global size device_cache device stripe_metal bare_keys contact_cover
     set entry $size($key)
     set kind [lindex $entry 0]
     switch $kind {
@@ -231,6 +237,7 @@ proc place {name key x y {turn 0}} {
         }
     }
     if {$key in $bare_keys} {lappend params guard 0}
+    if {[info exists contact_cover($key)]} {lappend params diffcov $contact_cover($key)}
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
     set def [instance list celldef $name]
