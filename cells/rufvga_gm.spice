@@ -6,8 +6,9 @@
 * W 12 L 0.18: gm near 1.9 mS at 150 uA; L 0.15 has a threshold near 0.7 V in this kit
 xm1 d1 gp s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
-* Rs about 0.85 kOhm between the sources, gm*Rs/2 near 0.8: HD3 at ss_cold against bandwidth at ss_hot
-xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=2.5
+* Rs about 0.65 kOhm between the sources: HD3 at ff_cold against bandwidth at ss_hot and ss_cold
+* with the drawn wiring
+xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=1.9
 
 * tails
 * W 24 L 0.5: saturated at about 0.2 V drain at ss_cold

@@ -6,10 +6,10 @@ array set size {
     pair      {nfet 12   0.18 4}
     tail      {nfet 24   0.5  4}
     cascode   {nfet 16   0.8  2}
-    rs        {res_1p41 2.5}
+    rs        {res_1p41 1.9}
     sel_n     {nfet 0.5  0.15 1}
-    sel_p     {pfet 4    0.15 1}
-    sel_q     {pfet 1    0.15 1}
+    sel_p     {pfet 5    0.15 1}
+    sel_q     {pfet 2    0.15 1}
     rgate     {res_0p35 9}
     load_fix  {pfet 300  0.5  60}
     load_trim {pfet 100  0.5  20}
