@@ -4,10 +4,12 @@ rufvga datasheet
 rufvga is a differential variable-gain amplifier with gains of 1 to 8 V/V in eight codes, for the receive path
 of an optical link on SKY130. Its gain is the ratio of N identical source-degenerated NMOS transconductors to
 one more of the same kind wired as a grounded resistor, so the gain is set by device matching and not by the
-absolute value of any device. This first release is the schematic: every figure below comes from the
-transistor-level schematic in ngspice with junction areas and estimated wire loads, run by ``signoff run
-signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit c857818. None comes from an extracted layout or from the model, which are not built
-yet.
+absolute value of any device. The core (the nine units and the common-mode loops) is drawn and extracted, and
+every figure below comes from ngspice with that extracted core in place and a second extracted core at code 7 as
+the load. The bias, trim DAC, comparator and the top are still schematics with junction areas, and the top's
+output nets carry an estimate of 15 fF a side. The headroom row alone runs on the core's schematic. The figures
+are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit @COMMIT@. None
+comes from the model, which is not built yet.
 
 Operating conditions
 --------------------
@@ -149,6 +151,24 @@ at 200 ns, the 64-clock wait ends at 1.49 us, and the six-bit search takes six c
 1.71 us, after cal_done, and each code then gets a 50 ns window with the input shorted and 50 ns with a step
 that gives 100 mV of differential output. The plots are drawn by ``doc/plots.py`` from the runs that ``make
 plots`` makes.
+
+Offset at the lower codes
+-------------------------
+
+Calibration runs once, at code 7 with every unit at vcm, and one trim word then nulls the output. What is left
+at the output after calibration (up to half a trim step, 0.6 to 0.74 mV input-referred at code 7, and the
+comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
+every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
+figure. @OFFSETLOW@ If your system needs a small offset at a low gain, calibrate it in the digital domain
+after the amplifier.
+
+Layout
+------
+
+.. image:: rufvga_core_layout.png
+
+The drawn core, 160.5 by 194.6 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
+rows above and below, and the common-mode amplifiers with their MIM capacitors at the right.
 
 Known limits of this release
 ----------------------------

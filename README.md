@@ -29,54 +29,71 @@ at start-up by a successive-approximation search that a StrongARM comparator and
 
 ## Results
 
-All figures are from the transistor-level schematic (junction areas and estimated wire loads, no extracted
-layout, no model), from `signoff run signoff/rufvga.toml` inside `bash .ci/run` on a clean clone at commit c857818. The worst value is taken over
-the four corners tt, ss_hot, ss_cold and ff_cold, and for the offset rows over 20 fixed mismatch seeds at each
-(their tt column is the worst seed at tt).
+The core (the eight input units, the load unit and the common-mode loops) is drawn and extracted, and every
+figure of the amplifier below is simulated with that extracted core in place, with a second extracted core at
+code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the kit inverters of the top and the
+top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
+because it probes devices by name. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at
+commit @COMMIT@. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
+with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt).
 
-| Figure | Bench | Limit | tt | Worst | Worst at | Status |
-|---|---|---|---|---|---|---|
-| Gain error after calibration, worst code | whole | 0.5 dB at tt, 1.0 dB | 0.39 dB | 0.78 dB | ss_hot | met |
-| Gain at code 0 | ac | -1.0 to +1.0 dB | -0.37 dB | -0.71 dB | ss_hot | met |
-| Gain at code 7 | ac | 17.06 to 19.06 dB | 17.69 dB | 17.35 dB | ss_hot | met |
-| Gain spread across corners, every code | ac | 1.0 dB | | 0.35 dB | | met (stretch 0.5 dB met) |
-| -3 dB bandwidth, lowest code | ac | 300 MHz | 402 MHz | 315 MHz | ss_hot | met (stretch 500 MHz missed) |
-| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc | -42.3 dBc | -35.7 dBc | ss_cold | met |
-| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz | 8.45 nV/rtHz | 9.70 nV/rtHz | ss_cold | met |
-| CMFB phase margin, both loops | cmfb | 50 deg | 108 deg | 103 deg | ff_cold | met |
-| CMFB crossover, both loops | cmfb | | 113 MHz | 44 to 154 MHz | | printed |
-| CMFB DC loop gain | cmfb | | 58.9 dB | 29.5 dB | ss_cold | printed |
-| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns | 537 ns | 762 ns | ss_cold | met |
-| Output common mode | startup | 1.075 to 1.125 V | 1.100 V | 1.089 V | ss_cold | met |
-| Power after calibration | whole | 10 mW | 5.25 mW | | tt only | met |
-| Trim range at code 7, smaller sign | trim | 16 mV | 22.7 mV | 20.6 mV | ss_cold | met |
-| Trim step, input-referred | trim | | 0.72 mV | 0.65 to 0.79 mV | | printed |
-| Offset after calibration, code 7 | cal | 1.5 mV | 0.76 mV | 0.97 mV | ss_hot | met |
-| Offset before calibration, code 7 | cal | printed | 3.97 mV | 3.98 mV | | printed |
-| Offset after calibration, code 0 | cal | printed | 6.06 mV | 7.80 mV | | printed |
-| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV | 29 mV | -62 mV | ss_hot | missed at ss_hot and ss_cold |
-| Logic bench failures, unknown outputs after reset | logic | 0, 0 | 0, 0 | | | met |
-| Model against transistors | model | 0.3 dB | | | | not built |
-| Stock flow on the logic | flow | 0 violations, slack 0 | | | | not built |
+@TABLE@
 
-The offsets at the other codes are printed by the cal bench (offset_c0_mv to offset_c6_mv). Input-referred
-offsets there are the output offset divided by the nominal gain N, and the output offset is nearly the same at
-every code, so the code-0 figure is about eight times the code-7 one.
+Input-referred offsets at the other codes are the output offset divided by the nominal gain N, and the output
+offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
+one (see the datasheet).
 
-That run of `.ci/run` took 1218 s of wall time on 8 cores, of which the spec check took 1180 s. One cal run (one
-sample at one corner) takes 88 to 132 s on one thread, 105 s on average, and the 80 samples are most of CI's
-time. One whole run takes 108 to 118 s.
+That run of `.ci/run` took @WALL@ s of wall time on 8 cores. One cal run (one sample at one corner) takes about
+@CALTIME@ s on one thread, and the 80 cal samples are most of CI's time.
+
+### The drawn core
+
+`make layout` draws rufvga_core from the kit's device generators in Magic (layout/rufvga_core.tcl). The nine
+units form a 3 x 3 array with the load unit at the centre, and the units of codes 1, 3, 5 and 7 have their
+centroid on the centre. Each pair is interleaved ABBAABBA, dummies ring the array, the PMOS loads and their
+cascodes are mirrored rows above and below, and the common-mode amplifiers and their MIM capacitors sit to the
+right. It measures 160.5 x 194.6 um and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
+`signoff run signoff/rufvga_core.toml`.
+
+![rufvga_core](doc/rufvga_core_layout.png)
+
+The extracted wiring is more than the schematic allowed before the layout existed (`python3 layout/net_caps.py`
+on that run's pex netlist), and the bandwidth rows are met with it:
+
+| Net | Extracted | Allowance of the schematic |
+|---|---|---|
+| outp, outn | 63.1, 65.2 fF | 25 fF each |
+| inp, inn | 53.5, 48.9 fF | 20 fF each |
+| vcm | 97.1 fF | 20 fF |
+| vbn, vbnc, vbp, vbpc | 71.1, 72.6, 98.2, 62.2 fF | 30 fF each |
+
+### Crossings of the ranges
+
+`make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
+specification's ranges, outside CI, with the extracted core. The table below is from that target at commit
+@XCOMMIT@, failures included.
+
+@CROSSINGS@
+
+### Late clock
+
+`make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
+seeds at each corner, with the extracted core, outside CI. The table is from that target at commit @XCOMMIT@.
+
+@LATE@
 
 ## Getting started
 
 rufvga needs ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge (ivlng), Icarus
-Verilog 13, Python 3 with numpy and pytest, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the
+Verilog 13, Magic and netgen for the layout, KLayout, Python 3 with numpy and pytest, the SKY130 kit (sky130A)
+under `PDK_ROOT`, and `signoff`, the
 project's sign-off tool, which runs every bench at every corner and judges each figure against the
 specification. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
-On a fresh machine these two commands do all the set-up. The first runs the whole-circuit bench at typical and
-prints the gain at every code (`gain_c0_vv` to `gain_c7_vv`), the gain error and the power:
+On a fresh machine these two commands do all the set-up. The first draws the core, then runs the whole-circuit
+bench at typical with the extracted core and prints the gain at every code (`gain_c0_vv` to `gain_c7_vv`), the
+gain error and the power:
 
 ```
 make whole
@@ -90,6 +107,10 @@ Other targets:
 |---|---|
 | `make whole CORNER=ss_hot` | the whole-circuit bench at another corner (tt, ss_hot, ss_cold, ff_cold) |
 | `make signoff` | `signoff run signoff/rufvga.toml`, every bench at every corner with the mismatch samples |
+| `make layout` | draws the core into build/layout/rufvga_core.gds (the GDS is never committed) |
+| `make layout-png` | the picture of the core in doc/ |
+| `make crossings` | the shortest benches at the crossings of the ranges, outside CI (about 20 minutes on 8 cores) |
+| `make late-clock` | the cal bench with the clock starting 500 ns after rst_n rises, outside CI |
 | `make plots` | fresh ac and whole runs at tt, and the datasheet plots in doc/ |
 | `make netlists` | writes cells/rufvga_trim.spice again from cells/rufvga_trim.py |
 | `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration, the pending list |
@@ -132,19 +153,22 @@ the gain pins without the clock. A reset at any time restarts calibration from t
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; rufvga_trim.spice is written by rufvga_trim.py |
+| layout/ | the Magic script that draws the core, its picture script and a report of the extracted net capacitance |
 | rtl/ | the calibration logic |
 | benches/ | plain ngspice decks, one a bench, with the shared fixture, static logic levels and d_cosim lines |
 | measure/ | Python measurements that read what the decks write |
 | tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
+| sweeps/ | the configurations of the crossings and the late-clock runs, and the script that tabulates them |
 | doc/ | datasheet, design review, design failures and the plot script |
 
 ## Status
 
-The sign-off ends `SIGNOFF OPEN`: every failing item is on the pending list `signoff/pending`, which CI
-prints. Open today are the headroom row at the slow corners, the Verilog-A model and its bench, the stock flow
-on the calibration logic, the drawn and extracted core with its configuration of kind analog, the layout
-fault, the clock-late calibration run and the runs at the crossings of the ranges. The design review is in
-`doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and the datasheet in
-`doc/datasheet.rst`.
+The sign-off ends `SIGNOFF OPEN` for both configurations: every failing item is on the pending list
+`signoff/pending`, which CI prints. Open today are the headroom row at the slow corners (from the schematic,
+with three recorded attempts), the Verilog-A model and its bench, and the stock flow on the calibration logic.
+Four faults are planted and must be caught: a swapped select line in the top and a slow-loop sign error in the
+CMFB (schematic and layout alike), which move the gain and the common mode, a short start-up wait in the logic,
+and the load unit's gates drawn uncrossed, which LVS catches. The design review is in `doc/design_review.rst`,
+the design failures met on the way in `doc/failures.rst`, and the datasheet in `doc/datasheet.rst`.
