@@ -60,6 +60,17 @@ build/layout/rufvga_core.gds: layout/rufvga_core.tcl
 		|| (tail -20 magic.log; false)
 	grep "^rufvga_core:" $(dir $@)magic.log
 	test -s $@ || (tail -20 $(dir $@)magic.log; false)
+	$(MAKE) build/layout/rufvga_core.spice
+
+# Simulation netlist of the core, with parallel fingers merged into the schematic's devices
+build/layout/rufvga_core.spice: build/layout/rufvga_core.gds layout/extract.tcl layout/netlist.py cells/rufvga_core.spice
+	rm -f $@ build/layout/rufvga_core.merged.spice
+	cd $(dir $@) && PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/extract.tcl </dev/null >extract.log 2>&1 \
+		|| (tail -20 extract.log; false)
+	grep "^rufvga_core: extracted" $(dir $@)extract.log
+	$(PYTHON) layout/netlist.py build/layout/rufvga_core.merged.spice cells/rufvga_core.spice $@
 
 # Datasheet picture of the drawn core
 layout-png: doc/rufvga_core_layout.png

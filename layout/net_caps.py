@@ -9,11 +9,21 @@ BUDGET = {"outp": 25, "outn": 25, "inp": 20, "inn": 20, "vcm": 20,
           "vbn": 30, "vbnc": 30, "vbp": 30, "vbpc": 30}
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def farads(value):
+    """A SPICE capacitance, with or without a scale suffix."""
+    if value[-1].lower() in SCALE:
+        return float(value[:-1]) * SCALE[value[-1].lower()]
+    return float(value)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?",
-                        default="build/signoff/rufvga_core/netlists/rufvga_core.spice",
-                        help="extracted netlist that signoff wrote")
+                        default="build/layout/rufvga_core.spice",
+                        help="extracted netlist of the core")
     parser.add_argument("--top", type=int, default=0, help="list the largest couplings of each net")
     arguments = parser.parse_args()
 
@@ -25,7 +35,7 @@ def main():
             if not line.startswith("C"):
                 continue
             _, first, second, value = line.split()[:4]
-            femto = float(value) * 1e15
+            femto = farads(value) * 1e15
             total[first] += femto
             total[second] += femto
             coupling[first][second] += femto

@@ -58,10 +58,11 @@ def read_raw(path):
     return dict(zip(names, values))
 
 
-def extracted_pairs(netlist, gates):
+def extracted_pairs(netlist, length):
     """Noise-vector prefixes of the pair devices of an extracted core, or None for a schematic core.
 
-    Extraction renumbers the devices but keeps the net names, so a pair device is found by its gate.
+    Extraction renumbers the devices and renames the inner nets, so a pair device is found as the
+    core's nfet of the pair's length whose gate is not on vss, where the dummies' gates are.
     """
     try:
         lines = netlist.read_text().splitlines()
@@ -83,9 +84,9 @@ def extracted_pairs(netlist, gates):
                and fields[5].startswith("sky130_fd_pr__")]
     if not devices:
         return None
-    pattern = re.compile(gates)
     return {f"onoise.m.xdut.xcore.{fields[0].lower()}" for fields in devices
-            if "fet" in fields[5] and pattern.search(fields[2])}
+            if fields[5] == "sky130_fd_pr__nfet_01v8" and f"l={length}" in fields[6:]
+            and fields[2] != "vss"}
 
 
 def measure(arguments):
@@ -98,7 +99,7 @@ def measure(arguments):
         raise MeasureError(f"{path}: total output noise is {total}, not positive")
 
     # Sum the flicker terms of the pair devices
-    prefixes = extracted_pairs(path.parent / arguments.netlist, arguments.gates)
+    prefixes = extracted_pairs(path.parent / arguments.netlist, arguments.length)
     if prefixes is None:
         pattern = re.compile(arguments.pair)
         terms = [value for name, value in values.items()
@@ -126,8 +127,8 @@ def main():
                         help="regular expression for the pair devices' noise vectors")
     parser.add_argument("--netlist", default="cells.spice",
                         help="the run's netlist; an extracted core there is searched by gate net")
-    parser.add_argument("--gates", default=r"^(xgm_xu\d+|xload)_g[pn]$",
-                        help="regular expression for the pair gates' nets in an extracted core")
+    parser.add_argument("--length", default="0.18",
+                        help="gate length of the pair devices, as the extracted netlist writes it")
     arguments = parser.parse_args()
     run(lambda: measure(arguments))
 

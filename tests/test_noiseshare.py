@@ -90,14 +90,14 @@ def test_several_points_fail(measure, tmp_path):
 
 
 def extracted_netlist(path):
-    """An extracted core: renumbered devices, the pair found by its gate nets."""
+    """An extracted core: renumbered devices and inner nets, the pair found by its length."""
     path.write_text("\n".join([
         "* extracted",
         ".subckt rufvga_core inp inn outp outn vss",
-        "X0 xgm_xu0_xgm_s1 xgm_xu0_gp xgm_xu0_xgm_d1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.18",
-        "X1 xload_xgm_s2 xload_gn xload_xgm_d2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.18",
-        "X2 outn vbnc xgm_xu3_xgm_d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.8",
-        "X3 xgm_xu0_gp sel0 inp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+        "X0 m1_10_20# m1_11_21# m1_12_22# vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4",
+        "X1 m1_13_23# m1_14_24# m1_15_25# vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4",
+        "X2 outn vbnc m1_16_26# vss sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=2",
+        "X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=294 l=0.18 nf=98",
         ".ends",
         ""]))
 
@@ -111,11 +111,11 @@ def extracted_noise(flicker=1e-18):
     return values
 
 
-def test_extracted_pairs_by_gate(measure, tmp_path):
+def test_extracted_pairs_by_length(measure, tmp_path):
     extracted_netlist(tmp_path / "cells.spice")
     rawfile(tmp_path / "noise_10mhz.raw", extracted_noise())
     figures = measure("noiseshare.py").passed()
-    # X0 and X1 have pair gates; the cascode X2 and the switch X3 do not
+    # X0 and X1 are the pair; the cascode X2 and the dummies X3 are not
     assert figures["pair_devices"] == 2
     assert figures["pair_flicker_pct"] == pytest.approx(3.0, abs=0.01)
 
