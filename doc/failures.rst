@@ -65,6 +65,16 @@ ss_cold as the slowest corner
    4 um (345 MHz on the schematic, at a cost of 12 MHz at ss_hot). Narrower unit cascodes and a 1.5 um
    pfet both lost bandwidth, and a shorter Rs bought bandwidth for 3 dB of HD3, so neither was kept.
 
+Bandwidth at ss_cold with the drawn core
+   With the extracted core and a second extracted core as the load, the bandwidth at ss_cold fell to 270 MHz at
+   code 7, against 345 MHz on the schematic, because the drawn wiring is two to three times the schematic's
+   estimate and the select pfet's on-resistance is highest at that corner. Code 0 also peaked by 0.68 dB at
+   126 MHz. The disabled units' gates, held at vcm by 1 um pfets that are near threshold at ss_cold, picked up
+   the input bus through about 2.4 fF of wiring each. Signal pfets of 5 um, vcm pfets of 2 um and Rs of 1.9 um
+   give 304 MHz at ss_cold, 339 MHz at ss_hot and 0.15 dB of peaking on the extracted core, for 1.7 dB of HD3
+   at ff_cold (-37.2 dBc). A 6 um signal pfet gave 311 MHz at ss_cold but only 329 MHz at ss_hot, and a 3 um
+   vcm pfet removed the peaking but cost 11 MHz at ss_cold.
+
 Pair threshold at L 0.15
    nfet_01v8 at L 0.15 and 3 um fingers has a threshold near 0.7 V and carried less than half the expected
    current, which left no headroom for the tails at the 1.1 V common mode. The pair and its replicas use L
@@ -152,6 +162,18 @@ Output wiring of the first floorplan
    The first drawn core spread each unit over about 60 x 70 um with a guard ring around every device. Its
    extracted wiring was 109 and 121 fF on outp and outn, 76 to 95 fF on the inputs and 148 fF on vcm, four to
    seven times what the schematic had allowed, and the extracted bandwidth at ss_cold was 203 MHz.
+
+Simulation time of the extracted core
+   Magic writes every finger as a device of its own, so the extracted core had 613 devices against 156 in the
+   schematic, and with a second core as the load one cal run took 636 s instead of about 105 s. That would have
+   made CI's 84 cal runs take nearly two hours. ``make layout`` now extracts the core again with parallel
+   fingers merged and writes each merged device as the schematic does (total width and nf), so that the kit
+   draws its mismatch for the whole device. A cal run takes about 165 s.
+
+Hierarchical extraction
+   The first merged extraction ran on the core's hierarchy and gave 339 MHz at tt against 409 MHz from
+   signoff's flat extraction of the same layout, with the same capacitance on the port nets. Flattened first,
+   as for LVS, the merged netlist gives 409.2 MHz against 409.5 MHz.
 
 Calibration logic and benches
 -----------------------------
