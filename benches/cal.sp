@@ -41,7 +41,8 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let tstop = 2.15u + late
-tran 0.1n $&tstop 0 0.2n
+* A 0.5 ns step limit gave the same trim codes and offsets as 0.2 ns at tt and ss_cold, in 30 % less time.
+tran 0.1n $&tstop 0 0.5n
 
 * calibration result
 meas tran tcal when v(cal_done)=0.9 rise=1
