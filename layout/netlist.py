@@ -54,8 +54,13 @@ def convert(extracted, ports, cell):
     # Check that every port is a labelled net of the layout
     nets = set()
     for line in lines:
-        if line[:1] in "XC":
+        if line[:1] == "C":
             nets.update(line.split()[1:3])
+        elif line[:1] == "X":
+            for field in line.split()[1:]:
+                if "=" in field or field.startswith("sky130_"):
+                    break
+                nets.add(field)
     missing = [port for port in ports if port not in nets]
     if missing:
         raise NetlistError(f"ports with no net in the layout: {' '.join(missing)}")
