@@ -42,7 +42,8 @@ def test_single_device_unchanged():
 def test_convert_writes_ports_in_schematic_order():
     text = netlist.convert(EXTRACTED, PORTS, "rufvga_core")
     lines = text.splitlines()
-    assert lines[1] == ".subckt rufvga_core " + " ".join(PORTS)
+    assert [line for line in lines if line.startswith(".subckt")] == [
+        ".subckt rufvga_core " + " ".join(PORTS)]
     assert sum(line.startswith("X") for line in lines) == 4
     assert "w=294 l=0.18 nf=98" in text
     assert "C0 outp vss 7.42218f" in text
