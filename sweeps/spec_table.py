@@ -32,7 +32,7 @@ def read_table(path):
     for number, line in enumerate(lines[2:], start=3):
         if not (line.startswith("|") and line.endswith("|")):
             raise TableError(f"{path}:{number}: not a table row: {line!r}")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
         if len(cells) != len(HEADER):
             raise TableError(f"{path}:{number}: {len(cells)} cells, expected {len(HEADER)}")
         row = dict(zip(HEADER, cells))

@@ -131,3 +131,12 @@ def test_stretch_row_not_measured_counts(tmp_path):
     text, failures = build([run], "Late clock")
     assert "no figure was measured" in text
     assert failures == 1
+
+
+def test_escaped_pipe_stays_in_its_cell(tmp_path):
+    print("a row whose text holds an escaped pipe")
+    folder = run_folder(tmp_path, "hot", [
+        (r"worst \|gain error\| over the codes", "at most 1", "1.0052", "dB", "missed on the schematic")])
+    rows = read_table(folder / "spec" / "table.md")
+    assert rows[0]["Row"] == "worst |gain error| over the codes"
+    assert rows[0]["Worst"] == "1.0052"
