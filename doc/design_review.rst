@@ -148,15 +148,18 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        gate lead. The resistor keeps the lag that raises the bandwidth, without the distortion.
      - ``ac.peaking_db`` (a project row, at most 0.5 dB) at every corner and code, ``hd3.hd3_dbc`` and
        ``noise.vn_nv`` at every corner, the gain rows. On the schematic: HD3 -42.9 dBc at ss_cold, peaking
-       0 dB. @EXTRACTED_16@
+       0 dB. On the extracted core in CI at commit 72d43a4: HD3 -41.0 dBc at ss_cold and
+       -37.1 dBc at ff_cold (the worst corner), peaking at most 0.15 dB, noise at most 8.65 nV/rtHz.
    * - 17
      - The output capacitance is half the specified load, and the slow DDA's L 4 um inputs added 15 fF a side
        that the slow loop does not need.
      - serious
      - The slow DDA's inputs are W 0.5 L 2 (a quarter of the gate area). The drawn core replaces the wire
-       estimates of the schematic. @WIRING_17@
-     - ``ac.bw_min_mhz`` and ``core_bandwidth`` on the extracted core; the extracted wiring is the pex figure of
-       the core's own configuration.
+       estimates of the schematic. The drawn wiring is 63 and 65 fF on the outputs against the
+       schematic's 25 fF, so the select switches and Rs were resized for the extracted core (see the design
+       failures); the shortfall against the allowance is listed in ``signoff/pending``.
+     - ``ac.bw_min_mhz`` and ``core_bandwidth`` on the extracted core: 339.6 MHz at ss_hot and 304.5 MHz at
+       ss_cold in CI at commit 72d43a4; ``layout/net_caps.py`` gives the wiring of each port net.
    * - 18
      - The output common mode left its window under mismatch at ss_cold (4 of 20 seeds below 1.075 V), because
        the slow DDA left saturation there.
@@ -164,7 +167,7 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - The trim part of the PMOS load is W 100, so the slow loop's control node sits at 0.445 V, and the slow DDA
        has W 0.5 L 2 inputs and a W 2 L 2 mirror. Its DC loop gain at ss_cold rose from 29.5 to 52.8 dB.
      - ``vocm_cal``, a project row holding ``cal.vocm_v`` within 1.075 to 1.125 V over 20 seeds at every
-       corner. On the schematic at ss_cold: 1.0944 to 1.1150 V.
+       corner. In CI at commit 72d43a4 on the extracted core: 1.0886 to 1.1135 V over 80 samples.
    * - 19
      - After calibration the offset at code 0 is 6 to 8 times the code-7 figure.
      - minor
@@ -210,4 +213,5 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - serious
      - The headroom bench is a command bench that writes its deck from the schematics and never reads the
        extracted netlist. Its row says that the figure is from the schematic.
-     - ``headroom.headroom_mv``, pending with its best figure.
+     - ``headroom.headroom_mv``, pending with its best figure (-63.1 mV at ss_hot and -21.7 mV at ss_cold in
+       CI at commit 72d43a4).

@@ -38,7 +38,9 @@ Headroom at the slow corners
    load: -62 mV at ss_hot, +29 mV at tt. With 0.30 V across it: -23 mV at ss_hot, but the fixed load then
    leaves saturation at tt (-22 mV) and the gain at code 0 falls to -0.51 dB. With 0.30 V, the fixed load
    widened from 300 to 450 um and the cascode from 150 to 200 um: -6.7 mV at ss_hot and +2.8 mV at tt, but
-   the bandwidth at ss_hot falls to 303 MHz. None was adopted, and the row stays on the pending list.
+   the bandwidth at ss_hot falls to 303 MHz. None was adopted, and the row stays on the pending list. After the repairs of the
+   slow DDA the row reads -63.1 mV at ss_hot (the load cascode) and -21.7 mV at ss_cold (the slow DDA's input),
+   from the CI run at commit 72d43a4.
 
 Slow DDA out of saturation at ss_cold
    At ss_cold the trim part of the PMOS load (W 40) needed 1.35 V of Vsg, which held the slow loop's control

@@ -34,17 +34,42 @@ figure of the amplifier below is simulated with that extracted core in place, wi
 code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the kit inverters of the top and the
 top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
 because it probes devices by name. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at
-commit @COMMIT@. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
-with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt).
+commit 72d43a4. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
+with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
+these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
+still schematics.
 
-@TABLE@
+| Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Gain error after calibration, worst code | whole | 0.5 dB at tt, 1.0 dB | 0.3593 dB | 0.6947 dB | ss_hot | extracted core | met |
+| Gain at code 0 | ac | -1.0 to +1.0 dB | -0.3291 dB | -0.6302 dB | ss_hot | extracted core | met |
+| Gain at code 7 | ac | 17.06 to 19.06 dB | 17.73 dB | 17.43 dB | ss_hot | extracted core | met |
+| Gain spread across corners, every code | ac | 1.0 dB | | 0.3011 dB | | extracted core | met (stretch 0.5 dB met) |
+| Worst gain error over the codes, 20 seeds (project row) | ac | 1.0 dB | 0.6818 dB | 0.9861 dB | ss_hot | extracted core | met |
+| -3 dB bandwidth, lowest code | ac | 300 MHz | 409.2 MHz | 304.5 MHz | ss_cold | extracted core | met (stretch 500 MHz missed) |
+| Gain peaking, worst code (project row) | ac | 0.5 dB | 0 dB | 0.1491 dB | ss_cold | extracted core | met |
+| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc | -39.82 dBc | -37.08 dBc | ff_cold | extracted core | met |
+| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz | 8.034 nV/rtHz | 8.654 nV/rtHz | ss_hot | extracted core | met |
+| CMFB phase margin, both loops | cmfb | 50 deg | 111.6 deg | 109.3 deg | ff_cold | extracted core | met |
+| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns | 519.3 ns | 745.7 ns | ss_cold | extracted core | met |
+| Output common mode | startup | 1.075 to 1.125 V | 1.101 V | 1.101 V | ss_hot | extracted core | met |
+| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.113 V | 1.114 V | ss_cold | extracted core | met |
+| Power after calibration | whole | 10 mW | 5.247 mW | 5.247 mW | tt | extracted core | met (tt only) |
+| Trim range at code 7, smaller sign | trim | 16 mV | 21.07 mV | 18.98 mV | ss_cold | extracted core | met |
+| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV | 0.3835 mV | 0.4595 mV | ff_cold | extracted core | met |
+| Offset before calibration, code 7, 20 seeds | cal | printed | 4.088 mV | 4.121 mV | ff_cold | extracted core | printed |
+| Offset after calibration, code 0, 20 seeds | cal | printed | 3.067 mV | 3.676 mV | ff_cold | extracted core | printed |
+| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV | 43.12 mV | -63.12 mV | ss_hot | core schematic | missed at ss_hot and ss_cold (pending) |
+| Logic bench failures, unknown outputs after reset | logic | 0, 0 | 0, 0 | | | RTL | met |
+| Model against transistors | model | 0.3 dB | | | |  | not built (pending) |
+| Stock flow on the logic | flow | 0 violations, slack 0 | | | |  | not built (pending) |
 
 Input-referred offsets at the other codes are the output offset divided by the nominal gain N, and the output
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run` took @WALL@ s of wall time on 8 cores. One cal run (one sample at one corner) takes about
-@CALTIME@ s on one thread, and the 80 cal samples are most of CI's time.
+That run of `.ci/run` took 1470 s of wall time on 8 cores. One cal run (one sample at one corner) takes about
+110 (80 to 164) s on one thread, and the 80 cal samples are most of CI's time.
 
 ### The drawn core
 
@@ -71,16 +96,55 @@ on that run's pex netlist), and the bandwidth rows are met with it:
 
 `make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
 specification's ranges, outside CI, with the extracted core. The table below is from that target at commit
-@XCOMMIT@, failures included.
+9603985 (the circuit and layout of this release), failures included.
 
-@CROSSINGS@
+| Row | Limit | Unit | ff_hot_lv | ss_cold_hv | ss_hot_lrc | ff_cold_hrc |
+|---|---|---|---|---|---|---|
+| gain at code 0 (N = 1) | -1 to 1 | dB | -0.7673 met | -0.21564 met | -0.77411 met | -0.2687 met |
+| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.2533 met | 5.8049 met | 5.2465 met | 5.7519 met |
+| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 8.7751 met | 9.3267 met | 8.7683 met | 9.2737 met |
+| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.274 met | 11.825 met | 11.267 met | 11.773 met |
+| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.212 met | 13.764 met | 13.205 met | 13.711 met |
+| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 14.796 met | 15.347 met | 14.789 met | 15.294 met |
+| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.135 met | 16.686 met | 16.128 met | 16.633 met |
+| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.294 met | 17.846 met | 17.288 met | 17.793 met |
+| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 334.9 met | 261.65 missed | 344.84 met | 429.96 met |
+| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 334.9 missed (stretch) | 261.65 missed (stretch) | 344.84 missed (stretch) | 429.96 missed (stretch) |
+| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.414 met | -39.682 met | -36.911 met | -40.877 met |
+| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.3895 met | 9.0911 met | 8.1569 met | 8.3355 met |
+| common-mode feedback phase margin | at least 50 | deg | 120.63 met | 108.28 met | 122.32 met | 100.38 met |
+| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 443.08 met | 609.94 met | 547.32 met | 495.39 met |
+| output common mode | at least 1.075, at most 1.125 | V | 1.1014 met | 1.1005 met | 1.1011 met | 1.1005 met |
+| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.41408 met | 0.63077 met | 0.48169 met | 0.66207 met |
+| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 0.070933 to 5.4648 printed | 0.25188 to 6.1318 printed | 0.16911 to 5.2137 printed | 0.27316 to 6.2549 printed |
+| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.18836 met | 0 met | 0.096342 met |
+| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 1.0052 missed | 0.35452 met | 1.0183 missed | 0.41316 met |
+| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.2029 printed | 0.072849 printed | 0.19732 printed | 0.10855 printed |
+| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.1093 met | 1.1084 met | 1.109 met | 1.1086 met |
+
+The bandwidth at ss, 1.9 V and -40 C is missed (261.6 MHz). The likely cause, not yet shown by a run, is the
+select pfets' n-well at vdd: at 1.9 V their threshold rises while their gate drive stays at 1.1 V, and their
+on-resistance with the pair's gate sets a pole. The project's mismatch row on the gain is missed on one of five
+seeds at two crossings, by up to 0.018 dB, while the locked gain rows hold without mismatch. At the same two
+crossings the cmfb bench's measurement fails on 2 of 5 mismatch samples (a loop phase of -177 to -179 degrees at
+1 kHz). The deck reads only the outp side of its probes, where mismatch adds a differential term, which may be the
+cause; this is not confirmed. Each is listed in `signoff/pending`. signoff labels these runs as schematic because the bias, trim DAC and comparator are still
+schematics; the core in them is the extracted one, from signoff's own extraction of the same layout.
 
 ### Late clock
 
 `make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
-seeds at each corner, with the extracted core, outside CI. The table is from that target at commit @XCOMMIT@.
+seeds at each corner, with the extracted core, outside CI. The table is from that target at commit 1e41b1e.
 
-@LATE@
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.37603 met | 0.25765 met | 0.36334 met | 0.44945 met |
+| output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.1019 met | 1.1024 met | 1.1027 met | 1.1015 met |
+| time of cal_done, clock late (printed) | no limit | ns | 2080.2 printed | 2080.2 printed | 2080.2 printed | 2080.2 printed |
+| trim code after calibration, clock late (printed) | no limit |  | 32 to 34 printed | 32 to 34 printed | 32 to 34 printed | 31 to 34 printed |
+
+Every row is met. The trim codes are those of the three seeds, and calibration ends 64 + 6 clocks after the
+clock starts.
 
 ## Getting started
 
