@@ -49,7 +49,7 @@ netlists:
 
 # Drawn core from the kit's device generators in Magic
 # Magic goes on after an error in its script, so a missing GDS is the failure.
-layout: build/layout/rufvga_core.gds
+layout: build/layout/rufvga_core.gds build/layout/rufvga_core.spice
 
 build/layout/rufvga_core.gds: layout/rufvga_core.tcl
 	mkdir -p $(dir $@)
@@ -60,7 +60,6 @@ build/layout/rufvga_core.gds: layout/rufvga_core.tcl
 		|| (tail -20 magic.log; false)
 	grep "^rufvga_core:" $(dir $@)magic.log
 	test -s $@ || (tail -20 $(dir $@)magic.log; false)
-	$(MAKE) build/layout/rufvga_core.spice
 
 # Simulation netlist of the core, with parallel fingers merged into the schematic's devices
 build/layout/rufvga_core.spice: build/layout/rufvga_core.gds layout/extract.tcl layout/netlist.py cells/rufvga_core.spice
