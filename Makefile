@@ -6,8 +6,9 @@ CORNER   ?= tt
 MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
+.PHONY: all deps rtl model logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
 
 all: rtl
 
@@ -20,6 +21,13 @@ rtl: build/rtl/rufvga_cal.vvp
 build/rtl/rufvga_cal.vvp: rtl/rufvga_cal.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s rufvga_cal -o $@ $<
+
+# Verilog-A model, compiled for ngspice
+model: build/model/rufvga.osdi
+
+build/model/rufvga.osdi: model/rufvga.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 logic:
 	$(PYTHON) tb/run_logic.py
