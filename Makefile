@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
+.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
 
 all: rtl
 
@@ -28,6 +28,11 @@ model: build/model/rufvga.osdi
 build/model/rufvga.osdi: model/rufvga.va
 	mkdir -p $(dir $@)
 	$(OPENVAF) $< -o $@
+
+# Model cards of every corner, fitted by the model bench
+model-cards: deps rtl layout model
+	signoff sim signoff/rufvga.toml model -j 4 --out build/model_cards
+	$(PYTHON) model/collect_cards.py build/model_cards model/cards
 
 logic:
 	$(PYTHON) tb/run_logic.py
