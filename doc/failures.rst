@@ -214,3 +214,22 @@ Late clock never calibrated
    for a level that holds from time 0, so Icarus saw no falling edge of rst_n, and with no clock edge while
    rst_n was low the registers started unknown. The cal bench now holds rst_n high for the first 5 ns, which
    gives the logic its reset edge; with the late clock, calibration then ends at 2080 ns at tt.
+
+One pole for the model
+   A model with one pole at the -3 dB frequency missed the extracted core by up to 0.33 dB at ss_hot and
+   0.48 dB at ss_cold (code 0) at 150 MHz, against 0.3 dB. The phase at the -3 dB point is -70 to -80 degrees,
+   not -45, so the response is of second order. The model now has a pole pair at each code, whose natural
+   frequency and Q follow from the -3 dB frequency and the slope of the gain there. Read off the CI run at
+   commit 72d43a4 by a script, before the model bench existed.
+
+Pole pair from the phase
+   Fitting the pole pair from the phase at the -3 dB point in place of the slope left 0.35 dB at ss_cold
+   (code 0), and adding a zero fitted from the phase made it 0.41 dB, on the same CI data. The phase there
+   carries the excess phase of the poles above a gigahertz, which the magnitude hardly shows, so the slope
+   of the magnitude is used instead. The bench itself leaves 0.298 dB at ss_cold code 0, where the
+   transistors rise 0.14 dB above their 1 MHz gain near 100 MHz, which no pole pair fitted at the -3 dB point
+   can follow.
+
+Swept test frequencies
+   ``ac lin 3 1e6 450e6 899.5e6`` in ngspice takes the first two frequencies as start and stop and drops the
+   third, so a model test read the gain at 225 MHz as if at 450 MHz. The test now sweeps from 1 MHz to 899 MHz.
