@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of rufvga was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
-concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15. The table
+concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and case 26
+was added when the model was built. The table
 keeps each finding, its severity, what was done, and the test or run that covers it. A run named here is one
 of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
 
@@ -191,15 +192,23 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
    * - 22
      - A model compared at its own fit points reads near 0 dB by construction.
      - serious
-     - Not built yet: the model is fitted at 1 MHz and the -3 dB point and compared at 10 and 150 MHz.
-     - Listed in ``signoff/pending`` (model).
+     - The model bench fits the gain at 1 MHz and the pole pair from the -3 dB frequency and the slope of the
+       gain there, then simulates the compiled model and compares it with the transistors at every code at
+       10 MHz and 150 MHz, which are neither. A single pole fitted this way missed by up to 0.48 dB at
+       150 MHz, which the comparison showed (see the failure notes), so the model has a pole pair.
+     - ``model.gain_err_db`` at every corner in CI, against the extracted core; ``tests/test_modelfit.py``
+       recovers a known pole pair from a synthetic sweep.
    * - 23
      - A model without the logic's ports, or with its offset referred to the input, cannot run the
        calibration record.
      - serious
-     - Not built yet: the model has the top's ports, the trim step as an output current, and its offset at the
-       output.
-     - Listed in ``signoff/pending`` (model).
+     - The model module has exactly the ports of the top (select, trim, half, cmp_en and cmp as voltages),
+       its offset ``vos_out`` sits at the output, the trim step is a current into the outputs, and its
+       comparator reads the output sign. Its offset referred to the input therefore scales as 1/N, as the
+       transistors' does.
+     - ``tests/test_model.py`` checks the gain per code, the offset, the trim steps and the comparator's sign
+       in ngspice; ``make model-records`` runs the calibration through the logic on the model and sets it
+       beside the transistor cal bench at tt.
    * - 24
      - The bandwidth was checked with less load than the real output: the copy of the input stage had no
        input wiring, and the top had no output wiring.
@@ -215,3 +224,13 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        extracted netlist. Its row says that the figure is from the schematic.
      - ``headroom.headroom_mv``, pending with its best figure (-63.1 mV at ss_hot and -21.7 mV at ss_cold in
        CI at commit 72d43a4).
+   * - 26
+     - The model is refitted on whatever the transistors do, so a circuit fault moves the transistors and the
+       model together and ``model_gain`` stays met.
+     - serious
+     - Project rows ``model_gain_c0`` to ``model_gain_c7`` hold the model's gain at each code inside the locked
+       gain limits, and the fault ``swapped_select_model`` plants the swapped select of the top against
+       ``model_gain_c7``.
+     - The fault checks in CI. With the fault planted at commit ca54e16, ``signoff sim`` of the model bench at ff_cold gave a
+       fitted gain of 16.57 dB at code 7 (limit 17.062 dB) and 5.69 dB at code 0, while ``model_gain`` read
+       0.039 dB.

@@ -233,3 +233,11 @@ Pole pair from the phase
 Swept test frequencies
    ``ac lin 3 1e6 450e6 899.5e6`` in ngspice takes the first two frequencies as start and stop and drops the
    third, so a model test read the gain at 225 MHz as if at 450 MHz. The test now sweeps from 1 MHz to 899 MHz.
+
+Wider vcm switches against the code-0 rise
+   To take away the 0.14 dB rise of code 0 at ss_cold, which sets the model's worst comparison, the vcm
+   pfets of every unit were widened from 2 to 4 um in a copy of the schematic and of the extracted netlist.
+   The rise went (peaking 0 dB at ss_cold), but the lowest bandwidth at ss_cold fell from 304.5 to 293.2 MHz,
+   below the specification's 300 MHz, because the wider drains load every unit's gate (``signoff sim`` of the
+   ac bench at ss_cold and tt, commit 8636b28). Not adopted. The model's comparison is met at ss_cold with
+   0.002 dB to spare.
