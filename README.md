@@ -149,7 +149,8 @@ clock starts.
 ## Getting started
 
 rufvga needs ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge (ivlng), Icarus
-Verilog 13, Magic and netgen for the layout, KLayout, Python 3 with numpy and pytest, the SKY130 kit (sky130A)
+Verilog 13, Magic and netgen for the layout, KLayout, OpenVAF for the model, OpenROAD-flow-scripts for the
+calibration logic, Python 3 with numpy and pytest, the SKY130 kit (sky130A)
 under `PDK_ROOT`, and `signoff`, the
 project's sign-off tool, which runs every bench at every corner and judges each figure against the
 specification. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
@@ -171,6 +172,8 @@ Other targets:
 |---|---|
 | `make whole CORNER=ss_hot` | the whole-circuit bench at another corner (tt, ss_hot, ss_cold, ff_cold) |
 | `make signoff` | `signoff run signoff/rufvga.toml`, every bench at every corner with the mismatch samples |
+| `make model` | compiles the Verilog-A model into build/model/rufvga.osdi |
+| `make model-cards` | fits the model at the four corners and writes model/cards/ |
 | `make layout` | draws the core into build/layout/rufvga_core.gds (the GDS is never committed) |
 | `make layout-png` | the picture of the core in doc/ |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI (about 20 minutes on 8 cores) |
@@ -212,20 +215,70 @@ outp during the search, so releasing it at the end leaves the residual within ha
 drops cmp_en, which idles and isolates the comparator, and raises cal_done. From then on sel is decoded from
 the gain pins without the clock. A reset at any time restarts calibration from the wait.
 
+## Behavioural model
+
+model/rufvga.va is a continuous-time Verilog-A model of the analog top, for system simulation in place of the
+transistors. `make model` compiles it with OpenVAF into build/model/rufvga.osdi. It has the ports of `rufvga`
+in cells/rufvga.spice, in the same order, so a deck can swap one for the other:
+
+```
+.include model/cards/rufvga_tt.mod
+ndut vdd vss inp inn outp outn vcm iref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ trim0 trim1 trim2 trim3 trim4 trim5 half cmp_en cmp rufvga_tt
+.control
+pre_osdi build/model/rufvga.osdi
+...
+```
+
+The model counts the select lines that are above vdd/2 and takes that code's gain, then a third-order term and
+a pole pair (natural frequency f0 and quality factor q) made with ddt. The offset `vos_out` is referred to the
+output, as the circuit's is, and the trim word drives a current into the outputs through `rout`, balanced at 32
+with half on. The comparator is continuous and reads the sign of outp - outn while cmp_en is high. Its own
+offset `cmp_offset` is a parameter that you set, because the corners carry no mismatch. The model draws `idd`
+from vdd and loads iref with `riref`. It holds no clock, timer or transition, because OpenVAF compiles only
+continuous-time Verilog-A correctly.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| gain_c0 to gain_c7 | gain at each code (V/V) | transistor gain at 1 MHz |
+| f0_c0 to f0_c7, q_c0 to q_c7 | pole pair at each code | -3 dB frequency and the slope of the gain there |
+| a3 | vout = a1 vin + a3 vin^3 at code 7 (V/V^3) | third harmonic of a 20 MHz tone at 300 mVppd out, code 7 |
+| vos_out | output offset (V) | differential output at the balanced trim word, inputs shorted |
+| trim_step | output step of one trim code (V) | trim words 0 and 63 |
+| rout | output resistance a side (Ohm) | 10 uA into outp and out of outn |
+| vocm_shift | output common mode above vcm (V) | output common mode at the balanced trim word |
+| idd | supply current (A) | supply current at the balanced trim word |
+
+The fitted pole pair holds the specified load (a second core at code 7 and the output wiring), so run the model
+without that load. A positive a3 is applied as a cubic, a negative one as a tanh limit with the same cubic term.
+At every corner the circuit's a3 is positive (470 to 1180 V/V^3 in the `make model-cards` run at commit
+ca54e16). That is what a load transconductor that compresses more than the input units would give, because it
+sees the whole output swing, but no run has isolated the cause.
+
+The model bench (`benches/model.py`, the bench `model` in signoff/rufvga.toml) fits the model at each corner in
+the same run. It simulates the transistors, with the extracted core, through the corner header and netlist that
+signoff gives it, writes the card `rufvga_CORNER.mod` into its run folder, compiles and simulates the model, and
+compares the two at every code at 10 MHz and 150 MHz, which are not fit points. The worst difference is
+`model.gain_err_db` (the specification's 0.3 dB). The project rows `model_gain_c0` to `model_gain_c7` hold the
+model's gain at each code inside the specification's gain limits, so that a circuit fault, which the refitted
+model follows, still moves a figure of the model. `make model-cards` runs the bench at the four corners and
+copies the cards into model/cards/, where they are committed with a note of the commit that made them.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; rufvga_trim.spice is written by rufvga_trim.py |
+| model/ | the Verilog-A model, its cards at each corner (written by `make model-cards`) and the script that collects them |
 | layout/ | the Magic script that draws the core, its picture script and a report of the extracted net capacitance |
 | rtl/ | the calibration logic |
-| benches/ | plain ngspice decks, one a bench, with the shared fixture, static logic levels and d_cosim lines |
+| benches/ | plain ngspice decks, one a bench, with the shared fixture, static logic levels and d_cosim lines; the command benches headroom.py and model.py with the decks they write from |
 | measure/ | Python measurements that read what the decks write |
 | tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossings and the late-clock runs, and the script that tabulates them |
-| doc/ | datasheet, design review, design failures and the plot script |
+| doc/ | datasheet, design review, design failures, the plot script and the results table writer |
 
 ## Status
 
