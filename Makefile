@@ -7,7 +7,7 @@ MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps rtl logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
+.PHONY: all deps rtl logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow
 
 all: rtl
 
@@ -42,6 +42,10 @@ plots: deps rtl layout
 	signoff sim signoff/rufvga.toml ac --corner tt
 	signoff sim signoff/rufvga.toml whole --corner tt
 	$(PYTHON) doc/plots.py --corner tt
+
+# Calibration logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 # Regenerate the netlists that a script writes
 netlists:

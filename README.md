@@ -212,6 +212,59 @@ outp during the search, so releasing it at the end leaves the residual within ha
 drops cmp_en, which idles and isolates the comparator, and raises cal_done. From then on sel is decoded from
 the gain pins without the clock. A reset at any time restarts calibration from the wait.
 
+## Calibration logic flow
+
+`make flow` takes rufvga_cal through the kit's stock OpenROAD-flow-scripts flow on the sky130hd platform and
+times the routed block. `flow/flow.py` runs synthesis (Yosys with its built-in slang front end), floorplan,
+placement, clock tree, routing, the final report and the platform's KLayout DRC, with the settings of
+`flow/config.mk` and the constraints of `flow/rufvga_cal.sdc`. It then loads the routed database with the
+parasitics that the final report extracted, once with the slow and once with the fast Liberty corner, and
+prints the figures. The run takes about 1.5 minutes on 2 cores. Everything lands in build/flow/orfs:
+
+| Path under build/flow/orfs | Contents |
+|---|---|
+| flow.log | the output of the flow's make run |
+| logs/sky130hd/rufvga_cal/base | the log of each step |
+| reports/sky130hd/rufvga_cal/base | the router's DRC report (5_route_drc.rpt), the antenna report (drt_antennas.log), the KLayout DRC database (6_drc.lyrdb) and the flow's own timing reports |
+| results/sky130hd/rufvga_cal/base | the routed database, SPEF, netlist and GDS (6_final.*) |
+| timing_slow.log, timing_fast.log | the worst paths of each corner alone |
+
+The signoff bench `flow` runs the same script into its own run folder, so it always builds from source. A failed
+step, a missing report, an unread line or a time-out stops it with an error and no figures.
+
+The flow repairs both corners together (CORNERS = slow fast) with 0.1 ns of setup and hold margin, and the SDC
+derates every cell and net delay by 5 % (0.95 early, 1.05 late). The corners lie just outside the supply range
+of 1.7 to 1.9 V, because the kit's Liberty has no slow view at 1.7 V:
+
+| Corner | Liberty | Supply | Temperature |
+|---|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | 1.60 V | 100 C |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 1.95 V | -40 C |
+
+The ports are budgeted for their neighbours in the analog top. Every input is driven by a sky130_fd_sc_hd__buf_2,
+every output drives 10 fF (50 fF on cmp_en, which reaches the comparator's enable devices), and the clock has
+0.1 ns of uncertainty.
+
+| Port | Budget against the 50 MHz clock |
+|---|---|
+| cmp | arrives 0.3 to 6 ns after the falling edge, when the comparator decides |
+| rst_n, gain[2:0] | arrive 0.5 to 5 ns after the rising edge |
+| trim[5:0], half, cmp_en | settle within 4 ns of the rising edge, so the trim DAC settles before the comparator latches |
+| sel[7:0], cal_done | settle within 10 ns of the rising edge |
+
+The figures below come from `signoff sim signoff/rufvga.toml flow --out build/run_flow` on the routed logic, with
+the extracted parasitics, at the slow and fast Liberty corners (96 s of wall time). `bash .ci/run` has not yet
+run this bench.
+
+| Figure | Limit | slow | fast | Worst |
+|---|---|---|---|---|
+| Routing DRC, antenna and KLayout DRC violations | 0 | | | 0 (0, 0, 0) |
+| Setup slack | 0 ns | 1.608 ns | 3.065 ns | 1.608 ns |
+| Hold slack | 0 ns | 0.784 ns | 0.184 ns | 0.184 ns |
+
+The block has 171 cells (21 registers) in a die of 60.7 x 60.7 um. The worst setup path is cmp_en to its port at
+the slow corner, and the worst hold path is trim[5] back to its own register at the fast corner.
+
 ## Layout of the repository
 
 | Folder | Contents |
