@@ -50,9 +50,10 @@ signoff: deps rtl layout
 	signoff run signoff/rufvga.toml
 
 # Datasheet plots from fresh runs at typical
-plots: deps rtl layout
+plots: deps rtl layout model
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	signoff sim signoff/rufvga.toml ac --corner tt
+	signoff sim signoff/rufvga.toml ac --corner tt --samples 0
+	signoff sim signoff/rufvga.toml model --corner tt
 	signoff sim signoff/rufvga.toml whole --corner tt
 	$(PYTHON) doc/plots.py --corner tt
 

@@ -17,20 +17,28 @@ from measure.wrdata import read  # noqa: E402
 RUNS = Path("build/signoff")
 
 
-def plot_ac(folder, out):
+def plot_ac(folder, model_folder, out):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
 
-    # Draw the gain of every code
+    # Draw the gain of every code, and the model's over it
     for code in range(8):
         wave = read(folder / f"ac_c{code}.dat", "frequency")
         gain = wave.vector(wave.only_vector(), "complex")
-        axis.semilogx(wave.scale, 20 * np.log10(np.abs(gain)), label=f"code {code}")
+        line, = axis.semilogx(wave.scale, 20 * np.log10(np.abs(gain)), label=f"code {code}")
+        wave = read(model_folder / f"model_ac_c{code}.dat", "frequency")
+        gain = wave.vector(wave.only_vector(), "complex")
+        axis.semilogx(wave.scale, 20 * np.log10(np.abs(gain)), linestyle="--", linewidth=0.8,
+                      color=line.get_color())
+
+    # Mark the comparison points of the model
+    for point in (10e6, 150e6):
+        axis.axvline(point, color="grey", linewidth=0.6, linestyle=":")
 
     axis.set_xlim(1e6, 10e9)
     axis.set_ylim(-10, 22)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("rufvga gain, extracted core, tt, next stage at code 7")
+    axis.set_title("rufvga gain at tt: extracted core (solid), model (dashed)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()
@@ -66,7 +74,8 @@ def main():
     out = Path(arguments.out)
 
     # Read the runs that make plots leaves
-    plot_ac(RUNS / "rufvga.sim.ac/spec/ac" / arguments.corner, out / f"ac_gain_{arguments.corner}.png")
+    plot_ac(RUNS / "rufvga.sim.ac/spec/ac" / arguments.corner, RUNS / "rufvga.sim.model/spec/model" / arguments.corner,
+            out / f"ac_gain_{arguments.corner}.png")
     plot_whole(RUNS / "rufvga.sim.whole/spec/whole" / arguments.corner, out / f"whole_{arguments.corner}.png")
 
 

@@ -39,30 +39,8 @@ with mismatch over 20 fixed seeds at each (their tt column is the worst seed at 
 these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
 still schematics.
 
-| Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| Gain error after calibration, worst code | whole | 0.5 dB at tt, 1.0 dB | 0.3593 dB | 0.6947 dB | ss_hot | extracted core | met |
-| Gain at code 0 | ac | -1.0 to +1.0 dB | -0.3291 dB | -0.6302 dB | ss_hot | extracted core | met |
-| Gain at code 7 | ac | 17.06 to 19.06 dB | 17.73 dB | 17.43 dB | ss_hot | extracted core | met |
-| Gain spread across corners, every code | ac | 1.0 dB | | 0.3011 dB | | extracted core | met (stretch 0.5 dB met) |
-| Worst gain error over the codes, 20 seeds (project row) | ac | 1.0 dB | 0.6818 dB | 0.9861 dB | ss_hot | extracted core | met |
-| -3 dB bandwidth, lowest code | ac | 300 MHz | 409.2 MHz | 304.5 MHz | ss_cold | extracted core | met (stretch 500 MHz missed) |
-| Gain peaking, worst code (project row) | ac | 0.5 dB | 0 dB | 0.1491 dB | ss_cold | extracted core | met |
-| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc | -39.82 dBc | -37.08 dBc | ff_cold | extracted core | met |
-| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz | 8.034 nV/rtHz | 8.654 nV/rtHz | ss_hot | extracted core | met |
-| CMFB phase margin, both loops | cmfb | 50 deg | 111.6 deg | 109.3 deg | ff_cold | extracted core | met |
-| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns | 519.3 ns | 745.7 ns | ss_cold | extracted core | met |
-| Output common mode | startup | 1.075 to 1.125 V | 1.101 V | 1.101 V | ss_hot | extracted core | met |
-| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.113 V | 1.114 V | ss_cold | extracted core | met |
-| Power after calibration | whole | 10 mW | 5.247 mW | 5.247 mW | tt | extracted core | met (tt only) |
-| Trim range at code 7, smaller sign | trim | 16 mV | 21.07 mV | 18.98 mV | ss_cold | extracted core | met |
-| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV | 0.3835 mV | 0.4595 mV | ff_cold | extracted core | met |
-| Offset before calibration, code 7, 20 seeds | cal | printed | 4.088 mV | 4.121 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 0, 20 seeds | cal | printed | 3.067 mV | 3.676 mV | ff_cold | extracted core | printed |
-| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV | 43.12 mV | -63.12 mV | ss_hot | core schematic | missed at ss_hot and ss_cold (pending) |
-| Logic bench failures, unknown outputs after reset | logic | 0, 0 | 0, 0 | | | RTL | met |
-| Model against transistors | model | 0.3 dB | | | |  | not built (pending) |
-| Stock flow on the logic | flow | 0 violations, slack 0 | | | |  | not built (pending) |
+<!-- results table: written by doc/results_table.py -->
+<!-- end of results table -->
 
 Input-referred offsets at the other codes are the output offset divided by the nominal gain N, and the output
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
@@ -335,10 +313,20 @@ the slow corner, and the worst hold path is trim[5] back to its own register at 
 
 ## Status
 
-The sign-off ends `SIGNOFF OPEN` for both configurations: every failing item is on the pending list
-`signoff/pending`, which CI prints. Open today are the headroom row at the slow corners (from the schematic,
-with three recorded attempts), the Verilog-A model and its bench, and the stock flow on the calibration logic.
-Four faults are planted and must be caught: a swapped select line in the top and a slow-loop sign error in the
-CMFB (schematic and layout alike), which move the gain and the common mode, a short start-up wait in the logic,
-and the load unit's gates drawn uncrossed, which LVS catches. The design review is in `doc/design_review.rst`,
-the design failures met on the way in `doc/failures.rst`, and the datasheet in `doc/datasheet.rst`.
+The sign-off ends `SIGNOFF OPEN` for the amplifier and `SIGNOFF PASS` for the drawn core: every failing item is
+on the pending list `signoff/pending`, which CI prints. Open today is the headroom row at the slow corners (from
+the schematic, with three recorded attempts). The list also names what the crossings outside CI missed, the
+drawn core's wiring against the schematic's allowance, and the unsynchronised release of rst_n.
+
+Five faults are planted as patches that a test applies to a copy, and CI must catch each one:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_select | the top drives unit 7 with its select lines exchanged | gain_c0_hi |
+| swapped_select_model | the same slip, with the model refitted on it | model_gain_c7 |
+| slow_loop_sign | the slow common-mode amplifier has its sense and vcm inputs exchanged, in the schematic and the layout alike | vocm |
+| short_wait | the start-up wait ends one clock early (63 clocks), an off-by-one in the count compare | logic_bench |
+| uncrossed_load | the load unit's gate resistors drawn uncrossed, which makes it positive feedback (signoff/rufvga_core.toml) | lvs |
+
+The design review is in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
+the datasheet in `doc/datasheet.rst`.
