@@ -10,19 +10,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.ngspice import SPICEINIT, VOIDING  # noqa: E402
+
 DECK = ROOT / "benches" / "headroom.sp"
 KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# ngspice settings of the sign-off runs, so that this deck gives the same figures as a plain bench
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-# Log lines that void the run: ngspice errors, and an operating point that fell back to a transient
-VOIDING = re.compile(r"error|fatal|aborted|transient op|no such", re.IGNORECASE)
 PROBE = re.compile(r"^probe\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import modelfit  # noqa: E402
+from measure.ngspice import SPICEINIT, VOIDING  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 AMPLIFIER_DECK = ROOT / "benches" / "model" / "amplifier.sp"
@@ -21,16 +22,6 @@ CODES = range(8)
 TEST_CURRENT = 10e-6
 TIMEOUT_S = 1200
 
-# ngspice settings of the sign-off runs, so that these decks give the same figures as a plain bench
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-# Log lines that void a run: ngspice errors, and an operating point that fell back to a transient
-VOIDING = re.compile(r"error|fatal|aborted|transient op|no such|singular", re.IGNORECASE)
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$")
 
 

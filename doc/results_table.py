@@ -23,6 +23,12 @@ SOURCES = {
     "flow": "routed logic",
 }
 
+# Benches that no corner bears on, and where their figures come from
+UNCORNERED = {
+    "logic": "Icarus",
+    "flow": "slow and fast Liberty",
+}
+
 # Title, rows, and the figure's short unit; rows with one figure share a line
 LINES = [
     ("Gain error after calibration, worst code", ["function_tt", "function"]),
@@ -201,9 +207,12 @@ def lines(spec, values, pending):
         if waived:
             status += " (pending)"
         suffix = f" {unit}" if unit else ""
+        where = UNCORNERED.get(bench, where.split(" sample")[0].split(",")[0])
+        if bench in UNCORNERED:
+            tt_value = None
         table.append([title, bench, limit,
                       "" if tt_value is None else number(tt_value) + suffix,
-                      number(worst) + suffix, where.split(" sample")[0].split(",")[0], source, status])
+                      number(worst) + suffix, where, source, status])
     return table
 
 
