@@ -4,12 +4,65 @@ rufvga datasheet
 rufvga is a differential variable-gain amplifier with gains of 1 to 8 V/V in eight codes, for the receive path
 of an optical link on SKY130. Its gain is the ratio of N identical source-degenerated NMOS transconductors to
 one more of the same kind wired as a grounded resistor, so the gain is set by device matching and not by the
-absolute value of any device. The core (the nine units and the common-mode loops) is drawn and extracted, and
-every figure below comes from ngspice with that extracted core in place and a second extracted core at code 7 as
-the load. The bias, trim DAC, comparator and the top are still schematics with junction areas, and the top's
-output nets carry an estimate of 15 fF a side. The headroom row alone runs on the core's schematic. The figures
-are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit 72d43a4. None
-comes from the model, which is not built yet.
+absolute value of any device, and it holds over the corners without trim. Common-mode feedback holds the outputs
+at vcm, and a 6-bit trim DAC, a StrongARM comparator and a calibration SAR null the offset after power-up.
+
+You get four views of it. The transistor netlists are the reference: the core (the nine units and the
+common-mode loops) is drawn and extracted, while the bias, the trim DAC, the comparator and the top are
+schematics with junction areas, and the top's output nets carry an estimate of 15 fF a side. A Verilog-A model
+(model/rufvga.va) with a card for each corner stands in for the transistors in system simulation. The
+calibration logic is SystemVerilog (rtl/rufvga_cal.sv) and has been taken through the kit's stock OpenROAD
+flow. Each figure below says which of these it comes from.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+     -
+   * - inp, inn
+     - input
+     - common mode 1.1 V
+     - from the transimpedance stage
+   * - outp, outn
+     - output
+     - common mode 1.1 V, 300 mVppd full scale
+     - drives a copy of the input stage
+   * - vcm
+     - input
+     - 1.1 V
+     - gates only
+   * - iref
+     - input
+     - 10 uA into the pin
+     - from a source of 10 MOhm or more
+   * - clk
+     - input
+     - 50 MHz, 1.8 V logic
+     - can be stopped once cal_done is high
+   * - rst_n
+     - input
+     - low active
+     - hold low until vdd is at least 1.7 V and vcm and iref are valid
+   * - gain[2:0]
+     - input
+     - code k gives N = k + 1
+     - applied once cal_done is high, without the clock
+   * - cal_done
+     - output
+     - high when the trim is held
+     -
+
+The analog top ``rufvga`` brings the logic's lines out as pins (sel0 to sel7, trim0 to trim5, half, cmp_en and
+the comparator decision cmp), and the model has exactly these pins.
 
 Operating conditions
 --------------------
@@ -38,123 +91,17 @@ V, -40 C, high) and ff_cold (ff, 1.9 V, -40 C, low).
 Results
 -------
 
-.. list-table::
-   :header-rows: 1
+The figures are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit
+683c30f, which ran in 1758 s of wall time on 8 cores. The amplifier's figures are simulated with the extracted
+core in place and a second extracted core at code 7 as the load. The headroom row alone runs on the core's
+schematic, because it probes devices by name. The model rows compare the model with those transistor runs, and
+the logic rows come from Icarus and from the routed logic. The tt column holds the typical value (for rows with
+mismatch, the worst of the 20 seeds at tt), and the worst is taken over the four corners and their seeds.
+signoff's own table marks the amplifier's rows as met on the schematic, because the bias, trim DAC and
+comparator beside the extracted core are still schematics. The table is written by ``doc/results_table.py``
+from that run's values.
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - Gain error after calibration, worst code (dB)
-     - 0.5 at tt, 1.0
-     - 0.3593
-     - 0.6947
-     - 0.3805
-     - 0.3431
-   * - Gain at code 0 (dB)
-     - -1.0 to 1.0
-     - -0.3291
-     - -0.6302
-     - -0.3488
-     - -0.3319
-   * - Gain at code 7 (dB)
-     - 17.06 to 19.06
-     - 17.73
-     - 17.43
-     - 17.71
-     - 17.73
-   * - Worst gain error over the codes, worst of 20 seeds (dB)
-     - 1.0 (project row)
-     - 0.6818
-     - 0.9861
-     - 
-     - 
-   * - -3 dB bandwidth, lowest code (MHz)
-     - 300 or more
-     - 409.2
-     - 339.6
-     - 304.5
-     - 426.3
-   * - Gain peaking, worst code (dB)
-     - 0.5 or less (project row)
-     - 0
-     - 0
-     - 0.1491
-     - 0
-   * - HD3 at 300 mVppd, 20 MHz, code 7 (dBc)
-     - -35 or less
-     - -39.82
-     - -43.96
-     - -41.02
-     - -37.08
-   * - Input noise at 10 MHz, code 7 (nV/rtHz)
-     - 12 or less
-     - 8.034
-     - 8.654
-     - 8.595
-     - 7.649
-   * - CMFB phase margin (deg)
-     - 50 or more
-     - 111.6
-     - 117.2
-     - 114
-     - 109.3
-   * - Start-up to 25 mV of vcm (ns)
-     - 1000 or less
-     - 519.3
-     - 540.6
-     - 745.7
-     - 485
-   * - Output common mode (V)
-     - 1.075 to 1.125
-     - 1.101
-     - 1.101
-     - 1.101
-     - 1.101
-   * - Output common mode after calibration, 20 seeds (V)
-     - 1.075 to 1.125 (project row)
-     - 1.113
-     - 1.113
-     - 1.114
-     - 1.112
-   * - Trim range, smaller sign (mV)
-     - 16 or more
-     - 21.07
-     - 23.19
-     - 18.98
-     - 19.46
-   * - Offset after calibration, code 7, worst of 20 seeds (mV)
-     - 1.5 or less
-     - 0.3835
-     - 0.4377
-     - 0.3651
-     - 0.4595
-   * - Offset before calibration, code 7, worst of 20 seeds (mV)
-     - printed
-     - 4.088
-     - 3.959
-     - 4.004
-     - 4.121
-   * - Offset after calibration, code 0, worst of 20 seeds (mV)
-     - printed
-     - 3.067
-     - 3.501
-     - 2.92
-     - 3.676
-   * - Headroom, code 0, 75 mV a side, schematic (mV)
-     - 0 or more (project row)
-     - 43.12
-     - -63.12
-     - -21.71
-     - 33.95
-   * - Power after calibration (mW)
-     - 10 or less
-     - 5.247
-     - 
-     - 
-     - 
+.. include:: results.rst
 
 Gain and bandwidth
 ------------------
@@ -162,11 +109,14 @@ Gain and bandwidth
 .. image:: ac_gain_tt.png
 
 The gain at each code at tt, from the ac bench with the extracted core and a second extracted core at code 7 as
-the load. The output pole is Gm_u/C_out at every code, but the drawn core's wiring couples the input bus onto the
-gates of disabled units, so at the lower codes the response is a little wider (482 MHz at code 0 against 409 MHz
-at code 7 at tt). The gain stays about 0.3 dB below 20 log10(N) at tt, set by the output conductance of the loads
-and cascodes against Gm_u.
+the load (solid), and the model fitted in the model bench at tt (dashed). The dotted lines are the model's
+comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every code, but the drawn core's wiring
+couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
+(482 MHz at code 0 against 409 MHz at code 7 at tt). The gain stays about 0.3 dB below 20 log10(N) at tt, set by
+the output conductance of the loads and cascodes against Gm_u. The curves are drawn by ``doc/plots.py`` from the
+runs that ``make plots`` makes at commit 683c30f.
 
+LINEARITY_SECTION
 Calibration and gain steps
 --------------------------
 
@@ -189,6 +139,146 @@ figure. In CI at commit 72d43a4 the worst of 80 samples after calibration is 0.4
 code 0, on the extracted core. If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
 
+Behavioural model
+-----------------
+
+model/rufvga.va is a continuous-time Verilog-A model with the pins of the analog top, compiled by ``make model``
+with OpenVAF for ngspice. Load it with ``pre_osdi build/model/rufvga.osdi`` and include the card of your corner
+from model/cards/ (``.model rufvga_tt rufvga`` and its parameters), then instantiate it in place of ``rufvga``.
+It holds no clock, timer or transition, because OpenVAF compiles only continuous-time Verilog-A correctly.
+
+The model counts the select lines above vdd/2 and takes that code's gain ``gain_cK``. The output then follows
+
+.. code-block:: text
+
+   y_lin = gain_cK * (v(inp) - v(inn))
+   y_in  = y_lin + a3 / gain_c7^3 * y_lin^3          (a3 > 0)
+   y_in  = y_sat * tanh(y_lin / y_sat),  y_sat^2 = gain_c7^3 / (-3 a3)    (a3 < 0)
+   y + ddt(y) / (2 pi f0_cK q_cK) + ddt(ddt(y)) / (2 pi f0_cK)^2 = y_in + vos_out
+   v(outp), v(outn) = v(vcm) + vocm_shift +- y/2, each behind rout
+   i_trim = trim_step * (trim - 31.5 - half/2) / (2 rout), sunk from outn and sourced into outp
+
+so the offset ``vos_out`` is referred to the output, as the circuit's is, and its input-referred value scales as
+1/N. The comparator output is vdd while cmp_en is high and v(outp) - v(outn) + cmp_offset is above zero, with a
+transition width of ``cmp_width``. The supply draws ``idd``, and iref is loaded by ``riref``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Fitted from
+   * - gain_c0 to gain_c7
+     - gain at each code (V/V)
+     - the transistors' gain at 1 MHz
+   * - f0_c0 to f0_c7, q_c0 to q_c7
+     - natural frequency and Q of the output pole pair at each code
+     - the -3 dB frequency and the slope of the gain there
+   * - a3
+     - third-order coefficient at code 7, vout = a1 vin + a3 vin^3 (V/V^3)
+     - the third harmonic of a 20 MHz tone at 300 mVppd out, code 7
+   * - vos_out
+     - output offset (V)
+     - the output at the balanced trim word with the inputs shorted
+   * - trim_step
+     - output step of one trim code (V)
+     - trim words 0 and 63
+   * - rout
+     - output resistance a side (Ohm)
+     - 10 uA into outp and out of outn
+   * - vocm_shift, idd
+     - output common mode above vcm (V), supply current (A)
+     - the balanced trim word
+   * - cmp_offset, cmp_width, riref
+     - comparator offset and transition width (V), iref load (Ohm)
+     - not fitted, set by you (defaults 0, 0.1 mV and 60 kOhm)
+
+The model bench (the bench ``model`` in signoff/rufvga.toml) fits the model at every corner in the same CI run
+that signs off the transistors. It simulates the top with the extracted core and the specified load, fits the
+parameters above, compiles and simulates the model, and compares the two at every code at 10 MHz and 150 MHz,
+away from the fit points. The fitted pole pair includes the specified load, so run the model without it.
+In the CI run at commit 683c30f the worst difference was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - at 10 MHz (dB)
+     - at 150 MHz (dB)
+     - f0 and Q at code 0
+     - f0 and Q at code 7
+     - a3 (V/V^3)
+   * - tt
+     - 0.0008
+     - 0.119
+     - 561 MHz, 0.62
+     - 484 MHz, 0.61
+     - 850
+   * - ss_hot
+     - 0.0008
+     - 0.099
+     - 459 MHz, 0.60
+     - 410 MHz, 0.60
+     - 470
+   * - ss_cold
+     - 0.0036
+     - 0.298
+     - 592 MHz, 0.62
+     - 724 MHz, 0.37
+     - 730
+   * - ff_cold
+     - 0.0006
+     - 0.089
+     - 661 MHz, 0.61
+     - 561 MHz, 0.56
+     - 1176
+
+The specification's limit is 0.3 dB, so the model is met at every corner, with only 0.002 dB to spare at ss_cold.
+At every corner a3 is positive, so the amplifier expands. A load transconductor that compresses more than the
+input units, because it sees the whole output swing, would give that, but no run has isolated the cause. The
+fitted trim step is 4.67 to 5.50 mV at the output and rout is 955 to 1135 Ohm.
+
+Note that a3 is fitted at code 7 only and applied to the output at every code, and that the corners carry no
+mismatch, so ``vos_out`` is the systematic offset (near zero). For a calibration record you set ``vos_out`` to
+the offset you want to study. The committed cards were written by ``make model-cards`` (commit named in each
+card's header). The rise of 0.14 dB near 100 MHz at code 0 at ss_cold, where disabled units pick up the input
+bus, is what the pole pair cannot follow, and it sets the worst comparison.
+
+Calibration logic
+-----------------
+
+rufvga_cal (rtl/rufvga_cal.sv) waits 64 clocks after rst_n rises, then sets the trim bits from trim[5] down,
+one clock a bit, and raises cal_done. ``make flow`` takes it through the kit's stock OpenROAD-flow-scripts flow
+on sky130hd (``flow/flow.py``, ``flow/config.mk`` and ``flow/rufvga_cal.sdc``): synthesis with Yosys's slang
+front end, floorplan, placement, clock tree, routing and the platform's KLayout DRC, with the flow repairing the
+slow and fast Liberty corners together and the SDC derating every delay by 5 %. The routed block is then timed
+with its extracted parasitics at each corner alone. The corners lie just outside the supply range, because the
+kit's Liberty has no slow view at 1.7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow (ss, 1.60 V, 100 C)
+     - fast (ff, 1.95 V, -40 C)
+   * - Routing, antenna and KLayout DRC violations
+     - 0
+     - 0 (one count for both)
+     - 
+   * - Setup slack (ns)
+     - 0 or more
+     - 1.608
+     - 3.065
+   * - Hold slack (ns)
+     - 0 or more
+     - 0.784
+     - 0.184
+
+The figures are from the flow bench in the same CI run (100 s), the same as a ``signoff sim`` run of
+it at commit 3c98d15, whose reports give 171 cells, 21 of them registers, in a die of 60.7 by 60.7 um. Note that rst_n reaches the registers as an asynchronous reset with no synchroniser, so a release near
+a rising clk edge is not covered by the timing of the analog top. This is listed in ``signoff/pending``.
+
 Layout
 ------
 
@@ -197,6 +287,7 @@ Layout
 The drawn core, 160.5 by 194.6 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
 rows above and below, and the common-mode amplifiers with their MIM capacitors at the right.
 
+RECORDS_SECTION
 Known limits of this release
 ----------------------------
 

@@ -33,8 +33,10 @@ The core (the eight input units, the load unit and the common-mode loops) is dra
 figure of the amplifier below is simulated with that extracted core in place, with a second extracted core at
 code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the kit inverters of the top and the
 top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
-because it probes devices by name. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at
-commit 72d43a4. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
+because it probes devices by name. The model rows compare the Verilog-A model with those transistor runs at each
+corner, and the logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty
+corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit 683c30f, and the
+table is written by `doc/results_table.py` from that run's values. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
 with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
 these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
 still schematics.
@@ -94,8 +96,9 @@ Input-referred offsets at the other codes are the output offset divided by the n
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run` took 1470 s of wall time on 8 cores. One cal run (one sample at one corner) takes about
-110 (80 to 164) s on one thread, and the 80 cal samples are most of CI's time.
+That run of `.ci/run` took 1758 s of wall time on 8 cores, while two other ngspice runs shared the machine. One
+cal run (one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most
+of CI's time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 
 ### The drawn core
 
