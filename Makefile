@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table
+.PHONY: all deps rtl model logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table model-records
 
 all: rtl
 
@@ -130,6 +130,26 @@ late-clock-table:
 	grep -h -e "runs failed" -e "exited non-zero" $(addsuffix .log,$(addprefix build/late_clock/,$(LATE_CORNERS))) \
 	  | sed 's/^/- /' | tee -a build/late_clock/table.md; \
 	exit $$status
+
+# HD3 and calibration records on the Verilog-A model, outside CI
+# The transistor cal bench runs first at the same corner, nominal and with CAL_SAMPLES seeds if set,
+# so that the model's calibration can be read against it.
+MODEL_CARD  ?= model/cards/rufvga_$(CORNER).mod
+CAL_SAMPLES ?= 0
+CAL_RUN     ?= build/run_cal_$(CORNER)
+CAL_RUNS     = $(CAL_RUN) $(if $(filter-out 0,$(CAL_SAMPLES)),$(CAL_RUN)_seeds)
+
+model-records: deps rtl model layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	mkdir -p build
+	for folder in $(CAL_RUNS); do \
+	  case $$folder in *_seeds) samples=$(CAL_SAMPLES) ;; *) samples=0 ;; esac; \
+	  echo "transistor cal bench at $(CORNER), $$samples mismatch samples"; \
+	  signoff sim signoff/rufvga.toml cal --corner $(CORNER) --samples $$samples -j 2 --out $$folder \
+	    > $$folder.log 2>&1 || echo "signoff sim cal at $(CORNER) exited non-zero" >> $$folder.log; \
+	  tail -n 3 $$folder.log; \
+	done
+	$(PYTHON) sweeps/model_records.py --card $(MODEL_CARD) --corner $(CORNER) --circuit-run $(CAL_RUNS)
 
 clean:
 	rm -rf build
