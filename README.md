@@ -146,6 +146,108 @@ seeds at each corner, with the extracted core, outside CI. The table is from tha
 Every row is met. The trim codes are those of the three seeds, and calibration ends 64 + 6 clocks after the
 clock starts.
 
+## Model records
+
+The records that are too long for CI, full linearity and calibration over many offsets, run on the Verilog-A
+model (model/rufvga.va, compiled by `make model`) with the card of one corner, outside CI:
+
+```
+make model-records                                 # tt, card model/cards/rufvga_tt.mod
+make model-records CAL_SAMPLES=20                  # adds the transistor cal bench over 20 mismatch seeds
+make model-records CORNER=ss_hot MODEL_CARD=FILE   # another corner and card
+```
+
+The target first runs the transistor cal bench at the same corner with `signoff sim` (into build/run_cal_tt,
+and build/run_cal_tt_seeds when CAL_SAMPLES is set). Then sweeps/model_records.py runs the model decks
+sweeps/model_hd3.sp and sweeps/model_cal.sp, two ngspice processes at a time with one thread each. It writes
+hd3.csv, cal_sweep.csv, cal_compare.csv and summary.md to build/model_records/, draws doc/hd3_model.png and
+doc/cal_model.png, and prints the summary. It exits non-zero when a run fails or cannot be read, after writing
+everything else.
+
+The decks drive the model as the benches drive the transistors, with the inputs through 100 Ohm a side from
+vcm (1.1 V through 1 kOhm). The second core is left off the outputs, because the fitted pole pair already holds
+that load.
+
+- HD3 is simulated at code 7, with the input amplitude set from the small-signal gain at the tone as in the hd3
+  bench, so the output falls short of the set amplitude by its compression. Eight periods are simulated and
+  measure/hd3.py reads the last four. The summary also gives the HD3 that the card's tanh limit and pole pair
+  give when computed directly, as a check of the transient and the FFT.
+- The calibration runs the cal bench's supply ramp, reset, 50 MHz clock, gain slots and logic (rtl/rufvga_cal.sv
+  through d_cosim with benches/logic.inc), with the model in place of the top. vos_out takes 200 evenly spaced
+  values over 1.2 times the trim reach either side of zero. The trim reach is 32 trim steps at the output, the
+  largest offset that the search brings within half a step. The offsets are read as the cal bench reads them:
+  the raw output from 1.2 to 1.4 us divided by 8, and code k over the last 30 % of its 50 ns slot from 1.75 us,
+  divided by N = k + 1. The trim word and half are read at 1.7 us.
+- The model with the card's vos_out is set against the nominal transistor run. The model with vos_out set to
+  the raw output offset of each transistor run is set against that run, so that both searches start from the
+  same offset.
+
+### Results at tt
+
+Every figure in this section comes from the model with the card model/cards/rufvga_tt.mod, except the
+transistor columns. That card is provisional: its values were copied by hand from the tt CI figures, it is not
+committed, and the model bench will replace it. The transistor columns come from the cal bench with the
+extracted core, the bias, trim DAC and comparator being schematics. The run is `make model-records
+CAL_SAMPLES=20` at commit 8e89fba.
+
+| Record | Limit | Model | Status |
+|---|---|---|---|
+| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -40.12 dBc | met |
+| Offset at code 7 after calibration, worst inside the trim reach | 1.5 mV | 0.324 mV | met on the 163 runs that ended, 3 stalled |
+| Offsets above 1.5 mV at code 7 after calibration | printed | 24 of 197 | all outside the trim reach |
+
+| Output set at 20 MHz (mVppd) | 50 | 100 | 150 | 200 | 250 | 300 | 400 | 500 | 600 |
+|---|---|---|---|---|---|---|---|---|---|
+| Output read (mVppd) | 50.0 | 99.7 | 148.9 | 197.3 | 244.8 | 291.2 | 379.7 | 461.7 | 536.7 |
+| HD3 (dBc) | -70.98 | -58.97 | -51.96 | -47.02 | -43.21 | -40.12 | -35.32 | -31.69 | -28.81 |
+
+| Tone at 300 mVppd set (MHz) | 1 | 5 | 10 | 20 | 50 | 100 |
+|---|---|---|---|---|---|---|
+| HD3 (dBc) | -40.09 | -40.09 | -40.09 | -40.12 | -40.30 | -41.19 |
+
+The transient agrees with the card's equations within 0.01 dB at every point. The model's -40.12 dBc compares
+with -39.82 dBc for the extracted core at tt in the table above. The third harmonic falls above 50 MHz because
+the pole pair filters it.
+
+![HD3 of the model](doc/hd3_model.png)
+
+| vos_out | Runs | Stalled | Worst at code 7 | Worst at code 0 | Above 1.5 mV at code 7 |
+|---|---|---|---|---|---|
+| inside the trim reach, 166.4 mV (21.6 mV at the input) | 166 | 3 | 0.324 mV | 2.60 mV | 0 |
+| outside it | 34 | 0 | 4.49 mV | 35.9 mV | 24 |
+
+The 24 offsets above 1.5 mV are all those from 177.6 mV outward on either side. The ten outside the reach but
+nearer to it stay within 1.5 mV, because 1.5 mV at the input of code 7 is 12 mV at the output. Every trim code
+from 0 to 63 occurs, and half is low after every run.
+
+![Calibration of the model](doc/cal_model.png)
+
+| Transistor run | Raw output | Trim code, transistors and model | Code 7 after calibration, transistors and model |
+|---|---|---|---|
+| nominal, model with the card's vos_out (0 mV) | 0.0014 mV | 31, 32 | -0.312, +0.325 mV |
+| nominal, model at the raw output | 0.0014 mV | 31, 31 | -0.312, -0.325 mV |
+| 20 seeds, model at each raw output | -15.3 to +32.7 mV | the same in 14 seeds, one apart in 6 | worst 0.384, 0.320 mV |
+
+With vos_out at exactly 0 the model's comparator output sits on the logic threshold for the first trial, and
+given the transistors' raw output the model ends on the same code. In the six seeds that end one code apart,
+five raw outputs lie within 0.6 mV of a decision level of the model's search. The model's comparator has no
+offset and its trim steps are exact, while both vary under mismatch in the transistors. build/model_records/
+summary.md lists every seed.
+
+The run took 23 min 54 s of wall time. The two transistor runs took about 20 minutes of it, with the 20 seeds two
+at a time, and the model runs took 197 s, of which three stalled runs took 60 s each.
+
+The calibration deck does not run on the model as committed without help, and three runs still fail. OpenVAF
+makes implicit equations of the model's pole pair, because its ddt terms are divided by a natural frequency that
+the select lines choose. With the logic's code models ngspice lowers trtol to 1, and 194 of the 200 runs then
+stopped with "Timestep too small" on ndut#implicit_equation_0 or 1, or stalled. sweeps/model_cal.sp therefore
+sets xtrtol to 7, the default trtol, and chgtol to 1e-12. With them 197 runs end, and the runs at vos_out
+-109.4, -95.3 and +109.4 mV still stall, are stopped after 60 s and are listed as failures, so the target exits
+non-zero. The offsets read are settled levels, which the two options do not move: the same 200 runs on a copy of
+the model with the pole pair written as ddt(V(y)/wn) and ddt(V(w)/wn), which has no implicit equations, ended
+every time and gave the same trim codes, and offsets within 1e-7 mV, with and without the options and against
+these runs. The HD3 deck has no code models and needs neither option.
+
 ## Getting started
 
 rufvga needs ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge (ivlng), Icarus
