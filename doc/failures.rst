@@ -241,3 +241,10 @@ Wider vcm switches against the code-0 rise
    below the specification's 300 MHz, because the wider drains load every unit's gate (``signoff sim`` of the
    ac bench at ss_cold and tt, commit 8636b28). Not adopted. The model's comparison is met at ss_cold with
    0.002 dB to spare.
+
+Model stalled in the calibration deck
+   The first model divided its ddt terms by the natural frequency of the code, which the select lines choose.
+   OpenVAF turned those lines into implicit equations, and with the trtol of 1 that the logic's code models
+   impose, 194 of 200 calibration runs on the model stopped with "Timestep too small" or stalled. Each line of
+   the pole pair is now scaled by wn/wref, so ddt keeps a constant factor, and all 200 runs end without any
+   change of tolerances.

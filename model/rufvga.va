@@ -58,11 +58,14 @@ module rufvga(vdd, vss, inp, inn, outp, outn, vcm, iref, clk,
     parameter real cmp_offset = 0.0;
     parameter real cmp_width = 0.1e-3 from (0:inf);
 
+    // frequency that scales the pole pair's equations (rad/s)
+    localparam real wref = `M_TWO_PI * 1e9;
+
     // supply current, and the iref input as a resistor at its bias point
     parameter real idd = 0.0 from [0:inf);
     parameter real riref = 60e3 from (0:inf);
 
-    real vth, active, gain, f0, q, wn, a1_top, ylin, ysat, yin;
+    real vth, active, gain, f0, q, wn, scale, a1_top, ylin, ysat, yin;
     real code, ftrim, itrim, vd, enable;
 
     analog begin
@@ -114,8 +117,11 @@ module rufvga(vdd, vss, inp, inn, outp, outn, vcm, iref, clk,
         ftrim = code - 31.5 - 0.5 * (V(half, vss) > vth);
 
         // output pole pair: y + ddt(y)/(wn q) + ddt(ddt(y))/wn^2 = yin + vos_out
-        I(w) <+ V(w) - ddt(V(y)) / wn;
-        I(y) <+ V(y) + V(w) / q + ddt(V(w)) / wn - yin - vos_out;
+        // Each line is scaled by wn/wref, so ddt() keeps a constant factor. With wn inside it, OpenVAF made
+        // implicit equations that stalled the transient when the select lines change wn.
+        scale = wn / wref;
+        I(w) <+ scale * V(w) - ddt(V(y)) / wref;
+        I(y) <+ scale * (V(y) + V(w) / q - yin - vos_out) + ddt(V(w)) / wref;
 
         // outputs behind rout, trim current sunk from outn for a positive ftrim
         itrim = trim_step * ftrim / (2 * rout);

@@ -38,16 +38,9 @@ vgain0 gain0 0 pwl(0 0 1800.0n 0 1800.1n {vdd} 1850.0n {vdd} 1850.1n 0 1900.0n 0
 rip vcmsrc inp 100
 rin vcmsrc inn 100
 
-* looser timestep control
-* OpenVAF makes implicit equations of the model's pole pair, whose time constant follows the select lines.
-* With the trtol of 1 that the code models impose, nearly every nonzero vos_out stopped with "Timestep too
-* small" or stalled, so xtrtol keeps trtol at 7 and chgtol is raised. The levels read here are settled ones.
-.option chgtol=1e-12
-
 .control
 pre_osdi $OSDI
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
