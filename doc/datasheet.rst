@@ -114,9 +114,20 @@ comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every co
 couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
 (482 MHz at code 0 against 409 MHz at code 7 at tt). The gain stays about 0.3 dB below 20 log10(N) at tt, set by
 the output conductance of the loads and cascodes against Gm_u. The curves are drawn by ``doc/plots.py`` from the
-runs that ``make plots`` makes at commit 683c30f.
+runs of ``make plots``, committed with them at 683c30f.
 
-LINEARITY_SECTION
+Linearity
+---------
+
+.. image:: hd3_model.png
+
+HD3 at code 7 against the output amplitude at 20 MHz and against frequency at 300 mVppd, from the model with the
+tt card (``make model-records`` records, commit 533764d). On the transistors HD3 at 300 mVppd and 20 MHz is
+-39.82 dBc at tt and -37.08 dBc at ff_cold, the worst corner, in the CI run at 683c30f, and the model gives
+-39.90 dBc at tt. The fitted a3 is positive at every corner, so the output expands: at 300 mVppd set from the
+small-signal gain the model reads 309 mVppd. HD3 stays below the specification's -35 dBc up to about 400 mVppd at
+tt. Above 50 MHz the pole pair filters the third harmonic, and HD3 falls.
+
 Calibration and gain steps
 --------------------------
 
@@ -135,7 +146,7 @@ Calibration runs once, at code 7 with every unit at vcm, and one trim word then 
 at the output after calibration (up to half a trim step, 0.6 to 0.74 mV input-referred at code 7, and the
 comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
 every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
-figure. In CI at commit 72d43a4 the worst of 80 samples after calibration is 0.46 mV at code 7 and 3.68 mV at
+figure. In CI at commit 683c30f the worst of 80 samples after calibration is 0.46 mV at code 7 and 3.68 mV at
 code 0, on the extracted core. If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
 
@@ -285,9 +296,45 @@ Layout
 .. image:: rufvga_core_layout.png
 
 The drawn core, 160.5 by 194.6 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
-rows above and below, and the common-mode amplifiers with their MIM capacitors at the right.
+rows above and below, and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
+683c30f, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
+report no error, netgen's LVS matches the schematic, and the extracted core meets the bandwidth row at the four
+corners. The picture is drawn by ``layout/plot_layout.py`` (``make layout-png``).
 
-RECORDS_SECTION
+Records outside CI
+------------------
+
+These runs are too long for CI. They are make targets, and their results are recorded here with their
+failures.
+
+``make crossings`` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) with the extracted core at four
+crossings of the ranges (commit 9603985, the circuit and layout of this release). Every locked row holds at
+ff, 1.7 V, 100 C, at ss, 1.7 V, 100 C with low passives and at ff, 1.9 V, -40 C with high passives, but three
+findings stand:
+
+- The bandwidth at ss, 1.9 V, -40 C is 261.6 MHz against 300 MHz. The likely cause, not yet shown by a run, is
+  the select pfets' n-well at vdd, which raises their threshold at 1.9 V while their gate drive stays at 1.1 V.
+- The project's mismatch row on the gain reads 1.005 and 1.018 dB on one of five seeds at the two 1.7 V, 100 C
+  crossings, against 1.0 dB, while the locked gain rows hold there without mismatch.
+- At the same two crossings the cmfb bench's measurement fails on 2 of 5 mismatch samples.
+
+``make late-clock`` runs the cal bench with the clock starting 500 ns after rst_n rises, three seeds at each
+corner (commit 1e41b1e). Every row is met: the offset after calibration is at most 0.45 mV, the output common
+mode is 1.1015 to 1.1027 V, and cal_done rises at 2080 ns.
+
+``make model-records`` runs on the model with the tt card (commit 533764d). Over 200 output offsets from -199.6 to
++199.6 mV (1.2 times the trim reach of 166.4 mV at the output, 21.6 mV at the input of code 7), every run
+calibrates, and all 166 offsets inside the reach end within 0.324 mV at code 7 and 2.59 mV at code 0. The 24
+offsets above 1.5 mV are all outside the reach. Against the transistor cal bench at tt, the model ends on the
+same trim code as the nominal run (31, with -0.312 mV on the transistors and -0.325 mV on the model) and on the
+same code in 14 of the CI run's 20 seeds, and one code apart in the other 6, where the raw offset lies near a
+decision level and the transistors' comparator offset and trim mismatch tip the decision.
+
+.. image:: cal_model.png
+
+The offset at code 7 after calibration against the offset before it, on the model with the tt card. The
+dashed lines mark the trim reach and the red lines the specification's 1.5 mV.
+
 Known limits of this release
 ----------------------------
 

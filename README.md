@@ -213,37 +213,39 @@ that load.
 
 ### Results at tt
 
-Every figure in this section comes from the model with the card model/cards/rufvga_tt.mod, except the
-transistor columns. That card is provisional: its values were copied by hand from the tt CI figures, it is not
-committed, and the model bench will replace it. The transistor columns come from the cal bench with the
-extracted core, the bias, trim DAC and comparator being schematics. The run is `make model-records
-CAL_SAMPLES=20` at commit 8e89fba.
+Every figure in this section comes from the model with the committed card model/cards/rufvga_tt.mod, except the
+transistor columns. Those come from the cal bench with the extracted core: the 20 seeds at tt of the CI run at
+commit 683c30f and a nominal run (`signoff sim signoff/rufvga.toml cal --corner tt --samples 0`) at commit
+533764d. The model runs are `python3 sweeps/model_records.py --card model/cards/rufvga_tt.mod --circuit-run
+FOLDER` at commit 533764d with those runs in FOLDER, which is what `make model-records CAL_SAMPLES=20` does after
+running the cal bench itself.
 
 | Record | Limit | Model | Status |
 |---|---|---|---|
-| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -40.12 dBc | met |
-| Offset at code 7 after calibration, worst inside the trim reach | 1.5 mV | 0.324 mV | met on the 163 runs that ended, 3 stalled |
-| Offsets above 1.5 mV at code 7 after calibration | printed | 24 of 197 | all outside the trim reach |
+| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -39.90 dBc | met |
+| Offset at code 7 after calibration, worst inside the trim reach | 1.5 mV | 0.324 mV | met on all 166 |
+| Offsets above 1.5 mV at code 7 after calibration | printed | 24 of 200 | all outside the trim reach |
 
 | Output set at 20 MHz (mVppd) | 50 | 100 | 150 | 200 | 250 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|
-| Output read (mVppd) | 50.0 | 99.7 | 148.9 | 197.3 | 244.8 | 291.2 | 379.7 | 461.7 | 536.7 |
-| HD3 (dBc) | -70.98 | -58.97 | -51.96 | -47.02 | -43.21 | -40.12 | -35.32 | -31.69 | -28.81 |
+| Output read (mVppd) | 50.0 | 100.3 | 151.2 | 202.8 | 255.5 | 309.4 | 422.3 | 543.6 | 675.4 |
+| HD3 (dBc) | -70.77 | -58.75 | -51.74 | -46.80 | -42.99 | -39.90 | -35.11 | -31.49 | -28.62 |
 
 | Tone at 300 mVppd set (MHz) | 1 | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|---|
-| HD3 (dBc) | -40.09 | -40.09 | -40.09 | -40.12 | -40.30 | -41.19 |
+| HD3 (dBc) | -39.87 | -39.87 | -39.88 | -39.90 | -40.09 | -40.97 |
 
-The transient agrees with the card's equations within 0.01 dB at every point. The model's -40.12 dBc compares
-with -39.82 dBc for the extracted core at tt in the table above. The third harmonic falls above 50 MHz because
-the pole pair filters it.
+The fitted a3 is positive, so the output expands and reads above the amplitude set from the small-signal gain.
+The transient agrees with the card's equations within 0.01 dB at every point. The model's -39.90 dBc compares
+with -39.82 dBc for the extracted core at tt in the results table. HD3 passes the specification's -35 dBc up to
+about 400 mVppd. The third harmonic falls above 50 MHz because the pole pair filters it.
 
 ![HD3 of the model](doc/hd3_model.png)
 
-| vos_out | Runs | Stalled | Worst at code 7 | Worst at code 0 | Above 1.5 mV at code 7 |
+| vos_out | Runs | Failed | Worst at code 7 | Worst at code 0 | Above 1.5 mV at code 7 |
 |---|---|---|---|---|---|
-| inside the trim reach, 166.4 mV (21.6 mV at the input) | 166 | 3 | 0.324 mV | 2.60 mV | 0 |
-| outside it | 34 | 0 | 4.49 mV | 35.9 mV | 24 |
+| inside the trim reach, 166.4 mV (21.6 mV at the input) | 166 | 0 | 0.324 mV | 2.59 mV | 0 |
+| outside it | 34 | 0 | 4.48 mV | 35.9 mV | 24 |
 
 The 24 offsets above 1.5 mV are all those from 177.6 mV outward on either side. The ten outside the reach but
 nearer to it stay within 1.5 mV, because 1.5 mV at the input of code 7 is 12 mV at the output. Every trim code
@@ -253,29 +255,15 @@ from 0 to 63 occurs, and half is low after every run.
 
 | Transistor run | Raw output | Trim code, transistors and model | Code 7 after calibration, transistors and model |
 |---|---|---|---|
-| nominal, model with the card's vos_out (0 mV) | 0.0014 mV | 31, 32 | -0.312, +0.325 mV |
-| nominal, model at the raw output | 0.0014 mV | 31, 31 | -0.312, -0.325 mV |
-| 20 seeds, model at each raw output | -15.3 to +32.7 mV | the same in 14 seeds, one apart in 6 | worst 0.384, 0.320 mV |
+| nominal, model with the card's vos_out (0.0014 mV) | 0.0014 mV | 31, 31 | -0.312, -0.325 mV |
+| 20 seeds, model at each raw output | -15.3 to +32.7 mV | the same in 14 seeds, one apart in 6 | worst 0.384, 0.325 mV |
 
-With vos_out at exactly 0 the model's comparator output sits on the logic threshold for the first trial, and
-given the transistors' raw output the model ends on the same code. In the six seeds that end one code apart,
-five raw outputs lie within 0.6 mV of a decision level of the model's search. The model's comparator has no
-offset and its trim steps are exact, while both vary under mismatch in the transistors. build/model_records/
-summary.md lists every seed.
+The model calibrates like the circuit. In the six seeds that end one code apart, the raw output lies near a
+decision level of the search, where the comparator's offset and the trim DAC's mismatch in the transistors,
+which the model does not have, tip the decision. build/model_records/summary.md lists every seed.
 
-The run took 23 min 54 s of wall time. The two transistor runs took about 20 minutes of it, with the 20 seeds two
-at a time, and the model runs took 197 s, of which three stalled runs took 60 s each.
-
-The calibration deck does not run on the model as committed without help, and three runs still fail. OpenVAF
-makes implicit equations of the model's pole pair, because its ddt terms are divided by a natural frequency that
-the select lines choose. With the logic's code models ngspice lowers trtol to 1, and 194 of the 200 runs then
-stopped with "Timestep too small" on ndut#implicit_equation_0 or 1, or stalled. sweeps/model_cal.sp therefore
-sets xtrtol to 7, the default trtol, and chgtol to 1e-12. With them 197 runs end, and the runs at vos_out
--109.4, -95.3 and +109.4 mV still stall, are stopped after 60 s and are listed as failures, so the target exits
-non-zero. The offsets read are settled levels, which the two options do not move: the same 200 runs on a copy of
-the model with the pole pair written as ddt(V(y)/wn) and ddt(V(w)/wn), which has no implicit equations, ended
-every time and gave the same trim codes, and offsets within 1e-7 mV, with and without the options and against
-these runs. The HD3 deck has no code models and needs neither option.
+The model runs took 40 s on two ngspice processes (200 calibrations in 34 s). A first version of the model
+stalled the calibration deck on 194 of 200 offsets with "Timestep too small" (see the failure notes).
 
 ## Getting started
 
@@ -309,7 +297,9 @@ Other targets:
 | `make layout-png` | the picture of the core in doc/ |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI (about 20 minutes on 8 cores) |
 | `make late-clock` | the cal bench with the clock starting 500 ns after rst_n rises, outside CI |
-| `make plots` | fresh ac and whole runs at tt, and the datasheet plots in doc/ |
+| `make plots` | fresh ac, model and whole runs at tt, and the datasheet plots in doc/ |
+| `make model-records` | HD3 sweeps and calibration over 200 offsets on the model, outside CI |
+| `make flow` | the calibration logic through the stock OpenROAD flow into build/flow |
 | `make netlists` | writes cells/rufvga_trim.spice again from cells/rufvga_trim.py |
 | `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration, the pending list |
 
@@ -461,7 +451,8 @@ the slow corner, and the worst hold path is trim[5] back to its own register at 
 | tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
-| sweeps/ | the configurations of the crossings and the late-clock runs, and the script that tabulates them |
+| sweeps/ | the configurations of the crossings and the late-clock runs, the script that tabulates them, and the model records |
+| flow/ | the OpenROAD flow of the calibration logic: its settings, SDC, timing script and report readers |
 | doc/ | datasheet, design review, design failures, the plot script and the results table writer |
 
 ## Status
