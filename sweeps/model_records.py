@@ -51,7 +51,7 @@ TRIM_BITS = 6
 TRIM_REACH = 2 ** (TRIM_BITS - 1)
 
 WORKERS = 2
-RUN_GUARD = 60
+RUN_GUARD = 300
 PRINT_LOCK = threading.Lock()
 
 
