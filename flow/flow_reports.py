@@ -24,19 +24,25 @@ def last_count(path, pattern, what):
     return counts[-1]
 
 
-def count_route_drc(report_path, log_path):
-    """Violations in the detailed router's final DRC report, checked against its log.
-
-    An empty report is a clean route. Every violation opens with a 'violation type:' line and
-    its details are indented below it."""
+def count_entries(report_path, opens):
+    """Entries of a report whose first line passes opens and whose details are indented below it."""
     count = 0
     for number, line in enumerate(read_text(report_path).splitlines(), 1):
-        if line.startswith("violation type: ") and line[16:].strip():
+        if opens(line):
             count += 1
         elif line.strip() and line[0] in " \t" and count:
             continue
         elif line.strip():
             raise ReportError(f"{report_path}:{number}: unparsed line: {line.strip()}")
+    return count
+
+
+def count_route_drc(report_path, log_path):
+    """Violations in the detailed router's final DRC report, checked against its log.
+
+    An empty report is a clean route. Every violation opens with a 'violation type:' line and
+    its details are indented below it."""
+    count = count_entries(report_path, lambda line: line.startswith("violation type: ") and line[16:].strip())
 
     logged = last_count(log_path, r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", "router's violation count")
     if logged != count:
@@ -46,14 +52,7 @@ def count_route_drc(report_path, log_path):
 
 def count_antennas(report_path, log_path):
     """Nets in the antenna report written after detailed routing, checked against the log."""
-    count = 0
-    for number, line in enumerate(read_text(report_path).splitlines(), 1):
-        if re.fullmatch(r"Net \S+.*", line):
-            count += 1
-        elif line.strip() and line[0] in " \t" and count:
-            continue
-        elif line.strip():
-            raise ReportError(f"{report_path}:{number}: unparsed line: {line.strip()}")
+    count = count_entries(report_path, lambda line: re.fullmatch(r"Net \S+.*", line))
 
     logged = last_count(log_path, r"\[INFO ANT-0002\] Found (\d+) net violations\.", "antenna checker's net count")
     if logged != count:
