@@ -92,7 +92,7 @@ Results
 -------
 
 The figures are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit
-683c30f, which ran in 1758 s of wall time on 8 cores. The amplifier's figures are simulated with the extracted
+683c30f, which ran in 1758 s of wall time on 8 cores. A later run at 844766a gave the same figures in 1630 s. The amplifier's figures are simulated with the extracted
 core in place and a second extracted core at code 7 as the load. The headroom row alone runs on the core's
 schematic, because it probes devices by name. The model rows compare the model with those transistor runs, and
 the logic rows come from Icarus and from the routed logic. The tt column holds the typical value (for rows with

@@ -96,7 +96,9 @@ Input-referred offsets at the other codes are the output offset divided by the n
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run` took 1758 s of wall time on 8 cores, while two other ngspice runs shared the machine. One
+That run of `.ci/run` took 1758 s of wall time on 8 cores, while two other ngspice runs shared the machine. A
+later run on a clean clone of commit 844766a, alone on the machine, gave the same figures in 1630 s (27.2
+minutes), ending SIGNOFF OPEN for the amplifier with the headroom row open and SIGNOFF PASS for the core. One
 cal run (one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most
 of CI's time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 
