@@ -97,7 +97,7 @@ def compile_model(folder):
     return target
 
 
-def fit(folder, dc, corner):
+def fit(folder, dc):
     """Parameters of the model from the transistor runs."""
     parameters = {}
     bandwidths = {}
@@ -113,7 +113,7 @@ def fit(folder, dc, corner):
         parameters[f"q_c{code}"] = quality
         bandwidths[code] = f3
 
-    a3, hd3_dbc, tone = modelfit.third_order(folder / "amp_hd3.dat", parameters["gain_c7"])
+    a3, hd3_dbc, tone = modelfit.third_order(folder / "amp_hd3.dat")
     parameters["a3"] = a3
     parameters["vos_out"] = need(dc, "dc_vd_mid", "amplifier")
     parameters["trim_step"] = (need(dc, "dc_vd_trim63", "amplifier") - need(dc, "dc_vd_trim0", "amplifier")) / 63
@@ -142,7 +142,7 @@ def main():
 
         # Fit the model
         print(f"model: {corner}: fitting", file=sys.stderr)
-        parameters, bandwidths, responses, hd3_dbc, tone = fit(folder, dc, corner)
+        parameters, bandwidths, responses, hd3_dbc, tone = fit(folder, dc)
         name = f"rufvga_{corner}"
         card_path = folder / f"{name}.mod"
         card_path.write_text(f"* rufvga model card, {corner}\n"

@@ -248,3 +248,7 @@ Model stalled in the calibration deck
    impose, 194 of 200 calibration runs on the model stopped with "Timestep too small" or stalled. Each line of
    the pole pair is now scaled by wn/wref, so ddt keeps a constant factor, and all 200 runs end without any
    change of tolerances.
+
+Synthesis target read in picoseconds
+   The stock flow passes the SDC's clock period to ABC as a target in picoseconds, so the 20 ns period of the
+   calibration logic reached synthesis as 20 ps. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 20000.

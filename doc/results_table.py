@@ -29,7 +29,7 @@ UNCORNERED = {
     "flow": "slow and fast Liberty",
 }
 
-# Title, rows, and the figure's short unit; rows with one figure share a line
+# Title and rows of each line of the table
 LINES = [
     ("Gain error after calibration, worst code", ["function_tt", "function"]),
 ] + [

@@ -73,13 +73,7 @@ def pole_pair(corner, slope):
     return corner / math.sqrt(ratio), math.sqrt(ratio / damping)
 
 
-def pair_level(frequency, gain_db, natural, quality):
-    """Gain in dB of the fitted pole pair at one frequency."""
-    x = frequency / natural
-    return gain_db - 10 * math.log10((1 - x * x) ** 2 + (x / quality) ** 2)
-
-
-def third_order(path, a1):
+def third_order(path):
     """Third-order coefficient a3 (V/V^3) of vout = a1 vin + a3 vin^3 from a tone at 20 MHz.
 
     The sign comes from the phase of the third harmonic against the cube of the fundamental;

@@ -19,6 +19,10 @@ def pair(frequency, gain, natural, quality):
     return gain / (1 + s / quality + s * s)
 
 
+def pair_level(frequency, natural, quality):
+    return 20 * math.log10(abs(pair(frequency, 1.0, natural, quality)))
+
+
 @pytest.mark.parametrize("natural, quality", [(480e6, 0.61), (720e6, 0.37), (400e6, 0.75)])
 def test_pole_pair_is_recovered(tmp_path, wrdata, natural, quality):
     frequency = sweep()
@@ -31,19 +35,13 @@ def test_pole_pair_is_recovered(tmp_path, wrdata, natural, quality):
     assert fitted_quality == pytest.approx(quality, rel=5e-3)
 
 
-def test_pair_level_matches_the_response():
-    frequency = 150e6
-    expected = 20 * math.log10(abs(pair(frequency, 2.0, 500e6, 0.6)))
-    assert modelfit.pair_level(frequency, 20 * math.log10(2.0), 500e6, 0.6) == pytest.approx(expected, abs=1e-9)
-
-
 def test_one_pole_becomes_a_wide_pair():
     corner = 400e6
     natural, quality = modelfit.pole_pair(corner, -10.0)
     print(f"f0 {natural / 1e6:.0f} MHz, Q {quality:.4f}")
     for point in (10e6, 150e6, 400e6):
         one_pole = -10 * math.log10(1 + (point / corner) ** 2)
-        assert modelfit.pair_level(point, 0.0, natural, quality) == pytest.approx(one_pole, abs=1e-3)
+        assert pair_level(point, natural, quality) == pytest.approx(one_pole, abs=1e-3)
 
 
 def test_rising_slope_fails():
@@ -69,7 +67,7 @@ def test_third_order_sign_and_size(tmp_path, wrdata, time_grid, a3):
     vin = 0.02 * np.sin(2 * math.pi * 20e6 * time)
     vout = 7.7 * vin + a3 * vin ** 3
     path = wrdata(tmp_path / "hd3.dat", "time", time, {"vin": vin, "vout": vout})
-    fitted, hd3_dbc, tone = modelfit.third_order(path, 7.7)
+    fitted, hd3_dbc, tone = modelfit.third_order(path)
     print(f"a3 {fitted:.1f}, HD3 {hd3_dbc:.2f} dBc")
     assert fitted == pytest.approx(a3, rel=5e-3)
     assert tone == pytest.approx(0.02, rel=1e-3)
@@ -82,7 +80,7 @@ def test_short_tone_fails(tmp_path, wrdata, time_grid):
     vin = 0.02 * np.sin(2 * math.pi * 20e6 * time)
     path = wrdata(tmp_path / "hd3.dat", "time", time, {"vin": vin, "vout": 8 * vin})
     with pytest.raises(MeasureError, match="shorter than"):
-        modelfit.third_order(path, 8.0)
+        modelfit.third_order(path)
 
 
 def test_card_lists_every_parameter():
