@@ -4,20 +4,20 @@
 
 * input select, positive side
 * The pfet carries the 1.1 V signal; the nfet is nearly off at 1.1 V and 1.7 V, so it stays small.
-* At ss_cold the pfet is close to its threshold, and its on-resistance with the pair's gate sets a
-* pole: 5 um holds that corner's bandwidth with the drawn wiring.
+* The pfets sit in an n-well tied to vcm. With the well at vdd their threshold rose by the body
+* effect, and at ss, 1.9 V and -40 C their on-resistance with the pair's gate set the bandwidth.
 * The vcm pfets hold an idle gate against the input bus's coupling onto it. At 1 um the disabled units
 * picked up the input at ss_cold and code 0 peaked by 0.7 dB; 2 um holds them.
 xsnp inp sel gp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
-xspp inp selb gp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xspp inp selb gp vcm sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsnq vcm selb gp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
-xspq vcm sel gp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspq vcm sel gp vcm sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input select, negative side
 xsnn inn sel gn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
-xspn inn selb gn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xspn inn selb gn vcm sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsnr vcm selb gn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
-xspr vcm sel gn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspr vcm sel gn vcm sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * transconductor
 xgm gp gn outp outn vbn vbnc vss rufvga_gm

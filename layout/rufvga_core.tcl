@@ -494,20 +494,22 @@ proc draw_unit {p kind ox oy r} {
 
     # Select switches, or the gate resistors of the load unit. Free tracks keep the input buses
     # off their neighbours.
-    set y [band ${p}S_b $y {gp - inp - vcm - inn - gn vdd} r${r}S_b]
+    set y [band ${p}S_b $y {gp - inp - vcm - inn - gn} r${r}S_b]
     if {$kind eq "unit"} {
         set row_bottom [expr {$y + 0.9}]
         set y [row $p $ox $row_bottom $switch_names $switch_keys $switch_gaps]
 
-        # Put one well and its tap ring round the four pfets, tied to vdd
+        # Put one well and its tap ring round the four pfets, tied to vcm
+        # The well sits at the signal's common mode, so the signal pfets keep their overdrive at
+        # high vdd and cold, where a well at vdd starved them.
         set xl [expr {[dict get $device(${p}spp) x] + [lindex [dict get $device(${p}spp) fixed] 0] - 0.55}]
         set xr [expr {[dict get $device(${p}spn) x] + [lindex [dict get $device(${p}spn) fixed] 2] + 0.55}]
         set yb [expr {$row_bottom - 0.55}]
         set yt [expr {$y + 0.55}]
         tap_ring n $xl $yb $xr $yt
         set y [band ${p}S_a [expr {$yt + 0.3}] {sel selb}]
-        tie $xl $yb ${p}S_b vdd
-        tie $xr $yb ${p}S_b vdd
+        tie $xl $yb ${p}S_b vcm
+        tie $xr $yb ${p}S_b vcm
 
         # Hook up the switches
         foreach name $switch_names input {inp vcm inp vcm vcm inn vcm inn} \
@@ -879,7 +881,7 @@ for {set r 0} {$r < 3} {incr r} {
     }
 
     # Take each row bus to its trunk
-    foreach net {vss vbn outn outp vbnc inp inn vcm vdd} band {T_b T_a P_b P_b P_a S_b S_b S_b S_b} {
+    foreach net {vss vbn outn outp vbnc inp inn vcm} band {T_b T_a P_b P_b P_a S_b S_b S_b} {
         to_trunk r$r$band $net
     }
 
