@@ -1,19 +1,12 @@
 * rufvga degenerated transconductor
 
-.subckt rufvga_gm gp gn outp outn vbn vbnc vss
+.subckt rufvga_gm gp gn outp outn s1 s2 vbnc vss
 
 * degenerated pair
 * W 12 L 0.18: gm near 1.9 mS at 150 uA; L 0.15 has a threshold near 0.7 V in this kit
 xm1 d1 gp s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
-* Rs about 0.65 kOhm between the sources: HD3 at ff_cold against bandwidth at ss_hot and ss_cold
-* with the drawn wiring
-xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=1.9
-
-* tails
-* W 24 L 0.5: saturated at about 0.2 V drain at ss_cold
-xt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.18 pd=27.48 ps=34.96
-xt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.18 pd=27.48 ps=34.96
+* The tails and the source resistor sit in the unit and the load unit, which size them apart
 
 * cascodes
 * L 0.8 for ro, since nine cascoded units set part of G_out; shared drains on the outputs

@@ -6,10 +6,12 @@ array set size {
     pair      {nfet 12   0.18 4}
     tail      {nfet 24   0.5  4}
     cascode   {nfet 16   0.8  2}
-    rs        {res_1p41 1.9}
+    rs        {res_1p41 1.3}
+    tail_load {nfet 30   0.5  5}
+    rs_load   {res_1p41 2.2}
     sel_n     {nfet 0.5  0.15 1}
-    sel_p     {pfet 5    0.15 1}
-    sel_q     {pfet 2    0.15 1}
+    sel_p     {pfet 4    0.15 1}
+    sel_q     {pfet 1.5  0.15 1}
     rgate     {res_0p35 9}
     load_fix  {pfet 300  0.5  60}
     load_trim {pfet 100  0.5  20}
@@ -31,7 +33,7 @@ lassign $size(pair) kind width length fingers
 set size(pair_finger) [list $kind [expr {$width / double($fingers)}] $length 1]
 
 # Devices of the array go without their own guard rings: each unit has one tap ring
-set bare_keys {pair_finger tail cascode rs sel_n sel_p sel_q rgate}
+set bare_keys {pair_finger tail tail_load cascode rs rs_load sel_n sel_p sel_q rgate}
 
 # Share of each source and drain stripe that carries metal1, in percent
 set stripe_metal 40
@@ -462,7 +464,8 @@ proc draw_unit {p kind ox oy r} {
 
     # Tails with the source resistor between them
     set y [band ${p}T_b [expr {$ring_y + 0.3}] {vss s1 s2} r${r}T_b]
-    set y [row $p $ox $y {t1 rs t2} {tail rs tail} {0.9 0.9}]
+    set keys [expr {$kind eq "unit" ? {tail rs tail} : {tail_load rs_load tail_load}}]
+    set y [row $p $ox $y {t1 rs t2} $keys {0.9 0.9}]
     set y [band ${p}T_a $y {vbn} r${r}T_a]
 
     # The node that must stay small takes the inner, shared stripes
@@ -809,7 +812,8 @@ snap internal
 # Array geometry: unit width from its widest row, with room for the inner columns
 set pair_keys [concat cascode [lrepeat 8 pair_finger] cascode]
 set pair_gaps [concat 0.6 [lrepeat 7 0.4] 0.6]
-set widest [expr {max([row_width $pair_keys $pair_gaps], [row_width $switch_keys $switch_gaps])}]
+set widest [expr {max([row_width $pair_keys $pair_gaps], [row_width $switch_keys $switch_gaps],
+    [row_width {tail_load rs_load tail_load} {0.9 0.9}])}]
 set unit_width [g [expr {$widest + 2 * ($unit_margin + 0.8)}]]
 set trunk_pitch 1.0
 set cell_gap [expr {6 * $trunk_pitch + 0.6}]
