@@ -7,7 +7,7 @@
 * The pfets sit in an n-well tied to vcm. With the well at vdd their threshold rose by the body
 * effect, and at ss, 1.9 V and -40 C their on-resistance with the pair's gate set the bandwidth.
 * In the vcm well 4 um gives the pole that 5 um gave with the well at vdd, with smaller junctions on
-* the gate: 346 MHz at ss_hot against 330 at 5 um, and 8.3 nV/rtHz at code 7 against 8.8 at 3 um.
+* the gate: 346 MHz at ss_hot against 330 at 5 um, and 8.6 nV/rtHz at code 7 against 8.8 at 3 um.
 * The vcm pfets hold an idle gate against the input bus's coupling onto it. At 1 um with the well at
 * vdd the disabled units picked up the input at ss_cold and code 0 peaked by 0.7 dB; 1.5 um holds them.
 xsnp inp sel gp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
