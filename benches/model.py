@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import modelfit  # noqa: E402
-from measure.ngspice import SPICEINIT, VOIDING  # noqa: E402
+from measure.ngspice import SPICEINIT, NgspiceError, run_ngspice, write_deck  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 AMPLIFIER_DECK = ROOT / "benches" / "model" / "amplifier.sp"
@@ -38,33 +38,8 @@ def environment():
         raise FitError(f"{missing.args[0]} is not set; run this through signoff") from None
 
 
-def write_deck(path, template, head, replacements):
-    """Copy a deck template under its title line and a head of includes, filling in its names."""
-    title, _, body = template.read_text().partition("\n")
-    for name, value in replacements.items():
-        body = body.replace(name, value)
-    path.write_text("\n".join([title] + head) + "\n" + body)
-
-
-def run_ngspice(folder, deck, name):
-    """Run a deck on one thread; return the echoed figures, or fail on any error."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise FitError("ngspice is not on PATH")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        completed = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment,
-                                   capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = completed.stdout + completed.stderr
-    (folder / f"{name}.log").write_text(log)
-    if completed.returncode != 0:
-        raise FitError(f"{name}: ngspice exited with {completed.returncode}; see {name}.log")
-    for line in log.splitlines():
-        if VOIDING.search(line):
-            raise FitError(f"{name}: ngspice: {line.strip()}")
-
+def echoed(log, name):
+    """Figures that a deck echoes as name = number; a run that did not echo done = 1 stopped early."""
     figures = {}
     for line in log.splitlines():
         match = ECHO.match(line.strip())
@@ -136,9 +111,9 @@ def main():
         # Simulate the transistors
         print(f"model: {corner}: simulating the transistors", file=sys.stderr)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        deck = folder / "amplifier.sp"
-        write_deck(deck, AMPLIFIER_DECK, [f".include {header}", f".include {netlist}"], {"$ROOT": str(ROOT)})
-        dc = run_ngspice(folder, deck, "amplifier")
+        deck = write_deck(folder / "amplifier.sp", AMPLIFIER_DECK, {"ROOT": ROOT},
+                          [f".include {header}", f".include {netlist}"])
+        dc = echoed(run_ngspice(deck, "amplifier.log", TIMEOUT_S), "amplifier")
 
         # Fit the model
         print(f"model: {corner}: fitting", file=sys.stderr)
@@ -152,11 +127,9 @@ def main():
         # Simulate the model
         print(f"model: {corner}: compiling and simulating the model", file=sys.stderr)
         osdi = compile_model(folder)
-        deck = folder / "model.sp"
-        write_deck(deck, MODEL_DECK,
-                   [f".include {card_path}", f".param vdd={vdd}", f".temp {temp}"],
-                   {"$ROOT": str(ROOT), "$OSDI": str(osdi), "$CARD": name})
-        run_ngspice(folder, deck, "model")
+        deck = write_deck(folder / "model.sp", MODEL_DECK, {"ROOT": ROOT, "OSDI": osdi, "MODEL": name},
+                          [f".include {card_path}", f".param vdd={vdd}", f".temp {temp}"])
+        echoed(run_ngspice(deck, "model.log", TIMEOUT_S), "model")
 
         # Compare away from the fit points
         figures = []
@@ -189,7 +162,7 @@ def main():
         for label, value in figures:
             if not math.isfinite(value):
                 raise FitError(f"{label} is not finite")
-    except (FitError, MeasureError) as error:
+    except (FitError, NgspiceError, MeasureError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 

@@ -6,7 +6,6 @@ import csv
 import math
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -19,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import hd3  # noqa: E402
+from measure.ngspice import NgspiceError, run_ngspice, write_deck  # noqa: E402
 from measure.windows import settled_mean, window_mean  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
@@ -146,45 +146,17 @@ def card_text(card, **overrides):
     return "\n".join(lines) + "\n"
 
 
-def render(template, values):
-    """Replace $NAME (capitals) in a deck; a name without a value is an error."""
-    def replace(match):
-        key = match.group(1)
-        if key not in values:
-            raise RecordError(f"deck placeholder ${key} has no value")
-        return str(values[key])
-    return re.sub(r"\$([A-Z][A-Z_]*)\b", replace, template)
-
-
-def simulate(deck, folder, output, files=None):
+def simulate(template, values, folder, output, files=None):
     """Run one deck with ngspice in a clean folder and return the path of its data file."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
-    program = shutil.which("ngspice")
-    if program is None:
-        raise RecordError("ngspice is not on PATH")
 
     # Stop a hung run and count it as a failure, because a model run takes a second or two
-    try:
-        completed = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                   timeout=RUN_GUARD)
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{folder}: ngspice still running after {RUN_GUARD} s, stopped") from None
-    log = completed.stdout + completed.stderr
-    (folder / "run.log").write_text(log)
-
-    # Check the log as well as the exit code, because ngspice can exit 0 after an error
-    if completed.returncode != 0:
-        raise RecordError(f"{folder}: ngspice exited with {completed.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "mismatched" in lowered:
-            raise RecordError(f"{folder}: ngspice: {line.strip()}")
+    run_ngspice(write_deck(folder / "deck.sp", template, values), "run.log", RUN_GUARD)
     path = folder / output
     if not path.is_file():
         raise RecordError(f"{folder}: ngspice wrote no {output}")
@@ -245,11 +217,11 @@ def hd3_point(setup, folder, vppd, frequency):
     record = {"vppd_set": vppd, "frequency_hz": frequency,
               "hd3_card_dbc": card_hd3(setup.card, vppd / 2, frequency)}
     try:
-        path = simulate(render(HD3_DECK.read_text(), values), folder, "hd3.dat")
+        path = simulate(HD3_DECK, values, folder, "hd3.dat")
         figures = dict(hd3.measure(argparse.Namespace(file=str(path), f0=frequency,
                                                       periods=HD3_ANALYSED, tstop=stop)))
         record.update(out_vppd=figures["out_vppd"], hd3_dbc=figures["hd3_dbc"], status="ok")
-    except (RecordError, MeasureError) as error:
+    except (RecordError, NgspiceError, MeasureError) as error:
         record.update(out_vppd=math.nan, hd3_dbc=math.nan, status=f"failed: {error}")
     return record
 
@@ -306,11 +278,10 @@ def cal_point(setup, folder, vos_out):
     record = {"vos_out_mv": vos_out * 1e3}
     try:
         values = dict(setup.values(), CARD="card.mod")
-        path = simulate(render(CAL_DECK.read_text(), values), folder, "cal.dat",
-                        {"card.mod": card_text(setup.card, vos_out=vos_out)})
+        path = simulate(CAL_DECK, values, folder, "cal.dat", {"card.mod": card_text(setup.card, vos_out=vos_out)})
         record.update(read_cal(path))
         record["status"] = "ok"
-    except (RecordError, MeasureError) as error:
+    except (RecordError, NgspiceError, MeasureError) as error:
         record["status"] = f"failed: {error}"
     return record
 

@@ -94,13 +94,6 @@ def test_card_is_written_with_a_new_offset(card, tmp_path):
     assert len(again.parameters) == len(card.parameters)
 
 
-def test_deck_placeholders():
-    text = "pre_osdi $OSDI\n.include $CARD\nlet t = 2u + $&late\n"
-    assert records.render(text, {"OSDI": "/a.osdi", "CARD": "c.mod"}) == \
-        "pre_osdi /a.osdi\n.include c.mod\nlet t = 2u + $&late\n"
-    with pytest.raises(records.RecordError, match=r"\$CARD"):
-        records.render(text, {"OSDI": "/a.osdi"})
-
 
 def element_lines(path):
     """Stimulus lines of a deck by their first word, with continuation lines joined."""

@@ -5,7 +5,7 @@
 .param code=7 trimcode=32 halfon=1 cmpon=0
 
 * model of the whole amplifier, fitted with the fixture's load in place
-ndut vdd vss inp inn outp outn vcm iref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 trim5 half cmp_en cmp $CARD
+ndut vdd vss inp inn outp outn vcm iref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 trim5 half cmp_en cmp $MODEL
 
 * references as in the fixture, without the next stage
 vvss vss 0 0
