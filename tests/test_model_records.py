@@ -94,7 +94,6 @@ def test_card_is_written_with_a_new_offset(card, tmp_path):
     assert len(again.parameters) == len(card.parameters)
 
 
-
 def element_lines(path):
     """Stimulus lines of a deck by their first word, with continuation lines joined."""
     lines = {}
