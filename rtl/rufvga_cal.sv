@@ -21,16 +21,31 @@ module rufvga_cal (
         DONE
     } state_t;
 
+    logic       rst_stage_n;
+    logic       rst_sync_n;
     state_t     state;
     logic [5:0] count;
     logic [2:0] bit_index;
     logic [5:0] bit_mask;
 
+    // Synchronise the release of rst_n
+    // Assertion clears both stages at once, and release reaches rst_sync_n on the second rising edge.
+    // The first stage may go metastable when rst_n rises near an edge, so only the second one is used.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_stage_n <= 1'b0;
+            rst_sync_n  <= 1'b0;
+        end else begin
+            rst_stage_n <= 1'b1;
+            rst_sync_n  <= rst_stage_n;
+        end
+    end
+
     assign bit_mask = 6'b000001 << bit_index;
 
     // Sequence the wait and the search
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state     <= SETTLE;
             count     <= '0;
             bit_index <= 3'd5;

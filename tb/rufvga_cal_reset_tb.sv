@@ -4,6 +4,7 @@
 module rufvga_cal_reset_tb;
 
     localparam int TICK_LIMIT = 2000;
+    localparam int SYNC_EDGES = 2;
 
     logic       clk = 1'b0;
     logic       clk_run = 1'b1;
@@ -20,7 +21,12 @@ module rufvga_cal_reset_tb;
     int samples = 0;
     int unknown_outputs = 0;
     int sequence_errors = 0;
+    int assertion_checks = 0;
+    int assertion_errors = 0;
+    int release_checks = 0;
+    int release_errors = 0;
     int seed = 23;
+    realtime last_clk_change = -1.0;
 
     rufvga_cal dut (
         .clk(clk), .rst_n(rst_n), .gain(gain), .cmp(cmp),
@@ -68,11 +74,57 @@ module rufvga_cal_reset_tb;
             sample("after rising edge");
     end
 
+    always @(clk)
+        last_clk_change = $realtime;
+
+    // Check that assertion alone, with no clock edge since, sets the reset values
     always @(negedge rst_n) begin
+        realtime asserted;
+        asserted = $realtime;
         #0.1;
-        if (armed)
+        if (armed) begin
             sample("after reset assertion");
+            assertion_checks++;
+            if (last_clk_change >= asserted) begin
+                assertion_errors++;
+                $display("FAIL %0t reset assertion: a clk edge came within 0.1 ns, so the check is not asynchronous", $time);
+            end else if (!in_reset_state()) begin
+                assertion_errors++;
+                $display("FAIL %0t reset assertion: sel %b trim %b half %b cmp_en %b cal_done %b without a clock edge",
+                         $time, sel, trim, half, cmp_en, cal_done);
+            end
+        end
     end
+
+    function automatic bit in_reset_state();
+        return sel === 8'b0 && trim === 6'b100000 && half === 1'b1 && cmp_en === 1'b0 && cal_done === 1'b0;
+    endfunction
+
+    // Check that the logic holds its reset values for two rising edges after release and starts on the third
+    task automatic check_release(input string label);
+        int started;
+        started = 0;
+        for (int n = 1; n <= SYNC_EDGES + 1; n++) begin
+            @(posedge clk);
+            #0.1;
+            if (started == 0 && cmp_en === 1'b1)
+                started = n;
+            if (n <= SYNC_EDGES && !in_reset_state()) begin
+                release_errors++;
+                $display("FAIL %0t %s: edge %0d after release: sel %b trim %b half %b cmp_en %b cal_done %b",
+                         $time, label, n, sel, trim, half, cmp_en, cal_done);
+            end
+        end
+        release_checks++;
+        if (started != SYNC_EDGES + 1) begin
+            release_errors++;
+            $display("FAIL %0t %s: cmp_en rose on edge %0d after release, expected %0d", $time, label, started,
+                     SYNC_EDGES + 1);
+        end else begin
+            $display("%s: reset values held for %0d edges after release, cmp_en rose on edge %0d", label,
+                     SYNC_EDGES, started);
+        end
+    endtask
 
     // Run to cal_done within 200 edges
     task automatic run_to_done(input string label);
@@ -106,6 +158,7 @@ module rufvga_cal_reset_tb;
         armed = 1'b1;
         repeat (3) @(posedge clk);
         release_reset();
+        check_release("power-up");
         run_to_done("power-up");
         repeat (20) @(posedge clk);
         $display("power-up: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
@@ -115,14 +168,16 @@ module rufvga_cal_reset_tb;
         rst_n = 1'b0;
         repeat (2) @(posedge clk);
         release_reset();
-        repeat (30) @(posedge clk);
+        check_release("reset after calibration");
+        repeat (27) @(posedge clk);
 
         // Reset in the wait
         #7;
         rst_n = 1'b0;
         @(posedge clk);
         release_reset();
-        repeat (66) @(posedge clk);
+        check_release("reset in wait");
+        repeat (65) @(posedge clk);
 
         // Short reset pulse in the search
         #4;
@@ -130,6 +185,7 @@ module rufvga_cal_reset_tb;
         #2;
         rst_n = 1'b1;
         model.offset_mv = -12.7;
+        check_release("short reset pulse");
         run_to_done("after short reset pulse");
         $display("reset in wait and search: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
 
@@ -145,8 +201,13 @@ module rufvga_cal_reset_tb;
         #15;
         rst_n = 1'b1;
         #40;
+        if (!in_reset_state()) begin
+            release_errors++;
+            $display("FAIL %0t release with the clock stopped: outputs left their reset values", $time);
+        end
         clk_run = 1'b1;
         model.offset_mv = 19.9;
+        check_release("reset with the clock stopped");
         run_to_done("after reset with the clock stopped");
         repeat (40) @(posedge clk);
         $display("stopped clock: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
@@ -154,6 +215,10 @@ module rufvga_cal_reset_tb;
         armed = 1'b0;
         $display("reset_samples = %0d", samples);
         $display("reset_sequence_errors = %0d", sequence_errors);
+        $display("reset_assertion_checks = %0d", assertion_checks);
+        $display("reset_assertion_errors = %0d", assertion_errors);
+        $display("reset_release_checks = %0d", release_checks);
+        $display("reset_release_errors = %0d", release_errors);
         $display("reset_unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

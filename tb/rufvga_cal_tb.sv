@@ -3,9 +3,10 @@
 
 module rufvga_cal_tb;
 
+    localparam int SYNC_EDGES     = 2;
     localparam int WAIT_EDGES     = 64;
-    localparam int FIRST_DECISION = WAIT_EDGES + 1;
-    localparam int DONE_EDGE      = WAIT_EDGES + 6;
+    localparam int FIRST_DECISION = SYNC_EDGES + WAIT_EDGES + 1;
+    localparam int DONE_EDGE      = SYNC_EDGES + WAIT_EDGES + 6;
     localparam int RUN_EDGES      = DONE_EDGE + 8;
     localparam int MAX_PRINTED    = 200;
     localparam int TICK_LIMIT     = 400000;
@@ -125,20 +126,22 @@ module rufvga_cal_tb;
         int decisions;
         logic [5:0] expected_trim;
         logic expected_done;
+        logic expected_enable;
         for (int n = 1; n <= last_edge; n++) begin
             @(posedge clk);
             #1;
-            decisions = (n < FIRST_DECISION) ? 0 : ((n - WAIT_EDGES > 6) ? 6 : n - WAIT_EDGES);
+            decisions = (n < FIRST_DECISION) ? 0 : ((n - FIRST_DECISION >= 5) ? 6 : n - FIRST_DECISION + 1);
             expected_trim = sar_reference(offset, decisions);
             expected_done = (n >= DONE_EDGE);
+            expected_enable = (n > SYNC_EDGES) && !expected_done;
             if (first_decision_edge < 0 && trim !== 6'b100000)
                 first_decision_edge = n;
             check(trim === expected_trim,
                   $sformatf("%s edge %0d: trim %b, expected %b", label, n, trim, expected_trim));
             check(half === !expected_done,
                   $sformatf("%s edge %0d: half %b, expected %b", label, n, half, !expected_done));
-            check(cmp_en === !expected_done,
-                  $sformatf("%s edge %0d: cmp_en %b, expected %b", label, n, cmp_en, !expected_done));
+            check(cmp_en === expected_enable,
+                  $sformatf("%s edge %0d: cmp_en %b, expected %b", label, n, cmp_en, expected_enable));
             check(cal_done === expected_done,
                   $sformatf("%s edge %0d: cal_done %b, expected %b", label, n, cal_done, expected_done));
             check(sel === (expected_done ? thermometer(gain) : 8'b0),
@@ -186,8 +189,8 @@ module rufvga_cal_tb;
         // Measure the wait
         first_decision_edge = -1;
         calibrate(0.3, "wait");
-        $display("wait: first decision read on rising edge %0d after reset release (%0d-edge wait)",
-                 first_decision_edge, first_decision_edge - 1);
+        $display("wait: first decision read on rising edge %0d after reset release (%0d-edge synchroniser, %0d-edge wait)",
+                 first_decision_edge, SYNC_EDGES, first_decision_edge - SYNC_EDGES - 1);
         check(first_decision_edge == FIRST_DECISION,
               $sformatf("wait: first decision on edge %0d, expected %0d", first_decision_edge, FIRST_DECISION));
 
@@ -221,8 +224,22 @@ module rufvga_cal_tb;
         check(trim === 6'd41, $sformatf("threshold 40/41 below: trim %0d, expected 41", trim));
         $display("threshold 40/41: %0d failures", failures - failures_before);
 
-        // Reset in the wait, at each search edge and after calibration
+        // Reset in the synchroniser, in the wait, at each search edge and after calibration
         failures_before = failures;
+        for (int stop = 1; stop <= SYNC_EDGES; stop++) begin
+            offset = step() * (5.2 - stop);
+            model.offset_mv = -offset;
+            apply_reset("reset in synchroniser");
+            run_edges(-offset, stop, $sformatf("reset in synchroniser at edge %0d, first pass", stop));
+            model.offset_mv = offset;
+            apply_reset("reset in synchroniser");
+            first_decision_edge = -1;
+            run_edges(offset, RUN_EDGES, $sformatf("reset in synchroniser at edge %0d, second pass", stop));
+            check(first_decision_edge == FIRST_DECISION,
+                  $sformatf("reset in synchroniser: first decision on edge %0d", first_decision_edge));
+            check_final(offset, "reset in synchroniser");
+        end
+
         offset = step() * 7.4;
         model.offset_mv = offset;
         apply_reset("reset in wait");
@@ -234,7 +251,7 @@ module rufvga_cal_tb;
               $sformatf("reset in wait: first decision on edge %0d", first_decision_edge));
         check_final(offset, "reset in wait");
 
-        for (int stop = WAIT_EDGES; stop <= DONE_EDGE; stop++) begin
+        for (int stop = SYNC_EDGES + WAIT_EDGES; stop <= DONE_EDGE; stop++) begin
             offset = step() * (-13.3 + stop - FIRST_DECISION);
             model.offset_mv = -offset;
             apply_reset("reset in search");
@@ -253,7 +270,7 @@ module rufvga_cal_tb;
         apply_reset("reset after calibration");
         run_edges(step() * -17.6, RUN_EDGES, "reset after calibration, second");
         check_final(step() * -17.6, "reset after calibration");
-        $display("reset: in the wait, at each search edge and after calibration, %0d failures",
+        $display("reset: in the synchroniser, in the wait, at each search edge and after calibration, %0d failures",
                  failures - failures_before);
 
         // Hold the trim and ignore the comparator once done

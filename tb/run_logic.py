@@ -13,7 +13,9 @@ RUN_TIMEOUT_S = 600
 
 BENCHES = {
     "rufvga_cal_tb": ["bench_checks", "bench_failures"],
-    "rufvga_cal_reset_tb": ["reset_samples", "reset_sequence_errors", "reset_unknown_outputs"],
+    "rufvga_cal_reset_tb": ["reset_samples", "reset_sequence_errors", "reset_unknown_outputs",
+                            "reset_assertion_checks", "reset_assertion_errors",
+                            "reset_release_checks", "reset_release_errors"],
 }
 
 
@@ -92,10 +94,14 @@ def main():
         stop("rufvga_cal_tb made no checks")
     if reset["reset_samples"] == 0:
         stop("rufvga_cal_reset_tb took no samples")
+    if reset["reset_assertion_checks"] == 0 or reset["reset_release_checks"] == 0:
+        stop("rufvga_cal_reset_tb checked no reset assertion or no release")
 
-    failures = bench["bench_failures"] + reset["reset_sequence_errors"]
+    failures = (bench["bench_failures"] + reset["reset_sequence_errors"] + reset["reset_assertion_errors"]
+                + reset["reset_release_errors"])
     print(f"checks: {bench['bench_checks']} in rufvga_cal_tb, "
-          f"{reset['reset_samples']} output samples in rufvga_cal_reset_tb", flush=True)
+          f"{reset['reset_samples']} output samples, {reset['reset_assertion_checks']} assertions and "
+          f"{reset['reset_release_checks']} releases in rufvga_cal_reset_tb", flush=True)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['reset_unknown_outputs']}")
     return 0
