@@ -26,6 +26,12 @@ set_input_delay -clock clk -clock_fall -min 0.3 [get_ports cmp]
 set_input_delay -clock clk -max 5.0 [get_ports {rst_n gain[*]}]
 set_input_delay -clock clk -min 0.5 [get_ports {rst_n gain[*]}]
 
+# Reset synchroniser
+# rst_n rises at any time against clk and reaches only the two synchroniser flops, whose second stage
+# absorbs a release that misses the first, so its recovery and removal checks are cut. The synchronised
+# reset is launched by clk and keeps its recovery and removal checks at every other register.
+set_false_path -from [get_ports rst_n]
+
 # Trial outputs
 # The trim DAC and the comparator enable must settle before the comparator latches on the
 # falling edge, so the logic gets 4 ns of the period.
