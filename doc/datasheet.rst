@@ -51,7 +51,7 @@ Ports
    * - rst_n
      - input
      - low active
-     - hold low until vdd is at least 1.7 V and vcm and iref are valid
+     - hold low until vdd is at least 1.7 V and vcm and iref are valid, then release at any time against clk
    * - gain[2:0]
      - input
      - code k gives N = k + 1
@@ -133,11 +133,12 @@ Calibration and gain steps
 
 .. image:: whole_tt.png
 
-The whole-circuit bench at tt (extracted core, the other blocks from their schematics, logic through d_cosim). The supply ramps in 100 ns, rst_n is released
-at 200 ns, the 64-clock wait ends at 1.49 us, and the six-bit search takes six clocks. The clock is stopped at
-1.71 us, after cal_done, and each code then gets a 50 ns window with the input shorted and 50 ns with a step
-that gives 100 mV of differential output. The plots are drawn by ``doc/plots.py`` from the runs that ``make
-plots`` makes.
+The whole-circuit bench at tt (extracted core, the other blocks from their schematics, logic through d_cosim),
+from ``signoff sim signoff/rufvga.toml whole --corner tt`` at commit dbea272. The supply ramps in 100 ns, rst_n
+is released at 200 ns, the synchroniser holds the logic for two clocks, the 64-clock wait ends at 1.53 us, and
+the six-bit search takes six clocks (cal_done at 1630 ns). The clock is stopped at 1.71 us, after cal_done, and
+each code then gets a 50 ns window with the input shorted and 50 ns with a step that gives 100 mV of
+differential output. The plots are drawn by ``doc/plots.py`` from the runs that ``make plots`` makes.
 
 Offset at the lower codes
 -------------------------
@@ -258,13 +259,17 @@ bus, is what the pole pair cannot follow, and it sets the worst comparison.
 Calibration logic
 -----------------
 
-rufvga_cal (rtl/rufvga_cal.sv) waits 64 clocks after rst_n rises, then sets the trim bits from trim[5] down,
-one clock a bit, and raises cal_done. ``make flow`` takes it through the kit's stock OpenROAD-flow-scripts flow
-on sky130hd (``flow/flow.py``, ``flow/config.mk`` and ``flow/rufvga_cal.sdc``): synthesis with Yosys's slang
-front end, floorplan, placement, clock tree, routing and the platform's KLayout DRC, with the flow repairing the
-slow and fast Liberty corners together and the SDC derating every delay by 5 %. The routed block is then timed
-with its extracted parasitics at each corner alone. The corners lie just outside the supply range, because the
-kit's Liberty has no slow view at 1.7 V.
+A low rst_n resets rufvga_cal (rtl/rufvga_cal.sv) at once, with or without the clock. Its release passes through
+a two-stage synchroniser clocked by clk, so you can release rst_n at any time against clk, and the logic holds its
+reset values through the first two rising edges after the release. From the third edge it waits 64 clocks, then
+sets the trim bits from trim[5] down, one clock a bit, and raises cal_done.
+
+``make flow`` takes the logic through the kit's stock OpenROAD-flow-scripts flow on sky130hd (``flow/flow.py``,
+``flow/config.mk`` and ``flow/rufvga_cal.sdc``): synthesis with Yosys's slang front end, floorplan, placement,
+clock tree, routing and the platform's KLayout DRC, with the flow repairing the slow and fast Liberty corners
+together and the SDC derating every delay by 5 %. The routed block is then timed with its extracted parasitics
+at each corner alone. The corners lie just outside the supply range, because the kit's Liberty has no slow view
+at 1.7 V.
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +284,25 @@ kit's Liberty has no slow view at 1.7 V.
      - 
    * - Setup slack (ns)
      - 0 or more
-     - 1.608
-     - 3.065
+     - 1.556
+     - 3.044
    * - Hold slack (ns)
      - 0 or more
-     - 0.784
-     - 0.184
+     - 0.593
+     - 0.114
+   * - Recovery slack of the synchronised reset (ns)
+     -
+     - 17.63
+     - 19.07
+   * - Removal slack of the synchronised reset (ns)
+     -
+     - 1.225
+     - 0.427
 
-The figures are from the flow bench in the same CI run (100 s), the same as a ``signoff sim`` run of
-it at commit 3c98d15, whose reports give 171 cells, 21 of them registers, in a die of 60.7 by 60.7 um. Note that rst_n reaches the registers as an asynchronous reset with no synchroniser, so a release near
-a rising clk edge is not covered by the timing of the analog top. This is listed in ``signoff/pending``.
+The figures are from ``signoff sim signoff/rufvga.toml flow`` at commit dbea272 on the routed logic with its
+extracted parasitics. Its reports give 176 cells, 23 of them registers, in a die of 62.2 by 62.2 um. The paths
+from rst_n to the two synchroniser flops are cut in the SDC, because rst_n may rise at any time against clk.
+The synchronised reset is launched by clk and keeps its recovery and removal checks at every other register.
 
 Layout
 ------

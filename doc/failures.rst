@@ -252,3 +252,10 @@ Model stalled in the calibration deck
 Synthesis target read in picoseconds
    The stock flow passes the SDC's clock period to ABC as a target in picoseconds, so the 20 ns period of the
    calibration logic reached synthesis as 20 ps. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 20000.
+
+Release of rst_n without a synchroniser
+   rst_n cleared the logic's registers directly, so a release near a rising clk edge could leave the state,
+   count and trim registers split between reset and run, and no timing check in the analog top covered it.
+   rst_n now reaches only a two-stage synchroniser, which asserts the reset at once and releases it on the
+   second rising edge. The logic starts two clocks later, and the logic bench and the reset test count those
+   edges.

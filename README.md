@@ -318,7 +318,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | vcm | input | 1.1 V | gates only, so any reference buffer can drive it |
 | iref | input | 10 uA into the pin | from a source of 10 MOhm or more |
 | clk | input | 50 MHz, 1.8 V logic | calibration clock; it can be stopped once cal_done is high |
-| rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid |
+| rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid, and may then rise at any time against clk |
 | gain[2:0] | input | code k gives N = k + 1 | applied once cal_done is high, without the clock |
 | cal_done | output | high when the trim is held | |
 
@@ -329,7 +329,11 @@ the logic's lines and the analog switches.
 
 ## Calibration
 
-After rst_n rises the logic waits 64 clocks (1.28 us) with every unit at vcm, the shorted-input condition of all
+A low rst_n resets the logic at once, with or without the clock. Its release passes through a two-stage
+synchroniser clocked by clk, so rst_n may rise at any time against clk, even while the clock is stopped. The
+logic holds its reset values through the first two rising edges after the release and starts on the third.
+
+From that edge the logic waits 64 clocks (1.28 us) with every unit at vcm, the shorted-input condition of all
 units at once, and with the trim at 100000 and the half cell on, which is the balanced DAC. It then tries the
 trim bits from trim[5] down, one clock a bit. A trial is set on a rising edge, the comparator evaluates while
 clk is low, and the decision is read on the next rising edge. A high decision (outp above outn) clears the bit.
@@ -423,22 +427,26 @@ every output drives 10 fF (50 fF on cmp_en, which reaches the comparator's enabl
 | Port | Budget against the 50 MHz clock |
 |---|---|
 | cmp | arrives 0.3 to 6 ns after the falling edge, when the comparator decides |
-| rst_n, gain[2:0] | arrive 0.5 to 5 ns after the rising edge |
+| gain[2:0] | arrives 0.5 to 5 ns after the rising edge |
+| rst_n | asserted and released at any time, so its paths to the two synchroniser flops are cut |
 | trim[5:0], half, cmp_en | settle within 4 ns of the rising edge, so the trim DAC settles before the comparator latches |
 | sel[7:0], cal_done | settle within 10 ns of the rising edge |
 
-The figures below come from `signoff sim signoff/rufvga.toml flow --out build/run_flow` on the routed logic, with
-the extracted parasitics, at the slow and fast Liberty corners (96 s of wall time). `bash .ci/run` has not yet
-run this bench.
+The figures below come from `signoff sim signoff/rufvga.toml flow` at commit dbea272, on the routed logic with
+the extracted parasitics, at the slow and fast Liberty corners (63 s for the flow). The recovery and removal
+slacks are those of the synchronised reset at the logic's other registers, read from timing_slow.log and
+timing_fast.log.
 
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
 | Routing DRC, antenna and KLayout DRC violations | 0 | | | 0 (0, 0, 0) |
-| Setup slack | 0 ns | 1.608 ns | 3.065 ns | 1.608 ns |
-| Hold slack | 0 ns | 0.784 ns | 0.184 ns | 0.184 ns |
+| Setup slack | 0 ns | 1.556 ns | 3.044 ns | 1.556 ns |
+| Hold slack | 0 ns | 0.593 ns | 0.114 ns | 0.114 ns |
+| Recovery slack | | 17.63 ns | 19.07 ns | 17.63 ns |
+| Removal slack | | 1.225 ns | 0.427 ns | 0.427 ns |
 
-The block has 171 cells (21 registers) in a die of 60.7 x 60.7 um. The worst setup path is cmp_en to its port at
-the slow corner, and the worst hold path is trim[5] back to its own register at the fast corner.
+The block has 176 cells (23 registers) in a die of 62.2 x 62.2 um. The worst setup path is cmp_en to its port at
+the slow corner, and the worst hold path is the synchroniser's first flop to its second at the fast corner.
 
 ## Layout of the repository
 
@@ -461,8 +469,8 @@ the slow corner, and the worst hold path is trim[5] back to its own register at 
 
 The sign-off ends `SIGNOFF OPEN` for the amplifier and `SIGNOFF PASS` for the drawn core: every failing item is
 on the pending list `signoff/pending`, which CI prints. Open today is the headroom row at the slow corners (from
-the schematic, with three recorded attempts). The list also names what the crossings outside CI missed, the
-drawn core's wiring against the schematic's allowance, and the unsynchronised release of rst_n.
+the schematic, with three recorded attempts). The list also names what the crossings outside CI missed and the
+drawn core's wiring against the schematic's allowance.
 
 Five faults are planted as patches that a test applies to a copy, and CI must catch each one:
 
