@@ -333,8 +333,8 @@ findings stand:
 - At the same two crossings the cmfb bench's measurement fails on 2 of 5 mismatch samples.
 
 ``make late-clock`` runs the cal bench with the clock starting 500 ns after rst_n rises, three seeds at each
-corner (commit 1e41b1e). Every row is met: the offset after calibration is at most 0.45 mV, the output common
-mode is 1.1015 to 1.1027 V, and cal_done rises at 2080 ns.
+corner (commit dbea272). Every row is met: the offset after calibration is at most 0.45 mV, the output common
+mode is 1.1015 to 1.1027 V, and cal_done rises at 2120 ns.
 
 ``make model-records`` runs on the model with the tt card (commit 533764d). Over 200 output offsets from -199.6 to
 +199.6 mV (1.2 times the trim reach of 166.4 mV at the output, 21.6 mV at the input of code 7), every run

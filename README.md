@@ -165,17 +165,17 @@ schematics; the core in them is the extracted one, from signoff's own extraction
 ### Late clock
 
 `make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
-seeds at each corner, with the extracted core, outside CI. The table is from that target at commit 1e41b1e.
+seeds at each corner, with the extracted core, outside CI. The table is from that target at commit dbea272.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.37603 met | 0.25765 met | 0.36334 met | 0.44945 met |
 | output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.1019 met | 1.1024 met | 1.1027 met | 1.1015 met |
-| time of cal_done, clock late (printed) | no limit | ns | 2080.2 printed | 2080.2 printed | 2080.2 printed | 2080.2 printed |
+| time of cal_done, clock late (printed) | no limit | ns | 2120.2 printed | 2120.2 printed | 2120.2 printed | 2120.2 printed |
 | trim code after calibration, clock late (printed) | no limit |  | 32 to 34 printed | 32 to 34 printed | 32 to 34 printed | 31 to 34 printed |
 
-Every row is met. The trim codes are those of the three seeds, and calibration ends 64 + 6 clocks after the
-clock starts.
+Every row is met. The trim codes are those of the three seeds, and cal_done rises on the 72nd rising edge of the
+clock: two in the reset synchroniser, 64 in the wait and six in the search.
 
 ## Model records
 
