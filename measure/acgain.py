@@ -72,6 +72,7 @@ def measure(arguments):
     figures = [(f"gain_c{code}_db", value) for code, value in enumerate(gains)]
     figures += [(f"bw_c{code}_mhz", value) for code, value in enumerate(bandwidths)]
     figures.append(("bw_min_mhz", min(bandwidths)))
+    figures.append(("bw_ratio", max(bandwidths) / min(bandwidths)))
     figures.append(("peaking_db", max(peakings)))
     figures.append(("gain_err_db", max(errors)))
     return figures
@@ -81,8 +82,9 @@ def main():
     parser = argparse.ArgumentParser(
         description="Gain in dB at 1 MHz and -3 dB (half-power) bandwidth above it, per code, "
                     "from AC sweeps of the differential output driven by a 1 V differential input; "
-                    "also the worst peaking above the 1 MHz gain and the worst gain error from "
-                    "20 log10(k + 1) over the codes k.")
+                    "also the worst peaking above the 1 MHz gain, the worst gain error from "
+                    "20 log10(k + 1) over the codes k, and the largest bandwidth over the codes "
+                    "divided by the smallest.")
     parser.add_argument("files", nargs="*", help="one wrdata file per code, in code order "
                         "(default ac_c0.dat ...; relative to SIGNOFF_DIR)")
     parser.add_argument("--codes", type=int, default=8, help="number of codes (default 8)")

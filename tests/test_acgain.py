@@ -246,3 +246,24 @@ def test_new_figures_need_every_input(responses, measure, tmp_path, damage):
     else:
         path.write_text("")
     measure("acgain.py").failed("ac_c4.dat")
+
+
+@pytest.mark.parametrize("order", [(0, CODES - 1), (CODES - 1, 0), (2, 5)])
+def test_bandwidth_ratio_is_largest_over_smallest(codes, measure, order):
+    fast, slow = order
+    corners = [500e6] * CODES
+    corners[fast] = 800e6
+    corners[slow] = 320e6
+    codes(corners)
+    figures = measure("acgain.py").passed()
+    widest = expected(fast + 1, 800e6)[1]
+    narrowest = expected(slow + 1, 320e6)[1]
+    assert figures["bw_ratio"] == pytest.approx(widest / narrowest, rel=0.005)
+    assert figures["bw_ratio"] == pytest.approx(figures[f"bw_c{fast}_mhz"] / figures["bw_min_mhz"], rel=1e-5)
+
+
+def test_bandwidth_ratio_of_equal_codes_is_one(codes, measure):
+    codes([600e6] * CODES)
+    figures = measure("acgain.py").passed()
+    assert figures["bw_ratio"] == pytest.approx(1, abs=1e-6)
+    assert figures["bw_ratio"] >= 1
