@@ -1,4 +1,4 @@
-* rufvga input-referred noise at code 7
+* rufvga input-referred noise
 
 .include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
@@ -38,5 +38,17 @@ noise v(outp,outn) vdiff lin 1 10e6 10e6 1
 setplot noise3
 set filetype=ascii
 write noise_10mhz.raw
+
+* input-referred noise at 10 MHz at every code
+* The plots are dropped before each run, so a run that makes no plot leaves no stale file behind.
+unset sqrnoise
+foreach k 0 1 2 3 4 5 6 7
+  destroy all
+  alterparam code = $k
+  reset
+  noise v(outp,outn) vdiff lin 1 10e6 10e6
+  set datafile = "noise_c{$k}.raw"
+  write $datafile inoise_spectrum onoise_spectrum
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Share of the input pairs' flicker noise in the output noise."""
+"""Input-referred noise per code and the pairs' flicker share."""
 
 import argparse
 import math
@@ -12,10 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.wrdata import MeasureError, data_path, run  # noqa: E402
 
 TOTAL = "onoise_spectrum"
+INPUT = "inoise_spectrum"
 
 
 def read_raw(path):
-    """Names and values of a one-point ASCII rawfile."""
+    """Values and units by name of a one-point ASCII rawfile."""
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
@@ -40,11 +41,13 @@ def read_raw(path):
 
     # Read the names, then the values
     names = []
+    units = []
     for line in lines[index + 1:index + 1 + count]:
         fields = line.split()
-        if len(fields) < 2:
+        if len(fields) < 3:
             raise MeasureError(f"{path}: truncated variable list")
         names.append(fields[1])
+        units.append(fields[2])
     body = lines[index + 1 + count:]
     if len(names) != count or not body or body[0] != "Values:":
         raise MeasureError(f"{path}: truncated variable list")
@@ -55,7 +58,7 @@ def read_raw(path):
         values = [float(field) for field in fields[1:]]
     except ValueError:
         raise MeasureError(f"{path}: a value is not numeric") from None
-    return dict(zip(names, values))
+    return dict(zip(names, values)), dict(zip(names, units))
 
 
 def extracted_pairs(netlist, length):
@@ -89,9 +92,37 @@ def extracted_pairs(netlist, length):
             and fields[2] != "vss"}
 
 
+def input_noise(path, frequency):
+    """Input-referred noise density in nV/rtHz at the one point of a rawfile."""
+    values, units = read_raw(path)
+    if "frequency" not in values:
+        raise MeasureError(f"{path}: no frequency")
+    if abs(values["frequency"] - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"{path}: noise at {values['frequency']:.6g} Hz, expected {frequency:.6g} Hz")
+    if INPUT not in values:
+        raise MeasureError(f"{path}: no vector {INPUT}")
+    density = values[INPUT]
+    if not density > 0 or not math.isfinite(density):
+        raise MeasureError(f"{path}: {INPUT} is {density}, not positive")
+
+    # A run with sqrnoise set writes power densities
+    unit = units[INPUT]
+    if unit == "voltage^2-density":
+        density = math.sqrt(density)
+    elif unit != "voltage-density":
+        raise MeasureError(f"{path}: {INPUT} is in {unit}, expected a voltage density")
+    return density * 1e9
+
+
 def measure(arguments):
+    # Read the input-referred noise of every code
+    figures = []
+    for code in range(arguments.codes):
+        path = data_path(None, arguments.per_code.format(code=code))
+        figures.append((f"vn_c{code}_nv", input_noise(path, arguments.frequency)))
+
     path = data_path(arguments.file, "noise_10mhz.raw")
-    values = read_raw(path)
+    values, _ = read_raw(path)
     if TOTAL not in values:
         raise MeasureError(f"{path}: no vector {TOTAL}")
     total = values[TOTAL]
@@ -114,14 +145,16 @@ def measure(arguments):
     flicker = sum(terms)
     if flicker > total * (1 + 1e-9):
         raise MeasureError(f"{path}: flicker terms exceed the total output noise")
-    return [("pair_flicker_pct", 100 * flicker / total), ("pair_devices", len(terms))]
+    figures += [("pair_flicker_pct", 100 * flicker / total), ("pair_devices", len(terms))]
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Flicker noise of the transconductor pairs as a percentage of the total output "
-                    "noise power, from a one-point noise analysis written as an ASCII rawfile with "
-                    "sqrnoise set.")
+        description="Input-referred noise density in nV/rtHz at every code, from one-point noise "
+                    "analyses written as ASCII rawfiles, and the flicker noise of the transconductor "
+                    "pairs as a percentage of the total output noise power, from a one-point noise "
+                    "analysis written with sqrnoise set.")
     parser.add_argument("file", nargs="?", help="rawfile (default noise_10mhz.raw; relative to SIGNOFF_DIR)")
     parser.add_argument("--pair", default=r"^onoise\.m\.xdut\.xcore\..*xgm\.xm[12]\.",
                         help="regular expression for the pair devices' noise vectors")
@@ -129,7 +162,14 @@ def main():
                         help="the run's netlist; an extracted core there is searched by gate net")
     parser.add_argument("--length", default="0.18",
                         help="gate length of the pair devices, as the extracted netlist writes it")
+    parser.add_argument("--codes", type=int, default=8, help="number of codes (default 8)")
+    parser.add_argument("--per-code", default="noise_c{code}.raw",
+                        help="rawfile of each code, with {code} for its number (default noise_c{code}.raw)")
+    parser.add_argument("--frequency", type=float, default=10e6,
+                        help="frequency in Hz of the per-code points (default 10e6)")
     arguments = parser.parse_args()
+    if arguments.codes < 1 or "{code}" not in arguments.per_code:
+        parser.error("--codes must be at least 1 and --per-code must hold {code}")
     run(lambda: measure(arguments))
 
 

@@ -1,4 +1,6 @@
-"""Share of the pairs' flicker noise in the output noise."""
+"""Input-referred noise per code and the pairs' flicker share."""
+
+import math
 
 import pytest
 
@@ -8,18 +10,44 @@ CASCODE = "onoise.m.xdut.xcore.xgm.xu0.xgm.xc1.msky130_fd_pr__nfet_01v8"
 NEXT = "onoise.m.xnext.xgm.xu0.xgm.xm1.msky130_fd_pr__nfet_01v8"
 
 
-def rawfile(path, values, points=1, flags="real"):
+def rawfile(path, values, points=1, flags="real", unit="voltage^2-density", frequency=1e7):
     """Write a one-point ngspice ASCII rawfile of noise densities."""
     names = ["frequency", *values]
     lines = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves",
              f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    lines.append("\t0\tfrequency\tfrequency")
+    lines += [f"\t{index}\t{name}\t{unit}" for index, name in enumerate(names) if index]
     lines.append("Values:")
-    numbers = [1e7, *values.values()]
+    numbers = [frequency, *values.values()]
     lines.append(f" 0\t{numbers[0]:.15e}")
     lines += [f"\t{number:.15e}" for number in numbers[1:]]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+CODES = 8
+
+
+def code_noise(code):
+    """Input-referred noise in nV/rtHz of code k, falling with the gain."""
+    return 8.0 + 60.0 / (code + 1)
+
+
+def write_codes(folder, densities=None, unit="voltage-density", skip=()):
+    densities = densities or [code_noise(code) for code in range(CODES)]
+    for code, density in enumerate(densities):
+        if code in skip:
+            continue
+        value = density * 1e-9
+        if unit == "voltage^2-density":
+            value = value ** 2
+        rawfile(folder / f"noise_c{code}.raw", {"inoise_spectrum": value, "onoise_spectrum": 8 * value},
+                unit=unit)
+
+
+@pytest.fixture(autouse=True)
+def codes(tmp_path):
+    write_codes(tmp_path)
 
 
 def noise(total=1e-16, flicker=1e-18, thermal=3e-18):
@@ -126,3 +154,114 @@ def test_extracted_without_pair_fails(measure, tmp_path):
         "X2 outn vbnc d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.8\n.ends\n")
     rawfile(tmp_path / "noise_10mhz.raw", extracted_noise())
     measure("noiseshare.py").failed()
+
+
+@pytest.mark.parametrize("unit", ["voltage-density", "voltage^2-density"])
+def test_every_code_known_noise(measure, tmp_path, unit):
+    write_codes(tmp_path, unit=unit)
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    figures = measure("noiseshare.py").passed()
+    for code in range(CODES):
+        assert figures[f"vn_c{code}_nv"] == pytest.approx(code_noise(code), rel=1e-5)
+    assert figures["pair_flicker_pct"] == pytest.approx(18.0, abs=0.01)
+
+
+def test_codes_are_kept_apart(measure, tmp_path):
+    densities = [code_noise(code) for code in range(CODES)]
+    densities[3] = 123.0
+    write_codes(tmp_path, densities)
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    figures = measure("noiseshare.py").passed()
+    assert figures["vn_c3_nv"] == pytest.approx(123.0, rel=1e-6)
+    assert figures["vn_c2_nv"] == pytest.approx(code_noise(2), rel=1e-5)
+    assert figures["vn_c4_nv"] == pytest.approx(code_noise(4), rel=1e-5)
+
+
+def test_missing_code_fails(measure, tmp_path):
+    (tmp_path / "noise_c5.raw").unlink()
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    measure("noiseshare.py").failed("noise_c5.raw: missing")
+
+
+def test_code_at_another_frequency_fails(measure, tmp_path):
+    rawfile(tmp_path / "noise_c2.raw", {"inoise_spectrum": 9e-9, "onoise_spectrum": 7e-8},
+            unit="voltage-density", frequency=1e6)
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    measure("noiseshare.py").failed("expected 1e+07 Hz")
+
+
+def test_code_without_input_noise_fails(measure, tmp_path):
+    rawfile(tmp_path / "noise_c0.raw", {"onoise_spectrum": 7e-8}, unit="voltage-density")
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    measure("noiseshare.py").failed("no vector inoise_spectrum")
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_code_with_no_noise_fails(measure, tmp_path, value):
+    rawfile(tmp_path / "noise_c6.raw", {"inoise_spectrum": value, "onoise_spectrum": 7e-8},
+            unit="voltage-density")
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    measure("noiseshare.py").failed("not positive")
+
+
+def test_code_in_another_unit_fails(measure, tmp_path):
+    rawfile(tmp_path / "noise_c1.raw", {"inoise_spectrum": 1e-12, "onoise_spectrum": 7e-8},
+            unit="current-density")
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    measure("noiseshare.py").failed("expected a voltage density")
+
+
+def test_truncated_code_fails(measure, tmp_path):
+    path = tmp_path / "noise_c7.raw"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    measure("noiseshare.py").failed("truncated")
+
+
+def test_fewer_codes(measure, tmp_path):
+    for code in range(3, CODES):
+        (tmp_path / f"noise_c{code}.raw").unlink()
+    rawfile(tmp_path / "noise_10mhz.raw", noise())
+    figures = measure("noiseshare.py", "--codes", 3).passed()
+    assert sorted(name for name in figures if name.startswith("vn_")) == ["vn_c0_nv", "vn_c1_nv", "vn_c2_nv"]
+
+
+NOISE_DECK = """\
+one resistor a code from the source
+.param rval=1k
+vdiff sip 0 dc 0 ac 1
+rs sip outp {rval}
+rl outp 0 1e9
+.option num_threads=1
+.control
+set num_threads=1
+foreach k 0 1 2 3
+  destroy all
+  let resistance = 1e3*($k + 1)
+  alterparam rval = $&resistance
+  reset
+  noise v(outp) vdiff lin 1 10e6 10e6
+  set datafile = "noise_c{$k}.raw"
+  set filetype=ascii
+  write $datafile inoise_spectrum onoise_spectrum
+end
+.endc
+.end
+"""
+
+BOLTZMANN = 1.38064852e-23
+KELVIN = 300.15
+
+
+def test_ngspice_codes(ngspice, measure, tmp_path):
+    for path in tmp_path.glob("noise_c*.raw"):
+        path.unlink()
+    folder = ngspice(NOISE_DECK)
+    rawfile(folder / "noise_10mhz.raw", noise())
+    figures = measure("noiseshare.py", "--codes", 4, folder=folder).passed()
+
+    # Code k is a resistor of k + 1 kOhm into 1 GOhm
+    for code in range(4):
+        resistance = (code + 1) * 1e3
+        density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance * (1 + resistance / 1e9))
+        assert figures[f"vn_c{code}_nv"] == pytest.approx(density * 1e9, rel=1e-4)
