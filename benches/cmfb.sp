@@ -20,6 +20,7 @@ xtrim outp outn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc
 xcomp outp outn vdd vss cmp vdd vss rufvga_comp
 
 * Tian probes in both sense wires, driven alike, so they break the common-mode loop only
+* The post reads both sides and takes their means, because mismatch puts a differential part on each side.
 vtianp outp sensep dc 0 ac {vinject}
 itianp 0 outp dc 0 ac {iinject}
 vtiann outn sensen dc 0 ac {vinject}
@@ -32,17 +33,21 @@ set wr_vecnames
 
 * voltage injection
 ac dec 20 1e3 10e9
-let vprobe = v(outp)
-let iprobe = i(vtianp)
-wrdata cmfb_v.dat vprobe iprobe
+let vprobep = v(outp)
+let vproben = v(outn)
+let iprobep = i(vtianp)
+let iproben = i(vtiann)
+wrdata cmfb_v.dat vprobep vproben iprobep iproben
 
 * current injection
 alterparam vinject = 0
 alterparam iinject = 1
 reset
 ac dec 20 1e3 10e9
-let vprobe = v(outp)
-let iprobe = i(vtianp)
-wrdata cmfb_i.dat vprobe iprobe
+let vprobep = v(outp)
+let vproben = v(outn)
+let iprobep = i(vtianp)
+let iproben = i(vtiann)
+wrdata cmfb_i.dat vprobep vproben iprobep iproben
 .endc
 .end

@@ -13,17 +13,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.wrdata import MeasureError, data_path, first_fall, read, run  # noqa: E402
 
 PROBE = """\
-The probe is placed in one wire of the loop. Node a is driven by the loop
+A probe is placed in one wire of the loop. Node a is driven by the loop
 output and node b feeds the loop input. The deck contains
 
     vtian a b dc 0 ac 1      (ac 0 in the current run)
     itian 0 a dc 0 ac 0      (ac 1 in the current run)
 
-and writes the complex vectors vprobe = v(a) and iprobe = i(vtian) in each
-run. ngspice counts i(vtian) from a to b through the source, which is the
-direction of the loop. T is then the return ratio, positive at DC for
-negative feedback, as in "Striving for small-signal stability" (IEEE
-Circuits and Devices Magazine, 2001).
+and writes the complex vectors v(a) and i(vtian) in each run. ngspice counts
+i(vtian) from a to b through the source, which is the direction of the loop.
+T is then the return ratio, positive at DC for negative feedback, as in
+"Striving for small-signal stability" (IEEE Circuits and Devices Magazine,
+2001).
+
+A common-mode loop that runs through two wires gets a probe in each, both
+driven alike, and the deck writes both nodes and both currents. The mean of
+the two voltages and the mean of the two currents then form one probe with
+unit injections on the common mode, while the differential path stays
+closed. The differential part that mismatch adds to each side cancels in the
+means. One side alone carries it, and can read a stable loop as positive
+feedback.
+
+T is then the common-mode loop gain. It equals the return ratio of the
+common-mode amplifier when the loop input senses and loads the two wires
+alike, whatever the difference on the driving side. When both sides differ,
+the differential excursion leaks into the sensed common mode. That caps the
+level at low frequency, near the inverse of the product of the two relative
+mismatches, and moves the crossover little.
 """
 
 
@@ -33,7 +48,11 @@ def load(path, arguments):
     if frequency[-1] < arguments.fstop * (1 - 1e-6):
         raise MeasureError(f"{path}: sweep ends at {frequency[-1]:.6g} Hz before the stop "
                            f"frequency {arguments.fstop:.6g} Hz")
-    return frequency, wave.vector(arguments.voltage, "complex"), wave.vector(arguments.current, "complex")
+
+    # Take the mean over the probes
+    voltage = np.mean([wave.vector(name, "complex") for name in arguments.voltage], axis=0)
+    current = np.mean([wave.vector(name, "complex") for name in arguments.current], axis=0)
+    return frequency, voltage, current
 
 
 def tian(v1, i1, v2, i2):
@@ -90,9 +109,13 @@ def main():
                         "(default cmfb_i.dat)")
     parser.add_argument("--fstop", type=float, default=10e9,
                         help="stop frequency in Hz that both sweeps must reach (default 10e9)")
-    parser.add_argument("--voltage", default="vprobe", help="probe node voltage vector (default vprobe)")
-    parser.add_argument("--current", default="iprobe", help="probe current vector (default iprobe)")
+    parser.add_argument("--voltage", nargs="+", default=["vprobep", "vproben"],
+                        help="probe node voltage vectors, one for each probe (default vprobep vproben)")
+    parser.add_argument("--current", nargs="+", default=["iprobep", "iproben"],
+                        help="probe current vectors, in the same order (default iprobep iproben)")
     arguments = parser.parse_args()
+    if len(arguments.voltage) != len(arguments.current):
+        parser.error("--voltage and --current must name the same number of probes")
     run(lambda: measure(arguments))
 
 
