@@ -209,6 +209,16 @@ Cubic test signal
    In a behavioural source ngspice computes ``x^3`` as ``|x|^3``, which has no third harmonic. The HD3 tests
    write ``x*x*x``.
 
+Loop gain read on one side
+   The cmfb bench read its Tian probes on the outp side only, and its post failed on 2 of 5 seeds at the
+   crossings ff, 1.7 V, 100 C and ss, 1.7 V, 100 C with low passives. The common-mode loop holds the common
+   mode of the injection small but not the differential part that mismatch adds to each side, so one side
+   alone can read the loop at 1 kHz with a phase near -180 degrees. Read again from the runs below, the outp
+   side fails on seeds 2 and 3 (-179.4 and -114.7 degrees) and the outn side on seeds 1 and 5. The deck now
+   writes both sides, and the post takes the means of the voltages and of the currents, which gives the
+   common-mode loop gain: 119.1 to 124.0 degrees of phase margin over the five seeds at ff, 1.7 V, 100 C
+   (``signoff sim`` at ff_cold with vdd 1.7 V and 100 C, extracted core, commit 1ac24fd).
+
 Late clock never calibrated
    With the clock starting 500 ns after rst_n rose, cal_done never rose at any corner. d_cosim passes no event
    for a level that holds from time 0, so Icarus saw no falling edge of rst_n, and with no clock edge while
