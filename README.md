@@ -315,7 +315,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | vdd, vss | supply | 1.7 to 1.9 V | |
 | inp, inn | input | common mode 1.1 V | from the transimpedance stage |
 | outp, outn | output | common mode 1.1 V, 300 mVppd full scale | drives a copy of the input stage |
-| vcm | input | 1.1 V | gates only, so any reference buffer can drive it |
+| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. It must rise no later than inp and inn, or the wells forward-bias from the input bus. |
 | iref | input | 10 uA into the pin | from a source of 10 MOhm or more |
 | clk | input | 50 MHz, 1.8 V logic | calibration clock; it can be stopped once cal_done is high |
 | rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid |
