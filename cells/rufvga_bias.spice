@@ -21,8 +21,8 @@ xnta sra vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=1
 
 * replica half-unit under a replica load for vbp
 * cascode-diode PMOS at 1/30 of the fixed load and its cascode, so both sit at the load's own Vsd
-xprb xrb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.74 pd=12.6 ps=15.2
-xpcb vbp vbpc xrb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=11.2 ps=11.2
+xprb xrb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=2.18 as=2.61 pd=18.9 ps=22.8
+xpcb vbp vbpc xrb vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.25 nf=1 ad=1.93 as=1.93 pd=14.5 ps=14.5
 xnrb vbp vcm srb vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xntb srb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -31,8 +31,9 @@ xpnc vbnc vpm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xnnc vbnc vbnc dnc vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.8 nf=1 ad=0.31 as=0.31 pd=2.7 ps=2.7
 xrnc dnc vss vss sky130_fd_pr__res_high_po_0p35 l=52
 
-* load cascode bias: 10 uA through 35 kOhm leaves 0.35 V across the fixed loads
-xrpc vdd dpc vss sky130_fd_pr__res_high_po_0p35 l=36.7
+* load cascode bias: 10 uA through about 25 kOhm leaves near 0.21 V across the fixed loads (tt and ss_cold),
+* the rest of the 0.525 V to the cascode
+xrpc vdd dpc vss sky130_fd_pr__res_high_po_0p35 l=26
 xppc vbpc vbpc dpc vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.41 as=0.41 pd=3.4 ps=3.4
 xnpc vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

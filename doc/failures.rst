@@ -40,7 +40,28 @@ Headroom at the slow corners
    widened from 300 to 450 um and the cascode from 150 to 200 um: -6.7 mV at ss_hot and +2.8 mV at tt, but
    the bandwidth at ss_hot falls to 303 MHz. None was adopted, and the row stays on the pending list. After the repairs of the
    slow DDA the row reads -63.1 mV at ss_hot (the load cascode) and -21.7 mV at ss_cold (the slow DDA's input),
-   from the CI run at commit 72d43a4.
+   from the CI run at commit 72d43a4. The fourth attempt came after the select switches moved into their vcm
+   well, which gave back the bandwidth that the third had cost. The fixed load went to W 450 and the cascode
+   to W 200 with their replica in the bias scaled alike, and the cascode bias resistor from 36.7 to 26 um
+   (near 0.21 V across the fixed load at tt and ss_cold). The fast DDA's inputs went to W 6 in two fingers,
+   so the tails keep their Vds at ss_hot, its fx diode to W 24, and the slow DDA's mirror to W 8 L 1, so the
+   sense inputs stay saturated at ss_cold; the trim load went to W 120, which keeps it out of triode at
+   ff_cold. The row then reads 33.8 mV at tt, 21.6 mV at ss_hot, 32.5 mV at ss_cold and 16.9 mV at ff_cold
+   (``signoff sim`` of the headroom bench at the four corners), and on the extracted core the lowest
+   bandwidth is 344.1 MHz at ss_hot and 385.2 MHz at ss_cold, HD3 at ff_cold -40.4 dBc and the noise at code 7
+   at ss_hot 8.35 nV/rtHz (``signoff sim`` of the ac, hd3 and noise benches at single corners).
+
+Low-threshold mirror in the slow DDA
+   Between the third and the fourth headroom attempt the slow DDA's mirror was tried with pfet_01v8_lvt
+   devices, whose low Vsg kept the sense inputs saturated at ss_cold. The mirror then differed in device type
+   from the loads it compares against, and the output common mode after start-up sat about 10 mV low
+   (1.088 V at ss_cold against near 1.101 V). A regular pfet of W 8 L 1 gives the same headroom without the
+   offset, and was kept.
+
+Headroom bench after the tails moved
+   When the tails and the source resistor moved from the transconductor into the unit and the load unit, the
+   headroom bench still probed the tails under the transconductor's instance, where they no longer are. The
+   bench now walks the units and probes the pair and cascodes under ``xgm`` and the tails in the unit itself.
 
 Slow DDA out of saturation at ss_cold
    At ss_cold the trim part of the PMOS load (W 40) needed 1.35 V of Vsg, which held the slow loop's control

@@ -13,16 +13,17 @@ array set size {
     sel_p     {pfet 4    0.15 1}
     sel_q     {pfet 1.5  0.15 1}
     rgate     {res_0p35 9}
-    load_fix  {pfet 300  0.5  60}
-    load_trim {pfet 100  0.5  20}
-    load_casc {pfet 150  0.25 30}
+    load_fix  {pfet 450  0.5  60}
+    load_trim {pfet 120  0.5  24}
+    load_casc {pfet 200  0.25 30}
     load_fast {pfet 30   0.5  6}
-    fast_in   {nfet 4    0.5  1}
+    fast_in   {nfet 6    0.5  2}
     fast_tail {nfet 15   1    3}
     fast_load {pfet 16   0.5  4}
+    fast_dio  {pfet 24   0.5  6}
     slow_in   {nfet 0.5  2    1}
     slow_tail {nfet 1    5    1}
-    slow_load {pfet 2    2    1}
+    slow_load {pfet 8    1    1}
     cap_up    {mim 20 20}
     cap_down  {mim 20 30}
     dummy     {nfet 3    0.18 1}
@@ -712,7 +713,7 @@ proc draw_dda {x0 y0} {
 
     # Diode and mirror loads
     set names {fdx fdy smx smy}
-    set keys {fast_load fast_load slow_load slow_load}
+    set keys {fast_dio fast_load slow_load slow_load}
     set y [expr {$y + 1.0}]
     set well_bottom $y
     set y [band P_b $y {vdd fx vfast sx vslow}]
