@@ -3,6 +3,7 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 CORNER   ?= tt
+JOBS     ?= 2
 MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -31,7 +32,7 @@ build/model/rufvga.osdi: model/rufvga.va
 
 # Model cards of every corner, fitted by the model bench
 model-cards: deps rtl layout model
-	signoff sim signoff/rufvga.toml model -j 4 --out build/model_cards
+	signoff sim signoff/rufvga.toml model -j $(JOBS) --out build/model_cards
 	$(PYTHON) model/collect_cards.py build/model_cards model/cards
 
 logic:

@@ -39,7 +39,9 @@ Ports
    * - vcm
      - input
      - 1.1 V
-     - gates only
+     - gates and the select pfets' n-wells, no DC current; 168.5 fF on the net in the extracted core at
+       commit 71debd5, against 97.1 fF with the wells at vdd at commit 683c30f. Let it rise no later than inp and inn, or the wells forward-bias from
+       the input bus.
    * - iref
      - input
      - 10 uA into the pin
@@ -309,7 +311,7 @@ Layout
 
 .. image:: rufvga_core_layout.png
 
-The drawn core, 160.5 by 194.6 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
+The drawn core, 163.7 by 198.1 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
 rows above and below, and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
 683c30f, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
 report no error, netgen's LVS matches the schematic, and the extracted core meets the bandwidth row at the four
@@ -336,7 +338,8 @@ findings stand:
 corner (commit dbea272). Every row is met: the offset after calibration is at most 0.45 mV, the output common
 mode is 1.1015 to 1.1027 V, and cal_done rises at 2120 ns.
 
-``make model-records`` runs on the model with the tt card (commit 533764d). Over 200 output offsets from -199.6 to
+``make model-records`` runs on the model with the tt card (commit 533764d, the card fitted at ca54e16, before the
+select switches' vcm well and the headroom re-sizing; not run again since). Over 200 output offsets from -199.6 to
 +199.6 mV (1.2 times the trim reach of 166.4 mV at the output, 21.6 mV at the input of code 7), every run
 calibrates, and all 166 offsets inside the reach end within 0.324 mV at code 7 and 2.59 mV at code 0. The 24
 offsets above 1.5 mV are all outside the reach. Against the transistor cal bench at tt, the model ends on the

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of rufvga was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
-concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and case 26
-was added when the model was built. The table
+concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, case 26
+was added when the model was built, and cases 27 to 31 come from the review of the drawn core, which ran the ac
+and noise benches on the extracted core at single corners. The table
 keeps each finding, its severity, what was done, and the test or run that covers it. A run named here is one
 of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
 
@@ -223,8 +224,9 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - serious
      - The headroom bench is a command bench that writes its deck from the schematics and never reads the
        extracted netlist. Its row says that the figure is from the schematic.
-     - ``headroom.headroom_mv``, pending with its best figure (-63.1 mV at ss_hot and -21.7 mV at ss_cold in
-       CI at commit 72d43a4).
+     - ``headroom.headroom_mv``, met at every corner since the fourth attempt (16.9 mV at ff_cold, 21.6 mV at
+       ss_hot, ``signoff sim`` of the headroom bench at commit 71debd5); before it -63.1 mV at ss_hot and
+       -21.7 mV at ss_cold in CI at commit 72d43a4.
    * - 26
      - The model is refitted on whatever the transistors do, so a circuit fault moves the transistors and the
        model together and ``model_gain`` stays met.
@@ -235,3 +237,53 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - The fault checks in CI (4 of 4 caught in the CI run at 683c30f). With the fault planted at commit ca54e16, ``signoff sim`` of the model bench at ff_cold gave a
        fitted gain of 16.57 dB at code 7 (limit 17.062 dB) and 5.69 dB at code 0, while ``model_gain`` read
        0.039 dB.
+   * - 27
+     - The select switches, not Gm_u/C, set the bandwidth at the cold corners: the signal pfet carries 1.1 V
+       with its n-well at vdd and has little overdrive left at ss and -40 C. The lowest-code bandwidth of the
+       extracted core was 304.5 MHz at ss_cold and 262.2 MHz at ss, 1.9 V, -40 C, inside the specified ranges.
+     - serious
+     - The select pfets of every unit sit in an n-well tied to vcm, in the schematic and the layout script,
+       and were re-sized against the pole that this removed: 4 um signal and 1.5 um vcm pfets in place of 5
+       and 2 um. vcm carries the wells' capacitance, stated in the port table.
+     - ``ac.bw_min_mhz`` at every corner and the project row ``bandwidth_crossing`` at ss_cold with vdd 1.9 V:
+       405.0 MHz at tt, 344.1 MHz at ss_hot, 385.2 MHz at ss_cold and 398.6 MHz at the crossing (``signoff
+       sim`` of the ac bench, extracted core, commit 71debd5).
+   * - 28
+     - The extracted core's bandwidth depends on the code (code 0 against code 7: 481.6 against 409.2 MHz at
+       tt, 510.3 against 304.5 MHz at ss_cold), while the schematic is flat within 3 %. The disabled units'
+       gates pick up the input bus through the drawn wiring.
+     - serious
+     - The ratio of the highest to the lowest code's bandwidth is printed at every corner. The vcm well makes
+       the vcm pfets hold the idle gates harder. The input bus was not re-routed in this release; it runs on
+       the switch band's tracks with a free track beside each input, as before.
+     - The project row ``bw_ratio``: 1.13 at tt, 1.10 at ss_hot, 1.31 at ss_cold and 1.18 at ff_cold (same
+       runs as case 27).
+   * - 29
+     - Noise beyond the pairs: at code 7 the signal switches and the select-line inverters give about a
+       quarter of the output noise power, and at code 0 the disabled units' vcm switches about a third, with
+       68.6 nV/rtHz at the input.
+     - minor
+     - The noise bench prints the input-referred noise at every code, and the datasheet states it against the
+       code. The select lines are not filtered: a filter slow enough to matter would still be moving when the
+       whole bench reads each code's gain, and would break the locked gain rows.
+     - The project rows ``noise_c0`` to ``noise_c7``: 71.6 nV/rtHz at code 0 down to 8.35 nV/rtHz at code 7
+       at ss_hot (``signoff sim`` of the noise bench, extracted core, commit 71debd5).
+   * - 30
+     - rst_n was released without a synchroniser, so a release near a rising clk edge could leave the state,
+       count and trim registers split between reset and run, and no timing check covered it.
+     - serious
+     - A two-stage synchroniser asserts the reset at once and releases it on the second rising edge.
+     - The logic bench and the reset test count the two edges; the flow's recovery and removal slacks
+       (17.63 and 0.427 ns at the worst corner, ``signoff sim`` of the flow bench at commit dbea272).
+   * - 31
+     - The gain under mismatch and the common-mode loop gain missed at two crossings: ``gain_err_mismatch``
+       read 1.0052 and 1.0183 dB at ff, 1.7 V, 100 C and at ss, 1.7 V, 100 C with low passives, and the cmfb
+       bench's post failed on 2 of 5 seeds there.
+     - serious
+     - The load unit is sized apart from the input units (a quarter more tail current and a longer Rs at
+       about the same Gm), which centres the gain error; the cmfb bench reads both sides of its Tian probes
+       and takes the common-mode loop gain from their means.
+     - The project rows ``gain_err_mismatch_crossing`` (20 seeds) and ``cmfb_pm_mismatch`` (5 seeds) at
+       ff_cold with vdd 1.7 V and 100 C: 0.617 dB and 123.7 degrees at the worst seed (``signoff sim`` of the
+       ac and cmfb benches, extracted core, commit 71debd5); ``make crossings`` for the crossing with low
+       passives at ss.

@@ -37,14 +37,22 @@ LINES = [
 ] + [
     ("Worst gain error over the codes, 20 seeds (project row)", ["gain_err_mismatch"]),
     ("Spread of that error, sigma of 20 seeds (project row)", ["gain_err_sigma"]),
+    ("Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row)", ["gain_err_mismatch_crossing"]),
     ("-3 dB bandwidth, lowest code", ["bandwidth"]),
     ("-3 dB bandwidth, lowest code (stretch)", ["bandwidth_stretch"]),
+    ("-3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row)", ["bandwidth_crossing"]),
+    ("Highest over lowest bandwidth of the codes (project row)", ["bw_ratio"]),
     ("Gain peaking, worst code (project row)", ["peaking"]),
     ("HD3, 300 mVppd out, 20 MHz, code 7", ["hd3"]),
     ("Input noise at 10 MHz, code 7", ["noise"]),
+] + [
+    (f"Input noise at 10 MHz, code {code} (project row)", [f"noise_c{code}"]) for code in range(7)
+] + [
     ("CMFB phase margin, both loops", ["cmfb_pm"]),
+    ("CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row)", ["cmfb_pm_mismatch"]),
     ("Start-up to 25 mV of vcm, from the ramp start", ["startup"]),
     ("Output common mode", ["vocm"]),
+    ("Peak current out of vcm, vcm 100 ns behind the inputs (project row)", ["well_peak"]),
     ("Output common mode after calibration, 20 seeds (project row)", ["vocm_cal"]),
     ("Power after calibration", ["power"]),
     ("Trim range at code 7, smaller sign", ["trim_range"]),

@@ -108,7 +108,7 @@ of CI's time. The model bench takes 65 to 100 s a corner and the flow bench 100 
 units form a 3 x 3 array with the load unit at the centre, and the units of codes 1, 3, 5 and 7 have their
 centroid on the centre. Each pair is interleaved ABBAABBA, dummies ring the array, the PMOS loads and their
 cascodes are mirrored rows above and below, and the common-mode amplifiers and their MIM capacitors sit to the
-right. It measures 160.5 x 194.6 um and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
+right. It measures 163.7 x 198.1 um and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
 `signoff run signoff/rufvga_core.toml`.
 
 ![rufvga_core](doc/rufvga_core_layout.png)
@@ -215,12 +215,13 @@ that load.
 
 ### Results at tt
 
-Every figure in this section comes from the model with the committed card model/cards/rufvga_tt.mod, except the
+Every figure in this section comes from the model with the card model/cards/rufvga_tt.mod as committed at 533764d
+(fitted at commit ca54e16, before the select switches' vcm well and the headroom re-sizing), except the
 transistor columns. Those come from the cal bench with the extracted core: the 20 seeds at tt of the CI run at
 commit 683c30f and a nominal run (`signoff sim signoff/rufvga.toml cal --corner tt --samples 0`) at commit
 533764d. The model runs are `python3 sweeps/model_records.py --card model/cards/rufvga_tt.mod --circuit-run
 FOLDER` at commit 533764d with those runs in FOLDER, which is what `make model-records CAL_SAMPLES=20` does after
-running the cal bench itself.
+running the cal bench itself. The records have not been run again with the cards refitted at commit 71debd5.
 
 | Record | Limit | Model | Status |
 |---|---|---|---|
@@ -315,7 +316,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | vdd, vss | supply | 1.7 to 1.9 V | |
 | inp, inn | input | common mode 1.1 V | from the transimpedance stage |
 | outp, outn | output | common mode 1.1 V, 300 mVppd full scale | drives a copy of the input stage |
-| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. It must rise no later than inp and inn, or the wells forward-bias from the input bus. |
+| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. The wells load it: 168.5 fF on the net in the extracted core at commit 71debd5, against 97.1 fF with the wells at vdd at commit 683c30f (`layout/net_caps.py`). It must rise no later than inp and inn, or the wells forward-bias from the input bus. |
 | iref | input | 10 uA into the pin | from a source of 10 MOhm or more |
 | clk | input | 50 MHz, 1.8 V logic | calibration clock; it can be stopped once cal_done is high |
 | rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid, and may then rise at any time against clk |
