@@ -94,7 +94,7 @@ Results
 -------
 
 The figures are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit
-683c30f, which ran in 1758 s of wall time on 8 cores. A later run at 844766a gave the same figures in 1630 s. The amplifier's figures are simulated with the extracted
+305ee0c, which ran in 1711 s of wall time on 8 cores and ended SIGNOFF PASS. The amplifier's figures are simulated with the extracted
 core in place and a second extracted core at code 7 as the load. The headroom row alone runs on the core's
 schematic, because it probes devices by name. The model rows compare the model with those transistor runs, and
 the logic rows come from Icarus and from the routed logic. The tt column holds the typical value (for rows with
@@ -114,9 +114,11 @@ The gain at each code at tt, from the ac bench with the extracted core and a sec
 the load (solid), and the model fitted in the model bench at tt (dashed). The dotted lines are the model's
 comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every code, but the drawn core's wiring
 couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
-(482 MHz at code 0 against 409 MHz at code 7 at tt). The gain stays about 0.3 dB below 20 log10(N) at tt, set by
-the output conductance of the loads and cascodes against Gm_u. The curves are drawn by ``doc/plots.py`` from the
-runs of ``make plots``, committed with them at 683c30f.
+(457 MHz at code 0 against 405 MHz at code 7 at tt in the CI run at 305ee0c; the ratio is printed at every corner,
+up to 1.31 at ss_cold). The gain at tt lies 0.07 dB above 20 log10(N) at every code: the load unit is sized
+apart from the input units (more tail current and a longer Rs at about the same Gm), which centres the error that
+the output conductance of the loads and cascodes against Gm_u leaves. The gain moves by 0.31 dB over the four
+corners at every code. The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit 305ee0c.
 
 Linearity
 ---------
@@ -124,11 +126,73 @@ Linearity
 .. image:: hd3_model.png
 
 HD3 at code 7 against the output amplitude at 20 MHz and against frequency at 300 mVppd, from the model with the
-tt card (``make model-records`` records, commit 533764d). On the transistors HD3 at 300 mVppd and 20 MHz is
--39.82 dBc at tt and -37.08 dBc at ff_cold, the worst corner, in the CI run at 683c30f, and the model gives
--39.90 dBc at tt. The fitted a3 is positive at every corner, so the output expands: at 300 mVppd set from the
+tt card (``make model-records`` records, commit 533764d, with the card fitted at ca54e16). On the transistors
+HD3 at 300 mVppd and 20 MHz is -42.67 dBc at tt and -40.37 dBc at ff_cold, the worst corner, in the CI run at
+305ee0c. The plotted model is that of the earlier circuit, which gave -39.82 dBc at tt on the transistors (CI at
+683c30f) against -39.90 dBc on the model, so the curves lie about 3 dB above the present circuit at tt. The fitted a3 is positive at every corner, so the output expands: at 300 mVppd set from the
 small-signal gain the model reads 309 mVppd. HD3 stays below the specification's -35 dBc up to about 400 mVppd at
 tt. Above 50 MHz the pole pair filters the third harmonic, and HD3 falls.
+
+Noise against the code
+----------------------
+
+Input-referred noise at 10 MHz, from the noise bench with the extracted core in the CI run at commit 305ee0c
+(nV/rtHz; code 7 is the specification's row, the other codes are printed rows of the project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (N)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0 (1)
+     - 66.05
+     - 71.59
+     - 67.90
+     - 61.95
+   * - 1 (2)
+     - 32.65
+     - 35.37
+     - 33.41
+     - 30.66
+   * - 2 (3)
+     - 21.54
+     - 23.32
+     - 21.91
+     - 20.24
+   * - 3 (4)
+     - 15.99
+     - 17.30
+     - 16.17
+     - 15.04
+   * - 4 (5)
+     - 12.67
+     - 13.70
+     - 12.73
+     - 11.92
+   * - 5 (6)
+     - 10.46
+     - 11.31
+     - 10.44
+     - 9.85
+   * - 6 (7)
+     - 8.89
+     - 9.61
+     - 8.81
+     - 8.38
+   * - 7 (8)
+     - 7.72
+     - 8.35
+     - 7.59
+     - 7.28
+
+The output noise is nearly the same at every code, because every unit stays biased and the disabled units
+keep their tails on with their gates at vcm, so the input-referred noise falls about as 1/N: code 0 is 8.6 times
+code 7 at ss_hot. At code 7 the pairs' flicker noise is 35 to 51 % of the output noise power at 10 MHz over the
+corners (``noise.pair_flicker_pct``, same run). If your system needs low noise at the low codes, put gain ahead
+of the amplifier rather than after it.
 
 Calibration and gain steps
 --------------------------
@@ -136,7 +200,7 @@ Calibration and gain steps
 .. image:: whole_tt.png
 
 The whole-circuit bench at tt (extracted core, the other blocks from their schematics, logic through d_cosim),
-from ``signoff sim signoff/rufvga.toml whole --corner tt`` at commit dbea272. The supply ramps in 100 ns, rst_n
+from ``signoff sim signoff/rufvga.toml whole --corner tt`` at commit 305ee0c (``make plots``). The supply ramps in 100 ns, rst_n
 is released at 200 ns, the synchroniser holds the logic for two clocks, the 64-clock wait ends at 1.53 us, and
 the six-bit search takes six clocks (cal_done at 1630 ns). The clock is stopped at 1.71 us, after cal_done, and
 each code then gets a 50 ns window with the input shorted and 50 ns with a step that gives 100 mV of
@@ -146,10 +210,10 @@ Offset at the lower codes
 -------------------------
 
 Calibration runs once, at code 7 with every unit at vcm, and one trim word then nulls the output. What is left
-at the output after calibration (up to half a trim step, 0.6 to 0.74 mV input-referred at code 7, and the
-comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
+at the output after calibration (up to half a trim step, whose full size is 4.51 to 5.50 mV at the output, 0.55
+to 0.68 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
 every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
-figure. In CI at commit 683c30f the worst of 80 samples after calibration is 0.46 mV at code 7 and 3.68 mV at
+figure. In CI at commit 305ee0c the worst of 80 samples after calibration is 0.58 mV at code 7 and 4.65 mV at
 code 0, on the extracted core. If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
 
@@ -211,7 +275,7 @@ The model bench (the bench ``model`` in signoff/rufvga.toml) fits the model at e
 that signs off the transistors. It simulates the top with the extracted core and the specified load, fits the
 parameters above, compiles and simulates the model, and compares the two at every code at 10 MHz and 150 MHz,
 away from the fit points. The fitted pole pair includes the specified load, so run the model without it.
-In the CI run at commit 683c30f the worst difference was:
+In the CI run at commit 305ee0c the worst difference was:
 
 .. list-table::
    :header-rows: 1
@@ -223,40 +287,42 @@ In the CI run at commit 683c30f the worst difference was:
      - f0 and Q at code 7
      - a3 (V/V^3)
    * - tt
-     - 0.0008
-     - 0.119
-     - 561 MHz, 0.62
-     - 484 MHz, 0.61
-     - 850
-   * - ss_hot
-     - 0.0008
-     - 0.099
-     - 459 MHz, 0.60
-     - 410 MHz, 0.60
-     - 470
-   * - ss_cold
-     - 0.0036
-     - 0.298
-     - 592 MHz, 0.62
-     - 724 MHz, 0.37
-     - 730
-   * - ff_cold
      - 0.0006
-     - 0.089
-     - 661 MHz, 0.61
-     - 561 MHz, 0.56
-     - 1176
+     - 0.088
+     - 554 MHz, 0.60
+     - 486 MHz, 0.60
+     - 696
+   * - ss_hot
+     - 0.0007
+     - 0.084
+     - 469 MHz, 0.59
+     - 421 MHz, 0.60
+     - 601
+   * - ss_cold
+     - 0.0009
+     - 0.118
+     - 580 MHz, 0.62
+     - 502 MHz, 0.57
+     - 617
+   * - ff_cold
+     - 0.0004
+     - 0.064
+     - 649 MHz, 0.58
+     - 554 MHz, 0.58
+     - 871
 
-The specification's limit is 0.3 dB, so the model is met at every corner, with only 0.002 dB to spare at ss_cold.
-At every corner a3 is positive, so the amplifier expands. A load transconductor that compresses more than the
-input units, because it sees the whole output swing, would give that, but no run has isolated the cause. The
-fitted trim step is 4.67 to 5.50 mV at the output and rout is 955 to 1135 Ohm.
+The specification's limit is 0.3 dB, so the model is met at every corner, with 0.18 dB to spare at ss_cold, the
+worst. In the CI run at 683c30f, before the select switches' vcm well, code 0 at ss_cold rose 0.14 dB above its
+1 MHz gain near 100 MHz, which no pole pair follows, and left 0.002 dB of margin; that rise is gone (peaking
+0.002 dB at ss_cold). At every corner a3 is positive, so the amplifier expands. A load transconductor that
+compresses more than the input units, because it sees the whole output swing, would give that, but no run has
+isolated the cause. The fitted trim step is 4.51 to 5.50 mV at the output and rout is 912 to 1132 Ohm.
 
 Note that a3 is fitted at code 7 only and applied to the output at every code, and that the corners carry no
 mismatch, so ``vos_out`` is the systematic offset (near zero). For a calibration record you set ``vos_out`` to
-the offset you want to study. The committed cards were written by ``make model-cards`` (commit named in each
-card's header). The rise of 0.14 dB near 100 MHz at code 0 at ss_cold, where disabled units pick up the input
-bus, is what the pole pair cannot follow, and it sets the worst comparison.
+the offset you want to study. The committed cards were written by ``make model-cards`` on the circuit of commit
+71debd5 (each card's header names it, with -dirty for uncommitted changes outside the circuit: the Makefile and
+documents).
 
 Calibration logic
 -----------------
@@ -313,7 +379,7 @@ Layout
 
 The drawn core, 163.7 by 198.1 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
 rows above and below, and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
-683c30f, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
+305ee0c, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
 report no error, netgen's LVS matches the schematic, and the extracted core meets the bandwidth row at the four
 corners. The picture is drawn by ``layout/plot_layout.py`` (``make layout-png``).
 
@@ -324,15 +390,13 @@ These runs are too long for CI. They are make targets, and their results are rec
 failures.
 
 ``make crossings`` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) with the extracted core at four
-crossings of the ranges (commit 9603985, the circuit and layout of this release). Every locked row holds at
-ff, 1.7 V, 100 C, at ss, 1.7 V, 100 C with low passives and at ff, 1.9 V, -40 C with high passives, but three
-findings stand:
-
-- The bandwidth at ss, 1.9 V, -40 C is 261.6 MHz against 300 MHz. The likely cause, not yet shown by a run, is
-  the select pfets' n-well at vdd, which raises their threshold at 1.9 V while their gate drive stays at 1.1 V.
-- The project's mismatch row on the gain reads 1.005 and 1.018 dB on one of five seeds at the two 1.7 V, 100 C
-  crossings, against 1.0 dB, while the locked gain rows hold there without mismatch.
-- At the same two crossings the cmfb bench's measurement fails on 2 of 5 mismatch samples.
+crossings of the ranges (commit 71debd5, the circuit and layout of this release; the table is in the README).
+Every row is met at ff, 1.7 V, 100 C with low passives, at ss, 1.9 V, -40 C with high passives, at ss, 1.7 V,
+100 C with low passives and at ff, 1.9 V, -40 C with high passives. The lowest bandwidth is 323.7 MHz (ff, 1.7 V,
+100 C), the worst HD3 -36.4 dBc (ss, 1.7 V, 100 C, low passives), the worst gain error over five seeds 0.471 dB
+(ss, 1.9 V, -40 C), and the common-mode loops keep 94.5 degrees or more. At commit 9603985, with the select pfets'
+wells at vdd, the bandwidth at ss, 1.9 V, -40 C was 261.6 MHz and the gain under mismatch missed 1.0 dB at both
+1.7 V, 100 C crossings.
 
 ``make late-clock`` runs the cal bench with the clock starting 500 ns after rst_n rises, three seeds at each
 corner (commit dbea272). Every row is met: the offset after calibration is at most 0.45 mV, the output common
@@ -355,5 +419,8 @@ dashed lines mark the trim reach and the red lines the specification's 1.5 mV.
 Known limits of this release
 ----------------------------
 
-Every row that is not met, and every part of the specification that is not built, is listed in
-``signoff/pending`` with its reason and its best figure. CI prints that list.
+Every row that is not met, and every part of the specification that is not built, would be listed in
+``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit 305ee0c
+the list is empty and both configurations end SIGNOFF PASS. The stretch bandwidth of 500 MHz is missed at every
+corner (344.1 MHz at ss_hot), the headroom row is judged on the core's schematic only, and the bias, trim DAC,
+comparator and top are still schematics beside the drawn core.

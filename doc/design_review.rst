@@ -50,8 +50,8 @@ of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
      - The logic waits 64 clocks (1.28 us) with every unit at vcm before the first decision, and a reset in
        the middle of calibration restarts it from the wait.
      - The whole and cal benches release rst_n after the supply ramp; the logic bench counts the clocks from
-       reset to the first trial and resets during the search. The run with the clock starting 500 ns late is
-       not built yet (listed in ``signoff/pending``).
+       reset to the first trial and resets during the search. ``make late-clock`` runs the cal bench with the
+       clock starting 500 ns late, outside CI: every row met at the four corners (commit dbea272).
    * - 5
      - The bandwidth budget fails at ss_hot once the copy of the input stage at code 7 is counted.
      - serious
@@ -109,9 +109,10 @@ of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
    * - 13
      - Gain, bandwidth and noise can be signed off on the schematic alone, without the extracted core.
      - serious
-     - Not built yet. The core is to be drawn and extracted, with a configuration of kind analog and the ac and
-       noise benches run on the extracted core without the estimated wire loads.
-     - Listed in ``signoff/pending`` (layout, extracted configuration).
+     - The core is drawn and extracted (``signoff/rufvga_core.toml``, of kind analog), and every bench of the
+       amplifier but the headroom bench runs on the extracted core without the estimated wire loads.
+     - ``signoff run signoff/rufvga_core.toml`` (DRC, LVS, extraction and the bandwidth on the extracted core)
+       and every row of ``signoff/rufvga.toml``; both SIGNOFF PASS in the CI run at 305ee0c.
    * - 14
      - The side of the half cell was undefined; the wrong side leaves a residual between half and one and a half
        steps and can still pass 20 seeds.
@@ -150,18 +151,20 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        gate lead. The resistor keeps the lag that raises the bandwidth, without the distortion.
      - ``ac.peaking_db`` (a project row, at most 0.5 dB) at every corner and code, ``hd3.hd3_dbc`` and
        ``noise.vn_nv`` at every corner, the gain rows. On the schematic: HD3 -42.9 dBc at ss_cold, peaking
-       0 dB. On the extracted core in CI at commit 72d43a4: HD3 -41.0 dBc at ss_cold and
-       -37.1 dBc at ff_cold (the worst corner), peaking at most 0.15 dB, noise at most 8.65 nV/rtHz.
+       0 dB. On the extracted core in CI at commit 305ee0c: HD3 -40.4 dBc at ff_cold (the worst corner),
+       peaking at most 0.002 dB, noise at code 7 at most 8.35 nV/rtHz (72d43a4: -37.1 dBc, 0.15 dB, 8.65).
    * - 17
      - The output capacitance is half the specified load, and the slow DDA's L 4 um inputs added 15 fF a side
        that the slow loop does not need.
      - serious
      - The slow DDA's inputs are W 0.5 L 2 (a quarter of the gate area). The drawn core replaces the wire
        estimates of the schematic. The drawn wiring is 63 and 65 fF on the outputs against the
-       schematic's 25 fF, so the select switches and Rs were resized for the extracted core (see the design
-       failures); the shortfall against the allowance is listed in ``signoff/pending``.
-     - ``ac.bw_min_mhz`` and ``core_bandwidth`` on the extracted core: 339.6 MHz at ss_hot and 304.5 MHz at
-       ss_cold in CI at commit 72d43a4; ``layout/net_caps.py`` gives the wiring of each port net.
+       schematic's 25 fF (66 and 69 fF at commit 305ee0c), so the select switches and Rs were resized for the
+       extracted core and the select pfets moved into a vcm well (see the design failures); every bandwidth row
+       is met with that wiring, so the old allowance is no longer held as a limit.
+     - ``ac.bw_min_mhz`` and ``core_bandwidth`` on the extracted core: 344.1 MHz at ss_hot and 385.2 MHz at
+       ss_cold in CI at commit 305ee0c (339.6 and 304.5 MHz at 72d43a4); ``layout/net_caps.py`` gives the
+       wiring of each port net.
    * - 18
      - The output common mode left its window under mismatch at ss_cold (4 of 20 seeds below 1.075 V), because
        the slow DDA left saturation there.
@@ -257,7 +260,8 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        the vcm pfets hold the idle gates harder. The input bus was not re-routed in this release; it runs on
        the switch band's tracks with a free track beside each input, as before.
      - The project row ``bw_ratio``: 1.13 at tt, 1.10 at ss_hot, 1.31 at ss_cold and 1.18 at ff_cold (same
-       runs as case 27).
+       runs as case 27). The code-0 rise at ss_cold is gone (peaking 0.002 dB), and ``model.gain_err_db`` reads
+       0.118 dB at ss_cold, its worst corner, in the CI run at 305ee0c.
    * - 29
      - Noise beyond the pairs: at code 7 the signal switches and the select-line inverters give about a
        quarter of the output noise power, and at code 0 the disabled units' vcm switches about a third, with

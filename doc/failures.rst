@@ -38,7 +38,7 @@ Headroom at the slow corners
    load: -62 mV at ss_hot, +29 mV at tt. With 0.30 V across it: -23 mV at ss_hot, but the fixed load then
    leaves saturation at tt (-22 mV) and the gain at code 0 falls to -0.51 dB. With 0.30 V, the fixed load
    widened from 300 to 450 um and the cascode from 150 to 200 um: -6.7 mV at ss_hot and +2.8 mV at tt, but
-   the bandwidth at ss_hot falls to 303 MHz. None was adopted, and the row stays on the pending list. After the repairs of the
+   the bandwidth at ss_hot falls to 303 MHz. None was adopted then, and the row stayed on the pending list. After the repairs of the
    slow DDA the row reads -63.1 mV at ss_hot (the load cascode) and -21.7 mV at ss_cold (the slow DDA's input),
    from the CI run at commit 72d43a4. The fourth attempt came after the select switches moved into their vcm
    well, which gave back the bandwidth that the third had cost. The fixed load went to W 450 and the cascode
@@ -97,6 +97,26 @@ Bandwidth at ss_cold with the drawn core
    give 304 MHz at ss_cold, 339 MHz at ss_hot and 0.15 dB of peaking on the extracted core, for 1.7 dB of HD3
    at ff_cold (-37.2 dBc). A 6 um signal pfet gave 311 MHz at ss_cold but only 329 MHz at ss_hot, and a 3 um
    vcm pfet removed the peaking but cost 11 MHz at ss_cold.
+
+Select pfets' wells at vdd
+   ``make crossings`` at commit 9603985 gave 261.6 MHz of bandwidth at ss, 1.9 V, -40 C, against 300 MHz, and
+   the extracted core read 304.5 MHz at ss_cold. The signal pfet of each select switch passes 1.1 V with its
+   n-well at vdd, so at 1.9 V the body effect raised its threshold while its gate drive stayed at 1.1 V, and
+   its on-resistance with the pair's gate made the pole. With the 32 select pfets' bulk moved to vcm in the
+   extracted netlist alone, the bandwidth there was 410.6 MHz. The pfets now sit in an n-well tied to vcm in
+   the schematic and the layout script, and shrank to 4 um (signal) and 1.5 um (vcm), since the pole they
+   were sized against is gone: 398.6 MHz at ss, 1.9 V, -40 C and 385.2 MHz at ss_cold on the extracted core
+   (``signoff sim`` of the ac bench, commit 71debd5). vcm now carries the wells, 168.5 fF on the net.
+
+Gain under mismatch at the 1.7 V, 100 C crossings
+   At commit 9603985 the worst gain error over five seeds was 1.0052 dB at ff, 1.7 V, 100 C and 1.0183 dB at
+   ss, 1.7 V, 100 C with low passives, against 1.0 dB, and 0.986 dB at ss_hot over 20 seeds. The error was
+   mostly systematic, -0.33 dB at tt and -0.63 dB at ss_hot, from the output conductance against Gm_u. The
+   load unit, which carries the whole output swing, now has a quarter more tail current and a longer Rs at
+   about the same Gm, and the input units a shorter Rs, which centres the error. With the fourth headroom
+   attempt also in place, the worst seed reads at most 0.242 dB at tt and ss_hot and
+   0.617 dB at ff, 1.7 V, 100 C over 20 seeds (``signoff sim`` of the ac bench, commit 71debd5), and 0.336 dB at
+   ss, 1.7 V, 100 C with low passives over five (``make crossings``, commit 71debd5).
 
 Pair threshold at L 0.15
    nfet_01v8 at L 0.15 and 3 um fingers has a threshold near 0.7 V and carried less than half the expected

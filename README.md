@@ -35,7 +35,7 @@ code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the k
 top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
 because it probes devices by name. The model rows compare the Verilog-A model with those transistor runs at each
 corner, and the logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty
-corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit 683c30f, and the
+corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit 305ee0c, and the
 table is written by `doc/results_table.py` from that run's values. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
 with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
 these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
@@ -44,63 +44,75 @@ still schematics.
 <!-- results table: written by doc/results_table.py -->
 | Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.3593 dB | 0.6947 dB | ss_hot | extracted core | met |
-| Gain at code 0 | ac | -1 to 1 dB | -0.3291 dB | -0.6302 dB | ss_hot | extracted core | met |
-| Gain at code 1 | ac | 5.021 to 7.021 dB | 5.691 dB | 5.39 dB | ss_hot | extracted core | met |
-| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.213 dB | 8.912 dB | ss_hot | extracted core | met |
-| Gain at code 3 | ac | 11.041 to 13.041 dB | 11.71 dB | 11.41 dB | ss_hot | extracted core | met |
-| Gain at code 4 | ac | 12.979 to 14.979 dB | 13.65 dB | 13.35 dB | ss_hot | extracted core | met |
-| Gain at code 5 | ac | 14.563 to 16.563 dB | 15.23 dB | 14.93 dB | ss_hot | extracted core | met |
-| Gain at code 6 | ac | 15.902 to 17.902 dB | 16.57 dB | 16.27 dB | ss_hot | extracted core | met |
-| Gain at code 7 | ac | 17.062 to 19.062 dB | 17.73 dB | 17.43 dB | ss_hot | extracted core | met |
-| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.6818 dB | 0.9861 dB | ss_hot | extracted core | met |
-| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.1099 dB | 0.1112 dB | ss_hot | extracted core | printed |
-| -3 dB bandwidth, lowest code | ac | 300 MHz or more | 409.2 MHz | 304.5 MHz | ss_cold | extracted core | met |
-| -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 409.2 MHz | 304.5 MHz | ss_cold | extracted core | missed (stretch) |
-| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0 dB | 0.1491 dB | ss_cold | extracted core | met |
-| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -39.82 dBc | -37.08 dBc | ff_cold | extracted core | met |
-| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 8.034 nV/rtHz | 8.654 nV/rtHz | ss_hot | extracted core | met |
-| CMFB phase margin, both loops | cmfb | 50 deg or more | 111.6 deg | 109.3 deg | ff_cold | extracted core | met |
-| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 519.3 ns | 745.7 ns | ss_cold | extracted core | met |
-| Output common mode | startup | 1.075 to 1.125 V | 1.101 V | 1.101 V | ss_hot | extracted core | met |
-| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.113 V | 1.114 V | ss_cold | extracted core | met |
-| Power after calibration | whole | 10 mW or less | 5.247 mW | 5.247 mW | tt | extracted core | met |
-| Trim range at code 7, smaller sign | trim | 16 mV or more | 21.07 mV | 18.98 mV | ss_cold | extracted core | met |
-| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.3835 mV | 0.4595 mV | ff_cold | extracted core | met |
-| Offset before calibration, code 7, 20 seeds | cal | printed | 4.088 mV | 4.121 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 0, 20 seeds | cal | printed | 3.067 mV | 3.676 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 1, 20 seeds | cal | printed | 1.534 mV | 1.838 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 2, 20 seeds | cal | printed | 1.023 mV | 1.225 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 3, 20 seeds | cal | printed | 0.767 mV | 0.919 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 4, 20 seeds | cal | printed | 0.6136 mV | 0.7352 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 5, 20 seeds | cal | printed | 0.5114 mV | 0.6127 mV | ff_cold | extracted core | printed |
-| Offset after calibration, code 6, 20 seeds | cal | printed | 0.4383 mV | 0.5251 mV | ff_cold | extracted core | printed |
-| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 43.12 mV | -63.12 mV | ss_hot | core schematic | missed (pending) |
-| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.1193 dB | 0.2979 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 0 (project row) | model | -1 to 1 dB | -0.3291 dB | -0.6302 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 5.691 dB | 5.39 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.213 dB | 8.912 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 11.71 dB | 11.41 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 13.65 dB | 13.35 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.23 dB | 14.93 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 6 (project row) | model | 15.902 to 17.902 dB | 16.57 dB | 16.27 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 7 (project row) | model | 17.062 to 19.062 dB | 17.73 dB | 17.43 dB | ss_hot | model against the extracted core | met |
+| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.1575 dB | 0.3091 dB | ss_cold | extracted core | met |
+| Gain at code 0 | ac | -1 to 1 dB | 0.06829 dB | 0.2325 dB | ss_cold | extracted core | met |
+| Gain at code 1 | ac | 5.021 to 7.021 dB | 6.089 dB | 6.253 dB | ss_cold | extracted core | met |
+| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.611 dB | 9.775 dB | ss_cold | extracted core | met |
+| Gain at code 3 | ac | 11.041 to 13.041 dB | 12.11 dB | 12.27 dB | ss_cold | extracted core | met |
+| Gain at code 4 | ac | 12.979 to 14.979 dB | 14.05 dB | 14.21 dB | ss_cold | extracted core | met |
+| Gain at code 5 | ac | 14.563 to 16.563 dB | 15.63 dB | 15.8 dB | ss_cold | extracted core | met |
+| Gain at code 6 | ac | 15.902 to 17.902 dB | 16.97 dB | 17.13 dB | ss_cold | extracted core | met |
+| Gain at code 7 | ac | 17.062 to 19.062 dB | 18.13 dB | 18.29 dB | ss_cold | extracted core | met |
+| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.2422 dB | 0.2422 dB | tt | extracted core | met |
+| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.05065 dB | 0.05065 dB | tt | extracted core | printed |
+| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.6171 dB | ff_cold temp=100 vdd=1.7 | extracted core | met |
+| -3 dB bandwidth, lowest code | ac | 300 MHz or more | 405 MHz | 344.1 MHz | ss_hot | extracted core | met |
+| -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 405 MHz | 344.1 MHz | ss_hot | extracted core | missed (stretch) |
+| -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row) | ac | 300 MHz or more |  | 398.6 MHz | ss_cold vdd=1.9 | extracted core | met |
+| Highest over lowest bandwidth of the codes (project row) | ac | printed | 1.129 | 1.306 | ss_cold | extracted core | printed |
+| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0 dB | 0.001964 dB | ss_cold | extracted core | met |
+| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -42.67 dBc | -40.37 dBc | ff_cold | extracted core | met |
+| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 7.723 nV/rtHz | 8.345 nV/rtHz | ss_hot | extracted core | met |
+| Input noise at 10 MHz, code 0 (project row) | noise | printed | 66.05 nV/rtHz | 71.59 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 1 (project row) | noise | printed | 32.65 nV/rtHz | 35.37 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 2 (project row) | noise | printed | 21.54 nV/rtHz | 23.32 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 3 (project row) | noise | printed | 15.99 nV/rtHz | 17.3 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 4 (project row) | noise | printed | 12.67 nV/rtHz | 13.7 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 5 (project row) | noise | printed | 10.46 nV/rtHz | 11.31 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 6 (project row) | noise | printed | 8.893 nV/rtHz | 9.613 nV/rtHz | ss_hot | extracted core | printed |
+| CMFB phase margin, both loops | cmfb | 50 deg or more | 111.7 deg | 111.7 deg | tt | extracted core | met |
+| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 123.7 deg | ff_cold temp=100 vdd=1.7 | extracted core | met |
+| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 496 ns | 726.8 ns | ss_cold | extracted core | met |
+| Output common mode | startup | 1.075 to 1.125 V | 1.098 V | 1.096 V | ss_cold | extracted core | met |
+| Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 284.5 uA | 349.9 uA | ss_hot | extracted core | printed |
+| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.112 V | 1.113 V | ff_cold | extracted core | met |
+| Power after calibration | whole | 10 mW or less | 5.368 mW | 5.368 mW | tt | extracted core | met |
+| Trim range at code 7, smaller sign | trim | 16 mV or more | 19.21 mV | 17.17 mV | ss_cold | extracted core | met |
+| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.5408 mV | 0.5815 mV | ss_cold | extracted core | met |
+| Offset before calibration, code 7, 20 seeds | cal | printed | 4.214 mV | 4.301 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 0, 20 seeds | cal | printed | 4.327 mV | 4.652 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 1, 20 seeds | cal | printed | 2.163 mV | 2.326 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 2, 20 seeds | cal | printed | 1.442 mV | 1.551 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 3, 20 seeds | cal | printed | 1.082 mV | 1.163 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 4, 20 seeds | cal | printed | 0.8653 mV | 0.9305 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 5, 20 seeds | cal | printed | 0.7211 mV | 0.7754 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 6, 20 seeds | cal | printed | 0.618 mV | 0.6646 mV | ss_cold | extracted core | printed |
+| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 33.77 mV | 16.88 mV | ff_cold | core schematic | met |
+| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.08766 dB | 0.1177 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 0 (project row) | model | -1 to 1 dB | 0.06828 dB | 0.2325 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 6.089 dB | 6.253 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.611 dB | 9.775 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 12.11 dB | 12.27 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 14.05 dB | 14.21 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.63 dB | 15.8 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 6 (project row) | model | 15.902 to 17.902 dB | 16.97 dB | 17.13 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 7 (project row) | model | 17.062 to 19.062 dB | 18.13 dB | 18.29 dB | ss_cold | model against the extracted core | met |
 | Logic bench failures | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Unknown outputs after reset | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Routing and DRC violations of the stock flow | flow | 0 or less |  | 0 | slow and fast Liberty | routed logic | met |
-| Worst setup slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 1.608 ns | slow and fast Liberty | routed logic | met |
-| Worst hold slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 0.184 ns | slow and fast Liberty | routed logic | met |
+| Worst setup slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 1.556 ns | slow and fast Liberty | routed logic | met |
+| Worst hold slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 0.1139 ns | slow and fast Liberty | routed logic | met |
 <!-- end of results table -->
 
 Input-referred offsets at the other codes are the output offset divided by the nominal gain N, and the output
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run` took 1758 s of wall time on 8 cores, while two other ngspice runs shared the machine. A
-later run on a clean clone of commit 844766a, alone on the machine, gave the same figures in 1630 s (27.2
-minutes), ending SIGNOFF OPEN for the amplifier with the headroom row open and SIGNOFF PASS for the core. One
-cal run (one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most
-of CI's time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
+That run of `.ci/run`, with an empty HOME and alone on the machine, took 1711 s (28.5 minutes) of wall time on 8
+cores and ended SIGNOFF PASS for the amplifier and SIGNOFF PASS for the core, with the pending list empty and the
+five planted faults caught. The amplifier's spec check took 1481 s of it and its fault checks 128 s. One cal run
+(one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most of CI's
+time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 
 ### The drawn core
 
@@ -114,53 +126,69 @@ right. It measures 163.7 x 198.1 um and passes Magic's full rules, the kit's KLa
 ![rufvga_core](doc/rufvga_core_layout.png)
 
 The extracted wiring is more than the schematic allowed before the layout existed (`python3 layout/net_caps.py`
-on that run's pex netlist), and the bandwidth rows are met with it:
+on the pex netlist of the CI run at 305ee0c), and every bandwidth row is met with it, so the allowance is not a
+limit of its own any more. vcm also carries the n-wells of the 32 select pfets (97.1 fF with them at vdd, in the
+CI run at 683c30f):
 
 | Net | Extracted | Allowance of the schematic |
 |---|---|---|
-| outp, outn | 63.1, 65.2 fF | 25 fF each |
-| inp, inn | 53.5, 48.9 fF | 20 fF each |
-| vcm | 97.1 fF | 20 fF |
-| vbn, vbnc, vbp, vbpc | 71.1, 72.6, 98.2, 62.2 fF | 30 fF each |
+| outp, outn | 66.3, 68.7 fF | 25 fF each |
+| inp, inn | 49.3, 44.9 fF | 20 fF each |
+| vcm | 168.5 fF | 20 fF |
+| vbn, vbnc, vbp, vbpc | 71.6, 72.0, 115.8, 65.9 fF | 30 fF each |
 
 ### Crossings of the ranges
 
 `make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
 specification's ranges, outside CI, with the extracted core. The table below is from that target at commit
-9603985 (the circuit and layout of this release), failures included.
+71debd5 (the circuit and layout of this release), failures included; it took 40 minutes with two ngspice
+threads. The worst seed is given for the rows with mismatch samples.
 
 | Row | Limit | Unit | ff_hot_lv | ss_cold_hv | ss_hot_lrc | ff_cold_hrc |
 |---|---|---|---|---|---|---|
-| gain at code 0 (N = 1) | -1 to 1 | dB | -0.7673 met | -0.21564 met | -0.77411 met | -0.2687 met |
-| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.2533 met | 5.8049 met | 5.2465 met | 5.7519 met |
-| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 8.7751 met | 9.3267 met | 8.7683 met | 9.2737 met |
-| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.274 met | 11.825 met | 11.267 met | 11.773 met |
-| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.212 met | 13.764 met | 13.205 met | 13.711 met |
-| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 14.796 met | 15.347 met | 14.789 met | 15.294 met |
-| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.135 met | 16.686 met | 16.128 met | 16.633 met |
-| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.294 met | 17.846 met | 17.288 met | 17.793 met |
-| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 334.9 met | 261.65 missed | 344.84 met | 429.96 met |
-| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 334.9 missed (stretch) | 261.65 missed (stretch) | 344.84 missed (stretch) | 429.96 missed (stretch) |
-| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.414 met | -39.682 met | -36.911 met | -40.877 met |
-| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.3895 met | 9.0911 met | 8.1569 met | 8.3355 met |
-| common-mode feedback phase margin | at least 50 | deg | 120.63 met | 108.28 met | 122.32 met | 100.38 met |
-| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 443.08 met | 609.94 met | 547.32 met | 495.39 met |
-| output common mode | at least 1.075, at most 1.125 | V | 1.1014 met | 1.1005 met | 1.1011 met | 1.1005 met |
-| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.41408 met | 0.63077 met | 0.48169 met | 0.66207 met |
-| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 0.070933 to 5.4648 printed | 0.25188 to 6.1318 printed | 0.16911 to 5.2137 printed | 0.27316 to 6.2549 printed |
-| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.18836 met | 0 met | 0.096342 met |
-| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 1.0052 missed | 0.35452 met | 1.0183 missed | 0.41316 met |
-| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.2029 printed | 0.072849 printed | 0.19732 printed | 0.10855 printed |
-| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.1093 met | 1.1084 met | 1.109 met | 1.1086 met |
+| gain at code 0 (N = 1) | -1 to 1 | dB | -0.32555 met | 0.32262 met | -0.23432 met | 0.26224 met |
+| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.6951 met | 6.3432 met | 5.7863 met | 6.2828 met |
+| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 9.2169 met | 9.865 met | 9.3081 met | 9.8047 met |
+| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.716 met | 12.364 met | 11.807 met | 12.303 met |
+| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.654 met | 14.302 met | 13.745 met | 14.242 met |
+| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 15.238 met | 15.886 met | 15.329 met | 15.825 met |
+| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.576 met | 17.225 met | 16.668 met | 17.164 met |
+| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.736 met | 18.384 met | 17.828 met | 18.324 met |
+| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 323.72 met | 398.58 met | 328.81 met | 428.7 met |
+| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 323.72 missed (stretch) | 398.58 missed (stretch) | 328.81 missed (stretch) | 428.7 missed (stretch) |
+| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -36.973 met | -44.242 met | -36.449 met | -44.809 met |
+| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.1922 met | 7.618 met | 7.9199 met | 7.9012 met |
+| common-mode feedback phase margin | at least 50 | deg | 128.46 met | 103.51 met | 131.61 met | 94.54 met |
+| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 468.27 met | 571.57 met | 595.07 met | 452.83 met |
+| output common mode | at least 1.075, at most 1.125 | V | 1.0981 met | 1.0981 met | 1.0968 met | 1.0989 met |
+| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.34899 met | 0.30873 met | 0.35992 met | 0.41007 met |
+| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 1.0173 to 2.4208 printed | 0.97161 to 2.8355 printed | 1.1857 to 2.4839 printed | 0.8474 to 3.044 printed |
+| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.011357 met | 0 met | 0.0074105 met |
+| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.40906 met | 0.47076 met | 0.33559 met | 0.43344 met |
+| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.094406 printed | 0.05261 printed | 0.072548 printed | 0.063547 printed |
+| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 344.49 met | 398.58 met | 351.01 met | 428.7 met |
+| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.40906 met | 0.16949 met | 0.33559 met | 0.091285 met |
+| largest -3 dB bandwidth over the codes divided by the smallest (printed, no limit) | no limit |  | 1.0588 printed | 1.3076 printed | 1.1072 printed | 1.1423 printed |
+| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 68.562 printed | 68.091 printed | 68.422 printed | 66.638 printed |
+| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 33.979 printed | 33.505 printed | 33.771 printed | 33.023 printed |
+| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 22.469 printed | 21.981 printed | 22.236 printed | 21.828 printed |
+| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 16.729 printed | 16.224 printed | 16.482 printed | 16.239 printed |
+| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 13.296 printed | 12.774 printed | 13.04 printed | 12.893 printed |
+| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.018 printed | 10.478 printed | 10.755 printed | 10.668 printed |
+| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 9.3987 printed | 8.8419 printed | 9.1306 printed | 9.0843 printed |
+| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.1922 printed | 7.618 printed | 7.9199 printed | 7.9012 printed |
+| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.09 met | 1.0895 met | 1.0885 met | 1.0905 met |
+| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 123.65 met | 117.78 met | 129.36 met | 109.8 met |
 
-The bandwidth at ss, 1.9 V and -40 C is missed (261.6 MHz). The likely cause, not yet shown by a run, is the
-select pfets' n-well at vdd: at 1.9 V their threshold rises while their gate drive stays at 1.1 V, and their
-on-resistance with the pair's gate sets a pole. The project's mismatch row on the gain is missed on one of five
-seeds at two crossings, by up to 0.018 dB, while the locked gain rows hold without mismatch. At the same two
-crossings the cmfb bench's measurement fails on 2 of 5 mismatch samples (a loop phase of -177 to -179 degrees at
-1 kHz). The deck reads only the outp side of its probes, where mismatch adds a differential term, which may be the
-cause; this is not confirmed. Each is listed in `signoff/pending`. signoff labels these runs as schematic because the bias, trim DAC and comparator are still
-schematics; the core in them is the extracted one, from signoff's own extraction of the same layout.
+Every row is met at the four crossings. The bandwidth at ss, 1.9 V, -40 C (ss_cold_hv) is 398.6 MHz, against
+261.6 MHz at commit 9603985 with the select pfets' wells at vdd, and the gain under mismatch at ss, 1.7 V, 100 C
+with low passives (ss_hot_lrc) is 0.336 dB at its worst seed, against 1.018 dB then, so that crossing needs no
+corner of its own in CI. The common-mode loops keep 94.5 degrees or more. The two rows named after a crossing
+(the bandwidth at ss, 1.9 V, -40 C and the gain error at ff, 1.7 V, 100 C) set their own supply and temperature
+over whatever corner runs them, so here they read each column's process and passives at those conditions, not
+the named crossing; they hold the named crossings in CI as rows at ss_cold and ff_cold. signoff labels these
+runs as schematic because the bias, trim DAC and comparator are still schematics; the core in them is the
+extracted one, from signoff's own extraction of the same layout.
 
 ### Late clock
 
@@ -240,7 +268,8 @@ running the cal bench itself. The records have not been run again with the cards
 
 The fitted a3 is positive, so the output expands and reads above the amplitude set from the small-signal gain.
 The transient agrees with the card's equations within 0.01 dB at every point. The model's -39.90 dBc compares
-with -39.82 dBc for the extracted core at tt in the results table. HD3 passes the specification's -35 dBc up to
+with -39.82 dBc for the extracted core at tt in the CI run at 683c30f, the circuit that the card was fitted to
+(-42.67 dBc in the CI run at 305ee0c). HD3 passes the specification's -35 dBc up to
 about 400 mVppd. The third harmonic falls above 50 MHz because the pole pair filters it.
 
 ![HD3 of the model](doc/hd3_model.png)
@@ -298,7 +327,7 @@ Other targets:
 | `make model-cards` | fits the model at the four corners and writes model/cards/ |
 | `make layout` | draws the core into build/layout/rufvga_core.gds (the GDS is never committed) |
 | `make layout-png` | the picture of the core in doc/ |
-| `make crossings` | the shortest benches at the crossings of the ranges, outside CI (about 20 minutes on 8 cores) |
+| `make crossings` | the shortest benches at the crossings of the ranges, outside CI (about 40 minutes with two ngspice threads) |
 | `make late-clock` | the cal bench with the clock starting 500 ns after rst_n rises, outside CI |
 | `make plots` | fresh ac, model and whole runs at tt, and the datasheet plots in doc/ |
 | `make model-records` | HD3 sweeps and calibration over 200 offsets on the model, outside CI |
@@ -379,8 +408,8 @@ continuous-time Verilog-A correctly.
 
 The fitted pole pair holds the specified load (a second core at code 7 and the output wiring), so run the model
 without that load. A positive a3 is applied as a cubic, a negative one as a tanh limit with the same cubic term.
-At every corner the circuit's a3 is positive (470 to 1180 V/V^3 in the `make model-cards` run at commit
-ca54e16). That is what a load transconductor that compresses more than the input units would give, because it
+At every corner the circuit's a3 is positive (601 to 871 V/V^3 in the `make model-cards` run on the circuit of
+commit 71debd5). That is what a load transconductor that compresses more than the input units would give, because it
 sees the whole output swing, but no run has isolated the cause.
 
 The model bench (`benches/model.py`, the bench `model` in signoff/rufvga.toml) fits the model at each corner in
@@ -468,10 +497,11 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 
 ## Status
 
-The sign-off ends `SIGNOFF OPEN` for the amplifier and `SIGNOFF PASS` for the drawn core: every failing item is
-on the pending list `signoff/pending`, which CI prints. Open today is the headroom row at the slow corners (from
-the schematic, with three recorded attempts). The list also names what the crossings outside CI missed and the
-drawn core's wiring against the schematic's allowance.
+The sign-off ends `SIGNOFF PASS` for the amplifier and for the drawn core in the CI run at commit 305ee0c. The
+pending list `signoff/pending`, which CI prints, is empty: the headroom row is met at every corner since its fourth
+attempt (doc/failures.rst), the crossings that `make crossings` missed before the select switches' vcm well are met
+and kept as rows, and the drawn core's wiring, though above the schematic's old allowance, leaves every bandwidth
+row met. The stretch bandwidth of 500 MHz is missed at every corner (344.1 MHz at ss_hot) and printed as such.
 
 Five faults are planted as patches that a test applies to a copy, and CI must catch each one:
 
