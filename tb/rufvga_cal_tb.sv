@@ -177,6 +177,20 @@ module rufvga_cal_tb;
         check_final(offset, label);
     endtask
 
+    // Reset after some edges of one calibration, then calibrate another offset from the start
+    task automatic reset_at_edge(input int stop, input real offset, input string label);
+        model.offset_mv = -offset;
+        apply_reset(label);
+        run_edges(-offset, stop, $sformatf("%s at edge %0d, first pass", label, stop));
+        model.offset_mv = offset;
+        apply_reset(label);
+        first_decision_edge = -1;
+        run_edges(offset, RUN_EDGES, $sformatf("%s at edge %0d, second pass", label, stop));
+        check(first_decision_edge == FIRST_DECISION,
+              $sformatf("%s: first decision on edge %0d", label, first_decision_edge));
+        check_final(offset, label);
+    endtask
+
     real offset;
     int  failures_before;
     int  evaluations_before;
@@ -226,19 +240,8 @@ module rufvga_cal_tb;
 
         // Reset in the synchroniser, in the wait, at each search edge and after calibration
         failures_before = failures;
-        for (int stop = 1; stop <= SYNC_EDGES; stop++) begin
-            offset = step() * (5.2 - stop);
-            model.offset_mv = -offset;
-            apply_reset("reset in synchroniser");
-            run_edges(-offset, stop, $sformatf("reset in synchroniser at edge %0d, first pass", stop));
-            model.offset_mv = offset;
-            apply_reset("reset in synchroniser");
-            first_decision_edge = -1;
-            run_edges(offset, RUN_EDGES, $sformatf("reset in synchroniser at edge %0d, second pass", stop));
-            check(first_decision_edge == FIRST_DECISION,
-                  $sformatf("reset in synchroniser: first decision on edge %0d", first_decision_edge));
-            check_final(offset, "reset in synchroniser");
-        end
+        for (int stop = 1; stop <= SYNC_EDGES; stop++)
+            reset_at_edge(stop, step() * (5.2 - stop), "reset in synchroniser");
 
         offset = step() * 7.4;
         model.offset_mv = offset;
@@ -251,19 +254,8 @@ module rufvga_cal_tb;
               $sformatf("reset in wait: first decision on edge %0d", first_decision_edge));
         check_final(offset, "reset in wait");
 
-        for (int stop = SYNC_EDGES + WAIT_EDGES; stop <= DONE_EDGE; stop++) begin
-            offset = step() * (-13.3 + stop - FIRST_DECISION);
-            model.offset_mv = -offset;
-            apply_reset("reset in search");
-            run_edges(-offset, stop, $sformatf("reset in search at edge %0d, first pass", stop));
-            model.offset_mv = offset;
-            apply_reset("reset in search");
-            first_decision_edge = -1;
-            run_edges(offset, RUN_EDGES, $sformatf("reset in search at edge %0d, second pass", stop));
-            check(first_decision_edge == FIRST_DECISION,
-                  $sformatf("reset in search: first decision on edge %0d", first_decision_edge));
-            check_final(offset, "reset in search");
-        end
+        for (int stop = SYNC_EDGES + WAIT_EDGES; stop <= DONE_EDGE; stop++)
+            reset_at_edge(stop, step() * (-13.3 + stop - FIRST_DECISION), "reset in search");
 
         calibrate(step() * 20.2, "reset after calibration, first");
         model.offset_mv = step() * -17.6;

@@ -164,21 +164,24 @@ def element_loop(frequency):
 ONE_PROBE = ("--voltage", "vprobe", "--current", "iprobe")
 
 
-def test_ngspice_probe(ngspice, measure):
-    folder = ngspice(PROBE_DECK.format(**ELEMENTS))
-    figures = measure("loopgain.py", *ONE_PROBE, folder=folder).passed()
-
-    # Solve |T| = 1 on the element values by bisection
+def crossover(loop):
+    """Unity-gain frequency and phase margin of a return ratio, by bisection on |T| = 1."""
     low, high = 1e6, 10e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(element_loop(middle)) > 1:
+        if abs(loop(middle)) > 1:
             low = middle
         else:
             high = middle
-    margin = 180 + math.degrees(np.angle(element_loop(low)))
+    return low, 180 + math.degrees(np.angle(loop(low)))
 
-    assert figures["ugf_mhz"] == pytest.approx(low / 1e6, rel=0.002)
+
+def test_ngspice_probe(ngspice, measure):
+    folder = ngspice(PROBE_DECK.format(**ELEMENTS))
+    figures = measure("loopgain.py", *ONE_PROBE, folder=folder).passed()
+    unity, margin = crossover(element_loop)
+
+    assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.002)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(abs(element_loop(1e3))), abs=0.01)
 
@@ -268,22 +271,10 @@ def two_sided_loop(frequency, elements=SIDES):
     return first * e["gm2"] * (side("p") + side("n"))
 
 
-def crossover(elements):
-    """Unity-gain frequency and phase margin of the return ratio, by bisection on |T| = 1."""
-    low, high = 1e6, 10e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(two_sided_loop(middle, elements)) > 1:
-            low = middle
-        else:
-            high = middle
-    return low, 180 + math.degrees(np.angle(two_sided_loop(low, elements)))
-
-
 def test_ngspice_two_sided_probe(ngspice, measure):
     folder = ngspice(TWO_SIDED_DECK.format(**SIDES))
     figures = measure("loopgain.py", folder=folder).passed()
-    unity, margin = crossover(SIDES)
+    unity, margin = crossover(lambda frequency: two_sided_loop(frequency, SIDES))
 
     assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.002)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
@@ -296,7 +287,7 @@ def test_ngspice_two_sided_probe(ngspice, measure):
 def test_ngspice_two_sided_probe_with_sense_mismatch(ngspice, measure):
     folder = ngspice(TWO_SIDED_DECK.format(**SENSE))
     figures = measure("loopgain.py", folder=folder).passed()
-    unity, margin = crossover(SENSE)
+    unity, margin = crossover(lambda frequency: two_sided_loop(frequency, SENSE))
 
     # Check the crossover only, because the differential excursion caps the level at low frequency
     assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
