@@ -94,7 +94,8 @@ Results
 -------
 
 The figures are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit
-305ee0c, which ran in 1711 s of wall time on 8 cores and ended SIGNOFF PASS. The amplifier's figures are simulated with the extracted
+1f2af0a, which ran in 1476 s of wall time on 8 cores and ended SIGNOFF PASS. The run at 305ee0c, named below
+for single figures, gave the same values. The amplifier's figures are simulated with the extracted
 core in place and a second extracted core at code 7 as the load. The headroom row alone runs on the core's
 schematic, because it probes devices by name. The model rows compare the model with those transistor runs, and
 the logic rows come from Icarus and from the routed logic. The tt column holds the typical value (for rows with
@@ -420,7 +421,7 @@ Known limits of this release
 ----------------------------
 
 Every row that is not met, and every part of the specification that is not built, would be listed in
-``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit 305ee0c
-the list is empty and both configurations end SIGNOFF PASS. The stretch bandwidth of 500 MHz is missed at every
+``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit 1f2af0a
+both configurations end SIGNOFF PASS, and the list holds only the gm-C equaliser, which is not built yet. The stretch bandwidth of 500 MHz is missed at every
 corner (344.1 MHz at ss_hot), the headroom row is judged on the core's schematic only, and the bias, trim DAC,
 comparator and top are still schematics beside the drawn core.

@@ -35,8 +35,8 @@ code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the k
 top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
 because it probes devices by name. The model rows compare the Verilog-A model with those transistor runs at each
 corner, and the logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty
-corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit 305ee0c, and the
-table is written by `doc/results_table.py` from that run's values. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
+corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit 1f2af0a (the run at 305ee0c gave
+the same values), and the table is written by `doc/results_table.py` from that run's values. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
 with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
 these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
 still schematics.
@@ -108,9 +108,10 @@ Input-referred offsets at the other codes are the output offset divided by the n
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run`, with an empty HOME and alone on the machine, took 1711 s (28.5 minutes) of wall time on 8
-cores and ended SIGNOFF PASS for the amplifier and SIGNOFF PASS for the core, with the pending list empty and the
-five planted faults caught. The amplifier's spec check took 1481 s of it and its fault checks 128 s. One cal run
+That run of `.ci/run`, with an empty HOME and alone on the machine, took 1476 s (24.6 minutes) of wall time on 8
+cores and ended SIGNOFF PASS for the amplifier and SIGNOFF PASS for the core, with the five planted faults caught
+and only the equaliser, which is not built yet, on the pending list. The amplifier's spec check took 1274 s of it
+and its fault checks 110 s. The run at 305ee0c took 1711 s for the same checks. One cal run
 (one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most of CI's
 time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 
@@ -497,8 +498,9 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 
 ## Status
 
-The sign-off ends `SIGNOFF PASS` for the amplifier and for the drawn core in the CI run at commit 305ee0c. The
-pending list `signoff/pending`, which CI prints, is empty: the headroom row is met at every corner since its fourth
+The sign-off ends `SIGNOFF PASS` for the amplifier and for the drawn core in the CI run at commit 1f2af0a. The
+pending list `signoff/pending`, which CI prints, holds only the gm-C equaliser, the specification's later work,
+which is not built yet. The headroom row is met at every corner since its fourth
 attempt (doc/failures.rst), the crossings that `make crossings` missed before the select switches' vcm well are met
 and kept as rows, and the drawn core's wiring, though above the schematic's old allowance, leaves every bandwidth
 row met. The stretch bandwidth of 500 MHz is missed at every corner (344.1 MHz at ss_hot) and printed as such.
