@@ -32,7 +32,7 @@ foreach swing 0.15 -0.15
 
   * input units and the load unit: pair, tails and cascodes
   foreach unit xgm.xu0 xgm.xu1 xgm.xu2 xgm.xu3 xgm.xu4 xgm.xu5 xgm.xu6 xgm.xu7 xload
-    foreach dev xgm.xm1 xgm.xm2 xt1 xt2 xgm.xc1 xgm.xc2
+    foreach dev xgm.xm1 xgm.xm2 xgm.xt1 xgm.xt2 xgm.xc1 xgm.xc2
       let vds = @m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vds]
       let vdsat = @m.xdut.xcore.{$unit}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
       echo probe $swing xcore.{$unit}.{$dev} $&vds $&vdsat

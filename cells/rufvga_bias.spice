@@ -20,9 +20,10 @@ xnra vbn vcm sra vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=
 xnta sra vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * replica half-unit under a replica load for vbp
-* cascode-diode PMOS at 1/30 of the fixed load and its cascode, so both sit at the load's own Vsd
-xprb xrb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=2.18 as=2.61 pd=18.9 ps=22.8
-xpcb vbp vbpc xrb vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.25 nf=1 ad=1.93 as=1.93 pd=14.5 ps=14.5
+* cascode-diode PMOS at 1/36 of the fixed load, and a cascode at the load cascode's current density,
+* so both sit at the load's own Vsd. The load cascode carries the fixed, trim and fast loads' current.
+xprb xrb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45.8 l=0.5 nf=6 ad=6.641 as=8.8547 pd=47.54 ps=63.39
+xpcb vbp vbpc xrb vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.25 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
 xnrb vbp vcm srb vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xntb srb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

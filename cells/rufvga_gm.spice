@@ -1,12 +1,21 @@
 * rufvga degenerated transconductor
 
-.subckt rufvga_gm gp gn outp outn s1 s2 vbnc vss
+.subckt rufvga_gm gp gn outp outn vbn vbnc vss
 
 * degenerated pair
 * W 12 L 0.18: gm near 1.9 mS at 150 uA; L 0.15 has a threshold near 0.7 V in this kit
 xm1 d1 gp s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
-* The tails and the source resistor sit in the unit and the load unit, which size them apart
+
+* Rs about 0.72 kOhm between the sources
+* The load unit is this cell too and carries the whole output swing, eight times an input unit's
+* at code 7. gm·Rs/2 near 1.4 holds HD3 at ff_cold near -40 dBc; Rs at 1.3 um gave -35 dBc.
+xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=2.2
+
+* tails
+* W 30 L 0.5, five fingers: about 190 uA each at tt, saturated near 0.2 V drain at ss_cold
+xt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+xt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
 
 * cascodes
 * L 0.8 for ro, since nine cascoded units set part of G_out; shared drains on the outputs

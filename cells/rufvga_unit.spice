@@ -22,15 +22,6 @@ xsnr vcm selb gn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 p
 xspr vcm sel gn vcm sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * transconductor
-xgm gp gn outp outn s1 s2 vbnc vss rufvga_gm
-
-* Rs about 0.5 kOhm between the sources. Gm_u over the load unit's Gm sets the gain, so a shorter
-* Rs than the load unit's centres the gain error against G_out.
-xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=1.3
-
-* tails
-* W 24 L 0.5: saturated at about 0.2 V drain at ss_cold
-xt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.18 pd=27.48 ps=34.96
-xt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.18 pd=27.48 ps=34.96
+xgm gp gn outp outn vbn vbnc vss rufvga_gm
 
 .ends rufvga_unit
