@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records
+.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout
 
 all: rtl
 
@@ -119,6 +119,10 @@ crossings-table:
 	grep -h -e "runs failed" -e "exited non-zero" $(addsuffix .log,$(addprefix build/crossings/,$(CROSSINGS))) \
 	  | sed 's/^/- /' | tee -a build/crossings/table.md; \
 	exit $$status
+
+# Output conductance a side by source, from an operating point of the schematic at tt, outside CI
+gout: deps rtl
+	signoff sim sweeps/gout.toml gout --schematic --corner tt --out build/gout
 
 # Calibration with the clock starting 500 ns after rst_n, outside CI
 LATE_CORNERS = tt ss_hot ss_cold ff_cold

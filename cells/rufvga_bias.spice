@@ -28,8 +28,9 @@ xnrb vbp vcm srb vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=
 xntb srb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * unit cascode bias: 10 uA through 50 kOhm puts the pair drains near 0.5 V
+* The diode is the unit cascode at L 1 and the unit's current density, scaled to 10 uA.
 xpnc vbnc vpm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnnc vbnc vbnc dnc vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.8 nf=1 ad=0.31 as=0.31 pd=2.7 ps=2.7
+xnnc vbnc vbnc dnc vss sky130_fd_pr__nfet_01v8 w=1.07 l=1 nf=1 ad=0.31 as=0.31 pd=2.7 ps=2.7
 xrnc dnc vss vss sky130_fd_pr__res_high_po_0p35 l=52
 
 * load cascode bias: 10 uA through about 25 kOhm leaves near 0.21 V across the fixed loads (tt and ss_cold),
