@@ -4,7 +4,9 @@ Design review
 The plan of rufvga was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, case 26
 was added when the model was built, and cases 27 to 31 come from the review of the drawn core, which ran the ac
-and noise benches on the extracted core at single corners. The table
+and noise benches on the extracted core at single corners. Cases 32 to 41 concern the equaliser and the drawn
+amplifier, which are not built yet, and cases 42 to 51 come from the review of the release that held every row
+over the operating range, with review runs on the schematic at the four corners. The table
 keeps each finding, its severity, what was done, and the test or run that covers it. A run named here is one
 of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
 
@@ -291,3 +293,80 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        ff_cold with vdd 1.7 V and 100 C: 0.617 dB and 123.7 degrees at the worst seed (``signoff sim`` of the
        ac and cmfb benches, extracted core, commit 71debd5); ``make crossings`` for the crossing with low
        passives at ss.
+   * - 42
+     - The gain was no longer a ratio of identical transconductors. The load unit had a quarter more tail
+       current and Rs of 2.2 against 1.3 um, so the gain at code 7 moved by 0.305 dB over the four corners,
+       where one cell for all nine gives 0.13 to 0.17 dB, and the documents still called the units
+       identical.
+     - serious
+     - All nine units are one cell (rufvga_gm, with its pair, Rs, tails and cascodes) at the former load
+       sizing, which holds HD3. The load unit is that cell with gate resistors in place of the select
+       switches, in the schematic and in the layout script alike.
+     - The project goals ``gain_spread_target_c0_db`` to ``gain_spread_target_c7_db`` (0.2 dB at every code)
+       and ``hd3`` at every corner: {CI42}
+   * - 43
+     - The output conductance was 5.7 % of Gm_u: 27.6 uS a side from the PMOS stack under its L 0.25
+       cascode, 12.8 uS from the uncascoded fast loads on the outputs and about 12 uS from the unit
+       cascodes, which with identical units gives -0.42 dB at tt against the 0.5 dB function row.
+     - serious
+     - The fast loads' drains moved onto the cascodes' sources. The fixed and trim loads are wider at L 0.5
+       (W 1650 and 435), which moves them away from the edge of saturation, because a longer L alone did
+       not lower their gds (Design failures, "Longer fixed loads against the output conductance"). The unit
+       cascodes went to W 20 L 1.
+     - ``make gout`` (an operating point of the schematic at tt): 21.9 uS a side, of which 14.3 uS from the
+       fixed and trim loads, 1.8 uS from the fast loads and 5.7 uS from the unit cascodes, for 0.196 dB of
+       gain error; the project row ``gain_err_tt`` (0.25 dB) on the whole bench: {CI43}
+   * - 44
+     - The trim range had 7 % of margin, 17.17 mV at ss_cold against 16 mV.
+     - minor
+     - No change to the trim unit was needed: the lower Gm_u of the identical units at ss_cold widens the
+       range to 18.3 mV on the schematic. The half cell and the SAR stay as they are.
+     - ``trim.range_mv`` at every corner: {CI44}
+   * - 45
+     - The model records in the documents came from an older circuit, with a card fitted at ca54e16.
+     - minor
+     - The cards are refitted on this circuit and the records run again.
+     - ``make model-cards`` and ``make model-records CAL_SAMPLES=20``: {CI45}
+   * - 46
+     - CI had 2 minutes left of its 30, and about 11,400 s of ngspice CPU time would take about 95 minutes
+       on a 2-core machine.
+     - serious
+     - Every transient and ac deck uses the KLU solver; the noise deck keeps Sparse, which .noise needs. Each
+       deck prints its CPU time, and ``make cpu-time`` sums it per bench.
+     - The README's record of the CI run: {CI46}
+   * - 47
+     - Fast loads moved onto the cascodes' sources would sit in triode at their old current density (0.19 to
+       0.26 V needed against 0.175 to 0.25 V there).
+     - serious
+     - The fast loads are W 70 at L 0.5 with the vfast diode scaled alike, and the vbp replica's cascode is
+       sized for the cascode's whole current.
+     - The project row ``headroom`` at every corner: the fast loads keep 45.7 mV at tt and 31.7 mV at
+       ff_cold, their worst corner, and the smallest margin of any device is 24.6 mV at ss_hot (a unit tail),
+       on the schematic as that bench always runs.
+   * - 48
+     - A longer PMOS cascode would need twice its width on the outputs, about 265 MHz at ss_hot.
+     - serious
+     - The cascode stays at L 0.25 (W 244 for the larger current), and the conductance under it is lowered
+       instead; the start-up is checked with the added gate area on vbp and vslow.
+     - ``ac.bw_min_mhz`` at every corner and ``startup.settle_ns``: {CI48}
+   * - 49
+     - A quarter more current in all nine units costs about 13 % more noise power at ss_hot, and the
+       equaliser's power.
+     - serious
+     - The noise at code 7 was kept a constraint of the sizing (10.8 nV/rtHz or less), and the bandwidth was
+       recovered with the gate resistors and the unit cascodes rather than with more current.
+     - ``noise.vn_nv`` at every corner: {CI49}
+   * - 50
+     - Two phrases could pass a miss: "lowest-code bandwidth" read as code 0, and HD3 held at the four
+       corners while the hot crossing with low passives gave -36.5 dBc.
+     - minor
+     - The bandwidth target is ``ac.bw_min_mhz``, the lowest over the eight codes; HD3 at the hot crossings
+       is recorded in the crossings table.
+     - ``ac.bw_min_mhz``; ``make crossings``: {CI50}
+   * - 51
+     - CI's time could not be shown as asked: 30 minutes names no core count, and signoff's report holds wall
+       seconds per check only.
+     - minor
+     - The README records the wall time on the 8-core machine and the CPU seconds of each bench summed over
+       its runs, with their total.
+     - ``make cpu-time`` on the CI run's folders: {CI51}

@@ -123,6 +123,38 @@ Pair threshold at L 0.15
    current, which left no headroom for the tails at the 1.1 V common mode. The pair and its replicas use L
    0.18.
 
+Load unit sized apart from the input units
+   Centring the gain error with a load unit of its own sizing (see the failure above) made the gain a ratio
+   of two different transconductors, whose degeneration differs, so the ratio followed gm and Rs over the
+   corners: the gain at code 7 moved by 0.305 dB over the four corners on the schematic, where one cell for
+   all nine moves by 0.13 to 0.17 dB. All nine units are now one cell at the load unit's former sizing (tails
+   W 30, Rs 2.2 um), which holds HD3, and the error is made small instead of centred, by halving the output
+   conductance (the failures below).
+
+Longer fixed loads against the output conductance
+   The fixed and trim loads went from L 0.5 to L 1 with W doubled to keep Vdsat (W 1100 and 290 for the
+   raised current), but their gds at tt was 0.79 mS against 0.75 mS for the old loads at 22 % less current, and the
+   output conductance a side was still 31 uS. The loads sit at about 0.21 V of Vsd, within 35 mV of their
+   Vdsat, where gds comes from the edge of saturation and not from channel-length modulation. At L 0.5 a
+   wider load (W 1650) lowers Vdsat to 0.11 V and its gds to 0.41 mS, which brought the PMOS stack under the
+   cascode to 14.3 uS (``make gout``, schematic, tt). A PMOS cascode at L 0.3 for more gm/gds was also tried
+   and gave no gain, because it lowered its own Vsd margin; it stays at L 0.25.
+
+Start-up slowed by the trim loads' gates
+   With the trim loads raised to W 435, their gate area coupled vslow towards vdd at power-up. The
+   integrating capacitor, split between vdd and vss, then let vslow come up near 1.0 V at ss_cold, the trim
+   loads stayed off, the outputs fell to 0.1 to 0.3 V, and the slow loop took until 1067 ns to slew vslow to
+   its working point, against 1000 ns. Both integrating capacitors now go to vss, so vslow comes up lower, and
+   the start-up takes 370 to 504 ns at the four corners (``signoff sim`` of the startup bench, schematic).
+
+Bandwidth with identical units
+   All nine units at the load unit's sizing, with the PMOS cascode scaled to the larger current, gave 402 MHz
+   at ss_hot on the schematic against 422 MHz for the release with the load unit sized apart, which would
+   have left about 328 MHz on the extracted core against the 330 MHz target. The load unit's gate resistors
+   went from 9 to 12 um (about 11 kOhm), which lags the load's current more near the output pole, and the
+   unit cascodes from W 16 L 0.8 to W 20 L 1, which lowers the impedance at the pair's drain. Together they
+   gave 446 MHz at ss_hot on the schematic with under 0.05 dB of peaking at the four corners.
+
 Comparator
 ----------
 
