@@ -378,7 +378,7 @@ Layout
 
 .. image:: rufvga_core_layout.png
 
-The drawn core, 163.7 by 198.1 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
+The drawn core, 163.7 by 250.7 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
 rows above and below, and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
 305ee0c, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
 report no error, netgen's LVS matches the schematic, and the extracted core meets the bandwidth row at the four

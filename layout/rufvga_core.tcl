@@ -2,30 +2,29 @@
 
 # Device sizes, as in the schematics: MOS total width, length and fingers, resistor length,
 # MIM width and length. The pair is drawn one finger a device so that its halves interleave.
+# The load unit is the input units' transconductor too, so both take the same tail and Rs.
 array set size {
     pair      {nfet 12   0.18 4}
-    tail      {nfet 24   0.5  4}
+    tail      {nfet 30   0.5  5}
     cascode   {nfet 16   0.8  2}
-    rs        {res_1p41 1.3}
-    tail_load {nfet 30   0.5  5}
-    rs_load   {res_1p41 2.2}
+    rs        {res_1p41 2.2}
     sel_n     {nfet 0.5  0.15 1}
     sel_p     {pfet 4    0.15 1}
     sel_q     {pfet 1.5  0.15 1}
     rgate     {res_0p35 9}
-    load_fix  {pfet 450  0.5  60}
-    load_trim {pfet 120  0.5  24}
-    load_casc {pfet 200  0.25 30}
-    load_fast {pfet 30   0.5  6}
+    load_fix  {pfet 1650 0.5  110}
+    load_trim {pfet 435  0.5  29}
+    load_casc {pfet 244  0.25 36}
+    load_fast {pfet 70   0.5  14}
     fast_in   {nfet 6    0.5  2}
     fast_tail {nfet 15   1    3}
-    fast_load {pfet 16   0.5  4}
+    fast_load {pfet 37   0.5  8}
     fast_dio  {pfet 24   0.5  6}
     slow_in   {nfet 0.5  2    1}
     slow_tail {nfet 1    5    1}
     slow_load {pfet 8    1    1}
-    cap_up    {mim 20 20}
-    cap_down  {mim 20 30}
+    cap_1     {mim 20 20}
+    cap_2     {mim 20 30}
     dummy     {nfet 3    0.18 1}
 }
 
@@ -33,8 +32,13 @@ array set size {
 lassign $size(pair) kind width length fingers
 set size(pair_finger) [list $kind [expr {$width / double($fingers)}] $length 1]
 
+# Derive half of the fixed load, drawn in two rows so that the loads keep the array's width
+lassign $size(load_fix) kind width length fingers
+if {$fingers % 2} {error "load_fix needs an even finger count"}
+set size(load_fix_half) [list $kind [expr {$width / 2.0}] $length [expr {$fingers / 2}]]
+
 # Devices of the array go without their own guard rings: each unit has one tap ring
-set bare_keys {pair_finger tail tail_load cascode rs rs_load sel_n sel_p sel_q rgate}
+set bare_keys {pair_finger tail cascode rs sel_n sel_p sel_q rgate}
 
 # Share of each source and drain stripe that carries metal1, in percent
 set stripe_metal 40
@@ -465,8 +469,7 @@ proc draw_unit {p kind ox oy r} {
 
     # Tails with the source resistor between them
     set y [band ${p}T_b [expr {$ring_y + 0.3}] {vss s1 s2} r${r}T_b]
-    set keys [expr {$kind eq "unit" ? {tail rs tail} : {tail_load rs_load tail_load}}]
-    set y [row $p $ox $y {t1 rs t2} $keys {0.9 0.9}]
+    set y [row $p $ox $y {t1 rs t2} {tail rs tail} {0.9 0.9}]
     set y [band ${p}T_a $y {vbn} r${r}T_a]
 
     # The node that must stay small takes the inner, shared stripes
@@ -628,31 +631,44 @@ proc to_trunk {band net {key {}}} {
     trunk_reach $key $y
 }
 
-# Load rows of one side, far row then cascode, stacked from y in the given order
+# Far rows of the loads: the fixed load in two halves, one beside the trim load and one beside
+# the fast load, each row with its names, size keys and gates. Every drain is the cascode's source.
+set far_rows {
+    F1 {{lf1 lt} {load_fix_half load_trim} {vbp vslow}}
+    F2 {{lf2 lq} {load_fix_half load_fast} {vbp vfast}}
+}
+
+proc far_width {} {
+    set width 0
+    dict for {part row} $::far_rows {
+        set width [expr {max($width, [row_width [lindex $row 1]])}]
+    }
+    return $width
+}
+
+# Load rows of one side, far rows and cascode, stacked from y in the given order
 proc draw_loads {side out cx y order} {
-    global device
+    global device far_rows
     set inner xp
     if {$side eq "n"} {set inner xn}
     set bottom $y
     foreach part $order {
-        if {$part eq "far"} {
-            set y [band ${side}F_b $y [list $inner vdd $out]]
+        if {$part ne "C"} {
+            lassign [dict get $far_rows $part] names keys gates
+            set y [band ${side}${part}_b $y [list $inner vdd]]
 
-            # The negative side is the positive one turned about the centre, so that each fast
-            # load sits beside its own output trunk
-            set names {lf lq lt}
-            set keys {load_fix load_fast load_trim}
+            # The negative side is the positive one turned about the centre
             if {$side eq "n"} {
-                set names [lreverse $names]
-                set keys [lreverse $keys]
+                set y [row $side $cx $y [lreverse $names] [lreverse $keys]]
+            } else {
+                set y [row $side $cx $y $names $keys]
             }
-            set y [row $side $cx $y $names $keys]
-            set y [band ${side}F_a $y {vbp vslow vfast}]
-            foreach name {lf lt lq} drain [list $inner $inner $out] gate {vbp vslow vfast} {
-                hook $side$name S ${side}F_b $drain
-                hook $side$name D ${side}F_b vdd
-                hook $side$name G ${side}F_a $gate
-                hook $side$name R ${side}F_b vdd
+            set y [band ${side}${part}_a $y $gates]
+            foreach name $names gate $gates {
+                hook $side$name S ${side}${part}_b $inner
+                hook $side$name D ${side}${part}_b vdd
+                hook $side$name G ${side}${part}_a $gate
+                hook $side$name R ${side}${part}_b vdd
             }
         } else {
             set y [band ${side}C_b $y {vbpc vdd}]
@@ -684,8 +700,8 @@ proc draw_loads {side out cx y order} {
         }
     }
 
-    # One well over both rows
-    set half [expr {[row_width {load_fix load_trim load_fast}] / 2.0 + 0.8}]
+    # One well over all rows
+    set half [expr {[far_width] / 2.0 + 0.8}]
     rect nwell [expr {$cx - $half}] [expr {$bottom + 0.2}] [expr {$cx + $half}] [expr {$y - 0.2}]
     return $y
 }
@@ -749,9 +765,9 @@ proc draw_dda {x0 y0} {
     }
     draw_tracks
 
-    # Integrating capacitors, lower to vss and upper to vdd
+    # Integrating capacitors, both from vslow to vss
     set y [expr {$y + 3.0}]
-    foreach name {ci2 ci1} key {cap_down cap_up} top {vslow vdd_r} bottom {vss_r vslow} {
+    foreach name {ci2 ci1} key {cap_2 cap_1} top {vslow vslow} bottom {vss_r vss_r} {
         device_width $key
         set info $device(probe_$key)
         lassign [dict get $info fixed] fx1 fy1 fx2 fy2
@@ -814,7 +830,7 @@ snap internal
 set pair_keys [concat cascode [lrepeat 8 pair_finger] cascode]
 set pair_gaps [concat 0.6 [lrepeat 7 0.4] 0.6]
 set widest [expr {max([row_width $pair_keys $pair_gaps], [row_width $switch_keys $switch_gaps],
-    [row_width {tail_load rs_load tail_load} {0.9 0.9}])}]
+    [row_width {tail rs tail} {0.9 0.9}])}]
 set unit_width [g [expr {$widest + 2 * ($unit_margin + 0.8)}]]
 set trunk_pitch 1.0
 set cell_gap [expr {6 * $trunk_pitch + 0.6}]
@@ -851,13 +867,15 @@ set pads [dict create]
 
 # Loads of the negative side, cascode row nearest the array
 puts "rufvga_core: loads, negative side"
-set y [draw_loads n outn $cx 0.0 {far casc}]
-column xn [expr {$cx + [row_width {load_fix load_trim load_fast}] / 2.0 + 2.0}] {nF_b nC_a}
-foreach band {nF_b nC_b} {to_trunk $band vdd}
-to_trunk nF_b vdd vdd_r
-foreach band {nF_b nC_a} {to_trunk $band outn}
+set y [draw_loads n outn $cx 0.0 {F2 F1 C}]
+column xn [expr {$cx + [far_width] / 2.0 + 2.0}] {nF1_b nF2_b nC_a}
+foreach band {nF1_b nF2_b nC_b} {to_trunk $band vdd}
+foreach band {nF1_b nF2_b} {to_trunk $band vdd vdd_r}
+to_trunk nC_a outn
 foreach band {nC_a nC_b} {to_trunk $band vbpc}
-foreach net {vbp vslow vfast} {to_trunk nF_a $net}
+foreach band {nF1_a nF2_a} {to_trunk $band vbp}
+to_trunk nF1_a vslow
+to_trunk nF2_a vfast
 draw_tracks
 
 # Dummies below the array
@@ -927,12 +945,14 @@ draw_tracks
 
 # Loads of the positive side, mirrored
 puts "rufvga_core: loads, positive side"
-set y [draw_loads p outp $cx [expr {$y + 1.0}] {casc far}]
-column xp [expr {$cx - [row_width {load_fix load_trim load_fast}] / 2.0 - 2.0}] {pF_b pC_a}
-foreach band {pF_b pC_b} {to_trunk $band vdd}
-foreach band {pF_b pC_a} {to_trunk $band outp}
+set y [draw_loads p outp $cx [expr {$y + 1.0}] {C F1 F2}]
+column xp [expr {$cx - [far_width] / 2.0 - 2.0}] {pF1_b pF2_b pC_a}
+foreach band {pF1_b pF2_b pC_b} {to_trunk $band vdd}
+to_trunk pC_a outp
 foreach band {pC_a pC_b} {to_trunk $band vbpc}
-foreach net {vbp vslow vfast} {to_trunk pF_a $net}
+foreach band {pF1_a pF2_a} {to_trunk $band vbp}
+to_trunk pF1_a vslow
+to_trunk pF2_a vfast
 draw_tracks
 
 # Common-mode amplifiers beside the right trunks, drawn last

@@ -121,7 +121,7 @@ time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 units form a 3 x 3 array with the load unit at the centre, and the units of codes 1, 3, 5 and 7 have their
 centroid on the centre. Each pair is interleaved ABBAABBA, dummies ring the array, the PMOS loads and their
 cascodes are mirrored rows above and below, and the common-mode amplifiers and their MIM capacitors sit to the
-right. It measures 163.7 x 198.1 um and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
+right. It measures 163.7 x 250.7 um and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
 `signoff run signoff/rufvga_core.toml`.
 
 ![rufvga_core](doc/rufvga_core_layout.png)
