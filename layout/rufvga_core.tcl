@@ -829,8 +829,10 @@ snap internal
 # Array geometry: unit width from its widest row, with room for the inner columns
 set pair_keys [concat cascode [lrepeat 8 pair_finger] cascode]
 set pair_gaps [concat 0.6 [lrepeat 7 0.4] 0.6]
+# The load unit's gate resistors lie flat, 1 um off the centre each way, and keep the tap ring's
+# poly-to-diffusion spacing, so a longer resistor widens every unit
 set widest [expr {max([row_width $pair_keys $pair_gaps], [row_width $switch_keys $switch_gaps],
-    [row_width {tail rs tail} {0.9 0.9}])}]
+    [row_width {tail rs tail} {0.9 0.9}], [lindex [device_width rgate] 1] + 1.8)}]
 set unit_width [g [expr {$widest + 2 * ($unit_margin + 0.8)}]]
 set trunk_pitch 1.0
 set cell_gap [expr {6 * $trunk_pitch + 0.6}]
@@ -946,7 +948,8 @@ draw_tracks
 # Loads of the positive side, mirrored
 puts "rufvga_core: loads, positive side"
 set y [draw_loads p outp $cx [expr {$y + 1.0}] {C F1 F2}]
-column xp [expr {$cx - [far_width] / 2.0 - 2.0}] {pF1_b pF2_b pC_a}
+# The xp column stays left of the vdd trunk, which comes up to these bands too
+column xp [expr {min($cx - [far_width] / 2.0 - 2.0, $trunk_x(vdd) - 1.0)}] {pF1_b pF2_b pC_a}
 foreach band {pF1_b pF2_b pC_b} {to_trunk $band vdd}
 to_trunk pC_a outp
 foreach band {pC_a pC_b} {to_trunk $band vbpc}
