@@ -10,7 +10,7 @@ xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.
 * Rs about 0.72 kOhm between the sources
 * The load unit is this cell too and carries the whole output swing, eight times an input unit's
 * at code 7. gm·Rs/2 near 1.4 holds HD3 at ff_cold near -40 dBc; Rs at 1.3 um gave -35 dBc.
-xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=2.2
+xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 
 * tails
 * W 30 L 0.5, five fingers: about 190 uA each at tt, saturated near 0.2 V drain at ss_cold

@@ -6,12 +6,12 @@
 array set size {
     pair      {nfet 12   0.18 4}
     tail      {nfet 30   0.5  5}
-    cascode   {nfet 16   0.8  2}
-    rs        {res_1p41 2.2}
+    cascode   {nfet 20   1    2}
+    rs        {res_1p41 2.0}
     sel_n     {nfet 0.5  0.15 1}
     sel_p     {pfet 4    0.15 1}
     sel_q     {pfet 1.5  0.15 1}
-    rgate     {res_0p35 9}
+    rgate     {res_0p35 10}
     load_fix  {pfet 1650 0.5  110}
     load_trim {pfet 435  0.5  29}
     load_casc {pfet 244  0.25 36}
