@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records
+.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records cpu-time
 
 all: rtl
 
@@ -49,6 +49,10 @@ whole: deps rtl layout
 
 signoff: deps rtl layout
 	signoff run signoff/rufvga.toml
+
+# ngspice CPU time of each bench in the last signoff runs of both configurations
+cpu-time:
+	$(PYTHON) doc/cpu_time.py build/signoff/rufvga build/signoff/rufvga_core
 
 # Datasheet plots from fresh runs at typical
 plots: deps rtl layout model

@@ -20,6 +20,8 @@ vin sin vcmsrc dc 0 ac 0.5 180
 rip sip inp 100
 rin sin inn 100
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,5 +34,9 @@ foreach k 0 1 2 3 4 5 6 7
   set datafile = "ac_c{$k}.dat"
   wrdata $datafile vout
 end
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

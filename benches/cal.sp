@@ -35,6 +35,8 @@ vgain0 gain0 0 pwl(0 0 1800.0n 0 1800.1n {vdd} 1850.0n {vdd} 1850.1n 0 1900.0n 0
 rip vcmsrc inp 100
 rin vcmsrc inn 100
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -65,5 +67,9 @@ echo vocm_v = $&vocm_v
 
 let vout = v(outp) - v(outn)
 wrdata cal.dat vout
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

@@ -26,6 +26,8 @@ itianp 0 outp dc 0 ac {iinject}
 vtiann outn sensen dc 0 ac {vinject}
 itiann 0 outn dc 0 ac {iinject}
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -49,5 +51,9 @@ let vproben = v(outn)
 let iprobep = i(vtianp)
 let iproben = i(vtiann)
 wrdata cmfb_i.dat vprobep vproben iprobep iproben
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

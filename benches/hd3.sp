@@ -20,6 +20,8 @@ vin sin vcmsrc dc 0 ac 0.5 180 sin(0 {-amp/2} 20e6)
 rip sip inp 100
 rin sin inn 100
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,5 +40,9 @@ tran 0.1n 400n 0 0.1n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata hd3.dat vin vout
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

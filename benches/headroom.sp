@@ -53,5 +53,9 @@ foreach swing 0.15 -0.15
     echo probe $swing xcore.xcm.{$dev} $&vds $&vdsat
   end
 end
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

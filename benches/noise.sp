@@ -20,6 +20,8 @@ vsin sin vcmsrc 0
 rip sip inp 100
 rin sin inn 100
 
+* The default Sparse solver stays, because .noise refuses to run with KLU
+
 .control
 set num_threads=1
 noise v(outp,outn) vdiff dec 20 1e6 1e8
@@ -50,5 +52,9 @@ foreach k 0 1 2 3 4 5 6 7
   set datafile = "noise_c{$k}.raw"
   write $datafile inoise_spectrum onoise_spectrum
 end
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

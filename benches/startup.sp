@@ -19,6 +19,8 @@ vvcm vcmsrc 0 pwl(0 0 100n 1.1)
 rip vcmsrc inp 100
 rin vcmsrc inn 100
 
+.option klu
+
 .control
 set num_threads=1
 tran 0.2n 2u 0 1n
@@ -36,5 +38,9 @@ else
   echo output common mode did not settle
 end
 echo vocm_v = $&vocm_end
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

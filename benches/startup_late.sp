@@ -21,6 +21,8 @@ vvcm vcmsrc 0 pwl(0 0 100n 0 200n 1.1)
 rip insrc inp 100
 rin insrc inn 100
 
+.option klu
+
 .control
 set num_threads=1
 tran 0.2n 500n 0 1n
@@ -30,5 +32,9 @@ tran 0.2n 500n 0 1n
 let well_out = -i(vwell)
 let well_peak_ua = vecmax(well_out)*1e6
 echo well_peak_ua = $&well_peak_ua
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

@@ -70,5 +70,9 @@ if range_up < range_down
 else
   echo range_mv = $&range_down
 end
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

@@ -31,6 +31,8 @@ vin sin vcmsrc pwl(0 0 1850.0n 0 1850.1n {-0.05/1} 1900.0n {-0.05/1} 1900.1n 0 1
 rip sip inp 100
 rin sin inn 100
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -58,5 +60,9 @@ echo power_mw = $&power_mw
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata whole.dat vin vout
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

@@ -38,6 +38,8 @@ vgain0 gain0 0 pwl(0 0 1800.0n 0 1800.1n {vdd} 1850.0n {vdd} 1850.1n 0 1900.0n 0
 rip vcmsrc inp 100
 rin vcmsrc inn 100
 
+.option klu
+
 .control
 pre_osdi $OSDI
 set num_threads=1
@@ -58,5 +60,9 @@ let trim2 = v(trim2)
 let trim1 = v(trim1)
 let trim0 = v(trim0)
 wrdata cal.dat vout cal_done half trim5 trim4 trim3 trim2 trim1 trim0
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

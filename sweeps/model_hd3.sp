@@ -25,6 +25,8 @@ vin sin vcmsrc dc 0 ac 0.5 180 sin(0 {-amp/2} $FREQUENCY)
 rip sip inp 100
 rin sin inn 100
 
+.option klu
+
 .control
 pre_osdi $OSDI
 set num_threads=1
@@ -44,5 +46,9 @@ tran $STEP $STOP 0 $STEP
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata hd3.dat vin vout
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

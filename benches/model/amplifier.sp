@@ -23,6 +23,8 @@ rin sin inn 100
 itestp 0 outp dc {itest}
 itestn outn 0 dc {itest}
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -83,5 +85,9 @@ let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata amp_hd3.dat vin vout
 echo done = 1
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

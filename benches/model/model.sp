@@ -21,6 +21,8 @@ vin sin vcmsrc dc 0 ac 0.5 180
 rip sip inp 100
 rin sin inn 100
 
+.option klu
+
 .control
 pre_osdi $OSDI
 set num_threads=1
@@ -35,5 +37,9 @@ foreach k 0 1 2 3 4 5 6 7
   wrdata $datafile vout
 end
 echo done = 1
+
+* Print the CPU time of this run, the kernel's stat line of ngspice
+* It goes to stderr, because ngspice buffers stdout into a pipe and could split a line around it.
+shell sh -c "cat /proc/$$/stat >&2"
 .endc
 .end

@@ -115,6 +115,25 @@ and its fault checks 110 s. The run at 305ee0c took 1711 s for the same checks. 
 (one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most of CI's
 time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 
+### CI time
+
+CI must finish within 120 minutes on a machine with two cores, so its cost is counted in CPU seconds. The
+transient and ac decks run on ngspice's KLU solver (`.option klu`). The noise deck stays on the default Sparse
+solver, because `.noise` refuses to run with KLU, and so do the decks that only solve operating points
+(headroom and trim), where a changed solver could move a hard operating point at a corner that was not
+compared. In `signoff sim` runs at tt on the schematics of ccad1d6, the ac, cal, startup and whole benches
+printed the same figures with either solver and HD3 moved by 0.0005 dB. Run by hand side by side, the cal deck
+took 64.4 s of CPU time with KLU against 81.4 s with Sparse, and the whole deck 107.2 s against
+135.6 s.
+
+Every deck ends by printing the kernel's stat line of its ngspice process (/proc/PID/stat) to stderr, which
+lands in the run's log. Note that ngspice's own `rusage` reports elapsed time, not CPU time, in this build.
+After a `signoff run` of both configurations, `make cpu-time` prints the number of ngspice runs of each bench,
+their CPU seconds and the total. The logic and flow benches start no ngspice, so they are listed with their
+wall time, from the times of their command logs, because report.json holds seconds per check only. A log
+without the stat line is an error, never a zero. For a `signoff sim` folder, which has no report.json, run
+`python3 doc/cpu_time.py --no-report FOLDER`.
+
 ### The drawn core
 
 `make layout` draws rufvga_core from the kit's device generators in Magic (layout/rufvga_core.tcl). The nine
@@ -324,6 +343,7 @@ Other targets:
 |---|---|
 | `make whole CORNER=ss_hot` | the whole-circuit bench at another corner (tt, ss_hot, ss_cold, ff_cold) |
 | `make signoff` | `signoff run signoff/rufvga.toml`, every bench at every corner with the mismatch samples |
+| `make cpu-time` | the ngspice CPU seconds of each bench in the last `signoff run` of both configurations, and their total |
 | `make model` | compiles the Verilog-A model into build/model/rufvga.osdi |
 | `make model-cards` | fits the model at the four corners and writes model/cards/ |
 | `make layout` | draws the core into build/layout/rufvga_core.gds (the GDS is never committed) |
@@ -494,7 +514,7 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossings and the late-clock runs, the script that tabulates them, and the model records |
 | flow/ | the OpenROAD flow of the calibration logic: its settings, SDC, timing script and report readers |
-| doc/ | datasheet, design review, design failures, the plot script and the results table writer |
+| doc/ | datasheet, design review, design failures, the plot script, the results table writer and the CPU time reader |
 
 ## Status
 
