@@ -7,9 +7,10 @@
 xm1 d1 gp s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 
-* Rs about 0.72 kOhm between the sources
+* Rs about 0.66 kOhm between the sources
 * The load unit is this cell too and carries the whole output swing, eight times an input unit's
-* at code 7. gm·Rs/2 near 1.4 holds HD3 at ff_cold near -40 dBc; Rs at 1.3 um gave -35 dBc.
+* at code 7. Rs at 2.0 um holds HD3 at ff_cold near -40 dBc on the extracted core, where 1.3 um gave
+* -35 dBc; 2.2 um cost 2 % of the bandwidth at ss_hot for no HD3 that a corner needs.
 xrs s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 
 * tails

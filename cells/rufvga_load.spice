@@ -3,9 +3,9 @@
 .subckt rufvga_load inp inn outp outn vbn vbnc vss
 
 * gate resistors in place of the select switch
-* About 11 kOhm with the gate capacitance lags the load current, so the load's conductance falls near
-* the output pole and the bandwidth rises. 8 kOhm gave 402 MHz at ss_hot on the schematic and 11 kOhm
-* 443 MHz, with under 0.05 dB of peaking at the four corners.
+* About 9 kOhm with the gate capacitance lags the load current, so the load's conductance falls near
+* the output pole and the bandwidth rises. 11 kOhm widened it further, but on the extracted core code 0
+* then peaked by 0.32 dB at ss_cold and the model missed its 0.3 dB there.
 xrgp inp gp vss sky130_fd_pr__res_high_po_0p35 l=10
 xrgn inn gn vss sky130_fd_pr__res_high_po_0p35 l=10
 

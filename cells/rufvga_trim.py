@@ -2,7 +2,7 @@
 """rufvga trim DAC netlist writer"""
 import sys
 
-SINK = dict(w=1.4, l=2.8)
+SINK = dict(w=1.48, l=2.8)
 CASC = dict(w=0.42, l=0.5)
 # switch width per bit (bit 0 to 5), then the half cell
 SWITCH_W = [0.42, 0.42, 0.42, 0.42, 0.84, 1.68]
@@ -32,7 +32,9 @@ def main(path):
         out("")
         out(f"* Sink bit {bit} ({2 ** bit} unit{'s' if bit else ''})")
         if bit == 0:
-            out("* Unit sink 1.4/2.8 keeps vdsat under 0.23 V with about "
+            out("* Unit sink 1.48/2.8 is 6 % wider than the bias cells, for 2.65 uA and the "
+                "range at ss_cold with identical units.")
+            out("* It keeps vdsat under 0.23 V with about "
                 "2.5 mV of threshold sigma.")
             out("* Unit cascode 0.42/0.5 is at minimum width for a light "
                 "bus, and the cell keeps 1 % down to 0.42 V.")
