@@ -32,6 +32,7 @@ UNCORNERED = {
 # Title and rows of each line of the table
 LINES = [
     ("Gain error after calibration, worst code", ["function_tt", "function"]),
+    ("Gain error after calibration at tt, worst code (project row)", ["gain_err_tt"]),
 ] + [
     (f"Gain at code {code}", [f"gain_c{code}_lo", f"gain_c{code}_hi"]) for code in range(8)
 ] + [
@@ -72,6 +73,10 @@ LINES = [
     ("Worst setup slack, slow and fast, 5 % derate", ["flow_setup"]),
     ("Worst hold slack, slow and fast, 5 % derate", ["flow_hold"]),
 ]
+
+
+# Gain spread over the corners at each code: the specification's goal and the project's target
+SPREAD_LIMITS = (1.0, 0.2)
 
 
 class TableError(Exception):
@@ -221,6 +226,22 @@ def lines(spec, values, pending):
         table.append([title, bench, limit,
                       "" if tt_value is None else number(tt_value) + suffix,
                       number(worst) + suffix, where, source, status])
+    return table + spread_lines(values)
+
+
+def spread_lines(values):
+    """Highest less lowest gain over the four corners at each code, against both spread limits."""
+    table = []
+    for code in range(8):
+        gains = {where: value for where, value, _ in values.get(f"gain_c{code}_lo", []) if " " not in where}
+        title = f"Gain spread over the corners, code {code}"
+        limit = f"{SPREAD_LIMITS[0]:g} dB or less, project {SPREAD_LIMITS[1]:g} dB"
+        if len(gains) < 2:
+            table.append([title, "ac", limit, "", "", "", EXTRACTED, "not measured"])
+            continue
+        spread = max(gains.values()) - min(gains.values())
+        status = "met" if spread <= SPREAD_LIMITS[1] else "missed"
+        table.append([title, "ac", limit, "", number(spread) + " dB", f"{len(gains)} corners", EXTRACTED, status])
     return table
 
 

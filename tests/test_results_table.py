@@ -50,6 +50,20 @@ def test_table_reads_each_row(tmp_path):
     assert (tmp_path / "results.rst").read_text().count("   * - ") == text.count("\n| ")
 
 
+def test_spread_over_corners(tmp_path):
+    values = VALUES + "gain_c0_lo,ss_cold,-0.23,dB,schematic\ngain_c0_lo,tt temp=100,-2.0,dB,schematic\n"
+    values += "".join(f"gain_c1_lo,{where},{value},dB,schematic\n" for where, value in
+                      [("tt", 6.0), ("ss_hot", 5.7), ("ss_cold", 5.9), ("ff_cold", 5.8)])
+    values += "gain_c2_lo,tt,9.6,dB,schematic\ngain_c2_lo,ss_hot,9.45,dB,schematic\n"
+    completed, readme = run(tmp_path, values)
+    assert completed.returncode == 0
+    text = readme.read_text()
+    assert line(text, "Gain spread over the corners, code 0").endswith("| 0.4 dB | 3 corners | extracted core | missed |")
+    assert line(text, "Gain spread over the corners, code 1").endswith("| 0.3 dB | 4 corners | extracted core | missed |")
+    assert line(text, "Gain spread over the corners, code 2").endswith("| 0.15 dB | 2 corners | extracted core | met |")
+    assert line(text, "Gain spread over the corners, code 3").endswith("| not measured |")
+
+
 def test_unreadable_value_fails(tmp_path):
     completed, readme = run(tmp_path, VALUES + "noise,tt,nan?,nV/rtHz,schematic\n")
     assert completed.returncode != 0
