@@ -35,6 +35,7 @@ vgain0 gain0 0 pwl(0 0 1800.0n 0 1800.1n {vdd} 1850.0n {vdd} 1850.1n 0 1900.0n 0
 rip vcmsrc inp 100
 rin vcmsrc inn 100
 
+* KLU solver, safe here because the supplies ramp from zero
 .option klu
 
 .control

@@ -26,7 +26,8 @@ itianp 0 outp dc 0 ac {iinject}
 vtiann outn sensen dc 0 ac {vinject}
 itiann 0 outn dc 0 ac {iinject}
 
-.option klu
+* Sparse solver, not KLU
+* This deck solves its operating point at full supply, where KLU lost a mismatch sample that Sparse solves.
 
 .control
 set num_threads=1

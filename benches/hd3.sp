@@ -20,7 +20,8 @@ vin sin vcmsrc dc 0 ac 0.5 180 sin(0 {-amp/2} 20e6)
 rip sip inp 100
 rin sin inn 100
 
-.option klu
+* Sparse solver, not KLU
+* This deck solves its operating point at full supply, where KLU lost a mismatch sample that Sparse solves.
 
 .control
 set num_threads=1

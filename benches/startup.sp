@@ -19,6 +19,7 @@ vvcm vcmsrc 0 pwl(0 0 100n 1.1)
 rip vcmsrc inp 100
 rin vcmsrc inn 100
 
+* KLU solver, safe here because the supplies ramp from zero
 .option klu
 
 .control

@@ -21,6 +21,7 @@ vvcm vcmsrc 0 pwl(0 0 100n 0 200n 1.1)
 rip insrc inp 100
 rin insrc inn 100
 
+* KLU solver, safe here because the supplies ramp from zero
 .option klu
 
 .control

@@ -31,6 +31,7 @@ vin sin vcmsrc pwl(0 0 1850.0n 0 1850.1n {-0.05/1} 1900.0n {-0.05/1} 1900.1n 0 1
 rip sip inp 100
 rin sin inn 100
 
+* KLU solver, safe here because the supplies ramp from zero
 .option klu
 
 .control

@@ -39,12 +39,15 @@ def cpu_seconds(log, ticks):
 
 
 def bench_of(folder, run):
-    """Bench of a run folder: the folder below spec, with any path above spec kept (fault runs)."""
+    """Bench of a run folder: the folder below spec, after the fault's name for a fault run."""
     parts = run.relative_to(folder).parts
     if "spec" not in parts:
         return "/".join(parts[:1]) or "."
     index = len(parts) - 1 - parts[::-1].index("spec")
-    return "/".join(parts[:index] + parts[index + 1:index + 2])
+    bench = parts[index + 1] if index + 1 < len(parts) else "."
+    if parts[:1] == ("faults",) and index >= 2:
+        return f"fault {parts[1]}, {bench}"
+    return "/".join(parts[:index] + (bench,))
 
 
 def wall_seconds(command):
@@ -76,9 +79,14 @@ def read_folder(folder, ticks):
 
     # Time the command runs that started no ngspice (logic, flow) by the clock
     commands = sorted(folder.rglob("run.log.cmd")) + sorted(folder.rglob("command.log.cmd"))
+    runs = deck_folders | {command.parent for command in commands}
     for command in commands:
         run = command.parent
         if run in deck_folders:
+            continue
+
+        # Skip a fault's own command, whose bench runs lie below it and are counted there
+        if any(run in other.parents for other in runs):
             continue
         name = bench_of(folder, run)
         if name in benches and not benches[name]["wall"]:
@@ -134,10 +142,10 @@ def main():
 
         # Print the bench table, then signoff's own check times
         print(f"{folder}")
-        print(f"  {'bench':<24} {'runs':>5} {'seconds':>10}")
+        print(f"  {'bench':<36} {'runs':>5} {'seconds':>10}")
         for name, bench in sorted(benches.items()):
             mark = "  wall time, no ngspice" if bench["wall"] else ""
-            print(f"  {name:<24} {bench['runs']:>5} {bench['seconds']:>10.1f}{mark}")
+            print(f"  {name:<36} {bench['runs']:>5} {bench['seconds']:>10.1f}{mark}")
             total_runs += bench["runs"]
             if bench["wall"]:
                 total_wall += bench["seconds"]

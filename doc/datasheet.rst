@@ -116,10 +116,33 @@ the load (solid), and the model fitted in the model bench at tt (dashed). The do
 comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every code, but the drawn core's wiring
 couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
 (457 MHz at code 0 against 405 MHz at code 7 at tt in the CI run at 305ee0c; the ratio is printed at every corner,
-up to 1.31 at ss_cold). The gain at tt lies 0.07 dB above 20 log10(N) at every code: the load unit is sized
-apart from the input units (more tail current and a longer Rs at about the same Gm), which centres the error that
-the output conductance of the loads and cascodes against Gm_u leaves. The gain moves by 0.31 dB over the four
-corners at every code. The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit 305ee0c.
+up to 1.31 at ss_cold). The gain at tt lies about 0.19 dB below 20 log10(N) at every code. The nine units are
+identical, so the gain is N·Gm_u/(Gm_u + G_out), and the error is the output conductance G_out against Gm_u.
+The table gives G_out a side by source, from an operating point of the schematic at tt and code 0 (``make
+gout``, commit a2e741f), with each device's small-signal conductance referred to the output through the
+cascode above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, a side
+     - G_out (uS)
+   * - Fixed and trim PMOS loads, under the L 0.25 cascode
+     - 14.4
+   * - Fast PMOS loads, on the cascode's source
+     - 1.9
+   * - Nine unit cascodes over their degenerated pairs
+     - 5.9
+   * - Sum
+     - 22.2
+   * - Gm_u of the load unit, the measured conductance less the sum
+     - 983
+
+22.2 uS against 983 uS gives 0.194 dB, and the ac bench reads -0.194 dB at code 0 on the same schematic. In the
+release with the load unit sized apart the output conductance was about 53 uS a side, and the error was centred
+by giving the load unit more current and a longer Rs, at the cost of a gain that followed two different
+transconductors over the corners. {SPREAD}
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit 305ee0c.
 
 Linearity
 ---------

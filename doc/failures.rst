@@ -332,6 +332,18 @@ Model stalled in the calibration deck
    the pole pair is now scaled by wn/wref, so ddt keeps a constant factor, and all 200 runs end without any
    change of tolerances.
 
+Operating point lost with the KLU solver
+   With ``.option klu`` in the ac deck, the CI run at commit a2e741f lost mismatch sample 13 at tt: at several
+   codes gmin and source stepping failed, with singular-matrix warnings on the kit inverters' body nodes, and
+   the transient operating point stopped with "timestep too small", so the gain_err_mismatch row had no value.
+   The same deck on Sparse solved every code with gmin stepping. On sample 8 KLU needed source stepping at six
+   codes and took 49 s of CPU time against 33 s on Sparse, and with 1e15 Ohm shunts on every node (``rshunt``)
+   it fell back to a transient operating point at three codes and took 431 s. One ac run of the crossings at
+   ff, 1.7 V, 100 C with high passives also fell back to a transient operating point on KLU. Every deck that
+   solves its operating point at full supply (ac, cmfb, hd3 and the model bench's decks) is back on Sparse.
+   KLU stays in the decks whose supplies ramp from zero (cal, whole, startup, startup_late and the model's
+   calibration deck), which hold most of CI's CPU time.
+
 Synthesis target read in picoseconds
    The stock flow passes the SDC's clock period to ABC as a target in picoseconds, so the 20 ns period of the
    calibration logic reached synthesis as 20 ps. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 20000.

@@ -96,6 +96,19 @@ def test_sums_each_bench(run_folder):
     assert "total: 63.5 s of ngspice CPU time and 12.5 s of wall time without ngspice, 5 runs" in completed.stdout
 
 
+def test_fault_runs_by_name(run_folder):
+    # Write a fault's own command, with its rerun of the ac bench below it
+    fault = run_folder / "faults" / "swapped_select"
+    write_run(fault / "run", "ac", "tt", {"run": ngspice_log(4 * TICKS, 0)})
+    (fault / "run.log.cmd").write_text("cd . && signoff\n")
+    (fault / "run.log").write_text("caught\n")
+    completed = run(run_folder)
+    assert completed.returncode == 0
+    lines = completed.stdout.splitlines()
+    assert next(line for line in lines if "fault swapped_select, ac" in line).split()[-2:] == ["1", "4.0"]
+    assert "total: 67.5 s of ngspice CPU time and 12.5 s of wall time without ngspice, 6 runs" in completed.stdout
+
+
 def test_missing_cpu_line_fails(run_folder):
     write_run(run_folder, "hd3", "tt", {"run": "Circuit: * bench\nError: measure failed\n"})
     completed = run(run_folder)

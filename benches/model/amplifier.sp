@@ -23,7 +23,8 @@ rin sin inn 100
 itestp 0 outp dc {itest}
 itestn outn 0 dc {itest}
 
-.option klu
+* Sparse solver, not KLU
+* This deck solves its operating point at full supply, where KLU lost a mismatch sample that Sparse solves.
 
 .control
 set num_threads=1

@@ -118,13 +118,15 @@ time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
 ### CI time
 
 CI must finish within 120 minutes on a machine with two cores, so its cost is counted in CPU seconds. The
-transient and ac decks run on ngspice's KLU solver (`.option klu`). The noise deck stays on the default Sparse
-solver, because `.noise` refuses to run with KLU, and so do the decks that only solve operating points
-(headroom and trim), where a changed solver could move a hard operating point at a corner that was not
-compared. In `signoff sim` runs at tt on the schematics of ccad1d6, the ac, cal, startup and whole benches
-printed the same figures with either solver and HD3 moved by 0.0005 dB. Run by hand side by side, the cal deck
-took 64.4 s of CPU time with KLU against 81.4 s with Sparse, and the whole deck 107.2 s against
-135.6 s.
+decks whose supplies ramp from zero (cal, whole, startup and startup_late, and the model's calibration deck)
+run on ngspice's KLU solver (`.option klu`), and they hold most of CI's CPU time. In `signoff sim` runs at tt on
+the schematics of ccad1d6, the cal, startup and whole benches printed the same figures with either solver. Run
+by hand side by side, the cal deck took 64.4 s of CPU time with KLU against 81.4 s with Sparse, and the whole
+deck 107.2 s against 135.6 s. The decks that solve an operating point at full supply (ac, cmfb, hd3, gout and
+the model bench's decks) stay on the default Sparse solver. With KLU the ac deck lost the operating point of a
+mismatch sample in CI and was slower on others (see the design failures), so KLU is not used where it is not
+shown to help. The noise deck stays on Sparse because `.noise` refuses to run with KLU, and so do the decks that
+only solve operating points (headroom and trim).
 
 Every deck ends by printing the kernel's stat line of its ngspice process (/proc/PID/stat) to stderr, which
 lands in the run's log. Note that ngspice's own `rusage` reports elapsed time, not CPU time, in this build.
@@ -161,49 +163,53 @@ CI run at 683c30f):
 
 `make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
 specification's ranges, outside CI, with the extracted core. The table below is from that target at commit
-71debd5 (the circuit and layout of this release), failures included; it took 40 minutes with two ngspice
-threads. The worst seed is given for the rows with mismatch samples.
+5087f23 (the circuit and layout of this release), failures included. The four crossings ran side by side with
+one ngspice thread each and took 16 to 26 minutes. The worst seed is given for the rows with mismatch samples.
 
 | Row | Limit | Unit | ff_hot_lv | ss_cold_hv | ss_hot_lrc | ff_cold_hrc |
 |---|---|---|---|---|---|---|
-| gain at code 0 (N = 1) | -1 to 1 | dB | -0.32555 met | 0.32262 met | -0.23432 met | 0.26224 met |
-| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.6951 met | 6.3432 met | 5.7863 met | 6.2828 met |
-| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 9.2169 met | 9.865 met | 9.3081 met | 9.8047 met |
-| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.716 met | 12.364 met | 11.807 met | 12.303 met |
-| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.654 met | 14.302 met | 13.745 met | 14.242 met |
-| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 15.238 met | 15.886 met | 15.329 met | 15.825 met |
-| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.576 met | 17.225 met | 16.668 met | 17.164 met |
-| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.736 met | 18.384 met | 17.828 met | 18.324 met |
-| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 323.72 met | 398.58 met | 328.81 met | 428.7 met |
-| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 323.72 missed (stretch) | 398.58 missed (stretch) | 328.81 missed (stretch) | 428.7 missed (stretch) |
-| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -36.973 met | -44.242 met | -36.449 met | -44.809 met |
-| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.1922 met | 7.618 met | 7.9199 met | 7.9012 met |
-| common-mode feedback phase margin | at least 50 | deg | 128.46 met | 103.51 met | 131.61 met | 94.54 met |
-| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 468.27 met | 571.57 met | 595.07 met | 452.83 met |
-| output common mode | at least 1.075, at most 1.125 | V | 1.0981 met | 1.0981 met | 1.0968 met | 1.0989 met |
-| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.34899 met | 0.30873 met | 0.35992 met | 0.41007 met |
-| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 1.0173 to 2.4208 printed | 0.97161 to 2.8355 printed | 1.1857 to 2.4839 printed | 0.8474 to 3.044 printed |
-| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.011357 met | 0 met | 0.0074105 met |
-| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.40906 met | 0.47076 met | 0.33559 met | 0.43344 met |
-| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.094406 printed | 0.05261 printed | 0.072548 printed | 0.063547 printed |
-| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 344.49 met | 398.58 met | 351.01 met | 428.7 met |
-| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.40906 met | 0.16949 met | 0.33559 met | 0.091285 met |
-| largest -3 dB bandwidth over the codes divided by the smallest (printed, no limit) | no limit |  | 1.0588 printed | 1.3076 printed | 1.1072 printed | 1.1423 printed |
-| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 68.562 printed | 68.091 printed | 68.422 printed | 66.638 printed |
-| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 33.979 printed | 33.505 printed | 33.771 printed | 33.023 printed |
-| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 22.469 printed | 21.981 printed | 22.236 printed | 21.828 printed |
-| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 16.729 printed | 16.224 printed | 16.482 printed | 16.239 printed |
-| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 13.296 printed | 12.774 printed | 13.04 printed | 12.893 printed |
-| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.018 printed | 10.478 printed | 10.755 printed | 10.668 printed |
-| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 9.3987 printed | 8.8419 printed | 9.1306 printed | 9.0843 printed |
-| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.1922 printed | 7.618 printed | 7.9199 printed | 7.9012 printed |
-| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.09 met | 1.0895 met | 1.0885 met | 1.0905 met |
-| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 123.65 met | 117.78 met | 129.36 met | 109.8 met |
+| gain at code 0 (N = 1) | -1 to 1 | dB | -0.45677 met | -0.12006 met | -0.39679 met | -0.18032 met |
+| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.5638 met | 5.9005 met | 5.6238 met | 5.8403 met |
+| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 9.0856 met | 9.4223 met | 9.1456 met | 9.3621 met |
+| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.584 met | 11.921 met | 11.644 met | 11.861 met |
+| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.523 met | 13.859 met | 13.583 met | 13.799 met |
+| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 15.106 met | 15.443 met | 15.166 met | 15.383 met |
+| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.445 met | 16.782 met | 16.505 met | 16.722 met |
+| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.605 met | 17.942 met | 17.665 met | 17.881 met |
+| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 328.89 met | 417.63 met | 339.07 met | 433.82 met |
+| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 328.89 missed (stretch) | 417.63 missed (stretch) | 339.07 missed (stretch) | 433.82 missed (stretch) |
+| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.406 met | -43.268 met | -36.721 met | -43.625 met |
+| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.7485 met | 8.141 met | 8.4252 met | 8.499 met |
+| common-mode feedback phase margin | at least 50 | deg | 107.7 met | 115.93 met | 105.25 met | 111.76 met |
+| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 395.31 met | 406.38 met | 405.61 met | 460.88 met |
+| output common mode | at least 1.075, at most 1.125 | V | 1.0997 met | 1.0993 met | 1.0992 met | 1.0997 met |
+| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.53926 met | 0.43655 met | 0.35643 met | 0.42419 met |
+| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 1.3738 to 3.1588 printed | 1.8631 to 3.4125 printed | 1.2267 to 3.1646 printed | 2.0459 to 3.4355 printed |
+| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.2155 met | 0 met | 0.20441 met |
+| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.65427 met | 0.17089 met | 0.61102 met | 0.21945 met |
+| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.14519 printed | 0.054035 printed | 0.14577 printed | 0.063222 printed |
+| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 356.42 met | 417.63 met | 369.64 met | 433.82 met |
+| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.65427 met | 0.32272 met | 0.61102 met | 0.39578 met |
+| largest -3 dB bandwidth over the codes divided by the smallest (printed, no limit) | no limit |  | 1.054 printed | 1.2538 printed | 1.0989 printed | 1.1203 printed |
+| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 72.828 printed | 71.859 printed | 72.181 printed | 71.19 printed |
+| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 36.13 printed | 35.419 printed | 35.674 printed | 35.318 printed |
+| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 23.914 printed | 23.276 printed | 23.52 printed | 23.37 printed |
+| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 17.82 printed | 17.21 printed | 17.456 printed | 17.405 printed |
+| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 14.174 printed | 13.575 printed | 13.827 printed | 13.832 printed |
+| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.753 printed | 11.155 printed | 11.417 printed | 11.456 printed |
+| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 10.032 printed | 9.4311 printed | 9.7034 printed | 9.7637 printed |
+| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.7485 printed | 8.141 printed | 8.4252 printed | 8.499 printed |
+| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.0871 met | 1.0865 met | 1.0865 met | 1.087 met |
+| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 107.24 met | 117.05 met | 105.06 met | 116.69 met |
 
-Every row is met at the four crossings. The bandwidth at ss, 1.9 V, -40 C (ss_cold_hv) is 398.6 MHz, against
-261.6 MHz at commit 9603985 with the select pfets' wells at vdd, and the gain under mismatch at ss, 1.7 V, 100 C
-with low passives (ss_hot_lrc) is 0.336 dB at its worst seed, against 1.018 dB then, so that crossing needs no
-corner of its own in CI. The common-mode loops keep 94.5 degrees or more. The two rows named after a crossing
+Every row is met at the four crossings, and only the stretch bandwidth is missed. HD3 is -37.4 dBc at ff, 1.7 V,
+100 C with low passives (ff_hot_lv) and -36.7 dBc at ss, 1.7 V, 100 C with low passives (ss_hot_lrc), against
+-37.0 and -36.4 dBc at commit 71debd5 with the load unit sized apart. Both are inside the specification's
+-35 dBc but above the -38 dBc that the unit is sized for at the four corners. The lowest bandwidth is 328.9 MHz at ff_hot_lv.
+The common-mode loops keep 105 degrees or more. One ac run at ff_cold_hrc (seed 4, with vdd 1.7 V and 100 C
+from the gain-error crossing row) failed its gmin and source stepping at code 6 and fell back to a transient
+operating point, which took about 7.5 minutes of CPU time; its gain error of 0.327 dB does not set the column's
+worst. The two rows named after a crossing
 (the bandwidth at ss, 1.9 V, -40 C and the gain error at ff, 1.7 V, 100 C) set their own supply and temperature
 over whatever corner runs them, so here they read each column's process and passives at those conditions, not
 the named crossing; they hold the named crossings in CI as rows at ss_cold and ff_cold. signoff labels these
