@@ -331,8 +331,11 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - CI had 2 minutes left of its 30, and about 11,400 s of ngspice CPU time would take about 95 minutes
        on a 2-core machine.
      - serious
-     - Every transient and ac deck uses the KLU solver; the noise deck keeps Sparse, which .noise needs. Each
-       deck prints its CPU time, and ``make cpu-time`` sums it per bench.
+     - The decks whose supplies ramp from zero (cal, whole, startup) use the KLU solver, and they hold most
+       of the CPU time. The decks that solve an operating point at full supply stay on Sparse, because KLU
+       lost a mismatch sample's operating point in the ac deck (Design failures, "Operating point lost with
+       the KLU solver"); the noise deck keeps Sparse, which .noise needs. Each deck prints its CPU time, and
+       ``make cpu-time`` sums it per bench.
      - The README's record of the CI run: {CI46}
    * - 47
      - Fast loads moved onto the cascodes' sources would sit in triode at their old current density (0.19 to
