@@ -39,8 +39,8 @@ Ports
    * - vcm
      - input
      - 1.1 V
-     - gates and the select pfets' n-wells, no DC current; 168.5 fF on the net in the extracted core at
-       commit 71debd5, against 97.1 fF with the wells at vdd at commit 683c30f. Let it rise no later than inp and inn, or the wells forward-bias from
+     - gates and the select pfets' n-wells, no DC current; 169.8 fF on the net in the extracted core at
+       commit 5087f23, against 97.1 fF with the wells at vdd at commit 683c30f. Let it rise no later than inp and inn, or the wells forward-bias from
        the input bus.
    * - iref
      - input
@@ -94,15 +94,15 @@ Results
 -------
 
 The figures are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit
-1f2af0a, which ran in 1476 s of wall time on 8 cores and ended SIGNOFF PASS. The run at 305ee0c, named below
-for single figures, gave the same values. The amplifier's figures are simulated with the extracted
-core in place and a second extracted core at code 7 as the load. The headroom row alone runs on the core's
-schematic, because it probes devices by name. The model rows compare the model with those transistor runs, and
-the logic rows come from Icarus and from the routed logic. The tt column holds the typical value (for rows with
-mismatch, the worst of the 20 seeds at tt), and the worst is taken over the four corners and their seeds.
-signoff's own table marks the amplifier's rows as met on the schematic, because the bias, trim DAC and
-comparator beside the extracted core are still schematics. The table is written by ``doc/results_table.py``
-from that run's values.
+d9a974e, which ran in 1623 s of wall time on 8 cores and ended SIGNOFF PASS. The amplifier's figures are simulated
+with the extracted core in place and a second extracted core at code 7 as the load. The headroom row alone runs
+on the core's schematic, because it probes devices by name. The model rows compare the model with those
+transistor runs, and the logic rows come from Icarus and from the routed logic. The tt column holds the typical
+value (for rows with mismatch, the worst of the 20 seeds at tt), and the worst is taken over the four corners and
+their seeds. The gain spread at each code is the highest less the lowest gain over the four corners, against the
+specification's 1 dB and the project's own 0.2 dB. signoff's own table marks the amplifier's rows as met on the
+schematic, because the bias, trim DAC and comparator beside the extracted core are still schematics. The table
+is written by ``doc/results_table.py`` from that run's values.
 
 .. include:: results.rst
 
@@ -115,8 +115,8 @@ The gain at each code at tt, from the ac bench with the extracted core and a sec
 the load (solid), and the model fitted in the model bench at tt (dashed). The dotted lines are the model's
 comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every code, but the drawn core's wiring
 couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
-(457 MHz at code 0 against 405 MHz at code 7 at tt in the CI run at 305ee0c; the ratio is printed at every corner,
-up to 1.31 at ss_cold). The gain at tt lies about 0.19 dB below 20 log10(N) at every code. The nine units are
+(457 MHz at code 0 against 412 MHz at code 7 at tt in the CI run at d9a974e; the ratio is printed at every corner,
+up to 1.25 at ss_cold, where code 0 peaks by 0.14 dB). The gain at tt lies about 0.19 dB below 20 log10(N) at every code. The nine units are
 identical, so the gain is N·Gm_u/(Gm_u + G_out), and the error is the output conductance G_out against Gm_u.
 The table gives G_out a side by source, from an operating point of the schematic at tt and code 0 (``make
 gout``, commit a2e741f), with each device's small-signal conductance referred to the output through the
@@ -141,8 +141,9 @@ cascode above it.
 22.2 uS against 983 uS gives 0.194 dB, and the ac bench reads -0.194 dB at code 0 on the same schematic. In the
 release with the load unit sized apart the output conductance was about 53 uS a side, and the error was centred
 by giving the load unit more current and a longer Rs, at the cost of a gain that followed two different
-transconductors over the corners. {SPREAD}
-The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit 305ee0c.
+transconductors over the corners. With identical units the gain moves by 0.094 dB over the four corners at every code
+(CI run at d9a974e), against 0.31 dB in that release.
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit d9a974e.
 
 Linearity
 ---------
@@ -150,17 +151,17 @@ Linearity
 .. image:: hd3_model.png
 
 HD3 at code 7 against the output amplitude at 20 MHz and against frequency at 300 mVppd, from the model with the
-tt card (``make model-records`` records, commit 533764d, with the card fitted at ca54e16). On the transistors
-HD3 at 300 mVppd and 20 MHz is -42.67 dBc at tt and -40.37 dBc at ff_cold, the worst corner, in the CI run at
-305ee0c. The plotted model is that of the earlier circuit, which gave -39.82 dBc at tt on the transistors (CI at
-683c30f) against -39.90 dBc on the model, so the curves lie about 3 dB above the present circuit at tt. The fitted a3 is positive at every corner, so the output expands: at 300 mVppd set from the
-small-signal gain the model reads 309 mVppd. HD3 stays below the specification's -35 dBc up to about 400 mVppd at
-tt. Above 50 MHz the pole pair filters the third harmonic, and HD3 falls.
+tt card (``make model-records`` at commit 5087f23, with the card fitted on the same circuit). On the transistors
+HD3 at 300 mVppd and 20 MHz is -42.32 dBc at tt and -40.06 dBc at ff_cold, the worst corner, in the CI run at
+d9a974e, against -42.38 dBc for the model at tt. The fitted a3 is positive at every corner, so the output
+expands: at 300 mVppd set from the small-signal gain the model reads 307 mVppd. HD3 stays below the
+specification's -35 dBc up to about 450 mVppd at tt. Above 50 MHz the pole pair filters the third harmonic, and
+HD3 falls.
 
 Noise against the code
 ----------------------
 
-Input-referred noise at 10 MHz, from the noise bench with the extracted core in the CI run at commit 305ee0c
+Input-referred noise at 10 MHz, from the noise bench with the extracted core in the CI run at commit d9a974e
 (nV/rtHz; code 7 is the specification's row, the other codes are printed rows of the project):
 
 .. list-table::
@@ -172,49 +173,49 @@ Input-referred noise at 10 MHz, from the noise bench with the extracted core in 
      - ss_cold
      - ff_cold
    * - 0 (1)
-     - 66.05
-     - 71.59
-     - 67.90
-     - 61.95
+     - 69.91
+     - 76.28
+     - 71.63
+     - 65.08
    * - 1 (2)
-     - 32.65
-     - 35.37
-     - 33.41
-     - 30.66
+     - 34.60
+     - 37.75
+     - 35.30
+     - 32.24
    * - 2 (3)
-     - 21.54
-     - 23.32
-     - 21.91
-     - 20.24
+     - 22.85
+     - 24.92
+     - 23.19
+     - 21.30
    * - 3 (4)
-     - 15.99
-     - 17.30
-     - 16.17
-     - 15.04
+     - 16.98
+     - 18.51
+     - 17.15
+     - 15.84
    * - 4 (5)
-     - 12.67
-     - 13.70
-     - 12.73
-     - 11.92
+     - 13.47
+     - 14.68
+     - 13.52
+     - 12.57
    * - 5 (6)
-     - 10.46
-     - 11.31
-     - 10.44
-     - 9.85
+     - 11.14
+     - 12.14
+     - 11.11
+     - 10.40
    * - 6 (7)
-     - 8.89
-     - 9.61
-     - 8.81
-     - 8.38
+     - 9.48
+     - 10.32
+     - 9.39
+     - 8.85
    * - 7 (8)
-     - 7.72
-     - 8.35
-     - 7.59
-     - 7.28
+     - 8.24
+     - 8.97
+     - 8.11
+     - 7.70
 
 The output noise is nearly the same at every code, because every unit stays biased and the disabled units
-keep their tails on with their gates at vcm, so the input-referred noise falls about as 1/N: code 0 is 8.6 times
-code 7 at ss_hot. At code 7 the pairs' flicker noise is 35 to 51 % of the output noise power at 10 MHz over the
+keep their tails on with their gates at vcm, so the input-referred noise falls about as 1/N: code 0 is 8.5 times
+code 7 at ss_hot. At code 7 the pairs' flicker noise is 31 to 45 % of the output noise power at 10 MHz over the
 corners (``noise.pair_flicker_pct``, same run). If your system needs low noise at the low codes, put gain ahead
 of the amplifier rather than after it.
 
@@ -224,7 +225,7 @@ Calibration and gain steps
 .. image:: whole_tt.png
 
 The whole-circuit bench at tt (extracted core, the other blocks from their schematics, logic through d_cosim),
-from ``signoff sim signoff/rufvga.toml whole --corner tt`` at commit 305ee0c (``make plots``). The supply ramps in 100 ns, rst_n
+from ``signoff sim signoff/rufvga.toml whole --corner tt`` at commit d9a974e (``make plots``). The supply ramps in 100 ns, rst_n
 is released at 200 ns, the synchroniser holds the logic for two clocks, the 64-clock wait ends at 1.53 us, and
 the six-bit search takes six clocks (cal_done at 1630 ns). The clock is stopped at 1.71 us, after cal_done, and
 each code then gets a 50 ns window with the input shorted and 50 ns with a step that gives 100 mV of
@@ -234,10 +235,10 @@ Offset at the lower codes
 -------------------------
 
 Calibration runs once, at code 7 with every unit at vcm, and one trim word then nulls the output. What is left
-at the output after calibration (up to half a trim step, whose full size is 4.51 to 5.50 mV at the output, 0.55
-to 0.68 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
+at the output after calibration (up to half a trim step, whose full size is 4.75 to 5.79 mV at the output, 0.60
+to 0.74 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
 every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
-figure. In CI at commit 305ee0c the worst of 80 samples after calibration is 0.58 mV at code 7 and 4.65 mV at
+figure. In CI at commit d9a974e the worst of 80 samples after calibration is 0.58 mV at code 7 and 4.66 mV at
 code 0, on the extracted core. If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
 
@@ -299,7 +300,7 @@ The model bench (the bench ``model`` in signoff/rufvga.toml) fits the model at e
 that signs off the transistors. It simulates the top with the extracted core and the specified load, fits the
 parameters above, compiles and simulates the model, and compares the two at every code at 10 MHz and 150 MHz,
 away from the fit points. The fitted pole pair includes the specified load, so run the model without it.
-In the CI run at commit 305ee0c the worst difference was:
+In the CI run at commit d9a974e the worst difference was:
 
 .. list-table::
    :header-rows: 1
@@ -311,42 +312,43 @@ In the CI run at commit 305ee0c the worst difference was:
      - f0 and Q at code 7
      - a3 (V/V^3)
    * - tt
-     - 0.0006
-     - 0.088
-     - 554 MHz, 0.60
-     - 486 MHz, 0.60
-     - 696
+     - 0.0011
+     - 0.170
+     - 491 MHz, 0.66
+     - 440 MHz, 0.66
+     - 663
    * - ss_hot
-     - 0.0007
-     - 0.084
-     - 469 MHz, 0.59
-     - 421 MHz, 0.60
-     - 601
+     - 0.0012
+     - 0.148
+     - 411 MHz, 0.64
+     - 376 MHz, 0.64
+     - 579
    * - ss_cold
-     - 0.0009
-     - 0.118
-     - 580 MHz, 0.62
-     - 502 MHz, 0.57
-     - 617
+     - 0.0015
+     - 0.218
+     - 516 MHz, 0.68
+     - 445 MHz, 0.64
+     - 608
    * - ff_cold
-     - 0.0004
-     - 0.064
-     - 649 MHz, 0.58
-     - 554 MHz, 0.58
-     - 871
+     - 0.0008
+     - 0.128
+     - 574 MHz, 0.65
+     - 502 MHz, 0.64
+     - 854
 
-The specification's limit is 0.3 dB, so the model is met at every corner, with 0.18 dB to spare at ss_cold, the
-worst. In the CI run at 683c30f, before the select switches' vcm well, code 0 at ss_cold rose 0.14 dB above its
-1 MHz gain near 100 MHz, which no pole pair follows, and left 0.002 dB of margin; that rise is gone (peaking
-0.002 dB at ss_cold). At every corner a3 is positive, so the amplifier expands. A load transconductor that
-compresses more than the input units, because it sees the whole output swing, would give that, but no run has
-isolated the cause. The fitted trim step is 4.51 to 5.50 mV at the output and rout is 912 to 1132 Ohm.
+The specification's limit is 0.3 dB, so the model is met at every corner, with 0.08 dB to spare at ss_cold, the
+worst. The comparison at 150 MHz is wider than in the release with the load unit sized apart (0.118 dB at
+ss_cold), because the load unit's gate resistors now lag its current a little more and code 0 peaks by 0.14 dB at
+ss_cold, which a pole pair fitted at the -3 dB frequency follows only in part. With 11 kOhm gate resistors code 0
+peaked by 0.32 dB there and the model missed its 0.3 dB (see the design failures). At every corner a3 is
+positive, so the amplifier expands. The load unit, which sees the whole output swing while each input unit sees
+an eighth of it at code 7, would give that by compressing more than the input units, but no run has isolated the
+cause. The fitted trim step is 4.75 to 5.79 mV at the output and rout is 899 to 1117 Ohm.
 
 Note that a3 is fitted at code 7 only and applied to the output at every code, and that the corners carry no
 mismatch, so ``vos_out`` is the systematic offset (near zero). For a calibration record you set ``vos_out`` to
 the offset you want to study. The committed cards were written by ``make model-cards`` on the circuit of commit
-71debd5 (each card's header names it, with -dirty for uncommitted changes outside the circuit: the Makefile and
-documents).
+5087f23 (each card's header names it).
 
 Calibration logic
 -----------------
@@ -401,9 +403,10 @@ Layout
 
 .. image:: rufvga_core_layout.png
 
-The drawn core, 163.7 by 250.7 um, with the 3 x 3 array of units (the load unit at the centre), the mirrored PMOS load
-rows above and below, and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
-305ee0c, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
+The drawn core, 166.5 by 256.7 um, with the 3 x 3 array of units (the load unit at the centre, drawn as the same
+transconductor as the input units), the PMOS loads mirrored above and below (a cascode row next to the array and
+two far rows a side), and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
+d9a974e, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
 report no error, netgen's LVS matches the schematic, and the extracted core meets the bandwidth row at the four
 corners. The picture is drawn by ``layout/plot_layout.py`` (``make layout-png``).
 
@@ -414,26 +417,26 @@ These runs are too long for CI. They are make targets, and their results are rec
 failures.
 
 ``make crossings`` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) with the extracted core at four
-crossings of the ranges (commit 71debd5, the circuit and layout of this release; the table is in the README).
+crossings of the ranges (commit 5087f23, the circuit and layout of this release; the table is in the README).
 Every row is met at ff, 1.7 V, 100 C with low passives, at ss, 1.9 V, -40 C with high passives, at ss, 1.7 V,
-100 C with low passives and at ff, 1.9 V, -40 C with high passives. The lowest bandwidth is 323.7 MHz (ff, 1.7 V,
-100 C), the worst HD3 -36.4 dBc (ss, 1.7 V, 100 C, low passives), the worst gain error over five seeds 0.471 dB
-(ss, 1.9 V, -40 C), and the common-mode loops keep 94.5 degrees or more. At commit 9603985, with the select pfets'
-wells at vdd, the bandwidth at ss, 1.9 V, -40 C was 261.6 MHz and the gain under mismatch missed 1.0 dB at both
-1.7 V, 100 C crossings.
+100 C with low passives and at ff, 1.9 V, -40 C with high passives. The lowest bandwidth is 328.9 MHz (ff, 1.7 V,
+100 C), and HD3 is -37.4 dBc there and -36.7 dBc at ss, 1.7 V, 100 C with low passives, the worst. Those two hot
+crossings with low passives are the only points above the -38 dBc that the unit is sized for at the four
+corners. The worst gain error over five seeds is 0.654 dB (ff, 1.7 V, 100 C), and the common-mode loops keep
+105 degrees or more.
 
 ``make late-clock`` runs the cal bench with the clock starting 500 ns after rst_n rises, three seeds at each
 corner (commit dbea272). Every row is met: the offset after calibration is at most 0.45 mV, the output common
 mode is 1.1015 to 1.1027 V, and cal_done rises at 2120 ns.
 
-``make model-records`` runs on the model with the tt card (commit 533764d, the card fitted at ca54e16, before the
-select switches' vcm well and the headroom re-sizing; not run again since). Over 200 output offsets from -199.6 to
-+199.6 mV (1.2 times the trim reach of 166.4 mV at the output, 21.6 mV at the input of code 7), every run
-calibrates, and all 166 offsets inside the reach end within 0.324 mV at code 7 and 2.59 mV at code 0. The 24
-offsets above 1.5 mV are all outside the reach. Against the transistor cal bench at tt, the model ends on the
-same trim code as the nominal run (31, with -0.312 mV on the transistors and -0.325 mV on the model) and on the
-same code in 14 of the CI run's 20 seeds, and one code apart in the other 6, where the raw offset lies near a
-decision level and the transistors' comparator offset and trim mismatch tip the decision.
+``make model-records CAL_SAMPLES=20`` runs on the model with the tt card (commit 5087f23, the card fitted on the
+same circuit). Over 200 output offsets from -199.7 to +199.7 mV (1.2 times the trim reach of 166.4 mV at the
+output, 21.27 mV at the input of code 7), every run calibrates, and all 166 offsets inside the reach end within
+0.324 mV at code 7 and 2.60 mV at code 0. The 24 offsets above 1.5 mV are all outside the reach. Against the
+transistor cal bench at tt, the model ends on the same trim code as the nominal run (31, with -0.315 mV on the
+transistors and -0.325 mV on the model) and on the same code in 17 of 20 seeds, and one code apart in the other
+3, where the raw offset lies near a decision level and the transistors' comparator offset and trim mismatch tip
+the decision.
 
 .. image:: cal_model.png
 
@@ -444,7 +447,9 @@ Known limits of this release
 ----------------------------
 
 Every row that is not met, and every part of the specification that is not built, would be listed in
-``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit 1f2af0a
-both configurations end SIGNOFF PASS, and the list holds only the gm-C equaliser, which is not built yet. The stretch bandwidth of 500 MHz is missed at every
-corner (344.1 MHz at ss_hot), the headroom row is judged on the core's schematic only, and the bias, trim DAC,
-comparator and top are still schematics beside the drawn core.
+``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit d9a974e
+both configurations end SIGNOFF PASS, and the list holds only the gm-C equaliser, which is not built yet. The
+stretch bandwidth of 500 MHz is missed at every corner (337.6 MHz at ss_hot), the headroom row is judged on the
+core's schematic only, and the bias, trim DAC, comparator and top are still schematics beside the drawn core.
+HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the specification but not the -38 dBc
+that the unit is sized for at the four corners.

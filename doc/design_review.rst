@@ -299,11 +299,12 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        where one cell for all nine gives 0.13 to 0.17 dB, and the documents still called the units
        identical.
      - serious
-     - All nine units are one cell (rufvga_gm, with its pair, Rs, tails and cascodes) at the former load
-       sizing, which holds HD3. The load unit is that cell with gate resistors in place of the select
+     - All nine units are one cell (rufvga_gm, with its pair, Rs, tails and cascodes) with the former load
+       unit's tails and Rs of 2.0 um, which holds HD3. The load unit is that cell with gate resistors in place of the select
        switches, in the schematic and in the layout script alike.
      - The project goals ``gain_spread_target_c0_db`` to ``gain_spread_target_c7_db`` (0.2 dB at every code)
-       and ``hd3`` at every corner: {CI42}
+       and ``hd3`` at every corner: 0.094 dB at every code over the four corners and HD3 -40.06 dBc at ff_cold, the worst
+       corner, on the extracted core in the CI run at d9a974e.
    * - 43
      - The output conductance was 5.7 % of Gm_u: 27.6 uS a side from the PMOS stack under its L 0.25
        cascode, 12.8 uS from the uncascoded fast loads on the outputs and about 12 uS from the unit
@@ -315,18 +316,20 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        cascodes went to W 20 L 1.
      - ``make gout`` (an operating point of the schematic at tt): 21.9 uS a side, of which 14.3 uS from the
        fixed and trim loads, 1.8 uS from the fast loads and 5.7 uS from the unit cascodes, for 0.196 dB of
-       gain error; the project row ``gain_err_tt`` (0.25 dB) on the whole bench: {CI43}
+       gain error; the project row ``gain_err_tt`` (0.25 dB) on the whole bench: 0.211 dB at tt, and ``function`` 0.280 dB at ss_hot (CI run at d9a974e).
    * - 44
      - The trim range had 7 % of margin, 17.17 mV at ss_cold against 16 mV.
      - minor
-     - No change to the trim unit was needed: the lower Gm_u of the identical units at ss_cold widens the
-       range to 18.3 mV on the schematic. The half cell and the SAR stay as they are.
-     - ``trim.range_mv`` at every corner: {CI44}
+     - The trim DAC's unit sink is 6 % wider (W 1.48 against the bias cells' 1.4), for about 2.65 uA. The
+       half cell and the SAR stay as they are.
+     - ``trim.range_mv`` at every corner: 19.03 mV at ff_cold, the worst, and 19.05 mV at ss_cold (CI run at d9a974e), against
+       17.72 mV at ss_cold with the 2.5 uA unit (``signoff sim`` of the trim bench at commit ec8718c).
    * - 45
      - The model records in the documents came from an older circuit, with a card fitted at ca54e16.
      - minor
      - The cards are refitted on this circuit and the records run again.
-     - ``make model-cards`` and ``make model-records CAL_SAMPLES=20``: {CI45}
+     - ``make model-cards`` and ``make model-records CAL_SAMPLES=20``: every row met; HD3 at 300 mVppd -42.38 dBc on the model against -42.32 dBc on
+       the transistors at tt, and the same trim code as the transistors in 17 of 20 seeds (commit 5087f23).
    * - 46
      - CI had 2 minutes left of its 30, and about 11,400 s of ngspice CPU time would take about 95 minutes
        on a 2-core machine.
@@ -336,40 +339,45 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        lost a mismatch sample's operating point in the ac deck (Design failures, "Operating point lost with
        the KLU solver"); the noise deck keeps Sparse, which .noise needs. Each deck prints its CPU time, and
        ``make cpu-time`` sums it per bench.
-     - The README's record of the CI run: {CI46}
+     - The README's record of the CI run: 1623 s of wall time on 8 cores and 11,062 s of ngspice CPU time in the CI run at
+       d9a974e, 61 % of it in the 80 cal samples.
    * - 47
      - Fast loads moved onto the cascodes' sources would sit in triode at their old current density (0.19 to
        0.26 V needed against 0.175 to 0.25 V there).
      - serious
      - The fast loads are W 70 at L 0.5 with the vfast diode scaled alike, and the vbp replica's cascode is
        sized for the cascode's whole current.
-     - The project row ``headroom`` at every corner: the fast loads keep 45.7 mV at tt and 31.7 mV at
-       ff_cold, their worst corner, and the smallest margin of any device is 24.6 mV at ss_hot (a unit tail),
-       on the schematic as that bench always runs.
+     - The project row ``headroom`` at every corner: the smallest Vds - Vdsat of any device is 45.4 mV at
+       tt and 25.6 mV at ss_hot (a unit tail), on the schematic as that bench always runs (CI run at
+       d9a974e).
    * - 48
      - A longer PMOS cascode would need twice its width on the outputs, about 265 MHz at ss_hot.
      - serious
      - The cascode stays at L 0.25 (W 244 for the larger current), and the conductance under it is lowered
        instead; the start-up is checked with the added gate area on vbp and vslow.
-     - ``ac.bw_min_mhz`` at every corner and ``startup.settle_ns``: {CI48}
+     - ``ac.bw_min_mhz`` at every corner and ``startup.settle_ns``: 337.6 MHz at ss_hot, the worst, and a start-up of 445.5 ns at ss_hot, the worst
+       (CI run at d9a974e).
    * - 49
      - A quarter more current in all nine units costs about 13 % more noise power at ss_hot, and the
        equaliser's power.
      - serious
      - The noise at code 7 was kept a constraint of the sizing (10.8 nV/rtHz or less), and the bandwidth was
        recovered with the gate resistors and the unit cascodes rather than with more current.
-     - ``noise.vn_nv`` at every corner: {CI49}
+     - ``noise.vn_nv`` at every corner: 8.97 nV/rtHz at ss_hot, the worst, against 8.35 nV/rtHz in the release with the load
+       unit sized apart (CI run at d9a974e).
    * - 50
      - Two phrases could pass a miss: "lowest-code bandwidth" read as code 0, and HD3 held at the four
        corners while the hot crossing with low passives gave -36.5 dBc.
      - minor
      - The bandwidth target is ``ac.bw_min_mhz``, the lowest over the eight codes; HD3 at the hot crossings
        is recorded in the crossings table.
-     - ``ac.bw_min_mhz``; ``make crossings``: {CI50}
+     - ``ac.bw_min_mhz``; ``make crossings``: the lowest bandwidth over the codes at the four crossings is 328.9 MHz, and HD3
+       is -37.4 dBc at ff, 1.7 V, 100 C and -36.7 dBc at ss, 1.7 V, 100 C with low passives (commit
+       5087f23).
    * - 51
      - CI's time could not be shown as asked: 30 minutes names no core count, and signoff's report holds wall
        seconds per check only.
      - minor
      - The README records the wall time on the 8-core machine and the CPU seconds of each bench summed over
        its runs, with their total.
-     - ``make cpu-time`` on the CI run's folders: {CI51}
+     - ``make cpu-time`` on the CI run's folders: the README's table of CPU seconds per bench (CI run at d9a974e).

@@ -127,8 +127,8 @@ Load unit sized apart from the input units
    Centring the gain error with a load unit of its own sizing (see the failure above) made the gain a ratio
    of two different transconductors, whose degeneration differs, so the ratio followed gm and Rs over the
    corners: the gain at code 7 moved by 0.305 dB over the four corners on the schematic, where one cell for
-   all nine moves by 0.13 to 0.17 dB. All nine units are now one cell at the load unit's former sizing (tails
-   W 30, Rs 2.2 um), which holds HD3, and the error is made small instead of centred, by halving the output
+   all nine moves by 0.13 to 0.17 dB. All nine units are now one cell with the load unit's former tails (W 30)
+   and Rs of 2.0 um, which holds HD3, and the error is made small instead of centred, by halving the output
    conductance (the failures below).
 
 Longer fixed loads against the output conductance
@@ -149,11 +149,15 @@ Start-up slowed by the trim loads' gates
 
 Bandwidth with identical units
    All nine units at the load unit's sizing, with the PMOS cascode scaled to the larger current, gave 402 MHz
-   at ss_hot on the schematic against 422 MHz for the release with the load unit sized apart, which would
-   have left about 328 MHz on the extracted core against the 330 MHz target. The load unit's gate resistors
-   went from 9 to 12 um (about 11 kOhm), which lags the load's current more near the output pole, and the
-   unit cascodes from W 16 L 0.8 to W 20 L 1, which lowers the impedance at the pair's drain. Together they
-   gave 446 MHz at ss_hot on the schematic with under 0.05 dB of peaking at the four corners.
+   at ss_hot on the schematic against 422 MHz for the release with the load unit sized apart, and the redrawn
+   core gave 314 MHz at ss_hot against the 330 MHz target (``signoff run signoff/rufvga_core.toml`` on the
+   first redraw). The unit cascodes went from W 16 L 0.8 to W 20 L 1, which lowers the impedance at the pair's
+   drain, and the load unit's gate resistors were lengthened to lag its current more near the output pole. At
+   12 um (about 11 kOhm) the extracted core reached 340 MHz at ss_hot, but code 0 peaked by 0.42 dB at ss_cold,
+   and at 11.5 um by 0.32 dB, where the model bench missed its 0.3 dB (0.323 dB at ss_cold), because no pole
+   pair fitted at the -3 dB frequency follows that rise. The gate resistors are now 10 um and Rs 2.0 um in
+   place of 2.2 um, which raises Gm_u: 337.6 MHz at ss_hot, 0.14 dB of peaking at ss_cold, the model within
+   0.218 dB and HD3 -40.1 dBc at ff_cold (CI run at d9a974e).
 
 Comparator
 ----------

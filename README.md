@@ -35,8 +35,9 @@ code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the k
 top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
 because it probes devices by name. The model rows compare the Verilog-A model with those transistor runs at each
 corner, and the logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty
-corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit 1f2af0a (the run at 305ee0c gave
-the same values), and the table is written by `doc/results_table.py` from that run's values. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
+corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit d9a974e, and the
+table is written by `doc/results_table.py` from that run's values. The gain spread at each code is the highest
+less the lowest gain over the four corners, against the specification's 1 dB and the project's own 0.2 dB. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
 with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
 these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
 still schematics.
@@ -44,76 +45,109 @@ still schematics.
 <!-- results table: written by doc/results_table.py -->
 | Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.1575 dB | 0.3091 dB | ss_cold | extracted core | met |
-| Gain at code 0 | ac | -1 to 1 dB | 0.06829 dB | 0.2325 dB | ss_cold | extracted core | met |
-| Gain at code 1 | ac | 5.021 to 7.021 dB | 6.089 dB | 6.253 dB | ss_cold | extracted core | met |
-| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.611 dB | 9.775 dB | ss_cold | extracted core | met |
-| Gain at code 3 | ac | 11.041 to 13.041 dB | 12.11 dB | 12.27 dB | ss_cold | extracted core | met |
-| Gain at code 4 | ac | 12.979 to 14.979 dB | 14.05 dB | 14.21 dB | ss_cold | extracted core | met |
-| Gain at code 5 | ac | 14.563 to 16.563 dB | 15.63 dB | 15.8 dB | ss_cold | extracted core | met |
-| Gain at code 6 | ac | 15.902 to 17.902 dB | 16.97 dB | 17.13 dB | ss_cold | extracted core | met |
-| Gain at code 7 | ac | 17.062 to 19.062 dB | 18.13 dB | 18.29 dB | ss_cold | extracted core | met |
-| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.2422 dB | 0.2422 dB | tt | extracted core | met |
-| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.05065 dB | 0.05065 dB | tt | extracted core | printed |
-| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.6171 dB | ff_cold temp=100 vdd=1.7 | extracted core | met |
-| -3 dB bandwidth, lowest code | ac | 300 MHz or more | 405 MHz | 344.1 MHz | ss_hot | extracted core | met |
-| -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 405 MHz | 344.1 MHz | ss_hot | extracted core | missed (stretch) |
-| -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row) | ac | 300 MHz or more |  | 398.6 MHz | ss_cold vdd=1.9 | extracted core | met |
-| Highest over lowest bandwidth of the codes (project row) | ac | printed | 1.129 | 1.306 | ss_cold | extracted core | printed |
-| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0 dB | 0.001964 dB | ss_cold | extracted core | met |
-| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -42.67 dBc | -40.37 dBc | ff_cold | extracted core | met |
-| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 7.723 nV/rtHz | 8.345 nV/rtHz | ss_hot | extracted core | met |
-| Input noise at 10 MHz, code 0 (project row) | noise | printed | 66.05 nV/rtHz | 71.59 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 1 (project row) | noise | printed | 32.65 nV/rtHz | 35.37 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 2 (project row) | noise | printed | 21.54 nV/rtHz | 23.32 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 3 (project row) | noise | printed | 15.99 nV/rtHz | 17.3 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 4 (project row) | noise | printed | 12.67 nV/rtHz | 13.7 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 5 (project row) | noise | printed | 10.46 nV/rtHz | 11.31 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 6 (project row) | noise | printed | 8.893 nV/rtHz | 9.613 nV/rtHz | ss_hot | extracted core | printed |
-| CMFB phase margin, both loops | cmfb | 50 deg or more | 111.7 deg | 111.7 deg | tt | extracted core | met |
-| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 123.7 deg | ff_cold temp=100 vdd=1.7 | extracted core | met |
-| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 496 ns | 726.8 ns | ss_cold | extracted core | met |
-| Output common mode | startup | 1.075 to 1.125 V | 1.098 V | 1.096 V | ss_cold | extracted core | met |
-| Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 284.5 uA | 349.9 uA | ss_hot | extracted core | printed |
-| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.112 V | 1.113 V | ff_cold | extracted core | met |
-| Power after calibration | whole | 10 mW or less | 5.368 mW | 5.368 mW | tt | extracted core | met |
-| Trim range at code 7, smaller sign | trim | 16 mV or more | 19.21 mV | 17.17 mV | ss_cold | extracted core | met |
-| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.5408 mV | 0.5815 mV | ss_cold | extracted core | met |
-| Offset before calibration, code 7, 20 seeds | cal | printed | 4.214 mV | 4.301 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 0, 20 seeds | cal | printed | 4.327 mV | 4.652 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 1, 20 seeds | cal | printed | 2.163 mV | 2.326 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 2, 20 seeds | cal | printed | 1.442 mV | 1.551 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 3, 20 seeds | cal | printed | 1.082 mV | 1.163 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 4, 20 seeds | cal | printed | 0.8653 mV | 0.9305 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 5, 20 seeds | cal | printed | 0.7211 mV | 0.7754 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 6, 20 seeds | cal | printed | 0.618 mV | 0.6646 mV | ss_cold | extracted core | printed |
-| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 33.77 mV | 16.88 mV | ff_cold | core schematic | met |
-| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.08766 dB | 0.1177 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 0 (project row) | model | -1 to 1 dB | 0.06828 dB | 0.2325 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 6.089 dB | 6.253 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.611 dB | 9.775 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 12.11 dB | 12.27 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 14.05 dB | 14.21 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.63 dB | 15.8 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 6 (project row) | model | 15.902 to 17.902 dB | 16.97 dB | 17.13 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 7 (project row) | model | 17.062 to 19.062 dB | 18.13 dB | 18.29 dB | ss_cold | model against the extracted core | met |
+| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.2112 dB | 0.2797 dB | ss_hot | extracted core | met |
+| Gain error after calibration at tt, worst code (project row) | whole | 0.25 dB or less | 0.2112 dB | 0.2112 dB | tt | extracted core | met |
+| Gain at code 0 | ac | -1 to 1 dB | -0.1939 dB | -0.2545 dB | ss_hot | extracted core | met |
+| Gain at code 1 | ac | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | extracted core | met |
+| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.349 dB | 9.288 dB | ss_hot | extracted core | met |
+| Gain at code 3 | ac | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | extracted core | met |
+| Gain at code 4 | ac | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | extracted core | met |
+| Gain at code 5 | ac | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | extracted core | met |
+| Gain at code 6 | ac | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | extracted core | met |
+| Gain at code 7 | ac | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | extracted core | met |
+| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.3206 dB | 0.3602 dB | ss_hot | extracted core | met |
+| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.0688 dB | 0.0688 dB | tt | extracted core | printed |
+| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.7732 dB | ff_cold temp=100 vdd=1.7 | extracted core | met |
+| -3 dB bandwidth, lowest code | ac | 300 MHz or more | 411.6 MHz | 337.6 MHz | ss_hot | extracted core | met |
+| -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 411.6 MHz | 337.6 MHz | ss_hot | extracted core | missed (stretch) |
+| -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row) | ac | 300 MHz or more |  | 417.6 MHz | ss_cold vdd=1.9 | extracted core | met |
+| Highest over lowest bandwidth of the codes (project row) | ac | printed | 1.11 | 1.253 | ss_cold | extracted core | printed |
+| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0.03539 dB | 0.1375 dB | ss_cold | extracted core | met |
+| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -42.32 dBc | -40.06 dBc | ff_cold | extracted core | met |
+| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 8.236 nV/rtHz | 8.972 nV/rtHz | ss_hot | extracted core | met |
+| Input noise at 10 MHz, code 0 (project row) | noise | printed | 69.91 nV/rtHz | 76.28 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 1 (project row) | noise | printed | 34.6 nV/rtHz | 37.75 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 2 (project row) | noise | printed | 22.85 nV/rtHz | 24.92 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 3 (project row) | noise | printed | 16.98 nV/rtHz | 18.51 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 4 (project row) | noise | printed | 13.47 nV/rtHz | 14.68 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 5 (project row) | noise | printed | 11.14 nV/rtHz | 12.14 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 6 (project row) | noise | printed | 9.475 nV/rtHz | 10.32 nV/rtHz | ss_hot | extracted core | printed |
+| CMFB phase margin, both loops | cmfb | 50 deg or more | 115.5 deg | 111.5 deg | ff_cold | extracted core | met |
+| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 107.2 deg | ff_cold temp=100 vdd=1.7 | extracted core | met |
+| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 402.5 ns | 445.5 ns | ss_hot | extracted core | met |
+| Output common mode | startup | 1.075 to 1.125 V | 1.1 V | 1.099 V | ss_cold | extracted core | met |
+| Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 85.69 uA | 153.6 uA | ss_cold | extracted core | printed |
+| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.108 V | 1.084 V | ss_cold | extracted core | met |
+| Power after calibration | whole | 10 mW or less | 6.348 mW | 6.348 mW | tt | extracted core | met |
+| Trim range at code 7, smaller sign | trim | 16 mV or more | 20.8 mV | 19.03 mV | ff_cold | extracted core | met |
+| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.5654 mV | 0.5829 mV | ss_hot | extracted core | met |
+| Offset before calibration, code 7, 20 seeds | cal | printed | 3.371 mV | 3.659 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 0, 20 seeds | cal | printed | 4.524 mV | 4.663 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 1, 20 seeds | cal | printed | 2.262 mV | 2.331 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 2, 20 seeds | cal | printed | 1.508 mV | 1.554 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 3, 20 seeds | cal | printed | 1.131 mV | 1.166 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 4, 20 seeds | cal | printed | 0.9047 mV | 0.9326 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 5, 20 seeds | cal | printed | 0.7539 mV | 0.7771 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 6, 20 seeds | cal | printed | 0.6462 mV | 0.6661 mV | ss_hot | extracted core | printed |
+| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 45.38 mV | 25.55 mV | ss_hot | core schematic | met |
+| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.1696 dB | 0.2184 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 0 (project row) | model | -1 to 1 dB | -0.1939 dB | -0.2545 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.349 dB | 9.288 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 6 (project row) | model | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 7 (project row) | model | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | model against the extracted core | met |
 | Logic bench failures | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Unknown outputs after reset | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Routing and DRC violations of the stock flow | flow | 0 or less |  | 0 | slow and fast Liberty | routed logic | met |
 | Worst setup slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 1.556 ns | slow and fast Liberty | routed logic | met |
 | Worst hold slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 0.1139 ns | slow and fast Liberty | routed logic | met |
+| Gain spread over the corners, code 0 | ac | 1 dB or less, project 0.2 dB |  | 0.09439 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 1 | ac | 1 dB or less, project 0.2 dB |  | 0.09438 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 2 | ac | 1 dB or less, project 0.2 dB |  | 0.09437 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 3 | ac | 1 dB or less, project 0.2 dB |  | 0.0943 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 4 | ac | 1 dB or less, project 0.2 dB |  | 0.0943 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 5 | ac | 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 6 | ac | 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 7 | ac | 1 dB or less, project 0.2 dB |  | 0.0943 dB | 4 corners | extracted core | met |
 <!-- end of results table -->
+
+The nine units are identical, so the gain is N·Gm_u/(Gm_u + G_out), and it lies about 0.19 dB below
+20 log10(N) at tt at every code. The output conductance a side is 22.2 uS against a Gm_u of 983 uS (`make gout`,
+an operating point of the schematic at tt, commit a2e741f; the datasheet gives it by source), against about
+53 uS in the release with the load unit sized apart, whose gain moved by 0.31 dB over the corners against
+0.094 dB now.
 
 Input-referred offsets at the other codes are the output offset divided by the nominal gain N, and the output
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run`, with an empty HOME and alone on the machine, took 1476 s (24.6 minutes) of wall time on 8
+That run of `.ci/run`, with an empty HOME and alone on the machine, took 1623 s (27.1 minutes) of wall time on 8
 cores and ended SIGNOFF PASS for the amplifier and SIGNOFF PASS for the core, with the five planted faults caught
-and only the equaliser, which is not built yet, on the pending list. The amplifier's spec check took 1274 s of it
-and its fault checks 110 s. The run at 305ee0c took 1711 s for the same checks. One cal run
-(one sample at one corner) takes about 110 (80 to 164) s on one thread, and the 80 cal samples are most of CI's
-time. The model bench takes 65 to 100 s a corner and the flow bench 100 s.
+and only the equaliser, which is not built yet, on the pending list. The amplifier's spec check took 1353 s of it
+and its fault checks 166 s. `make cpu-time`, which CI runs at its end, gave the CPU seconds below. The benches
+spent 11,062 s of ngspice CPU time, and the runs without ngspice 112 s of wall time, so on a machine
+with two cores the same run takes about 95 minutes of the 120 that CI may take.
+
+| Bench | ngspice runs | CPU seconds |
+|---|---|---|
+| cal (80 samples) | 80 | 6794.0 |
+| ac (with the mismatch rows) | 65 | 2304.5 |
+| whole | 4 | 509.7 |
+| model | 8 | 349.0 |
+| noise | 4 | 135.1 |
+| hd3 | 4 | 114.1 |
+| startup | 4 | 82.2 |
+| cmfb | 9 | 67.4 |
+| trim | 4 | 67.0 |
+| headroom | 4 | 37.3 |
+| startup_late | 4 | 31.3 |
+| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 460.8 |
+| ac of the core's configuration | 4 | 109.9 |
+| Total | 210 | 11062.3 |
+| logic, flow, and the faults short_wait and uncrossed_load (no ngspice, wall time) | 4 | 112.2 |
 
 ### CI time
 
@@ -140,24 +174,28 @@ without the stat line is an error, never a zero. For a `signoff sim` folder, whi
 
 `make layout` draws rufvga_core from the kit's device generators in Magic (layout/rufvga_core.tcl). The nine
 units form a 3 x 3 array with the load unit at the centre, and the units of codes 1, 3, 5 and 7 have their
-centroid on the centre. Each pair is interleaved ABBAABBA, dummies ring the array, the PMOS loads and their
-cascodes are mirrored rows above and below, and the common-mode amplifiers and their MIM capacitors sit to the
-right. It measures 163.7 x 250.7 um and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
+centroid on the centre. The load unit is the same drawn transconductor as the input units, with two gate
+resistors in place of the select switches. Each pair is interleaved ABBAABBA, dummies ring the array, and the
+PMOS loads are mirrored about the array, one side above and the other below: a cascode row next to the array
+and two far rows, each holding half of the fixed load beside the trim or the fast load. The common-mode
+amplifiers and their MIM capacitors sit to the right. It measures 166.5 x 256.7 um (163.7 x 198.1 um in the
+release with the load unit sized apart) and passes Magic's full rules, the kit's KLayout deck and netgen's LVS in
 `signoff run signoff/rufvga_core.toml`.
 
 ![rufvga_core](doc/rufvga_core_layout.png)
 
-The extracted wiring is more than the schematic allowed before the layout existed (`python3 layout/net_caps.py`
-on the pex netlist of the CI run at 305ee0c), and every bandwidth row is met with it, so the allowance is not a
-limit of its own any more. vcm also carries the n-wells of the 32 select pfets (97.1 fF with them at vdd, in the
-CI run at 683c30f):
+The extracted wiring is more than the schematic allowed before the layout existed (`python3 layout/net_caps.py
+build/layout/rufvga_core.spice` after `make layout` at commit 5087f23, the layout of this release), and every
+bandwidth row is met with it, so the allowance is not a limit of its own any more. The outputs lost the fast
+loads' drains, whose junctions are device capacitance and so not in this table. vbp grew with the wider fixed
+loads' gates. The figures of the release with the load unit sized apart are in brackets.
 
 | Net | Extracted | Allowance of the schematic |
 |---|---|---|
-| outp, outn | 66.3, 68.7 fF | 25 fF each |
-| inp, inn | 49.3, 44.9 fF | 20 fF each |
-| vcm | 168.5 fF | 20 fF |
-| vbn, vbnc, vbp, vbpc | 71.6, 72.0, 115.8, 65.9 fF | 30 fF each |
+| outp, outn | 67.1, 67.6 fF (66.3, 68.7) | 25 fF each |
+| inp, inn | 50.1, 45.8 fF (49.3, 44.9) | 20 fF each |
+| vcm | 169.8 fF (168.5) | 20 fF |
+| vbn, vbnc, vbp, vbpc | 81.9, 83.7, 298.0, 72.8 fF (71.6, 72.0, 115.8, 65.9) | 30 fF each |
 
 ### Crossings of the ranges
 
@@ -269,41 +307,38 @@ that load.
 
 ### Results at tt
 
-Every figure in this section comes from the model with the card model/cards/rufvga_tt.mod as committed at 533764d
-(fitted at commit ca54e16, before the select switches' vcm well and the headroom re-sizing), except the
-transistor columns. Those come from the cal bench with the extracted core: the 20 seeds at tt of the CI run at
-commit 683c30f and a nominal run (`signoff sim signoff/rufvga.toml cal --corner tt --samples 0`) at commit
-533764d. The model runs are `python3 sweeps/model_records.py --card model/cards/rufvga_tt.mod --circuit-run
-FOLDER` at commit 533764d with those runs in FOLDER, which is what `make model-records CAL_SAMPLES=20` does after
-running the cal bench itself. The records have not been run again with the cards refitted at commit 71debd5.
+Every figure in this section comes from the model with the card model/cards/rufvga_tt.mod, fitted by `make
+model-cards` at commit 5087f23 on the circuit of this release, except the transistor columns. Those come from
+the cal bench with the extracted core, nominal and over 20 seeds at tt, run by `make model-records
+CAL_SAMPLES=20` at the same commit, which then ran `python3 sweeps/model_records.py --card
+model/cards/rufvga_tt.mod --corner tt --circuit-run build/run_cal_tt build/run_cal_tt_seeds`.
 
 | Record | Limit | Model | Status |
 |---|---|---|---|
-| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -39.90 dBc | met |
+| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -42.38 dBc | met |
 | Offset at code 7 after calibration, worst inside the trim reach | 1.5 mV | 0.324 mV | met on all 166 |
 | Offsets above 1.5 mV at code 7 after calibration | printed | 24 of 200 | all outside the trim reach |
 
 | Output set at 20 MHz (mVppd) | 50 | 100 | 150 | 200 | 250 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|
-| Output read (mVppd) | 50.0 | 100.3 | 151.2 | 202.8 | 255.5 | 309.4 | 422.3 | 543.6 | 675.4 |
-| HD3 (dBc) | -70.77 | -58.75 | -51.74 | -46.80 | -42.99 | -39.90 | -35.11 | -31.49 | -28.62 |
+| Output read (mVppd) | 50.0 | 100.3 | 150.9 | 202.1 | 254.1 | 307.0 | 416.6 | 532.5 | 656.1 |
+| HD3 (dBc) | -73.31 | -61.29 | -54.27 | -49.32 | -45.49 | -42.38 | -37.54 | -33.85 | -30.92 |
 
 | Tone at 300 mVppd set (MHz) | 1 | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|---|
-| HD3 (dBc) | -39.87 | -39.87 | -39.88 | -39.90 | -40.09 | -40.97 |
+| HD3 (dBc) | -42.37 | -42.37 | -42.37 | -42.38 | -42.51 | -43.43 |
 
 The fitted a3 is positive, so the output expands and reads above the amplitude set from the small-signal gain.
-The transient agrees with the card's equations within 0.01 dB at every point. The model's -39.90 dBc compares
-with -39.82 dBc for the extracted core at tt in the CI run at 683c30f, the circuit that the card was fitted to
-(-42.67 dBc in the CI run at 305ee0c). HD3 passes the specification's -35 dBc up to
-about 400 mVppd. The third harmonic falls above 50 MHz because the pole pair filters it.
+The transient agrees with the card's equations within 0.01 dB at every point. The model's -42.38 dBc compares
+with {HD3TT} for the extracted core at tt in the CI run at {CICOMMIT}. HD3 passes the specification's -35 dBc up to
+about 450 mVppd. The third harmonic falls above 50 MHz because the pole pair filters it.
 
 ![HD3 of the model](doc/hd3_model.png)
 
 | vos_out | Runs | Failed | Worst at code 7 | Worst at code 0 | Above 1.5 mV at code 7 |
 |---|---|---|---|---|---|
-| inside the trim reach, 166.4 mV (21.6 mV at the input) | 166 | 0 | 0.324 mV | 2.59 mV | 0 |
-| outside it | 34 | 0 | 4.48 mV | 35.9 mV | 24 |
+| inside the trim reach, 166.4 mV (21.27 mV at the input) | 166 | 0 | 0.324 mV | 2.60 mV | 0 |
+| outside it | 34 | 0 | 4.49 mV | 35.9 mV | 24 |
 
 The 24 offsets above 1.5 mV are all those from 177.6 mV outward on either side. The ten outside the reach but
 nearer to it stay within 1.5 mV, because 1.5 mV at the input of code 7 is 12 mV at the output. Every trim code
@@ -313,15 +348,16 @@ from 0 to 63 occurs, and half is low after every run.
 
 | Transistor run | Raw output | Trim code, transistors and model | Code 7 after calibration, transistors and model |
 |---|---|---|---|
-| nominal, model with the card's vos_out (0.0014 mV) | 0.0014 mV | 31, 31 | -0.312, -0.325 mV |
-| 20 seeds, model at each raw output | -15.3 to +32.7 mV | the same in 14 seeds, one apart in 6 | worst 0.384, 0.325 mV |
+| nominal, model with the card's vos_out (0.0015 mV) | 0.0015 mV | 31, 31 | -0.315, -0.325 mV |
+| 20 seeds, model at each raw output | -27.0 to +23.5 mV | the same in 17 seeds, one apart in 3 | worst 0.565, 0.288 mV |
 
-The model calibrates like the circuit. In the six seeds that end one code apart, the raw output lies near a
-decision level of the search, where the comparator's offset and the trim DAC's mismatch in the transistors,
-which the model does not have, tip the decision. build/model_records/summary.md lists every seed.
+The model calibrates like the circuit. In the three seeds that end one code apart (3, 11 and 16), the raw
+output lies near a decision level of the search, where the comparator's offset and the trim DAC's mismatch in
+the transistors, which the model does not have, tip the decision. build/model_records/summary.md lists every
+seed.
 
-The model runs took 40 s on two ngspice processes (200 calibrations in 34 s). A first version of the model
-stalled the calibration deck on 194 of 200 offsets with "Timestep too small" (see the failure notes).
+The model runs took 46 s on two ngspice processes. A first version of the model stalled the calibration deck on
+194 of 200 offsets with "Timestep too small" (see the failure notes).
 
 ## Getting started
 
@@ -372,7 +408,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | vdd, vss | supply | 1.7 to 1.9 V | |
 | inp, inn | input | common mode 1.1 V | from the transimpedance stage |
 | outp, outn | output | common mode 1.1 V, 300 mVppd full scale | drives a copy of the input stage |
-| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. The wells load it: 168.5 fF on the net in the extracted core at commit 71debd5, against 97.1 fF with the wells at vdd at commit 683c30f (`layout/net_caps.py`). It must rise no later than inp and inn, or the wells forward-bias from the input bus. |
+| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. The wells load it: 169.8 fF on the net in the extracted core at commit 5087f23, against 97.1 fF with the wells at vdd at commit 683c30f (`layout/net_caps.py`). It must rise no later than inp and inn, or the wells forward-bias from the input bus. |
 | iref | input | 10 uA into the pin | from a source of 10 MOhm or more |
 | clk | input | 50 MHz, 1.8 V logic | calibration clock; it can be stopped once cal_done is high |
 | rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid, and may then rise at any time against clk |
@@ -435,9 +471,9 @@ continuous-time Verilog-A correctly.
 
 The fitted pole pair holds the specified load (a second core at code 7 and the output wiring), so run the model
 without that load. A positive a3 is applied as a cubic, a negative one as a tanh limit with the same cubic term.
-At every corner the circuit's a3 is positive (601 to 871 V/V^3 in the `make model-cards` run on the circuit of
-commit 71debd5). That is what a load transconductor that compresses more than the input units would give, because it
-sees the whole output swing, but no run has isolated the cause.
+At every corner the circuit's a3 is positive (579 to 854 V/V^3 in the `make model-cards` run on the circuit of
+commit 5087f23). The load unit is the same cell as the input units but sees the whole output swing, eight times an
+input unit's at code 7, so it compresses more, which would give that, but no run has isolated the cause.
 
 The model bench (`benches/model.py`, the bench `model` in signoff/rufvga.toml) fits the model at each corner in
 the same run. It simulates the transistors, with the extracted core, through the corner header and netlist that
@@ -524,12 +560,15 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 
 ## Status
 
-The sign-off ends `SIGNOFF PASS` for the amplifier and for the drawn core in the CI run at commit 1f2af0a. The
+The sign-off ends `SIGNOFF PASS` for the amplifier and for the drawn core in the CI run at commit d9a974e. The
 pending list `signoff/pending`, which CI prints, holds only the gm-C equaliser, the specification's later work,
-which is not built yet. The headroom row is met at every corner since its fourth
-attempt (doc/failures.rst), the crossings that `make crossings` missed before the select switches' vcm well are met
-and kept as rows, and the drawn core's wiring, though above the schematic's old allowance, leaves every bandwidth
-row met. The stretch bandwidth of 500 MHz is missed at every corner (344.1 MHz at ss_hot) and printed as such.
+which is not built yet. The nine units are one cell, and the project's own targets for them are met on the
+extracted core: the gain spread over the four corners is 0.094 dB at every code (0.2 dB target), the whole
+bench's gain error at tt 0.211 dB (0.25 dB), the lowest bandwidth over the codes 337.6 MHz at ss_hot (330 MHz),
+HD3 -40.06 dBc at ff_cold (-38 dBc), the noise at code 7 8.97 nV/rtHz at ss_hot (10.8 nV/rtHz) and the trim range
+19.03 mV at ff_cold (17.6 mV). HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the
+specification's -35 dBc but not the -38 dBc that the unit is sized for at the four corners. The stretch bandwidth
+of 500 MHz is missed at every corner (337.6 MHz at ss_hot) and printed as such.
 
 Five faults are planted as patches that a test applies to a copy, and CI must catch each one:
 
