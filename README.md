@@ -330,7 +330,7 @@ model/cards/rufvga_tt.mod --corner tt --circuit-run build/run_cal_tt build/run_c
 
 The fitted a3 is positive, so the output expands and reads above the amplitude set from the small-signal gain.
 The transient agrees with the card's equations within 0.01 dB at every point. The model's -42.38 dBc compares
-with {HD3TT} for the extracted core at tt in the CI run at {CICOMMIT}. HD3 passes the specification's -35 dBc up to
+with -42.32 dBc for the extracted core at tt in the CI run at d9a974e. HD3 passes the specification's -35 dBc up to
 about 450 mVppd. The third harmonic falls above 50 MHz because the pole pair filters it.
 
 ![HD3 of the model](doc/hd3_model.png)
