@@ -385,6 +385,7 @@ Other targets:
 |---|---|
 | `make whole CORNER=ss_hot` | the whole-circuit bench at another corner (tt, ss_hot, ss_cold, ff_cold) |
 | `make signoff` | `signoff run signoff/rufvga.toml`, every bench at every corner with the mismatch samples |
+| `make gout` | the output conductance a side by source, from an operating point of the schematic at tt, outside CI |
 | `make cpu-time` | the ngspice CPU seconds of each bench in the last `signoff run` of both configurations, and their total |
 | `make model` | compiles the Verilog-A model into build/model/rufvga.osdi |
 | `make model-cards` | fits the model at the four corners and writes model/cards/ |
@@ -554,7 +555,7 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 | tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
-| sweeps/ | the configurations of the crossings and the late-clock runs, the script that tabulates them, and the model records |
+| sweeps/ | the configurations of the crossings, the late-clock and the output conductance runs, the script that tabulates them, and the model records |
 | flow/ | the OpenROAD flow of the calibration logic: its settings, SDC, timing script and report readers |
 | doc/ | datasheet, design review, design failures, the plot script, the results table writer and the CPU time reader |
 
