@@ -116,8 +116,9 @@ the load (solid), and the model fitted in the model bench at tt (dashed). The do
 comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every code, but the drawn core's wiring
 couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
 (457 MHz at code 0 against 412 MHz at code 7 at tt in the CI run at d9a974e; the ratio is printed at every corner,
-up to 1.25 at ss_cold, where code 0 peaks by 0.14 dB). The gain at tt lies about 0.19 dB below 20 log10(N) at every code. The nine units are
-identical, so the gain is N·Gm_u/(Gm_u + G_out), and the error is the output conductance G_out against Gm_u.
+up to 1.25 at ss_cold, where code 0 peaks by 0.14 dB).
+
+The gain at tt lies about 0.19 dB below 20 log10(N) at every code. The nine units are identical, so the gain is N·Gm_u/(Gm_u + G_out), and the error is the output conductance G_out against Gm_u.
 The table gives G_out a side by source, from an operating point of the schematic at tt and code 0 (``make
 gout``, commit a2e741f), with each device's small-signal conductance referred to the output through the
 cascode above it.
@@ -143,6 +144,7 @@ release with the load unit sized apart the output conductance was about 53 uS a 
 by giving the load unit more current and a longer Rs, at the cost of a gain that followed two different
 transconductors over the corners. With identical units the gain moves by 0.094 dB over the four corners at every code
 (CI run at d9a974e), against 0.31 dB in that release.
+
 The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit d9a974e.
 
 Linearity
