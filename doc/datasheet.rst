@@ -428,8 +428,8 @@ corners. The worst gain error over five seeds is 0.654 dB (ff, 1.7 V, 100 C), an
 105 degrees or more.
 
 ``make late-clock`` runs the cal bench with the clock starting 500 ns after rst_n rises, three seeds at each
-corner (commit dbea272). Every row is met: the offset after calibration is at most 0.45 mV, the output common
-mode is 1.1015 to 1.1027 V, and cal_done rises at 2120 ns.
+corner (commit 06896d3, the circuit and layout of this release). Every row is met: the offset after calibration
+is at most 0.53 mV, the output common mode stays at 1.092 V or more, and cal_done rises at 2120 ns.
 
 ``make model-records CAL_SAMPLES=20`` runs on the model with the tt card (commit 5087f23, the card fitted on the
 same circuit). Over 200 output offsets from -199.7 to +199.7 mV (1.2 times the trim reach of 166.4 mV at the

@@ -257,14 +257,15 @@ extracted one, from signoff's own extraction of the same layout.
 ### Late clock
 
 `make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
-seeds at each corner, with the extracted core, outside CI. The table is from that target at commit dbea272.
+seeds at each corner, with the extracted core, outside CI. The table is from that target at commit 06896d3
+(the circuit and layout of this release).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.37603 met | 0.25765 met | 0.36334 met | 0.44945 met |
-| output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.1019 met | 1.1024 met | 1.1027 met | 1.1015 met |
+| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.53187 met | 0.40726 met | 0.36644 met | 0.36667 met |
+| output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.0931 met | 1.0928 met | 1.092 met | 1.0931 met |
 | time of cal_done, clock late (printed) | no limit | ns | 2120.2 printed | 2120.2 printed | 2120.2 printed | 2120.2 printed |
-| trim code after calibration, clock late (printed) | no limit |  | 32 to 34 printed | 32 to 34 printed | 32 to 34 printed | 31 to 34 printed |
+| trim code after calibration, clock late (printed) | no limit |  | 27 to 35 printed | 27 to 35 printed | 26 to 36 printed | 26 to 36 printed |
 
 Every row is met. The trim codes are those of the three seeds, and cal_done rises on the 72nd rising edge of the
 clock: two in the reset synchroniser, 64 in the wait and six in the search.
