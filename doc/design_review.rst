@@ -286,13 +286,14 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        read 1.0052 and 1.0183 dB at ff, 1.7 V, 100 C and at ss, 1.7 V, 100 C with low passives, and the cmfb
        bench's post failed on 2 of 5 seeds there.
      - serious
-     - The load unit is sized apart from the input units (a quarter more tail current and a longer Rs at
-       about the same Gm), which centres the gain error; the cmfb bench reads both sides of its Tian probes
-       and takes the common-mode loop gain from their means.
+     - The load unit was sized apart from the input units (a quarter more tail current and a longer Rs at
+       about the same Gm), which centred the gain error; case 42 replaced that with identical units and half
+       the output conductance. The cmfb bench reads both sides of its Tian probes and takes the common-mode
+       loop gain from their means.
      - The project rows ``gain_err_mismatch_crossing`` (20 seeds) and ``cmfb_pm_mismatch`` (5 seeds) at
-       ff_cold with vdd 1.7 V and 100 C: 0.617 dB and 123.7 degrees at the worst seed (``signoff sim`` of the
-       ac and cmfb benches, extracted core, commit 71debd5); ``make crossings`` for the crossing with low
-       passives at ss.
+       ff_cold with vdd 1.7 V and 100 C: 0.773 dB and 107.2 degrees at the worst seed with identical units
+       (CI run at d9a974e), against 0.617 dB and 123.7 degrees with the load unit sized apart (commit
+       71debd5); ``make crossings`` for the crossing with low passives at ss.
    * - 42
      - The gain was no longer a ratio of identical transconductors. The load unit had a quarter more tail
        current and Rs of 2.2 against 1.3 um, so the gain at code 7 moved by 0.305 dB over the four corners,
