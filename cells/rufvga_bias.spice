@@ -13,8 +13,9 @@ xppm vpm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xpbd vbd vpm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica half-unit for vbn, quarter scale at 37.5 uA
-* the pair drain drives the tail gate, so the tail sinks exactly this current at the unit's own tail Vds
+* replica half-unit for vbn at 37.5 uA: its tail is a fifth of the unit's W 30 tail, its pair device a quarter
+* the pair drain drives the tail gate, so the tail sinks this current near the unit's own tail Vds; the
+* pair device runs a little below the unit's current density, and the slow loop takes up what is left
 xpra vbn vpm vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.18 as=2.61 pd=18.5 ps=22.5
 xnra vbn vcm sra vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xnta sra vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

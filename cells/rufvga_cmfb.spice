@@ -3,14 +3,14 @@
 .subckt rufvga_cmfb outp outn sensep sensen vcm vbp vbpc vbd vdd vss
 
 * fixed loads, positive side
-* W 1650 L 0.5 is 36 times the replica in the bias, about 80 % of the 1.69 mA a side.
+* W 1650 L 0.5 is 36 times the replica in the bias, about 73 % of the 1.63 mA a side at tt.
 * Load, cascode and the 0.15 V swing share 0.525 V at 1.7 V, so the load sits near 0.21 V, close
-* to its Vdsat, where gds is high. W 1650 lowers Vdsat to about 0.11 V and so gds to 0.41 mS at tt;
+* to its Vdsat, where gds is high. W 1650 lowers Vdsat to about 0.11 V and so gds to 0.39 mS at tt;
 * L 1 at W 1100, the same Vdsat as L 0.5 at W 550, gave 0.66 mS.
 xlfp xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1650 l=0.5 nf=110 ad=239.25 as=243.6 pd=1681.9 ps=1712.48
-* trim part, about 11 %, gate held by the slow loop
-* W 435 at the fixed load's W/L keeps vslow near 0.44 V at ss_cold, so the slow DDA below it stays saturated,
-* and leaves the trim load itself out of triode at ff_cold, where vslow sits near 0.67 V.
+* trim part, about 20 %, gate held by the slow loop
+* W 435 at the fixed load's W/L keeps vslow near 0.51 V at ss_cold, so the slow DDA below it stays saturated,
+* and leaves the trim load itself out of triode at ff_cold, where vslow sits near 0.74 V.
 xltp xp vslow vdd vdd sky130_fd_pr__pfet_01v8 w=435 l=0.5 nf=29 ad=65.25 as=65.25 pd=458.7 ps=458.7
 * short cascode at L 0.25 for gm/gds, W 244 for a small Vdsat at the whole side current;
 * its drain is on the output, so the fingers share drains to keep that capacitance down
@@ -21,7 +21,7 @@ xlfn xn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1650 l=0.5 nf=110 ad=239.25 as=243
 xltn xn vslow vdd vdd sky130_fd_pr__pfet_01v8 w=435 l=0.5 nf=29 ad=65.25 as=65.25 pd=458.7 ps=458.7
 xlcn outn vbpc xn vdd sky130_fd_pr__pfet_01v8 w=244 l=0.25 nf=36 ad=35.38 as=37.35 pd=254.44 ps=268.58
 
-* fast loads, about 8 %, mirrors of the fast DDA diode
+* fast loads, about 7 %, mirrors of the fast DDA diode
 * Drains on the cascodes' sources, not the outputs: their conductance is hidden by the cascode and
 * their drain capacitance leaves the outputs. At about 0.2 V Vsd there they need the fixed loads'
 * current density.

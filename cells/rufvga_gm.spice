@@ -3,7 +3,7 @@
 .subckt rufvga_gm gp gn outp outn vbn vbnc vss
 
 * degenerated pair
-* W 12 L 0.18: gm near 1.9 mS at 150 uA; L 0.15 has a threshold near 0.7 V in this kit
+* W 12 L 0.18 keeps the pair's gate area for flicker noise; L 0.15 has a threshold near 0.7 V in this kit
 xm1 d1 gp s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 xm2 d2 gn s2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 
