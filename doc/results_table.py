@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -75,10 +76,6 @@ LINES = [
 ]
 
 
-# Gain spread over the corners at each code: the specification's goal and the project's target
-SPREAD_LIMITS = (1.0, 0.2)
-
-
 class TableError(Exception):
     pass
 
@@ -95,6 +92,14 @@ def load_rows():
     for row in config.get("spec", []):
         rows[row["name"]] = row
     return rows
+
+
+def goal_limits():
+    """Upper bound of each goal of the configuration and its included limits, by figure."""
+    config = tomllib.loads(CONFIG.read_text())
+    included = config.get("include")
+    goals = (tomllib.loads((ROOT / included).read_text()).get("goal", []) if included else []) + config.get("goal", [])
+    return {goal["figure"]: goal["max"] for goal in goals if "max" in goal}
 
 
 def load_values(path):
@@ -226,22 +231,34 @@ def lines(spec, values, pending):
         table.append([title, bench, limit,
                       "" if tt_value is None else number(tt_value) + suffix,
                       number(worst) + suffix, where, source, status])
-    return table + spread_lines(values)
+    return table
 
 
-def spread_lines(values):
-    """Highest less lowest gain over the four corners at each code, against both spread limits."""
+def load_goals(path):
+    """Goal items of a signoff report, by name, with their status and value."""
+    try:
+        goals = json.loads(path.read_text())["checks"]["goals"]
+        figures = {name: figure["value"] for name, figure in goals["figures"].items()}
+        return {item["name"]: (item["status"], figures.get(item["name"])) for item in goals["items"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: no readable goals ({error})") from None
+
+
+def spread_lines(goals, limits):
+    """Gain spread over the corners at each code, as signoff judged its two goals."""
     table = []
     for code in range(8):
-        gains = {where: value for where, value, _ in values.get(f"gain_c{code}_lo", []) if " " not in where}
+        spec_goal, target_goal = f"gain_spread_c{code}_db", f"gain_spread_target_c{code}_db"
         title = f"Gain spread over the corners, code {code}"
-        limit = f"{SPREAD_LIMITS[0]:g} dB or less, project {SPREAD_LIMITS[1]:g} dB"
-        if len(gains) < 2:
+        if spec_goal not in limits or target_goal not in limits:
+            raise TableError(f"{title}: goals {spec_goal} and {target_goal} are not both in {CONFIG.name}")
+        limit = f"{limits[spec_goal]:g} dB or less, project {limits[target_goal]:g} dB"
+        if spec_goal not in goals or target_goal not in goals or goals[target_goal][1] is None:
             table.append([title, "ac", limit, "", "", "", EXTRACTED, "not measured"])
             continue
-        spread = max(gains.values()) - min(gains.values())
-        status = "met" if spread <= SPREAD_LIMITS[1] else "missed"
-        table.append([title, "ac", limit, "", number(spread) + " dB", f"{len(gains)} corners", EXTRACTED, status])
+        met = goals[spec_goal][0] == "pass" and goals[target_goal][0] == "pass"
+        table.append([title, "ac", limit, "", number(goals[target_goal][1]) + " dB", "4 corners", EXTRACTED,
+                      "met" if met else "missed"])
     return table
 
 
@@ -265,11 +282,15 @@ def restructured(table):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run of signoff/rufvga.toml")
+    parser.add_argument("--report", type=Path,
+                        help="report.json of the same run (default: beside the spec folder of the values)")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     parser.add_argument("--rst", type=Path, default=ROOT / "doc" / "results.rst")
     arguments = parser.parse_args()
     try:
+        report = arguments.report or arguments.values.resolve().parent.parent / "report.json"
         table = lines(load_rows(), load_values(arguments.values), pending_rows(ROOT / "signoff" / "pending"))
+        table += spread_lines(load_goals(report), goal_limits())
         text = arguments.readme.read_text()
         if README_START not in text or README_END not in text:
             raise TableError(f"{arguments.readme}: the results table markers are missing")

@@ -1,5 +1,6 @@
 """Results table of the README and the datasheet."""
 
+import json
 import subprocess
 import sys
 
@@ -21,12 +22,26 @@ offset_cal,ff_cold sample 18,0.46,mV,schematic
 """
 
 
-def run(tmp_path, values=VALUES):
-    (tmp_path / "values.csv").write_text(values)
+def report(goals):
+    """A signoff report with the goals check only: name to (status, value)."""
+    items = [{"name": name, "status": status, "text": ""} for name, (status, _) in goals.items()]
+    figures = {name: {"value": value} for name, (_, value) in goals.items()}
+    return json.dumps({"checks": {"goals": {"status": "pass", "figures": figures, "items": items}}})
+
+
+SPREADS = {**{f"gain_spread_c{code}_db": ("pass", 0.0944) for code in range(8)},
+           **{f"gain_spread_target_c{code}_db": ("pass", 0.0944) for code in range(8)}}
+
+
+def run(tmp_path, values=VALUES, goals=SPREADS):
+    (tmp_path / "spec").mkdir(exist_ok=True)
+    (tmp_path / "spec" / "values.csv").write_text(values)
+    if goals is not None:
+        (tmp_path / "report.json").write_text(report(goals))
     readme = tmp_path / "README.md"
     readme.write_text("# title\n<!-- results table: written by doc/results_table.py -->\nstale table\n"
                       "<!-- end of results table -->\ntail\n")
-    completed = subprocess.run([sys.executable, str(ROOT / "doc" / "results_table.py"), "values.csv",
+    completed = subprocess.run([sys.executable, str(ROOT / "doc" / "results_table.py"), "spec/values.csv",
                                 "--readme", "README.md", "--rst", "results.rst"],
                                cwd=tmp_path, capture_output=True, text=True, timeout=60)
     print(completed.stdout + completed.stderr)
@@ -50,18 +65,27 @@ def test_table_reads_each_row(tmp_path):
     assert (tmp_path / "results.rst").read_text().count("   * - ") == text.count("\n| ")
 
 
-def test_spread_over_corners(tmp_path):
-    values = VALUES + "gain_c0_lo,ss_cold,-0.23,dB,schematic\ngain_c0_lo,tt temp=100,-2.0,dB,schematic\n"
-    values += "".join(f"gain_c1_lo,{where},{value},dB,schematic\n" for where, value in
-                      [("tt", 6.0), ("ss_hot", 5.7), ("ss_cold", 5.9), ("ff_cold", 5.8)])
-    values += "gain_c2_lo,tt,9.6,dB,schematic\ngain_c2_lo,ss_hot,9.45,dB,schematic\n"
-    completed, readme = run(tmp_path, values)
+def test_spread_as_signoff_judged(tmp_path):
+    goals = dict(SPREADS)
+    goals["gain_spread_target_c1_db"] = ("fail", 0.3)
+    goals["gain_spread_c2_db"] = ("fail", 1.2)
+    goals["gain_spread_target_c2_db"] = ("fail", 1.2)
+    del goals["gain_spread_target_c3_db"]
+    completed, readme = run(tmp_path, goals=goals)
     assert completed.returncode == 0
     text = readme.read_text()
-    assert line(text, "Gain spread over the corners, code 0").endswith("| 0.4 dB | 3 corners | extracted core | missed |")
+    assert line(text, "Gain spread over the corners, code 0").endswith(
+        "| 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |")
     assert line(text, "Gain spread over the corners, code 1").endswith("| 0.3 dB | 4 corners | extracted core | missed |")
-    assert line(text, "Gain spread over the corners, code 2").endswith("| 0.15 dB | 2 corners | extracted core | met |")
+    assert line(text, "Gain spread over the corners, code 2").endswith("| 1.2 dB | 4 corners | extracted core | missed |")
     assert line(text, "Gain spread over the corners, code 3").endswith("| not measured |")
+
+
+def test_missing_report_fails(tmp_path):
+    completed, readme = run(tmp_path, goals=None)
+    assert completed.returncode != 0
+    assert "no readable goals" in completed.stderr
+    assert "stale table" in readme.read_text()
 
 
 def test_unreadable_value_fails(tmp_path):
@@ -72,9 +96,11 @@ def test_unreadable_value_fails(tmp_path):
 
 
 def test_missing_markers_fail(tmp_path):
-    (tmp_path / "values.csv").write_text(VALUES)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(VALUES)
+    (tmp_path / "report.json").write_text(report(SPREADS))
     (tmp_path / "README.md").write_text("# title\n")
-    completed = subprocess.run([sys.executable, str(ROOT / "doc" / "results_table.py"), "values.csv",
+    completed = subprocess.run([sys.executable, str(ROOT / "doc" / "results_table.py"), "spec/values.csv",
                                 "--readme", "README.md", "--rst", "results.rst"],
                                cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert completed.returncode != 0
