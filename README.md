@@ -129,7 +129,11 @@ cores and ended SIGNOFF PASS for the amplifier and SIGNOFF PASS for the core, wi
 and only the equaliser, which is not built yet, on the pending list. The amplifier's spec check took 1353 s of it
 and its fault checks 166 s. `make cpu-time`, which CI runs at its end, gave the CPU seconds below. The benches
 spent 11,062 s of ngspice CPU time, and the runs without ngspice 112 s of wall time, so on a machine
-with two cores the same run takes about 95 minutes of the 120 that CI may take.
+with two cores the same run takes about 95 minutes of the 120 that CI may take. Two later runs of `.ci/run` on clean clones, at
+954683d and 3d8c5b2 (documents, comments and the results table writer changed, not the circuit), printed the
+same figures to the last digit but took 1876 s and 2004 s of wall time, with 12,623 s and 13,636 s of ngspice
+CPU time, as this machine's speed varied. The slowest of them is 33.4 minutes, over the 30-minute aim, and on
+two cores at that speed the run would take about 115 minutes, close to the 120-minute limit.
 
 | Bench | ngspice runs | CPU seconds |
 |---|---|---|
