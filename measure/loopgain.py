@@ -91,6 +91,11 @@ def measure(arguments):
         raise MeasureError(f"|T| stays above 1 up to {frequency[-1]:.6g} Hz")
     margin = 180 + float(np.interp(math.log10(crossover), np.log10(frequency), phase))
 
+    # Wrap the margin into -180 to 180 degrees
+    # A loop closed around this one can make the phase rise past 180 degrees, which unwrapped
+    # would read as a margin above 360 degrees.
+    margin = (margin + 180) % 360 - 180
+
     return [
         ("ugf_mhz", crossover / 1e6),
         ("pm_deg", margin),

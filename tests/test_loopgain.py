@@ -292,3 +292,15 @@ def test_ngspice_two_sided_probe_with_sense_mismatch(ngspice, measure):
     # Check the crossover only, because the differential excursion caps the level at low frequency
     assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
     assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_rising_phase_margin_is_wrapped(measure, tmp_path, wrdata):
+    # Three right-half-plane poles lift the phase to 232.6 degrees at the crossover
+    frequency = sweep()
+    response = 100 / (1 - 1j * frequency / 1e6) ** 3
+    for name, run in zip(("cmfb_v.dat", "cmfb_i.dat"), probe_runs(frequency, response)):
+        wrdata(tmp_path / name, "frequency", frequency, run)
+    figures = measure("loopgain.py").passed()
+    unity = 1e6 * math.sqrt(100 ** (2 / 3) - 1)
+    assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.002)
+    assert figures["pm_deg"] == pytest.approx(3 * math.degrees(math.atan(unity / 1e6)) - 180, abs=0.1)
