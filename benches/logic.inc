@@ -4,8 +4,12 @@
 * logic inputs
 acal_in [clk rst_n gain2 gain1 gain0 cmp] [dclk drst_n dgain2 dgain1 dgain0 dcmp] cal_adc
 
+* through and boost held low, so the logic calibrates the amplifier alone
+acal_tie [vss vss vss] [dthrough dboost1 dboost0] cal_adc
+
 * calibration logic
-acal [dclk drst_n dgain2 dgain1 dgain0 dcmp] [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dcmp_en dcal_done] cal
+* The equaliser's lines end on digital nodes, because the amplifier has no use for them.
+acal [dclk drst_n dgain2 dgain1 dgain0 dcmp dthrough dboost1 dboost0] [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dcmp_en dcal_done deq_cal dbsel2 dbsel1 dbsel0 deqo5 deqo4 deqo3 deqo2 deqo1 deqo0 deqoh deql5 deql4 deql3 deql2 deql1 deql0 deqlh] cal
 
 * logic outputs, into the kit inverters of the top
 acal_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dhalf dcmp_en dcal_done] [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 trim5 trim4 trim3 trim2 trim1 trim0 half cmp_en cal_done] cal_dac

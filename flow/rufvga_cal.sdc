@@ -22,9 +22,11 @@ set_load 0.050 [get_ports cmp_en]
 set_input_delay -clock clk -clock_fall -max 6.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports cmp]
 
-# Reset and gain pins of the top
-set_input_delay -clock clk -max 5.0 [get_ports {rst_n gain[*]}]
-set_input_delay -clock clk -min 0.5 [get_ports {rst_n gain[*]}]
+# Reset, gain, through and boost pins of the top
+# through and boost are static codes once rst_n is released, but they are timed like gain rather than cut,
+# so the boost to bsel decode stays a checked path.
+set_input_delay -clock clk -max 5.0 [get_ports {rst_n gain[*] through boost[*]}]
+set_input_delay -clock clk -min 0.5 [get_ports {rst_n gain[*] through boost[*]}]
 
 # Reset synchroniser
 # rst_n rises at any time against clk and reaches only the two synchroniser flops, whose second stage
@@ -33,11 +35,11 @@ set_input_delay -clock clk -min 0.5 [get_ports {rst_n gain[*]}]
 set_false_path -from [get_ports rst_n]
 
 # Trial outputs
-# The trim DAC and the comparator enable must settle before the comparator latches on the
+# The trim DACs and the comparator enable must settle before the comparator latches on the
 # falling edge, so the logic gets 4 ns of the period.
-set_output_delay -clock clk -max 16.0 [get_ports {trim[*] half cmp_en}]
-set_output_delay -clock clk -min 0.0 [get_ports {trim[*] half cmp_en}]
+set_output_delay -clock clk -max 16.0 [get_ports {trim[*] half eqo_trim[*] eqo_half eql_trim[*] eql_half cmp_en}]
+set_output_delay -clock clk -min 0.0 [get_ports {trim[*] half eqo_trim[*] eqo_half eql_trim[*] eql_half cmp_en}]
 
 # Select and status outputs
-set_output_delay -clock clk -max 10.0 [get_ports {sel[*] cal_done}]
-set_output_delay -clock clk -min 0.0 [get_ports {sel[*] cal_done}]
+set_output_delay -clock clk -max 10.0 [get_ports {sel[*] bsel[*] eq_cal cal_done}]
+set_output_delay -clock clk -min 0.0 [get_ports {sel[*] bsel[*] eq_cal cal_done}]

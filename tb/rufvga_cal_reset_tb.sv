@@ -3,7 +3,7 @@
 
 module rufvga_cal_reset_tb;
 
-    localparam int TICK_LIMIT = 2000;
+    localparam int TICK_LIMIT = 4000;
     localparam int SYNC_EDGES = 2;
 
     logic       clk = 1'b0;
@@ -16,6 +16,14 @@ module rufvga_cal_reset_tb;
     logic       half;
     logic       cmp_en;
     logic       cal_done;
+    logic       through = 1'b0;
+    logic [1:0] boost = 2'd2;
+    logic       eq_cal;
+    logic [2:0] bsel;
+    logic [5:0] eqo_trim;
+    logic       eqo_half;
+    logic [5:0] eql_trim;
+    logic       eql_half;
 
     bit armed = 1'b0;
     int samples = 0;
@@ -30,12 +38,16 @@ module rufvga_cal_reset_tb;
 
     rufvga_cal dut (
         .clk(clk), .rst_n(rst_n), .gain(gain), .cmp(cmp),
-        .sel(sel), .trim(trim), .half(half), .cmp_en(cmp_en), .cal_done(cal_done)
+        .sel(sel), .trim(trim), .half(half), .cmp_en(cmp_en), .cal_done(cal_done),
+        .through(through), .boost(boost), .eq_cal(eq_cal), .bsel(bsel),
+        .eqo_trim(eqo_trim), .eqo_half(eqo_half), .eql_trim(eql_trim), .eql_half(eql_half)
     );
 
     // The comparator drives x whenever it is disabled, so a read outside the search shows up
     comparator_model #(.IDLE_UNKNOWN(1'b1), .SEED(5)) model (
-        .clk(clk), .rst_n(rst_n), .cmp_en(cmp_en), .trim(trim), .half(half), .cmp(cmp)
+        .clk(clk), .rst_n(rst_n), .cmp_en(cmp_en), .trim(trim), .half(half),
+        .sel(sel), .bsel(bsel), .eq_cal(eq_cal), .eqo_trim(eqo_trim), .eqo_half(eqo_half),
+        .eql_trim(eql_trim), .eql_half(eql_half), .cmp(cmp)
     );
 
     // Run the clock and the sampler for a bounded time, so a stalled test ends without a summary
@@ -50,11 +62,12 @@ module rufvga_cal_reset_tb;
     // Count a sample with any unknown output
     task automatic sample(input string where);
         samples++;
-        if ((^{sel, trim, half, cmp_en, cal_done}) === 1'bx) begin
+        if ((^{sel, trim, half, cmp_en, cal_done, eq_cal, bsel, eqo_trim, eqo_half, eql_trim, eql_half}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 50)
-                $display("UNKNOWN %0t %s: sel %b trim %b half %b cmp_en %b cal_done %b",
-                         $time, where, sel, trim, half, cmp_en, cal_done);
+                $display("UNKNOWN %0t %s: sel %b trim %b half %b cmp_en %b cal_done %b eq_cal %b bsel %b eqo %b/%b eql %b/%b",
+                         $time, where, sel, trim, half, cmp_en, cal_done, eq_cal, bsel, eqo_trim, eqo_half,
+                         eql_trim, eql_half);
         end
     endtask
 
@@ -97,7 +110,9 @@ module rufvga_cal_reset_tb;
     end
 
     function automatic bit in_reset_state();
-        return sel === 8'b0 && trim === 6'b100000 && half === 1'b1 && cmp_en === 1'b0 && cal_done === 1'b0;
+        return sel === 8'b0 && trim === 6'b100000 && half === 1'b1 && cmp_en === 1'b0 && cal_done === 1'b0
+            && eq_cal === 1'b0 && bsel === 3'b000 && eqo_trim === 6'b100000 && eqo_half === 1'b1
+            && eql_trim === 6'b100000 && eql_half === 1'b1;
     endfunction
 
     // Check that the logic holds its reset values for two rising edges after release and starts on the third
@@ -109,6 +124,11 @@ module rufvga_cal_reset_tb;
             #0.1;
             if (started == 0 && cmp_en === 1'b1)
                 started = n;
+            if (n == SYNC_EDGES + 1 && eq_cal !== through) begin
+                release_errors++;
+                $display("FAIL %0t %s: eq_cal %b on edge %0d after release with through %b", $time, label, eq_cal, n,
+                         through);
+            end
             if (n <= SYNC_EDGES && !in_reset_state()) begin
                 release_errors++;
                 $display("FAIL %0t %s: edge %0d after release: sel %b trim %b half %b cmp_en %b cal_done %b",
@@ -148,9 +168,65 @@ module rufvga_cal_reset_tb;
         rst_n = 1'b1;
     endtask
 
+    // Reset after calibration, in the wait, in a search and with the clock stopped
+    task automatic reset_sequence(input string mode);
+        // Reset after calibration
+        #3;
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        release_reset();
+        check_release({mode, "reset after calibration"});
+        repeat (27) @(posedge clk);
+
+        // Reset in the wait
+        #7;
+        rst_n = 1'b0;
+        @(posedge clk);
+        release_reset();
+        check_release({mode, "reset in wait"});
+        repeat (through ? 77 : 65) @(posedge clk);
+
+        // Short reset pulse in the search, the output word's with through high
+        #4;
+        rst_n = 1'b0;
+        #2;
+        rst_n = 1'b1;
+        model.offset_mv = -12.7;
+        check_release({mode, "short reset pulse"});
+        run_to_done({mode, "after short reset pulse"});
+        $display("%sreset in wait and search: calibrated, trim %0d, %0d unknown samples", mode, trim,
+                 unknown_outputs);
+
+        // Stop the clock, sweep the gain and boost, reset and release without a clock
+        @(negedge clk);
+        #1;
+        clk_run = 1'b0;
+        for (int code = 0; code < 8; code++) begin
+            gain = 3'(code);
+            boost = 2'(code);
+            #9;
+        end
+        rst_n = 1'b0;
+        #15;
+        rst_n = 1'b1;
+        #40;
+        if (!in_reset_state()) begin
+            release_errors++;
+            $display("FAIL %0t %srelease with the clock stopped: outputs left their reset values", $time, mode);
+        end
+        clk_run = 1'b1;
+        model.offset_mv = 19.9;
+        check_release({mode, "reset with the clock stopped"});
+        run_to_done({mode, "after reset with the clock stopped"});
+        repeat (40) @(posedge clk);
+        $display("%sstopped clock: calibrated, trim %0d, %0d unknown samples", mode, trim, unknown_outputs);
+    endtask
+
     initial begin
         $display("rufvga_cal_reset_tb: unknown outputs after the first reset assertion");
         model.offset_mv = 4.1;
+        model.eqo_offset_mv = -7.3;
+        model.eql_offset_mv = 5.6;
 
         // Assert reset on the unknown power-up state
         #13;
@@ -162,55 +238,22 @@ module rufvga_cal_reset_tb;
         run_to_done("power-up");
         repeat (20) @(posedge clk);
         $display("power-up: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
+        reset_sequence("");
 
-        // Reset after calibration
+        // Raise through while in reset and calibrate the three words
         #3;
         rst_n = 1'b0;
+        through = 1'b1;
+        boost = 2'd1;
+        model.offset_mv = 4.1;
         repeat (2) @(posedge clk);
         release_reset();
-        check_release("reset after calibration");
-        repeat (27) @(posedge clk);
-
-        // Reset in the wait
-        #7;
-        rst_n = 1'b0;
-        @(posedge clk);
-        release_reset();
-        check_release("reset in wait");
-        repeat (65) @(posedge clk);
-
-        // Short reset pulse in the search
-        #4;
-        rst_n = 1'b0;
-        #2;
-        rst_n = 1'b1;
-        model.offset_mv = -12.7;
-        check_release("short reset pulse");
-        run_to_done("after short reset pulse");
-        $display("reset in wait and search: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
-
-        // Stop the clock, sweep the gain, reset and release without a clock
-        @(negedge clk);
-        #1;
-        clk_run = 1'b0;
-        for (int code = 0; code < 8; code++) begin
-            gain = 3'(code);
-            #9;
-        end
-        rst_n = 1'b0;
-        #15;
-        rst_n = 1'b1;
-        #40;
-        if (!in_reset_state()) begin
-            release_errors++;
-            $display("FAIL %0t release with the clock stopped: outputs left their reset values", $time);
-        end
-        clk_run = 1'b1;
-        model.offset_mv = 19.9;
-        check_release("reset with the clock stopped");
-        run_to_done("after reset with the clock stopped");
-        repeat (40) @(posedge clk);
-        $display("stopped clock: calibrated, trim %0d, %0d unknown samples", trim, unknown_outputs);
+        check_release("through");
+        run_to_done("through");
+        repeat (20) @(posedge clk);
+        $display("through: calibrated, trim %0d, eqo %0d, eql %0d, %0d unknown samples", trim, eqo_trim, eql_trim,
+                 unknown_outputs);
+        reset_sequence("through ");
 
         armed = 1'b0;
         $display("reset_samples = %0d", samples);
