@@ -62,9 +62,34 @@ Ports
      - output
      - high when the trim is held
      -
+   * - through
+     - input
+     - static, set before rst_n is released
+     - high also calibrates the gm-C equaliser (logic only)
+   * - boost[1:0]
+     - input
+     - static code
+     - decoded to bsel once cal_done is high, without the clock (logic only)
+   * - eq_cal
+     - output
+     - high while the equaliser is calibrated
+     - holds the equaliser's input units at vcm (logic only)
+   * - bsel[2:0]
+     - output
+     - thermometer code of boost
+     - boost 1 gives 001, 2 gives 011 and 3 gives 111 (logic only)
+   * - eqo_trim[5:0], eqo_half
+     - output
+     - as trim and half
+     - the equaliser's output-node trim DAC (logic only)
+   * - eql_trim[5:0], eql_half
+     - output
+     - as trim and half
+     - the equaliser's LP-node trim DAC (logic only)
 
 The analog top ``rufvga`` brings the logic's lines out as pins (sel0 to sel7, trim0 to trim5, half, cmp_en and
-the comparator decision cmp), and the model has exactly these pins.
+the comparator decision cmp), and the model has exactly these pins. The rows marked logic only are lines of the
+calibration logic for the receive path's equaliser, and ``rufvga`` has no pins for them.
 
 Operating conditions
 --------------------
@@ -360,6 +385,13 @@ a two-stage synchroniser clocked by clk, so you can release rst_n at any time ag
 reset values through the first two rising edges after the release. From the third edge it waits 64 clocks, then
 sets the trim bits from trim[5] down, one clock a bit, and raises cal_done.
 
+With through high, the logic goes on to trim the gm-C equaliser ahead of the amplifier, with eq_cal holding the
+equaliser's input units at vcm and the same comparator reading the amplifier's outputs. After the amplifier's
+search it sets gain code 7 with boost code 0, waits 4 clocks and searches eqo_trim, then sets boost code 3,
+waits 4 clocks and searches eql_trim. Each search takes six clocks and releases its own half cell at its end,
+so cal_done rises on the 92nd rising edge after the release instead of the 72nd. With through low the
+equaliser's words stay at 100000 with their half cells on and the calibration is the amplifier's alone.
+
 ``make flow`` takes the logic through the kit's stock OpenROAD-flow-scripts flow on sky130hd (``flow/flow.py``,
 ``flow/config.mk`` and ``flow/rufvga_cal.sdc``): synthesis with Yosys's slang front end, floorplan, placement,
 clock tree, routing and the platform's KLayout DRC, with the flow repairing the slow and fast Liberty corners
@@ -380,25 +412,28 @@ at 1.7 V.
      - 
    * - Setup slack (ns)
      - 0 or more
-     - 1.556
-     - 3.044
+     - 1.534
+     - 3.029
    * - Hold slack (ns)
      - 0 or more
-     - 0.593
-     - 0.114
+     - 0.579
+     - 0.108
    * - Recovery slack of the synchronised reset (ns)
      -
-     - 17.63
+     - 17.62
      - 19.07
    * - Removal slack of the synchronised reset (ns)
      -
-     - 1.225
-     - 0.427
+     - 0.318
+     - 0.093
 
-The figures are from ``signoff sim signoff/rufvga.toml flow`` at commit dbea272 on the routed logic with its
-extracted parasitics. Its reports give 176 cells, 23 of them registers, in a die of 62.2 by 62.2 um. The paths
-from rst_n to the two synchroniser flops are cut in the SDC, because rst_n may rise at any time against clk.
-The synchronised reset is launched by clk and keeps its recovery and removal checks at every other register.
+The figures are from ``make flow`` at commit 252c06b on the routed logic with its extracted parasitics, the
+logic with the equaliser's searches. Its reports give 306 cells, 43 of them registers, in a die of 82.0 by
+82.0 um. Before the equaliser's searches were added (commit dbea272) the logic had 176 cells and 23 registers in
+a die of 62.2 by 62.2 um, with a removal slack of 0.427 ns at the fast corner. The removal check of the
+synchronised reset is the tightest hold-side check at both corners. The paths from
+rst_n to the two synchroniser flops are cut in the SDC, because rst_n may rise at any time against clk. The
+synchronised reset is launched by clk and keeps its recovery and removal checks at every other register.
 
 Layout
 ------

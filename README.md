@@ -420,11 +420,19 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid, and may then rise at any time against clk |
 | gain[2:0] | input | code k gives N = k + 1 | applied once cal_done is high, without the clock |
 | cal_done | output | high when the trim is held | |
+| through | input | static, set before rst_n is released | high also calibrates the gm-C equaliser (logic only) |
+| boost[1:0] | input | static code | decoded to bsel once cal_done is high, without the clock (logic only) |
+| eq_cal | output | high while the equaliser is calibrated | holds the equaliser's input units at vcm (logic only) |
+| bsel[2:0] | output | thermometer code of boost | boost 1 gives 001, 2 gives 011 and 3 gives 111 (logic only) |
+| eqo_trim[5:0], eqo_half | output | as trim and half | the equaliser's output-node trim DAC (logic only) |
+| eql_trim[5:0], eql_half | output | as trim and half | the equaliser's LP-node trim DAC (logic only) |
 
 The analog top `rufvga` (cells/rufvga.spice) brings the logic's lines out as pins (sel0 to sel7, trim0 to
 trim5, half, cmp_en and the comparator decision cmp), and the logic is `rufvga_cal` (rtl/rufvga_cal.sv). The
 benches join the two through ngspice's d_cosim with Icarus, with kit standard cells at transistor level between
-the logic's lines and the analog switches.
+the logic's lines and the analog switches. The rows marked logic only serve the receive path's equaliser and are
+not pins of `rufvga`. The amplifier's benches tie through and boost low and leave the equaliser's lines open
+(benches/logic.inc), while benches/rx_logic.inc bridges every line for the receive path's decks.
 
 ## Calibration
 
@@ -440,6 +448,33 @@ A set trim bit sinks its current from outn and a clear bit from outp, and the ha
 outp during the search, so releasing it at the end leaves the residual within half a step. The logic then
 drops cmp_en, which idles and isolates the comparator, and raises cal_done. From then on sel is decoded from
 the gain pins without the clock. A reset at any time restarts calibration from the wait.
+
+### Through the equaliser
+
+With through high, the logic also trims the gm-C equaliser that sits ahead of the amplifier. After the same
+synchroniser and wait it runs three searches of six clocks each, every one read by the same comparator at the
+amplifier's outputs. The first trims the amplifier with its units at vcm, as above. The logic then sets sel to
+all ones (gain code 7) with bsel at 000, waits 4 clocks and searches eqo_trim, the equaliser's output-node word.
+It then sets bsel to 111 (boost code 3), waits 4 more clocks and searches eql_trim, the LP-node word, with
+eqo_trim held. eq_cal holds the equaliser's input units at vcm from the start of the wait until cal_done rises.
+Each word has its own half cell, released at the end of its own search. A high decision clears the bit in every
+word, so each equaliser DAC must be connected to null its offset with that sign. The two waits are WAIT_SWITCH
+and WAIT_BOOST in the logic, and they cover the select change and the equaliser's settling.
+
+| Phase | Rising edges after release, through low | Rising edges after release, through high |
+|---|---|---|
+| reset synchroniser | 1 to 2 | 1 to 2 |
+| wait, trials at 100000 with half on | 3 to 66 | 3 to 66 |
+| amplifier search (trim), sel 0 | 67 to 72 | 67 to 72 |
+| wait at gain code 7 and boost code 0 | | 73 to 76 |
+| output-node search (eqo_trim) | | 77 to 82 |
+| wait at boost code 3 | | 83 to 86 |
+| LP-node search (eql_trim) | | 87 to 92 |
+| cal_done rises, cmp_en and eq_cal fall | 72 | 92 |
+
+A search's edges are those on which its decisions are read. With through low the equaliser's words stay at
+100000 with their half cells on, eq_cal stays low, and the timing of every other line is the same as without
+the equaliser. Once cal_done is high, bsel is decoded from boost without the clock, like sel from gain.
 
 ## Behavioural model
 
@@ -497,7 +532,7 @@ times the routed block. `flow/flow.py` runs synthesis (Yosys with its built-in s
 placement, clock tree, routing, the final report and the platform's KLayout DRC, with the settings of
 `flow/config.mk` and the constraints of `flow/rufvga_cal.sdc`. It then loads the routed database with the
 parasitics that the final report extracted, once with the slow and once with the fast Liberty corner, and
-prints the figures. The run takes about 1.5 minutes on 2 cores. Everything lands in build/flow/orfs:
+prints the figures. The run takes about 2 minutes on 2 cores. Everything lands in build/flow/orfs:
 
 | Path under build/flow/orfs | Contents |
 |---|---|
