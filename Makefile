@@ -69,6 +69,7 @@ flow:
 # Regenerate the netlists that a script writes
 netlists:
 	$(PYTHON) cells/rufvga_trim.py cells/rufvga_trim.spice
+	$(PYTHON) cells/rufvga_trim.py --small cells/rufvga_eq_trim.spice
 
 # Drawn core from the kit's device generators in Magic
 # Magic goes on after an error in its script, so a missing GDS is the failure.

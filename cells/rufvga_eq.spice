@@ -1,6 +1,7 @@
 * rufvga equaliser
 
 .include rufvga_eq_core.spice
+.include rufvga_eq_trim.spice
 
 .subckt rufvga_eq vdd vss inp inn outp outn vcm iref bsel0 bsel1 bsel2 eq_cal eqo0 eqo1 eqo2 eqo3 eqo4 eqo5 eqoh eql0 eql1 eql2 eql3 eql4 eql5 eqlh
 
@@ -52,8 +53,9 @@ xbias iref vcm vbn vbnc vbp vbpc vbd vbt vbtc vdd vss rufvga_bias
 * equaliser core, sense pins on their nodes
 xcore inp inn vcm calt calb bt0 bt1 bt2 bb0 bb1 bb2 outp outn outp outn bpp bpn bpp bpn lpp lpn lpp lpn vbn vbnc vbp vbpc vbd vdd vss rufvga_eq_core
 
-* output and LP-node trim DACs, the amplifier's trim cell
-xtrimo outp outn ot0 ot1 ot2 ot3 ot4 ot5 ob0 ob1 ob2 ob3 ob4 ob5 oth obh vbt vbtc vdd vss rufvga_trim
-xtriml lpp lpn lt0 lt1 lt2 lt3 lt4 lt5 lb0 lb1 lb2 lb3 lb4 lb5 lth lbh vbt vbtc vdd vss rufvga_trim
+* output and LP-node trim DACs, the amplifier's trim cells at a fifth of its step
+* The amplifier's own step would move this output by 5.4 mV, because two load units hold it.
+xtrimo outp outn ot0 ot1 ot2 ot3 ot4 ot5 ob0 ob1 ob2 ob3 ob4 ob5 oth obh vbt vbtc vdd vss rufvga_eq_trim
+xtriml lpp lpn lt0 lt1 lt2 lt3 lt4 lt5 lb0 lb1 lb2 lb3 lb4 lb5 lth lbh vbt vbtc vdd vss rufvga_eq_trim
 
 .ends rufvga_eq

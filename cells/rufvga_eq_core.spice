@@ -56,8 +56,8 @@ xld2 gl2p gl2n outp outn vbn vbnc vss rufvga_gm
 * C2 at 18 um sets f0 near 420 MHz at tt, central in the 300 to 550 MHz window over the corners.
 xc1a bpp bpn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xc1b bpn bpp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xc2a lpp lpn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xc2b lpn lpp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xc2p lpp vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xc2n lpn vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 
 * loads and common-mode loops of the three node pairs
 * Finger counts follow each pair's current against the amplifier's 1.63 mA a side: the output
@@ -65,6 +65,6 @@ xc2b lpn lpp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * and a trim DAC (0.26).
 xcmo outp outn senseop senseon vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=87 nt=23 nc=28 nq=11
 xcmb bpp bpn sensebp sensebn vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=46 nt=12 nc=15 nq=6
-xcml lpp lpn senselp senseln vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=29 nt=8 nc=9 nq=4
+xcml lpp lpn senselp senseln vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=21 nt=8 nc=9 nq=14
 
 .ends rufvga_eq_core

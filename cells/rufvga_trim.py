@@ -9,6 +9,10 @@ SWITCH_W = [0.42, 0.42, 0.42, 0.42, 0.84, 1.68]
 HALF_W = 0.42
 SWITCH_L = 0.15
 
+# The equaliser's DAC: a fifth of the unit current on the same vbt, each bit one device of 2^k fingers
+SMALL_SINK = dict(w=0.84, l=8)
+SMALL_SWITCH_W = [0.42] * 6
+
 
 def geom(w, nf=1):
     area = round(0.29 * w, 4)
@@ -16,9 +20,47 @@ def geom(w, nf=1):
     return f"ad={area} as={area} pd={perim} ps={perim}"
 
 
-def nfet(name, d, g, s, w, l):
+def nfet(name, d, g, s, w, l, nf=1):
     return (f"X{name} {d} {g} {s} vss sky130_fd_pr__nfet_01v8 "
-            f"w={w} l={l} nf=1 {geom(w)}")
+            f"w={round(w * nf, 4)} l={l} nf={nf} {geom(w * nf, nf)}")
+
+
+def write(path, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+def small(path):
+    lines = []
+    out = lines.append
+    out("* rufvga equaliser trim DAC")
+    out("* Written by cells/rufvga_trim.py: change the script and run it again, not this file.")
+    out(".subckt rufvga_eq_trim outp outn t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 "
+        "tb4 tb5 half halfb vbt vbtc vdd vss")
+    out("")
+    out("* Sink each bit, 2^k unit fingers in one device")
+    out("* Unit sink 0.84/8 gives about a fifth of the amplifier's unit, so one step moves the")
+    out("* equaliser's output by about 1 mV against its two load units.")
+    for bit in range(6):
+        out(nfet(f"sink{bit}", f"m{bit}", "vbt", "vss", SMALL_SINK["w"], SMALL_SINK["l"], 2 ** bit))
+        out(nfet(f"casc{bit}", f"bus{bit}", "vbtc", f"m{bit}", CASC["w"], CASC["l"], 2 ** bit))
+    out("")
+    out("* Sink the half cell")
+    out(nfet("sinkh", "mh", "vbt", "vss", **SMALL_SINK))
+    out(nfet("casch", "bush", "vbtc", "mh", **CASC))
+    out("")
+    out("* Steer each bit, tk high to outn")
+    for bit in range(6):
+        out(nfet(f"swn{bit}", "outn", f"t{bit}", f"bus{bit}", SMALL_SWITCH_W[bit], SWITCH_L))
+        out(nfet(f"swp{bit}", "outp", f"tb{bit}", f"bus{bit}", SMALL_SWITCH_W[bit], SWITCH_L))
+    out("")
+    out("* Steer the half cell, half high to outp")
+    out(nfet("swhp", "outp", "half", "bush", HALF_W, SWITCH_L))
+    out(nfet("swhd", "vdd", "halfb", "bush", HALF_W, SWITCH_L))
+    out("")
+    out(".ends rufvga_eq_trim")
+    write(path, lines)
 
 
 def main(path):
@@ -64,10 +106,11 @@ def main(path):
     out(nfet("swhd", "vdd", "halfb", "bush", HALF_W, SWITCH_L))
     out("")
     out(".ends rufvga_trim")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print(f"wrote {path}")
+    write(path, lines)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "cells/rufvga_trim.spice")
+    if len(sys.argv) > 1 and sys.argv[1] == "--small":
+        small(sys.argv[2] if len(sys.argv) > 2 else "cells/rufvga_eq_trim.spice")
+    else:
+        main(sys.argv[1] if len(sys.argv) > 1 else "cells/rufvga_trim.spice")
