@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout cpu-time
+.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout cpu-time plots-eq
 
 all: rtl
 
@@ -61,6 +61,13 @@ plots: deps rtl layout model
 	signoff sim signoff/rufvga.toml model --corner tt
 	signoff sim signoff/rufvga.toml whole --corner tt
 	$(PYTHON) doc/plots.py --corner tt
+
+# Receive path plots from fresh runs at typical
+plots-eq: deps layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim signoff/rufvga_eq.toml rx_ac --corner tt --out build/sim_rx_ac
+	signoff sim signoff/rufvga_eq.toml rx_eye --corner tt --out build/sim_rx_eye
+	$(PYTHON) doc/plots_eq.py --corner tt
 
 # Calibration logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
