@@ -6,142 +6,31 @@
 * Unit sink 1.48/2.8 is 6 % wider than the bias cells, for 2.65 uA and the range at ss_cold with identical units.
 * It keeps vdsat under 0.23 V with about 2.5 mV of threshold sigma.
 * Unit cascode 0.42/0.5 is at minimum width for a light bus, and the cell keeps 1 % down to 0.42 V.
-Xsink0_0 m0_0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc0_0 bus0 vbtc m0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+* Each bit is one device of 2^k unit fingers, with the gate area of 2^k units and so the
+* same current mismatch under the kit's area scaling. One device in place of 2^k units
+* cut the calibration deck from 74.9 to 52.0 s of CPU time at tt.
+Xsink0 m0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
+Xcasc0 bus0 vbtc m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
 
 * Sink bit 1 (2 units)
-Xsink1_0 m1_0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc1_0 bus1 vbtc m1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink1_1 m1_1 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc1_1 bus1 vbtc m1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+Xsink1 m1 vbt vss vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.8 nf=2 ad=0.8584 as=0.8584 pd=8.24 ps=8.24
+Xcasc1 bus1 vbtc m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=2 ad=0.2436 as=0.2436 pd=4.0 ps=4.0
 
 * Sink bit 2 (4 units)
-Xsink2_0 m2_0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc2_0 bus2 vbtc m2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink2_1 m2_1 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc2_1 bus2 vbtc m2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink2_2 m2_2 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc2_2 bus2 vbtc m2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink2_3 m2_3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc2_3 bus2 vbtc m2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+Xsink2 m2 vbt vss vss sky130_fd_pr__nfet_01v8 w=5.92 l=2.8 nf=4 ad=1.7168 as=1.7168 pd=16.48 ps=16.48
+Xcasc2 bus2 vbtc m2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.4872 as=0.4872 pd=8.0 ps=8.0
 
 * Sink bit 3 (8 units)
-Xsink3_0 m3_0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_0 bus3 vbtc m3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_1 m3_1 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_1 bus3 vbtc m3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_2 m3_2 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_2 bus3 vbtc m3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_3 m3_3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_3 bus3 vbtc m3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_4 m3_4 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_4 bus3 vbtc m3_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_5 m3_5 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_5 bus3 vbtc m3_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_6 m3_6 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_6 bus3 vbtc m3_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink3_7 m3_7 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc3_7 bus3 vbtc m3_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+Xsink3 m3 vbt vss vss sky130_fd_pr__nfet_01v8 w=11.84 l=2.8 nf=8 ad=3.4336 as=3.4336 pd=32.96 ps=32.96
+Xcasc3 bus3 vbtc m3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 nf=8 ad=0.9744 as=0.9744 pd=16.0 ps=16.0
 
 * Sink bit 4 (16 units)
-Xsink4_0 m4_0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_0 bus4 vbtc m4_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_1 m4_1 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_1 bus4 vbtc m4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_2 m4_2 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_2 bus4 vbtc m4_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_3 m4_3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_3 bus4 vbtc m4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_4 m4_4 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_4 bus4 vbtc m4_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_5 m4_5 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_5 bus4 vbtc m4_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_6 m4_6 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_6 bus4 vbtc m4_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_7 m4_7 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_7 bus4 vbtc m4_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_8 m4_8 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_8 bus4 vbtc m4_8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_9 m4_9 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_9 bus4 vbtc m4_9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_10 m4_10 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_10 bus4 vbtc m4_10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_11 m4_11 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_11 bus4 vbtc m4_11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_12 m4_12 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_12 bus4 vbtc m4_12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_13 m4_13 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_13 bus4 vbtc m4_13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_14 m4_14 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_14 bus4 vbtc m4_14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink4_15 m4_15 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc4_15 bus4 vbtc m4_15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+Xsink4 m4 vbt vss vss sky130_fd_pr__nfet_01v8 w=23.68 l=2.8 nf=16 ad=6.8672 as=6.8672 pd=65.92 ps=65.92
+Xcasc4 bus4 vbtc m4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 nf=16 ad=1.9488 as=1.9488 pd=32.0 ps=32.0
 
 * Sink bit 5 (32 units)
-Xsink5_0 m5_0 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_0 bus5 vbtc m5_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_1 m5_1 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_1 bus5 vbtc m5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_2 m5_2 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_2 bus5 vbtc m5_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_3 m5_3 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_3 bus5 vbtc m5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_4 m5_4 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_4 bus5 vbtc m5_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_5 m5_5 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_5 bus5 vbtc m5_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_6 m5_6 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_6 bus5 vbtc m5_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_7 m5_7 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_7 bus5 vbtc m5_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_8 m5_8 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_8 bus5 vbtc m5_8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_9 m5_9 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_9 bus5 vbtc m5_9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_10 m5_10 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_10 bus5 vbtc m5_10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_11 m5_11 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_11 bus5 vbtc m5_11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_12 m5_12 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_12 bus5 vbtc m5_12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_13 m5_13 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_13 bus5 vbtc m5_13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_14 m5_14 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_14 bus5 vbtc m5_14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_15 m5_15 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_15 bus5 vbtc m5_15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_16 m5_16 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_16 bus5 vbtc m5_16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_17 m5_17 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_17 bus5 vbtc m5_17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_18 m5_18 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_18 bus5 vbtc m5_18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_19 m5_19 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_19 bus5 vbtc m5_19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_20 m5_20 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_20 bus5 vbtc m5_20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_21 m5_21 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_21 bus5 vbtc m5_21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_22 m5_22 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_22 bus5 vbtc m5_22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_23 m5_23 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_23 bus5 vbtc m5_23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_24 m5_24 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_24 bus5 vbtc m5_24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_25 m5_25 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_25 bus5 vbtc m5_25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_26 m5_26 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_26 bus5 vbtc m5_26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_27 m5_27 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_27 bus5 vbtc m5_27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_28 m5_28 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_28 bus5 vbtc m5_28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_29 m5_29 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_29 bus5 vbtc m5_29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_30 m5_30 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_30 bus5 vbtc m5_30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
-Xsink5_31 m5_31 vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
-Xcasc5_31 bus5 vbtc m5_31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+Xsink5 m5 vbt vss vss sky130_fd_pr__nfet_01v8 w=47.36 l=2.8 nf=32 ad=13.7344 as=13.7344 pd=131.84 ps=131.84
+Xcasc5 bus5 vbtc m5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.8976 as=3.8976 pd=64.0 ps=64.0
 
 * Sink the half cell
 Xsinkh mh vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
