@@ -2,8 +2,9 @@
 
 * The amplifier's loads and loops, with the four load groups set by finger counts so that each node
 * pair gets them at the amplifier's current density: nl fixed, nt trim, nc cascode and nq fast fingers.
-* The DDAs, the fast diode and the slow loop's capacitors are the amplifier's own.
-.subckt rufvga_eq_cm outp outn sensep sensen vcm vbp vbpc vbd vdd vss nl=110 nt=29 nc=36 nq=14
+* The DDAs and the fast diode are the amplifier's own. The slow loop's capacitors are the amplifier's
+* 1000 um2 scaled by cs, for a node whose trim loads are few against its fast loads.
+.subckt rufvga_eq_cm outp outn sensep sensen vcm vbp vbpc vbd vdd vss nl=110 nt=29 nc=36 nq=14 cs=1
 
 * fixed loads, 15 um fingers at L 0.5
 xlfp xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={15*nl} l=0.5 nf={nl} ad={2.2*nl} as={2.2*nl} pd={15.3*nl} ps={15.3*nl}
@@ -40,7 +41,7 @@ xsta ssa vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.5
 xstb ssb vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsmx sx sx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsmy vslow sx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xci1 vslow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xci2 vslow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=30
+xci1 vslow vss sky130_fd_pr__cap_mim_m3_1 w=20 l={20*cs}
+xci2 vslow vss sky130_fd_pr__cap_mim_m3_1 w=20 l={30*cs}
 
 .ends rufvga_eq_cm

@@ -56,7 +56,8 @@ xld2 gl2p gl2n outp outn vbn vbnc vss rufvga_gm
 * gm2 and gm4 each lag about 13 degrees at f0, which raises Q from the capacitor ratio's value.
 * The ratio is set for about 0.55 without that lag, and the lag brings Q to near 0.72 at every
 * corner. About half of C1 is the node's own devices, and C1 (one unit's damping) sets Q and f0.
-* C2 at 18 um sets f0 near 420 MHz at tt, central in the 300 to 550 MHz window over the corners.
+* C2 at 36.7 um a side (about 2.7 pF) sets f0 near 413 MHz at tt, central in the 300 to 550 MHz
+* window over the corners.
 xc1a bpp bpn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xc1b bpn bpp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xc2p lpp vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
@@ -68,6 +69,9 @@ xc2n lpn vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 * and a trim DAC (0.26).
 xcmo outp outn senseop senseon vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=87 nt=23 nc=28 nq=11
 xcmb bpp bpn sensebp sensebn vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=46 nt=12 nc=15 nq=6
-xcml lpp lpn senselp senseln vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=21 nt=8 nc=9 nq=14
+* The LP node's fast loads (nq 14) outweigh its trim loads (nt 8), which weakens its slow loop: with the
+* amplifier's 1000 um2 on vslow its common mode settled in 1168 ns at ss_hot. A third of it (cs 0.35)
+* settles it with the other two pairs.
+xcml lpp lpn senselp senseln vcm vbp vbpc vbd vdd vss rufvga_eq_cm nl=21 nt=8 nc=9 nq=14 cs=0.35
 
 .ends rufvga_eq_core
