@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout cpu-time plots-eq
+.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout cpu-time plots-eq signoff-eq rx-cal
 
 all: rtl
 
@@ -50,9 +50,20 @@ whole: deps rtl layout
 signoff: deps rtl layout
 	signoff run signoff/rufvga.toml
 
-# ngspice CPU time of each bench in the last signoff runs of both configurations
+# The equaliser and the receive path, every bench at every corner with the seeds at tt
+signoff-eq: deps rtl layout
+	signoff run signoff/rufvga_eq.toml
+
+# Calibration through the equaliser, 20 seeds at every corner, outside CI (about 11,600 s of CPU time)
+rx-cal: deps rtl layout
+	mkdir -p build
+	signoff sim signoff/rufvga_eq.toml rx_cal --corner tt,ss_hot,ss_cold,ff_cold --samples 20 \
+	  --out build/rx_cal > build/rx_cal.log 2>&1 || echo "signoff sim of rx_cal exited non-zero" >> build/rx_cal.log
+	tail -n 40 build/rx_cal.log
+
+# ngspice CPU time of each bench in the last signoff runs of the three configurations
 cpu-time:
-	$(PYTHON) doc/cpu_time.py build/signoff/rufvga build/signoff/rufvga_core
+	$(PYTHON) doc/cpu_time.py build/signoff/rufvga build/signoff/rufvga_core build/signoff/rufvga_eq
 
 # Datasheet plots from fresh runs at typical
 plots: deps rtl layout model

@@ -358,3 +358,57 @@ Release of rst_n without a synchroniser
    rst_n now reaches only a two-stage synchroniser, which asserts the reset at once and releases it on the
    second rising edge. The logic starts two clocks later, and the logic bench and the reset test count those
    edges.
+
+Equaliser
+---------
+
+Band-pass Q of 2.3
+   gm3, the damping unit of the band-pass node, first took the load unit's connection with the load cell's
+   gate resistors. At f0 those resistors lag the unit's current so far that its conductance fell to 0.22 mS a
+   side from 0.49, and Q rose to 2.3 against the 0.55 to 0.9 window. gm3 now has its gates on the nodes
+   directly, and Q is 0.72 to 0.76 over the corners (eq_ac).
+
+Output pole at 664 MHz, then peaking of 1.7 dB
+   With its two load units' gates straight on the outputs, the equaliser's output pole sat at 664 MHz at tt
+   with the amplifier's input stage on it, against the plan's 1 GHz. The amplifier load's 9 kOhm gate
+   resistors (res_high_po_0p35 l 10) lag the current enough to peak code 0 by 1.7 dB, because this pole lies
+   near 1 GHz where the lag is larger. l 4 (about 4.9 kOhm) puts the pole at 1.0 GHz with no peaking at tt.
+
+Common-mode loop of the LP node at 19 to 32 degrees
+   With C2 as a floating pair, the LP node's common mode was as fast as the BP node's, and gm2 and gm4 couple
+   the two common modes with the wrong sign, so eq_cmfb read a phase margin of 19 to 32 degrees on the LP
+   loop with every loop closed. C2 now goes to vss on each side, which slows the LP loop to 26 to 41 MHz, and
+   the LP node's fast loads went to 14 fingers against 21 fixed. The margin is 66 to 69 degrees.
+
+Start-up of 1168 ns at ss_hot
+   With the amplifier's slow-loop capacitor (1000 um2 on vslow) in the LP node's loop, the LP common mode was
+   the last to settle, in 1168 ns at ss_hot against the locked 1000 ns. Its fast loads (14 fingers) outweigh
+   its trim loads (8), so the slow loop that must make up the rest is weak there, and at start-up its DDA
+   slews the large capacitor. The loop cell takes a scale cs for its capacitors, the LP node uses 0.35, and
+   the start-up is 515 to 725 ns over the corners, with the LP loop's margin at 66 to 69 degrees.
+
+Trim step of 5.4 mV at the equaliser's output
+   The first equaliser trim DACs were copies of the amplifier's (2.65 uA unit). Against the equaliser's two
+   load units a step moved its output by 5.4 mV, so half a step left 1.27 mV at boost code 0 and 3.1 mV at
+   code 3 after calibration at tt, against 1 mV. The equaliser's DACs have a unit of about 0.53 uA (0.84/8),
+   each bit one device of 2^k fingers, and the rx_cal bench at tt leaves 0.26 mV at code 0 and 0.65 mV at
+   code 3.
+
+Second operating point of the receive path at ss_cold
+   The first rx_ac runs, with C2 floating and the earlier LP loop, lost the operating point at ss_cold at
+   boost codes 1 and 2: gmin and source stepping failed, and ngspice's transient operating point settled with
+   the BP node's common mode at 1.61 V and the LP node's at 0.16 V, so the lift had no value. With the present
+   cells every corner solves, but at tt, ss_cold and ff_cold some of the whole receive path's operating points
+   (3 to 6 of the six in a run) still come from ngspice's transient fallback, which signoff notes. Those runs
+   read the same lift as the equaliser alone within 0.04 dB (rx_ac against eq_ac at tt), and the node voltages
+   of the fallback match those of gmin stepping within 0.1 mV where both were run at tt. A gmin of 1e-15
+   instead of 1e-12 was tried and left as many fallbacks (12 over the four corners), so it was not kept.
+   Start-up from a supply ramp (eq_startup) reaches the intended state at every corner; no run isolated what
+   held the second state, and the fallbacks stay open.
+
+Noise over 30 nV/rtHz
+   The noise at 10 MHz misses its 30 nV/rtHz at code 0 at ss_hot and at code 3 at every corner (see the
+   pending list). At code 0 the three disabled boost units give 39 % of the output noise (their vcm
+   switches about 5 % each) and the output node's loads and loop 14 %; at code 3 gm2 gives 25 % and the whole
+   LP path 35 %. gm2 of three units would bring code 3 near 33 nV/rtHz but takes the power over 10 mW, and
+   boost units disabled by steering their current need a cell that the unit does not have yet. Both are open.
