@@ -14,6 +14,9 @@ schematics with junction areas, and the top's output nets carry an estimate of 1
 calibration logic is SystemVerilog (rtl/rufvga_cal.sv) and has been taken through the kit's stock OpenROAD
 flow. Each figure below says which of these it comes from.
 
+rufvga_eq, a second-order gm-C equaliser built from the same unit, can sit ahead of the amplifier in the
+receive path, and the same logic calibrates both; it is described, as schematics, in Equaliser and receive path.
+
 Ports
 -----
 
@@ -118,8 +121,8 @@ V, -40 C, high) and ff_cold (ff, 1.9 V, -40 C, low).
 Results
 -------
 
-The figures are from ``signoff run signoff/rufvga.toml`` inside ``bash .ci/run`` on a clean clone at commit
-d9a974e, which ran in 1623 s of wall time on 8 cores and ended SIGNOFF PASS. The amplifier's figures are simulated
+The figures are from ``signoff run signoff/rufvga.toml`` at commit b3eea9d, the first run with each trim DAC bit
+drawn as one device of 2^k unit fingers, which ended SIGNOFF PASS. The amplifier's figures are simulated
 with the extracted core in place and a second extracted core at code 7 as the load. The headroom row alone runs
 on the core's schematic, because it probes devices by name. The model rows compare the model with those
 transistor runs, and the logic rows come from Icarus and from the routed logic. The tt column holds the typical
@@ -265,8 +268,9 @@ Calibration runs once, at code 7 with every unit at vcm, and one trim word then 
 at the output after calibration (up to half a trim step, whose full size is 4.75 to 5.79 mV at the output, 0.60
 to 0.74 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
 every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
-figure. In CI at commit d9a974e the worst of 80 samples after calibration is 0.58 mV at code 7 and 4.66 mV at
-code 0, on the extracted core. If your system needs a small offset at a low gain, calibrate it in the digital domain
+figure. In ``signoff run signoff/rufvga.toml`` at commit b3eea9d the worst of 80 samples after calibration is
+0.79 mV at code 7 and 6.29 mV at code 0, on the extracted core (0.58 and 4.66 mV in the CI run at d9a974e, with
+the trim DAC's units drawn one device each: another draw of the same mismatch). If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
 
 Behavioural model
@@ -480,13 +484,277 @@ the decision.
 The offset at code 7 after calibration against the offset before it, on the model with the tt card. The
 dashed lines mark the trim reach and the red lines the specification's 1.5 mV.
 
+Equaliser and receive path
+--------------------------
+
+rufvga_eq (cells/rufvga_eq.spice) is a second-order gm-C equaliser that sits between the transimpedance stage
+and rufvga and lifts the band edge that the transimpedance stage and the amplifier lose. It is the
+two-integrator loop of *Continuous Time Active Analog Filters*, section 15.5.1, built from 13 of the
+amplifier's unit cells, followed by a summer: two feedthrough units drive two load units, so its gain is 1 at
+every boost code, and boost code k (0 to 3) adds k boost units that take the inverted band-pass node crossed,
+which lifts the response at f0 by 1 + k/2 for an ideal loop. rufvga_rx (cells/rufvga_rx.spice) is rufvga_eq
+ahead of rufvga. Each of the three node pairs (output, band-pass, LP) has the amplifier's PMOS loads and fast
+and slow common-mode loops scaled to its current, two small trim DACs sit on the output and LP nodes, and the
+equaliser has its own copy of rufvga_bias on its own 10 uA. It is a first cut of schematics: nothing of it is
+drawn.
+
+::
+
+   inp/inn -+--> 2 feedthrough units ------------------------------+
+            |                                                      +--> out: 2 load units, loads, CMFB,
+            +--> gm1 (crossed) --> BP: C1, gm3, loads, CMFB --> 3 boost units (crossed, bsel[2:0])
+                      ^                      |                          output trim DAC (eqo) --> rufvga
+                      +-- gm4 (2 units) <-- LP: C2, loads, CMFB, LP trim DAC (eql) <-- gm2 (2 units)
+
+The calibration logic trims it with the through input high (see Calibration logic): after the amplifier's own
+search it searches the output DAC at boost code 0 and the LP-node DAC at boost code 3, with the feedthrough
+units and gm1 at vcm (eq_cal high), read by the amplifier's comparator at gain code 7.
+
+The figures below come from ``signoff run signoff/rufvga_eq.toml`` at commit 0f76986, which ended SIGNOFF OPEN
+with the two noise rows on the pending list and the planted fault caught. The equaliser's benches (eq_*) run its
+schematic with a drawn core at code 7 as its load, in place of the amplifier's input stage. The receive path's
+benches (rx_*) run the equaliser's schematic ahead of the amplifier with its extracted core, the amplifier's
+bias, trim DAC and comparator as schematics, and a second drawn core at code 7 as the load. The worst is taken
+over the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seeds over the 8 seeds at tt. The
+first three rows are the locked main function, loop margin and start-up; the others are the project's own rows,
+written from the plan's table of targets, and none of their limits has been eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - Worst
+     - Worst at
+     - Status
+   * - Lift of boost code 3 over code 0 at f0, receive path
+     - rx_ac
+     - 7.5 dB or more, at tt and every corner
+     - 9.190 dB
+     - 8.628 dB
+     - ss_cold
+     - met
+   * - Common-mode loop phase margin, worst of the three pairs, every loop closed
+     - eq_cmfb
+     - 50 deg or more
+     - 68.70 deg
+     - 66.26 deg
+     - ss_hot
+     - met
+   * - Start-up to 25 mV of vcm on all three pairs
+     - eq_startup
+     - 1000 ns or less
+     - 546.8 ns
+     - 724.5 ns
+     - ss_hot
+     - met
+   * - Lift of boost code 1 over code 0 at f0, receive path
+     - rx_ac
+     - 3 dB or more
+     - 4.240 dB
+     - 3.903 dB
+     - ss_cold
+     - met
+   * - Lift of boost code 2 over code 0 at f0, receive path
+     - rx_ac
+     - 5.5 dB or more
+     - 7.046 dB
+     - 6.586 dB
+     - ss_cold
+     - met
+   * - Receive path bandwidth at boost code 0, amplifier code 7
+     - rx_ac
+     - 300 MHz or more
+     - 399.1 MHz
+     - 323.9 MHz
+     - ss_hot
+     - met
+   * - Equaliser gain at 1 MHz, boost codes 0 to 3
+     - eq_ac
+     - -1 to 1 dB
+     - -0.071 to -0.055 dB
+     - -0.097 dB
+     - ss_hot, code 0
+     - met
+   * - Lift of boost code 1 over code 0 at f0, equaliser
+     - eq_ac
+     - 3 dB or more
+     - 4.203 dB
+     - 3.913 dB
+     - ss_cold
+     - met
+   * - Lift of boost code 2 over code 0 at f0, equaliser
+     - eq_ac
+     - 5.5 dB or more
+     - 7.044 dB
+     - 6.618 dB
+     - ss_cold
+     - met
+   * - Lift of boost code 3 over code 0 at f0, equaliser
+     - eq_ac
+     - 7.5 dB or more
+     - 9.173 dB
+     - 8.665 dB
+     - ss_cold
+     - met
+   * - f0 of the band-pass node, boost code 0
+     - eq_ac
+     - 300 to 550 MHz
+     - 412.7 MHz
+     - 319.2 and 503.2 MHz
+     - ss_hot and ff_cold
+     - met
+   * - Q of the band-pass node, boost code 0
+     - eq_ac
+     - 0.55 to 0.9
+     - 0.737
+     - 0.717 and 0.761
+     - ss_hot and ff_cold
+     - met
+   * - Gain peaking at boost code 0
+     - eq_ac
+     - printed
+     - 0 dB
+     - 0 dB
+     - every corner
+     - printed
+   * - HD3 at 300 mVppd at the output, 20 MHz, boost code 3
+     - eq_hd3
+     - -35 dBc or less
+     - -52.97 dBc
+     - -48.17 dBc
+     - ss_cold
+     - met
+   * - Input-referred noise at 10 MHz, boost code 0
+     - eq_noise
+     - 30 nV/rtHz or less
+     - 29.44 nV/rtHz
+     - 32.08 nV/rtHz
+     - ss_hot
+     - missed at ss_hot, pending
+   * - Input-referred noise at 10 MHz, boost code 3
+     - eq_noise
+     - 30 nV/rtHz or less
+     - 34.28 nV/rtHz
+     - 37.05 nV/rtHz
+     - ss_hot
+     - missed at every corner, pending
+   * - Output common mode after start-up
+     - eq_startup
+     - 1.075 to 1.125 V
+     - 1.0998 V
+     - 1.0995 V
+     - ss_cold
+     - met
+   * - Supply power, boost code 3
+     - eq_startup
+     - 10 mW or less at tt
+     - 9.175 mW
+     - 
+     - 
+     - met
+   * - Offset at the equaliser's input after calibration, worse of boost codes 0 and 3
+     - rx_cal
+     - 1 mV or less
+     - 0.649 mV
+     - 0.790 mV
+     - ss_hot
+     - met
+   * - The same, 8 seeds
+     - rx_cal
+     - 1 mV or less
+     - 0.437 mV, worst seed
+     - 0.437 mV
+     - tt, seed 5
+     - met
+   * - Receive path offset at the equaliser's input, worst gain code, amplifier's own included
+     - rx_cal
+     - printed
+     - 2.263 mV
+     - 2.867 mV
+     - ss_cold
+     - printed
+   * - Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7
+     - rx_ac
+     - printed
+     - 30.54 and 35.23 nV/rtHz
+     - 33.28 and 38.07 nV/rtHz
+     - ss_hot
+     - printed
+   * - Vertical eye opening, boost codes 0 to 3, amplifier code 3
+     - rx_eye
+     - printed
+     - 29.3, 70.3, 88.5 and 100.8 mV
+     - 
+     - tt only
+     - printed
+
+In the same run, the receive path's offset at the equaliser's input after calibration through it, at each gain
+code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Boost code 0, mV
+     - 4.547
+     - 2.224
+     - 1.451
+     - 1.065
+     - 0.827
+     - 0.666
+     - 0.553
+     - 0.470
+   * - Boost code 3, mV
+     - 4.740
+     - 2.426
+     - 1.654
+     - 1.269
+     - 1.032
+     - 0.871
+     - 0.758
+     - 0.675
+
+The amplifier's own output residual (the intercept of the fit, up to 4.69 mV over the seeds) sets the low codes,
+as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seeds.
+
+.. figure:: rx_gain_tt.png
+
+   Gain of the receive path (equaliser, then the amplifier at gain code 7) against frequency at the four boost
+   codes at tt, from ``signoff sim signoff/rufvga_eq.toml rx_ac --corner tt`` at commit f4bf8f0 (``make
+   plots-eq``): the equaliser's schematic ahead of the amplifier with its extracted core.
+
+.. figure:: rx_eye_tt.png
+
+   Eye of the receive path at boost codes 0 and 3 (the best) at tt: PRBS-7 at 1 Gb/s, 40 mVppd through a
+   passive RC channel with a 250 MHz pole, amplifier gain code 3, from ``signoff sim signoff/rufvga_eq.toml
+   rx_eye --corner tt`` at commit f4bf8f0 (``make plots-eq``).
+
+The equaliser's input-referred noise misses its 30 nV/rtHz at boost code 0 at ss_hot and at boost code 3 at
+every corner. If your link needs less noise, put gain ahead of the equaliser or use a lower boost code. Three
+to six of the operating points of the receive path's ac runs come from ngspice's transient fallback, so take the
+receive path's ac figures to about 2 %; the equaliser's own benches solve every operating point directly.
+
 Known limits of this release
 ----------------------------
 
-Every row that is not met, and every part of the specification that is not built, would be listed in
-``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit d9a974e
-both configurations end SIGNOFF PASS, and the list holds only the gm-C equaliser, which is not built yet. The
-stretch bandwidth of 500 MHz is missed at every corner (337.6 MHz at ss_hot), the headroom row is judged on the
-core's schematic only, and the bias, trim DAC, comparator and top are still schematics beside the drawn core.
-HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the specification but not the -38 dBc
-that the unit is sized for at the four corners.
+Every row that is not met, and every part of the specification or the plan that is not built, is listed in
+``signoff/pending`` with its reason and its best figure, and CI prints that list. ``signoff run
+signoff/rufvga.toml`` ends SIGNOFF PASS at commit b3eea9d and ``signoff run signoff/rufvga_eq.toml`` ends SIGNOFF
+OPEN at commit 0f76986. The list holds the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at
+ss_hot against 30), boost units disabled by steering their current, and the drawn amplifier. The stretch
+bandwidth of 500 MHz is missed at every corner (337.6 MHz at ss_hot), the headroom row is judged on the core's
+schematic only, and the bias, trim DAC, comparator and top, and the whole equaliser, are still schematics
+beside the drawn core. HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the
+specification but not the -38 dBc that the unit is sized for at the four corners. Some operating points of the
+receive path's ac and eye runs come from ngspice's transient fallback (see Equaliser and receive path).

@@ -4,8 +4,8 @@ Design review
 The plan of rufvga was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, case 26
 was added when the model was built, and cases 27 to 31 come from the review of the drawn core, which ran the ac
-and noise benches on the extracted core at single corners. Cases 32 to 41 concern the equaliser and the drawn
-amplifier, which are not built yet, and cases 42 to 51 come from the review of the release that held every row
+and noise benches on the extracted core at single corners. Cases 32 to 36 concern the equaliser, built as
+schematics in this release, and cases 37 to 41 the drawn amplifier, which is not built yet, and cases 42 to 51 come from the review of the release that held every row
 over the operating range, with review runs on the schematic at the four corners. The table
 keeps each finding, its severity, what was done, and the test or run that covers it. A run named here is one
 of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
@@ -294,6 +294,59 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        ff_cold with vdd 1.7 V and 100 C: 0.773 dB and 107.2 degrees at the worst seed with identical units
        (CI run at d9a974e), against 0.617 dB and 123.7 degrees with the load unit sized apart (commit
        71debd5); ``make crossings`` for the crossing with low passives at ss.
+   * - 32
+     - The equaliser's output pole sits at f0: the summer drives the amplifier's input stage, a pole near 400
+       MHz at tt, so the boost over DC loses 2 to 3.4 dB at f0 and the receive path at code 0 comes to 211 to
+       262 MHz at ss_hot.
+     - serious
+     - The boost is the lift of code k over code 0 at f0, in which the output pole cancels. Two load units put
+       the output pole near 1 GHz, with 4.9 kOhm gate resistors that hold it there without peaking, and the
+       receive path's bandwidth at code 0 has a row.
+     - ``eq_ac`` (lift and peaking) and ``rx_ac`` (lift and ``rx_bandwidth_c0``) at every corner in
+       ``signoff/rufvga_eq.toml``: lift at code 3 of 8.63 dB at ss_cold, the worst, against 7.5 dB; the
+       receive path at code 0 at 323.9 MHz at ss_hot against 300 MHz; peaking 0 dB at every corner
+       (``signoff run`` at commit 0f76986, equaliser schematic ahead of the extracted core).
+   * - 33
+     - Calibration through the equaliser with the amplifier's trim alone is right only at code 7: the search
+       at code 7 leaves (N - 8) times the equaliser's offset at code k, seven times it at code 0.
+     - serious
+     - A small trim DAC on the equaliser's output, searched with the through input high after the
+       amplifier's own search, at gain code 7 and boost code 0 with the equaliser's input units at vcm. Its
+       unit is a fifth of the amplifier's, because a copy of the amplifier's DAC moved the equaliser's output
+       by 5.4 mV a step.
+     - ``rx_cal`` at every corner and 8 seeds at tt, offset at the equaliser's input at every gain code:
+       the equaliser's part (the slope of a fit against N) is at most 0.79 mV at ss_hot without mismatch
+       and 0.44 mV over the seeds, against 1 mV (``signoff run`` at commit 0f76986); the logic bench covers
+       both modes.
+   * - 34
+     - The equaliser's offset is near 8.5 mV sigma and moves with the boost code, because enabled boost
+       units carry the band-pass node's DC offset; the amplifier's 19 mV trim range would run out on 6 to
+       25 % of seeds.
+     - serious
+     - A second small trim DAC on the LP node, which sets the band-pass node's DC, searched at boost code 3
+       after the output DAC, with the output word held.
+     - ``rx_cal`` at boost codes 0 and 3: ``eq_offset_b0_mv`` and ``eq_offset_b3_mv`` are 0.26 and 0.65 mV
+       at tt without mismatch, and the worst over the 8 seeds is 0.38 and 0.44 mV (``signoff run`` at commit
+       0f76986).
+   * - 35
+     - Noise at the boost codes and the power of the levers: the LP node's noise reaches the BP node
+       undivided at 10 MHz and the boost units carry it to the output, about 60 nV/rtHz at code 3 with one
+       unit each.
+     - serious
+     - Two feedthrough and two load units, gm2 and gm4 of two units each with C2 scaled, 13 units in all at
+       9.18 mW at tt against 10 mW. The targets stay at 30 nV/rtHz; boost units disabled by steering their
+       current and a third gm2 unit are not built, and the misses stay on the pending list.
+     - ``eq_noise`` at every corner: 29.44 and 34.28 nV/rtHz at codes 0 and 3 at tt, 32.08 and 37.05 at
+       ss_hot, so code 0 misses at ss_hot and code 3 at every corner; ``eq_power`` 9.175 mW at tt
+       (``signoff run`` at commit 0f76986).
+   * - 36
+     - The new benches would take CI far past 30 minutes: a receive-path calibration run costs 150 to 175 s,
+       and 20 seeds at four corners is 25 to 29 more minutes.
+     - serious
+     - One rx_cal run a corner without mismatch and 8 seeds at tt in CI; ``make rx-cal`` runs 20 seeds at
+       every corner outside CI and its results are recorded in the README. Each trim DAC bit became one device
+       of 2^k unit fingers, which cut a calibration run of the amplifier from 74.9 to 52.0 s of CPU time.
+     - CI's wall time and the CPU seconds of each bench, recorded in the README.
    * - 42
      - The gain was no longer a ratio of identical transconductors. The load unit had a quarter more tail
        current and Rs of 2.2 against 1.3 um, so the gain at code 7 moved by 0.305 dB over the four corners,

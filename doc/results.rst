@@ -15,7 +15,7 @@
      - whole
      - 0.5 dB or less at tt, 1 dB or less
      - 0.2112 dB
-     - 0.2797 dB
+     - 0.2811 dB
      - ss_hot
      - extracted core
      - met
@@ -31,7 +31,7 @@
      - ac
      - -1 to 1 dB
      - -0.1939 dB
-     - -0.2545 dB
+     - -0.2551 dB
      - ss_hot
      - extracted core
      - met
@@ -47,7 +47,7 @@
      - ac
      - 8.542 to 10.542 dB
      - 9.349 dB
-     - 9.288 dB
+     - 9.287 dB
      - ss_hot
      - extracted core
      - met
@@ -94,16 +94,16 @@
    * - Worst gain error over the codes, 20 seeds (project row)
      - ac
      - 1 dB or less
-     - 0.3206 dB
-     - 0.3602 dB
+     - 0.3207 dB
+     - 0.3608 dB
      - ss_hot
      - extracted core
      - met
    * - Spread of that error, sigma of 20 seeds (project row)
      - ac
      - printed
-     - 0.0688 dB
-     - 0.0688 dB
+     - 0.06887 dB
+     - 0.06887 dB
      - tt
      - extracted core
      - printed
@@ -111,7 +111,7 @@
      - ac
      - 1 dB or less
      - 
-     - 0.7732 dB
+     - 0.7708 dB
      - ff_cold temp=100 vdd=1.7
      - extracted core
      - met
@@ -150,8 +150,8 @@
    * - Gain peaking, worst code (project row)
      - ac
      - 0.5 dB or less
-     - 0.03539 dB
-     - 0.1375 dB
+     - 0.03538 dB
+     - 0.1373 dB
      - ss_cold
      - extracted core
      - met
@@ -167,7 +167,7 @@
      - noise
      - 12 nV/rtHz or less
      - 8.236 nV/rtHz
-     - 8.972 nV/rtHz
+     - 8.974 nV/rtHz
      - ss_hot
      - extracted core
      - met
@@ -175,7 +175,7 @@
      - noise
      - printed
      - 69.91 nV/rtHz
-     - 76.28 nV/rtHz
+     - 76.3 nV/rtHz
      - ss_hot
      - extracted core
      - printed
@@ -183,7 +183,7 @@
      - noise
      - printed
      - 34.6 nV/rtHz
-     - 37.75 nV/rtHz
+     - 37.76 nV/rtHz
      - ss_hot
      - extracted core
      - printed
@@ -199,7 +199,7 @@
      - noise
      - printed
      - 16.98 nV/rtHz
-     - 18.51 nV/rtHz
+     - 18.52 nV/rtHz
      - ss_hot
      - extracted core
      - printed
@@ -207,7 +207,7 @@
      - noise
      - printed
      - 13.47 nV/rtHz
-     - 14.68 nV/rtHz
+     - 14.69 nV/rtHz
      - ss_hot
      - extracted core
      - printed
@@ -223,7 +223,7 @@
      - noise
      - printed
      - 9.475 nV/rtHz
-     - 10.32 nV/rtHz
+     - 10.33 nV/rtHz
      - ss_hot
      - extracted core
      - printed
@@ -239,7 +239,7 @@
      - cmfb
      - 50 deg or more
      - 
-     - 107.2 deg
+     - 107.3 deg
      - ff_cold temp=100 vdd=1.7
      - extracted core
      - met
@@ -247,7 +247,7 @@
      - startup
      - 1000 ns or less
      - 402.5 ns
-     - 445.5 ns
+     - 445 ns
      - ss_hot
      - extracted core
      - met
@@ -287,79 +287,79 @@
      - trim
      - 16 mV or more
      - 20.8 mV
-     - 19.03 mV
+     - 18.39 mV
      - ff_cold
      - extracted core
      - met
    * - Offset after calibration, code 7, 20 seeds
      - cal
      - 1.5 mV or less
-     - 0.5654 mV
-     - 0.5829 mV
+     - 0.7214 mV
+     - 0.7859 mV
      - ss_hot
      - extracted core
      - met
    * - Offset before calibration, code 7, 20 seeds
      - cal
      - printed
-     - 3.371 mV
-     - 3.659 mV
+     - 3.447 mV
+     - 3.691 mV
      - ss_cold
      - extracted core
      - printed
    * - Offset after calibration, code 0, 20 seeds
      - cal
      - printed
-     - 4.524 mV
-     - 4.663 mV
+     - 5.771 mV
+     - 6.288 mV
      - ss_hot
      - extracted core
      - printed
    * - Offset after calibration, code 1, 20 seeds
      - cal
      - printed
-     - 2.262 mV
-     - 2.331 mV
+     - 2.885 mV
+     - 3.144 mV
      - ss_hot
      - extracted core
      - printed
    * - Offset after calibration, code 2, 20 seeds
      - cal
      - printed
-     - 1.508 mV
-     - 1.554 mV
+     - 1.924 mV
+     - 2.096 mV
      - ss_hot
      - extracted core
      - printed
    * - Offset after calibration, code 3, 20 seeds
      - cal
      - printed
-     - 1.131 mV
-     - 1.166 mV
+     - 1.443 mV
+     - 1.572 mV
      - ss_hot
      - extracted core
      - printed
    * - Offset after calibration, code 4, 20 seeds
      - cal
      - printed
-     - 0.9047 mV
-     - 0.9326 mV
+     - 1.154 mV
+     - 1.258 mV
      - ss_hot
      - extracted core
      - printed
    * - Offset after calibration, code 5, 20 seeds
      - cal
      - printed
-     - 0.7539 mV
-     - 0.7771 mV
+     - 0.9618 mV
+     - 1.048 mV
      - ss_hot
      - extracted core
      - printed
    * - Offset after calibration, code 6, 20 seeds
      - cal
      - printed
-     - 0.6462 mV
-     - 0.6661 mV
+     - 0.8244 mV
+     - 0.8982 mV
      - ss_hot
      - extracted core
      - printed
@@ -375,7 +375,7 @@
      - model
      - 0.3 dB or less
      - 0.1696 dB
-     - 0.2184 dB
+     - 0.2182 dB
      - ss_cold
      - model against the extracted core
      - met
@@ -383,7 +383,7 @@
      - model
      - -1 to 1 dB
      - -0.1939 dB
-     - -0.2545 dB
+     - -0.2551 dB
      - ss_hot
      - model against the extracted core
      - met
@@ -399,7 +399,7 @@
      - model
      - 8.542 to 10.542 dB
      - 9.349 dB
-     - 9.288 dB
+     - 9.287 dB
      - ss_hot
      - model against the extracted core
      - met
@@ -471,7 +471,7 @@
      - flow
      - 0 ns or more
      - 
-     - 1.556 ns
+     - 1.534 ns
      - slow and fast Liberty
      - routed logic
      - met
@@ -479,7 +479,7 @@
      - flow
      - 0 ns or more
      - 
-     - 0.1139 ns
+     - 0.0934 ns
      - slow and fast Liberty
      - routed logic
      - met
@@ -487,7 +487,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.09439 dB
+     - 0.09448 dB
      - 4 corners
      - extracted core
      - met
@@ -495,7 +495,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.09438 dB
+     - 0.09448 dB
      - 4 corners
      - extracted core
      - met
@@ -503,7 +503,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.09437 dB
+     - 0.09447 dB
      - 4 corners
      - extracted core
      - met
@@ -511,7 +511,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.0943 dB
+     - 0.0945 dB
      - 4 corners
      - extracted core
      - met
@@ -519,7 +519,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.0943 dB
+     - 0.0945 dB
      - 4 corners
      - extracted core
      - met
@@ -535,7 +535,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.0944 dB
+     - 0.0945 dB
      - 4 corners
      - extracted core
      - met
@@ -543,7 +543,7 @@
      - ac
      - 1 dB or less, project 0.2 dB
      - 
-     - 0.0943 dB
+     - 0.0945 dB
      - 4 corners
      - extracted core
      - met

@@ -14,6 +14,10 @@ A fast and a slow common-mode loop hold the outputs at 1.1 V. A 6-bit steered cu
 at start-up by a successive-approximation search that a StrongARM comparator and the calibration logic
 (SystemVerilog) run at maximum gain with every unit at vcm.
 
+A second-order gm-C equaliser built from the same unit, rufvga_eq, sits ahead of the amplifier in the receive
+path and lifts its band edge at f0 by 3.9 to 9.2 dB over boost code 0 at codes 1 to 3; the same logic
+calibrates it (see Equaliser and receive path).
+
 ```
    inp ──┬──────────────┐                                   ┌──► outp ─┬─► next stage
    inn ──┼────────────┐ │    ┌───────────────────────────┐  │  outn ───┼─►
@@ -35,8 +39,9 @@ code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the k
 top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
 because it probes devices by name. The model rows compare the Verilog-A model with those transistor runs at each
 corner, and the logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty
-corners. The figures come from `signoff run` inside `bash .ci/run` on a clean clone at commit d9a974e, and the
-table is written by `doc/results_table.py` from that run's values. The gain spread at each code is the highest
+corners. The figures come from `signoff run signoff/rufvga.toml` at commit b3eea9d, the first run with each
+trim DAC bit drawn as one device of 2^k unit fingers, and the table is written by `doc/results_table.py` from
+that run's values. The gain spread at each code is the highest
 less the lowest gain over the four corners, against the specification's 1 dB and the project's own 0.2 dB. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
 with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
 these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
@@ -45,55 +50,55 @@ still schematics.
 <!-- results table: written by doc/results_table.py -->
 | Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.2112 dB | 0.2797 dB | ss_hot | extracted core | met |
+| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.2112 dB | 0.2811 dB | ss_hot | extracted core | met |
 | Gain error after calibration at tt, worst code (project row) | whole | 0.25 dB or less | 0.2112 dB | 0.2112 dB | tt | extracted core | met |
-| Gain at code 0 | ac | -1 to 1 dB | -0.1939 dB | -0.2545 dB | ss_hot | extracted core | met |
+| Gain at code 0 | ac | -1 to 1 dB | -0.1939 dB | -0.2551 dB | ss_hot | extracted core | met |
 | Gain at code 1 | ac | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | extracted core | met |
-| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.349 dB | 9.288 dB | ss_hot | extracted core | met |
+| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.349 dB | 9.287 dB | ss_hot | extracted core | met |
 | Gain at code 3 | ac | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | extracted core | met |
 | Gain at code 4 | ac | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | extracted core | met |
 | Gain at code 5 | ac | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | extracted core | met |
 | Gain at code 6 | ac | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | extracted core | met |
 | Gain at code 7 | ac | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | extracted core | met |
-| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.3206 dB | 0.3602 dB | ss_hot | extracted core | met |
-| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.0688 dB | 0.0688 dB | tt | extracted core | printed |
-| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.7732 dB | ff_cold temp=100 vdd=1.7 | extracted core | met |
+| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.3207 dB | 0.3608 dB | ss_hot | extracted core | met |
+| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.06887 dB | 0.06887 dB | tt | extracted core | printed |
+| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.7708 dB | ff_cold temp=100 vdd=1.7 | extracted core | met |
 | -3 dB bandwidth, lowest code | ac | 300 MHz or more | 411.6 MHz | 337.6 MHz | ss_hot | extracted core | met |
 | -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 411.6 MHz | 337.6 MHz | ss_hot | extracted core | missed (stretch) |
 | -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row) | ac | 300 MHz or more |  | 417.6 MHz | ss_cold vdd=1.9 | extracted core | met |
 | Highest over lowest bandwidth of the codes (project row) | ac | printed | 1.11 | 1.253 | ss_cold | extracted core | printed |
-| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0.03539 dB | 0.1375 dB | ss_cold | extracted core | met |
+| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0.03538 dB | 0.1373 dB | ss_cold | extracted core | met |
 | HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -42.32 dBc | -40.06 dBc | ff_cold | extracted core | met |
-| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 8.236 nV/rtHz | 8.972 nV/rtHz | ss_hot | extracted core | met |
-| Input noise at 10 MHz, code 0 (project row) | noise | printed | 69.91 nV/rtHz | 76.28 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 1 (project row) | noise | printed | 34.6 nV/rtHz | 37.75 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 8.236 nV/rtHz | 8.974 nV/rtHz | ss_hot | extracted core | met |
+| Input noise at 10 MHz, code 0 (project row) | noise | printed | 69.91 nV/rtHz | 76.3 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 1 (project row) | noise | printed | 34.6 nV/rtHz | 37.76 nV/rtHz | ss_hot | extracted core | printed |
 | Input noise at 10 MHz, code 2 (project row) | noise | printed | 22.85 nV/rtHz | 24.92 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 3 (project row) | noise | printed | 16.98 nV/rtHz | 18.51 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 4 (project row) | noise | printed | 13.47 nV/rtHz | 14.68 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 3 (project row) | noise | printed | 16.98 nV/rtHz | 18.52 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 4 (project row) | noise | printed | 13.47 nV/rtHz | 14.69 nV/rtHz | ss_hot | extracted core | printed |
 | Input noise at 10 MHz, code 5 (project row) | noise | printed | 11.14 nV/rtHz | 12.14 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 6 (project row) | noise | printed | 9.475 nV/rtHz | 10.32 nV/rtHz | ss_hot | extracted core | printed |
+| Input noise at 10 MHz, code 6 (project row) | noise | printed | 9.475 nV/rtHz | 10.33 nV/rtHz | ss_hot | extracted core | printed |
 | CMFB phase margin, both loops | cmfb | 50 deg or more | 115.5 deg | 111.5 deg | ff_cold | extracted core | met |
-| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 107.2 deg | ff_cold temp=100 vdd=1.7 | extracted core | met |
-| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 402.5 ns | 445.5 ns | ss_hot | extracted core | met |
+| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 107.3 deg | ff_cold temp=100 vdd=1.7 | extracted core | met |
+| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 402.5 ns | 445 ns | ss_hot | extracted core | met |
 | Output common mode | startup | 1.075 to 1.125 V | 1.1 V | 1.099 V | ss_cold | extracted core | met |
 | Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 85.69 uA | 153.6 uA | ss_cold | extracted core | printed |
 | Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.108 V | 1.084 V | ss_cold | extracted core | met |
 | Power after calibration | whole | 10 mW or less | 6.348 mW | 6.348 mW | tt | extracted core | met |
-| Trim range at code 7, smaller sign | trim | 16 mV or more | 20.8 mV | 19.03 mV | ff_cold | extracted core | met |
-| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.5654 mV | 0.5829 mV | ss_hot | extracted core | met |
-| Offset before calibration, code 7, 20 seeds | cal | printed | 3.371 mV | 3.659 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 0, 20 seeds | cal | printed | 4.524 mV | 4.663 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 1, 20 seeds | cal | printed | 2.262 mV | 2.331 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 2, 20 seeds | cal | printed | 1.508 mV | 1.554 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 3, 20 seeds | cal | printed | 1.131 mV | 1.166 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 4, 20 seeds | cal | printed | 0.9047 mV | 0.9326 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 5, 20 seeds | cal | printed | 0.7539 mV | 0.7771 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 6, 20 seeds | cal | printed | 0.6462 mV | 0.6661 mV | ss_hot | extracted core | printed |
+| Trim range at code 7, smaller sign | trim | 16 mV or more | 20.8 mV | 18.39 mV | ff_cold | extracted core | met |
+| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.7214 mV | 0.7859 mV | ss_hot | extracted core | met |
+| Offset before calibration, code 7, 20 seeds | cal | printed | 3.447 mV | 3.691 mV | ss_cold | extracted core | printed |
+| Offset after calibration, code 0, 20 seeds | cal | printed | 5.771 mV | 6.288 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 1, 20 seeds | cal | printed | 2.885 mV | 3.144 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 2, 20 seeds | cal | printed | 1.924 mV | 2.096 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 3, 20 seeds | cal | printed | 1.443 mV | 1.572 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 4, 20 seeds | cal | printed | 1.154 mV | 1.258 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 5, 20 seeds | cal | printed | 0.9618 mV | 1.048 mV | ss_hot | extracted core | printed |
+| Offset after calibration, code 6, 20 seeds | cal | printed | 0.8244 mV | 0.8982 mV | ss_hot | extracted core | printed |
 | Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 45.38 mV | 25.55 mV | ss_hot | core schematic | met |
-| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.1696 dB | 0.2184 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 0 (project row) | model | -1 to 1 dB | -0.1939 dB | -0.2545 dB | ss_hot | model against the extracted core | met |
+| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.1696 dB | 0.2182 dB | ss_cold | model against the extracted core | met |
+| Model gain at code 0 (project row) | model | -1 to 1 dB | -0.1939 dB | -0.2551 dB | ss_hot | model against the extracted core | met |
 | Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.349 dB | 9.288 dB | ss_hot | model against the extracted core | met |
+| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.349 dB | 9.287 dB | ss_hot | model against the extracted core | met |
 | Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | model against the extracted core | met |
 | Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | model against the extracted core | met |
 | Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | model against the extracted core | met |
@@ -102,16 +107,16 @@ still schematics.
 | Logic bench failures | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Unknown outputs after reset | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Routing and DRC violations of the stock flow | flow | 0 or less |  | 0 | slow and fast Liberty | routed logic | met |
-| Worst setup slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 1.556 ns | slow and fast Liberty | routed logic | met |
-| Worst hold slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 0.1139 ns | slow and fast Liberty | routed logic | met |
-| Gain spread over the corners, code 0 | ac | 1 dB or less, project 0.2 dB |  | 0.09439 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 1 | ac | 1 dB or less, project 0.2 dB |  | 0.09438 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 2 | ac | 1 dB or less, project 0.2 dB |  | 0.09437 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 3 | ac | 1 dB or less, project 0.2 dB |  | 0.0943 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 4 | ac | 1 dB or less, project 0.2 dB |  | 0.0943 dB | 4 corners | extracted core | met |
+| Worst setup slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 1.534 ns | slow and fast Liberty | routed logic | met |
+| Worst hold slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 0.0934 ns | slow and fast Liberty | routed logic | met |
+| Gain spread over the corners, code 0 | ac | 1 dB or less, project 0.2 dB |  | 0.09448 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 1 | ac | 1 dB or less, project 0.2 dB |  | 0.09448 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 2 | ac | 1 dB or less, project 0.2 dB |  | 0.09447 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 3 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 4 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
 | Gain spread over the corners, code 5 | ac | 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 6 | ac | 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 7 | ac | 1 dB or less, project 0.2 dB |  | 0.0943 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 6 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 7 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
 <!-- end of results table -->
 
 The nine units are identical, so the gain is N·Gm_u/(Gm_u + G_out), and it lies about 0.19 dB below
@@ -364,6 +369,132 @@ seed.
 The model runs took 46 s on two ngspice processes. A first version of the model stalled the calibration deck on
 194 of 200 offsets with "Timestep too small" (see the failure notes).
 
+## Equaliser and receive path
+
+rufvga_eq (cells/rufvga_eq.spice) is a second-order gm-C equaliser that sits between the transimpedance
+stage and rufvga and lifts the band edge that the transimpedance stage and the amplifier lose. It is the
+two-integrator loop of *Continuous Time Active Analog Filters*, section 15.5.1, built from the amplifier's unit
+cell, followed by a summer. Two feedthrough units drive two load units, so its gain is 1 at every boost code,
+set by a ratio of identical units. The loop's band-pass node is added to the output through k boost units at
+boost code k (0 to 3), which lifts the response at f0 by 1 + k/2: 3.5, 6.0 and 8.0 dB at codes 1 to 3 for an
+ideal loop. rufvga_rx (cells/rufvga_rx.spice) is rufvga_eq ahead of rufvga, the receive path that the benches
+run. The equaliser is a first cut of schematics: nothing of it is drawn.
+
+```
+ inp/inn ─┬──► 2 feedthrough units ──────────────────────────────────┐
+          │                                                           ├─► outp/outn: 2 load units, loads, ─► rufvga
+          └──► gm1 (1 unit, crossed) ──► BP: C1, gm3 (1 unit as a     │   CMFB, output trim DAC (eqo)
+                                          resistor), loads, CMFB ──► 3 boost units (crossed), bsel[2:0]
+                    ▲                        │
+                    └── gm4 (2 units) ◄── LP: C2, loads, CMFB, LP trim DAC (eql) ◄── gm2 (2 units)
+ ieq ──► own bias        eq_cal holds the feedthrough units and gm1 at vcm while the logic trims the equaliser
+```
+
+The 13 units are the amplifier's rufvga_unit (feedthrough, gm1 and boost units, which need a select switch)
+and rufvga_gm (gm2, gm3, gm4 and the load units, which are always on). C1 is a floating pair of 3.3 by 3.3 um
+MIM capacitors and C2 a grounded 36.7 by 36.7 um MIM capacitor a side. Each of the three node pairs has the
+amplifier's PMOS loads and fast and slow common-mode loops (cells/rufvga_eq_cm.spice), scaled by finger
+counts to the pair's current. Two small trim DACs (cells/rufvga_eq_trim.spice, written by
+cells/rufvga_trim.py) with a unit of about 0.53 uA sit on the output and on the LP node, kit inverters give the
+select lines' complements, and a copy of rufvga_bias takes its own 10 uA. The counts and their reasons are
+written beside the devices in cells/rufvga_eq_core.spice.
+
+| Port of rufvga_eq | Direction | Notes |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, as the amplifier |
+| inp, inn | input | common mode 1.1 V, from the transimpedance stage |
+| outp, outn | output | common mode 1.1 V, into rufvga's inp and inn |
+| vcm | input | 1.1 V |
+| iref | input | 10 uA into the pin, its own (ieq on rufvga_rx) |
+| bsel0 to bsel2 | input | boost code in thermometer code, from the logic |
+| eq_cal | input | high holds the feedthrough units and gm1 at vcm, from the logic |
+| eqo0 to eqo5, eqoh | input | output-node trim word and half cell, from the logic |
+| eql0 to eql5, eqlh | input | LP-node trim word and half cell, from the logic |
+
+### Results of the equaliser
+
+The figures below come from `signoff run signoff/rufvga_eq.toml` at commit 0f76986, which ended SIGNOFF OPEN
+with the two noise rows on the pending list and the planted fault caught. The equaliser's benches (eq_*) run its
+schematic with a drawn core at code 7 as its load, in place of the amplifier's input stage. The receive path's
+benches (rx_*) run the equaliser's schematic ahead of the amplifier with its extracted core, the amplifier's
+bias, trim DAC and comparator as schematics, and a second drawn core at code 7 as the load. The worst is taken
+over the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seeds over the 8 seeds at tt. The
+first three rows are the locked main function, loop margin and start-up; the others are the project's own rows,
+written from the plan's table of targets, and none of their limits has been eased.
+
+| Figure | Bench | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|---|
+| Lift of boost code 3 over code 0 at f0, receive path | rx_ac | 7.5 dB or more, at tt and every corner | 9.190 dB | 8.628 dB | ss_cold | met |
+| Common-mode loop phase margin, worst of the three pairs, every loop closed | eq_cmfb | 50 deg or more | 68.70 deg | 66.26 deg | ss_hot | met |
+| Start-up to 25 mV of vcm on all three pairs | eq_startup | 1000 ns or less | 546.8 ns | 724.5 ns | ss_hot | met |
+| Lift of boost code 1 over code 0 at f0, receive path | rx_ac | 3 dB or more | 4.240 dB | 3.903 dB | ss_cold | met |
+| Lift of boost code 2 over code 0 at f0, receive path | rx_ac | 5.5 dB or more | 7.046 dB | 6.586 dB | ss_cold | met |
+| Receive path bandwidth at boost code 0, amplifier code 7 | rx_ac | 300 MHz or more | 399.1 MHz | 323.9 MHz | ss_hot | met |
+| Equaliser gain at 1 MHz, boost codes 0 to 3 | eq_ac | -1 to 1 dB | -0.071 to -0.055 dB | -0.097 dB | ss_hot, code 0 | met |
+| Lift of boost code 1 over code 0 at f0, equaliser | eq_ac | 3 dB or more | 4.203 dB | 3.913 dB | ss_cold | met |
+| Lift of boost code 2 over code 0 at f0, equaliser | eq_ac | 5.5 dB or more | 7.044 dB | 6.618 dB | ss_cold | met |
+| Lift of boost code 3 over code 0 at f0, equaliser | eq_ac | 7.5 dB or more | 9.173 dB | 8.665 dB | ss_cold | met |
+| f0 of the band-pass node, boost code 0 | eq_ac | 300 to 550 MHz | 412.7 MHz | 319.2 and 503.2 MHz | ss_hot and ff_cold | met |
+| Q of the band-pass node, boost code 0 | eq_ac | 0.55 to 0.9 | 0.737 | 0.717 and 0.761 | ss_hot and ff_cold | met |
+| Gain peaking at boost code 0 | eq_ac | printed | 0 dB | 0 dB | every corner | printed |
+| HD3 at 300 mVppd at the output, 20 MHz, boost code 3 | eq_hd3 | -35 dBc or less | -52.97 dBc | -48.17 dBc | ss_cold | met |
+| Input-referred noise at 10 MHz, boost code 0 | eq_noise | 30 nV/rtHz or less | 29.44 nV/rtHz | 32.08 nV/rtHz | ss_hot | missed at ss_hot, pending |
+| Input-referred noise at 10 MHz, boost code 3 | eq_noise | 30 nV/rtHz or less | 34.28 nV/rtHz | 37.05 nV/rtHz | ss_hot | missed at every corner, pending |
+| Output common mode after start-up | eq_startup | 1.075 to 1.125 V | 1.0998 V | 1.0995 V | ss_cold | met |
+| Supply power, boost code 3 | eq_startup | 10 mW or less at tt | 9.175 mW | | | met |
+| Offset at the equaliser's input after calibration, worse of boost codes 0 and 3 | rx_cal | 1 mV or less | 0.649 mV | 0.790 mV | ss_hot | met |
+| The same, 8 seeds | rx_cal | 1 mV or less | 0.437 mV, worst seed | 0.437 mV | tt, seed 5 | met |
+| Receive path offset at the equaliser's input, worst gain code, amplifier's own included | rx_cal | printed | 2.263 mV | 2.867 mV | ss_cold | printed |
+| Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7 | rx_ac | printed | 30.54 and 35.23 nV/rtHz | 33.28 and 38.07 nV/rtHz | ss_hot | printed |
+| Vertical eye opening, boost codes 0 to 3, amplifier code 3 | rx_eye | printed | 29.3, 70.3, 88.5 and 100.8 mV | | tt only | printed |
+
+In the same run, the receive path's offset at the equaliser's input after calibration through it, at each gain
+code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
+
+| Gain code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Boost code 0, mV | 4.547 | 2.224 | 1.451 | 1.065 | 0.827 | 0.666 | 0.553 | 0.470 |
+| Boost code 3, mV | 4.740 | 2.426 | 1.654 | 1.269 | 1.032 | 0.871 | 0.758 | 0.675 |
+
+The amplifier's own output residual (the intercept of the fit, up to 4.69 mV over the seeds) sets the low codes,
+as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seeds.
+
+### Benches of the equaliser
+
+Each bench is a plain ngspice deck in benches/, run by `signoff sim signoff/rufvga_eq.toml BENCH` and read by a
+Python measurement in measure/. Every source has 100 Ohm a side, and every output carries a drawn core at code
+7, as in the amplifier's benches.
+
+| Bench | What it runs | Measurement |
+|---|---|---|
+| eq_ac | ac from 100 kHz to 10 GHz at every boost code | measure/eqac.py: gain at 1 MHz, code 0's -3 dB bandwidth and peaking, f0 and Q of the band-pass node from its peak and half-power points, and the lift of code k over code 0 at code k's own f0 |
+| eq_noise | .noise at 10 MHz at every boost code, with each device's share at codes 0 and 3 | measure/eqnoise.py: input-referred noise and the biggest contributors |
+| eq_hd3 | 20 MHz tone at boost code 3, set from the small-signal gain for 300 mVppd out, 400 ns | measure/hd3.py, as the amplifier's |
+| eq_cmfb | Tian probes in the sense wires of one pair at a time, the other two loops closed, boost code 3 | measure/eqcmfb.py: loop gain, crossover and phase margin of each pair, and the worst margin |
+| eq_startup | supply and vcm ramp in 100 ns, boost code 3, 2 us | settling of all three pairs' common modes to 25 mV, output common mode and power |
+| rx_ac | the receive path at amplifier code 7, ac at every boost code and .noise at codes 0 and 3 | measure/rxac.py: gain, bandwidth and lift at each boost code, input-referred noise |
+| rx_cal | the receive path and the logic through d_cosim with through high: supply ramp, rst_n released at 200 ns, the three searches, then 50 ns at each gain code at boost codes 0 and 3 | measure/rxoffset.py: the offset at the equaliser's input at every gain code, split by a straight-line fit against N into the amplifier's own residual and the equaliser's offset |
+| rx_eye | PRBS-7 at 1 Gb/s, 40 mVppd, through a passive RC channel with a 250 MHz pole (the transimpedance stage's roll-off, a bench fixture), amplifier code 3, every boost code, 30 ps step limit | measure/eye.py: the vertical eye opening at the best sampling phase |
+
+The planted fault `uncrossed_boost` (tests/faults/uncrossed_boost.patch) takes the boost units' inputs from the
+band-pass node uncrossed, which turns the lift into a cut; signoff applies it to a copy and the row
+`eq_lift_c1` must fail, which it does in that run.
+
+Operating points: at tt, ss_cold and ff_cold, 3 to 6 of the six operating points of an rx_ac run and the rx_eye
+run at tt come from ngspice's transient fallback after gmin and source stepping fail on the whole receive
+path, and signoff notes it. Those runs read the same lift as the equaliser alone within 0.04 dB at tt, but the
+bandwidth at ss_cold moved between 363.2 and 369.2 MHz over runs of the same circuit, so take the receive
+path's figures to about 2 %. The design failures note what was tried.
+
+![Gain of the receive path against frequency at the four boost codes, tt](doc/rx_gain_tt.png)
+
+![Eye of the receive path at boost codes 0 and 3, tt](doc/rx_eye_tt.png)
+
+The gain of the receive path against frequency at the four boost codes and its eye at boost codes 0 and 3 (the
+best), both at tt, are drawn by `doc/plots_eq.py` from the runs of `make plots-eq` at commit f4bf8f0
+(`signoff sim signoff/rufvga_eq.toml rx_ac --corner tt` and `rx_eye --corner tt`; the equaliser's schematic
+ahead of the amplifier with its extracted core).
+
 ## Getting started
 
 rufvga needs ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge (ivlng), Icarus
@@ -383,15 +514,18 @@ make whole
 make test
 ```
 
-`make test` installs numpy and pytest if needed, runs the measurement tests, a check that the trim netlist matches its writer, and the logic bench, and must pass.
+`make test` installs numpy and pytest if needed, runs the measurement tests, a check that the two trim netlists match their writer, and the logic bench, and must pass.
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make whole CORNER=ss_hot` | the whole-circuit bench at another corner (tt, ss_hot, ss_cold, ff_cold) |
 | `make signoff` | `signoff run signoff/rufvga.toml`, every bench at every corner with the mismatch samples |
+| `make signoff-eq` | `signoff run signoff/rufvga_eq.toml`, the equaliser's and the receive path's benches at every corner, with 8 seeds of rx_cal at tt |
+| `make rx-cal` | calibration through the equaliser, 20 seeds at every corner, outside CI (about 84 runs of 145 s of CPU time) |
+| `make plots-eq` | fresh rx_ac and rx_eye runs at tt, and the receive path's plots in doc/ |
 | `make gout` | the output conductance a side by source, from an operating point of the schematic at tt, outside CI |
-| `make cpu-time` | the ngspice CPU seconds of each bench in the last `signoff run` of both configurations, and their total |
+| `make cpu-time` | the ngspice CPU seconds of each bench in the last `signoff run` of the three configurations, and their total |
 | `make model` | compiles the Verilog-A model into build/model/rufvga.osdi |
 | `make model-cards` | fits the model at the four corners and writes model/cards/ |
 | `make layout` | draws the core into build/layout/rufvga_core.gds (the GDS is never committed) |
@@ -401,7 +535,7 @@ Other targets:
 | `make plots` | fresh ac, model and whole runs at tt, and the datasheet plots in doc/ |
 | `make model-records` | HD3 sweeps and calibration over 200 offsets on the model, outside CI |
 | `make flow` | the calibration logic through the stock OpenROAD flow into build/flow |
-| `make netlists` | writes cells/rufvga_trim.spice again from cells/rufvga_trim.py |
+| `make netlists` | writes cells/rufvga_trim.spice and cells/rufvga_eq_trim.spice again from cells/rufvga_trim.py |
 | `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration, the pending list |
 
 To run one bench at one corner while you work, use `signoff sim signoff/rufvga.toml BENCH --corner tt`
@@ -586,7 +720,7 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; rufvga_trim.spice is written by rufvga_trim.py |
+| cells/ | one hand-written SPICE subcircuit a block, the amplifier's and the equaliser's; rufvga_trim.spice and rufvga_eq_trim.spice are written by rufvga_trim.py |
 | model/ | the Verilog-A model, its cards at each corner (written by `make model-cards`) and the script that collects them |
 | layout/ | the Magic script that draws the core, its picture script and a report of the extracted net capacitance |
 | rtl/ | the calibration logic |
@@ -594,24 +728,31 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 | measure/ | Python measurements that read what the decks write |
 | tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
-| signoff/ | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the amplifier, of the drawn core and of the equaliser, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossings, the late-clock and the output conductance runs, the script that tabulates them, and the model records |
 | flow/ | the OpenROAD flow of the calibration logic: its settings, SDC, timing script and report readers |
-| doc/ | datasheet, design review, design failures, the plot script, the results table writer and the CPU time reader |
+| doc/ | datasheet, design review, design failures, the plot scripts, the results table writer and the CPU time reader |
 
 ## Status
 
-The sign-off ends `SIGNOFF PASS` for the amplifier and for the drawn core in the CI run at commit d9a974e. The
-pending list `signoff/pending`, which CI prints, holds only the gm-C equaliser, the specification's later work,
-which is not built yet. The nine units are one cell, and the project's own targets for them are met on the
-extracted core: the gain spread over the four corners is 0.094 dB at every code (0.2 dB target), the whole
-bench's gain error at tt 0.211 dB (0.25 dB), the lowest bandwidth over the codes 337.6 MHz at ss_hot (330 MHz),
-HD3 -40.06 dBc at ff_cold (-38 dBc), the noise at code 7 8.97 nV/rtHz at ss_hot (10.8 nV/rtHz) and the trim range
-19.03 mV at ff_cold (17.6 mV). HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the
-specification's -35 dBc but not the -38 dBc that the unit is sized for at the four corners. The stretch bandwidth
-of 500 MHz is missed at every corner (337.6 MHz at ss_hot) and printed as such.
+`signoff run signoff/rufvga.toml` ends `SIGNOFF PASS` at commit b3eea9d, and `signoff run
+signoff/rufvga_eq.toml` ends `SIGNOFF OPEN` at commit 0f76986; the drawn core's configuration ended `SIGNOFF
+PASS` in the CI run at d9a974e, and the core has not changed since. The pending list `signoff/pending`, which
+CI prints, holds the equaliser's two noise rows with their figures (32.08 nV/rtHz at code 0 at ss_hot and 37.05
+nV/rtHz at code 3 at ss_hot, against 30) and two parts of the plan that are not built: boost units disabled by
+steering their current, and the drawn amplifier (bias, trim DAC, comparator and top). Every other row of the
+equaliser is met at the four corners, its locked main function among them: the receive path lifts boost code 3
+over code 0 by 8.63 dB at ss_cold, the worst, against 7.5 dB.
 
-Five faults are planted as patches that a test applies to a copy, and CI must catch each one:
+The nine units are one cell, and the project's own targets for them are met on the extracted core: the gain
+spread over the four corners is 0.094 dB at every code (0.2 dB target), the whole bench's gain error at tt
+0.211 dB (0.25 dB), the lowest bandwidth over the codes 337.6 MHz at ss_hot (330 MHz), HD3 -40.06 dBc at ff_cold
+(-38 dBc), the noise at code 7 8.97 nV/rtHz at ss_hot (10.8 nV/rtHz) and the trim range 18.39 mV at ff_cold
+(17.6 mV). HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the specification's -35 dBc
+but not the -38 dBc that the unit is sized for at the four corners. The stretch bandwidth of 500 MHz is missed at
+every corner (337.6 MHz at ss_hot) and printed as such.
+
+Six faults are planted as patches that a test applies to a copy, and CI must catch each one:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -620,6 +761,7 @@ Five faults are planted as patches that a test applies to a copy, and CI must ca
 | slow_loop_sign | the slow common-mode amplifier has its sense and vcm inputs exchanged, in the schematic and the layout alike | vocm |
 | short_wait | the start-up wait ends one clock early (63 clocks), an off-by-one in the count compare | logic_bench |
 | uncrossed_load | the load unit's gate resistors drawn uncrossed, which makes it positive feedback (signoff/rufvga_core.toml) | lvs |
+| uncrossed_boost | the equaliser's boost units take the band-pass node uncrossed, which turns the lift into a cut (signoff/rufvga_eq.toml) | eq_lift_c1 |
 
 The design review is in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
 the datasheet in `doc/datasheet.rst`.
