@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga_eq_core.spice
+.include $ROOT/cells/rufvga_eq_trim.spice
 .include $ROOT/benches/fixture.inc
 
 .param boost=3 vout=0 iout=0 vbp=0 ibp=0 vlp=0 ilp=0
@@ -28,8 +29,8 @@ ebselb2 bselb2 0 vdd 0 {boost<3}
 * the equaliser's blocks, with the sense pins of its three loops brought out
 xbias iref vcm vbn vbnc vbp vbpc vbd vbt vbtc vdd vss rufvga_bias
 xcore inp inn vcm calt calb bsel0 bsel1 bsel2 bselb0 bselb1 bselb2 outp outn senseop senseon bpp bpn sensebp sensebn lpp lpn senselp senseln vbn vbnc vbp vbpc vbd vdd vss rufvga_eq_core
-xtrimo outp outn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc vdd vss rufvga_trim
-xtriml lpp lpn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc vdd vss rufvga_trim
+xtrimo outp outn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc vdd vss rufvga_eq_trim
+xtriml lpp lpn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc vdd vss rufvga_eq_trim
 
 * Tian probes in both sense wires of each pair, driven alike, so they break one common-mode loop only
 * Only one pair's probes are driven in a run, so the other two loops stay closed.

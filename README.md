@@ -609,6 +609,10 @@ and WAIT_BOOST in the logic, and they cover the select change and the equaliser'
 A search's edges are those on which its decisions are read. With through low the equaliser's words stay at
 100000 with their half cells on, eq_cal stays low, and the timing of every other line is the same as without
 the equaliser. Once cal_done is high, bsel is decoded from boost without the clock, like sel from gain.
+The amplifier's calibration is unchanged by the through mode: the cal and whole benches at tt without mismatch
+(`signoff sim signoff/rufvga.toml cal whole --corner tt --samples 0`) printed the same figures to the last digit
+at commit 2b5ad7b, before the mode was added, and at 660cdb0, after it (trim code 31, cal_done at 1630.2 ns,
+0.315 mV after calibration at code 7, gain error 0.211 dB).
 
 ## Behavioural model
 
