@@ -2,6 +2,7 @@
 
 .include rufvga_gm.spice
 .include rufvga_unit.spice
+.include rufvga_boost.spice
 .include rufvga_eq_cm.spice
 
 .subckt rufvga_eq_core inp inn vcm calt calb bsel0 bsel1 bsel2 bselb0 bselb1 bselb2 outp outn senseop senseon bpp bpn sensebp sensebn lpp lpn senselp senseln vbn vbnc vbp vbpc vbd vdd vss
@@ -35,9 +36,9 @@ xgm4b lpn lpp bpp bpn vbn vbnc vss rufvga_gm
 * boost units, taking the inverted band-pass node crossed
 * A disabled unit has its gates at vcm and keeps its tail, so the output's current and capacitance
 * do not move with the boost code.
-xbst0 bpn bpp vcm bsel0 bselb0 outp outn vbn vbnc vdd vss rufvga_unit
-xbst1 bpn bpp vcm bsel1 bselb1 outp outn vbn vbnc vdd vss rufvga_unit
-xbst2 bpn bpp vcm bsel2 bselb2 outp outn vbn vbnc vdd vss rufvga_unit
+xbst0 bpn bpp vcm bsel0 bselb0 outp outn vbn vbnc vdd vss rufvga_boost
+xbst1 bpn bpp vcm bsel1 bselb1 outp outn vbn vbnc vdd vss rufvga_boost
+xbst2 bpn bpp vcm bsel2 bselb2 outp outn vbn vbnc vdd vss rufvga_boost
 
 * load units, gates crossed onto the outputs through short gate resistors
 * Without them the output pole sat at 664 MHz; the amplifier load's 9 kOhm lag peaked code 0 by
