@@ -34,8 +34,8 @@ xgm4a lpn lpp bpp bpn vbn vbnc vss rufvga_gm
 xgm4b lpn lpp bpp bpn vbn vbnc vss rufvga_gm
 
 * boost units, taking the inverted band-pass node crossed
-* A disabled unit has its gates at vcm and keeps its tail, so the output's current and capacitance
-* do not move with the boost code.
+* A disabled unit turns its pair and cascodes off and steers each tail into both outputs, so its
+* noise is mostly common mode while the output's current and capacitance stay near their enabled values.
 xbst0 bpn bpp vcm bsel0 bselb0 outp outn vbn vbnc vdd vss rufvga_boost
 xbst1 bpn bpp vcm bsel1 bselb1 outp outn vbn vbnc vdd vss rufvga_boost
 xbst2 bpn bpp vcm bsel2 bselb2 outp outn vbn vbnc vdd vss rufvga_boost
