@@ -2,7 +2,6 @@
 
 .include rufvga_gm.spice
 .include rufvga_unit.spice
-.include rufvga_boost.spice
 .include rufvga_eq_cm.spice
 
 .subckt rufvga_eq_core inp inn vcm calt calb bsel0 bsel1 bsel2 bselb0 bselb1 bselb2 outp outn senseop senseon bpp bpn sensebp sensebn lpp lpn senselp senseln vbn vbnc vbp vbpc vbd vdd vss
@@ -34,11 +33,11 @@ xgm4a lpn lpp bpp bpn vbn vbnc vss rufvga_gm
 xgm4b lpn lpp bpp bpn vbn vbnc vss rufvga_gm
 
 * boost units, taking the inverted band-pass node crossed
-* A disabled unit turns its pair and cascodes off and steers each tail into both outputs, so its
-* noise is mostly common mode while the output's current and capacitance stay near their enabled values.
-xbst0 bpn bpp vcm bsel0 bselb0 outp outn vbn vbnc vdd vss rufvga_boost
-xbst1 bpn bpp vcm bsel1 bselb1 outp outn vbn vbnc vdd vss rufvga_boost
-xbst2 bpn bpp vcm bsel2 bselb2 outp outn vbn vbnc vdd vss rufvga_boost
+* A disabled unit has its gates at vcm and keeps its tail, so the output's current and capacitance
+* do not move with the boost code.
+xbst0 bpn bpp vcm bsel0 bselb0 outp outn vbn vbnc vdd vss rufvga_unit
+xbst1 bpn bpp vcm bsel1 bselb1 outp outn vbn vbnc vdd vss rufvga_unit
+xbst2 bpn bpp vcm bsel2 bselb2 outp outn vbn vbnc vdd vss rufvga_unit
 
 * load units, gates crossed onto the outputs through short gate resistors
 * Without them the output pole sat at 664 MHz; the amplifier load's 9 kOhm lag peaked code 0 by

@@ -406,9 +406,37 @@ Second operating point of the receive path at ss_cold
    Start-up from a supply ramp (eq_startup) reaches the intended state at every corner; no run isolated what
    held the second state, and the fallbacks stay open.
 
+Steered boost units and the cascode bias line
+   To cut the noise at code 0, a boost cell was tried that, when disabled, turned its pair and cascodes off
+   and split each tail into both outputs through two long nfets (W 4.5, L 2) with tied gates, so that its
+   tails' and Rs's noise became common mode. The noise at code 0 fell to 26.36 nV/rtHz at ss_hot, from 32.08,
+   with the lift, f0, Q, start-up and loop margins held. With the cascodes' gates left at vbnc an idle cascode
+   hung its source node on the output (57 fF, and the equaliser's code-0 bandwidth fell from 817 to 663 MHz
+   at ss_hot), so they were pulled to vss. But the rx_cal bench then failed: on the switch from boost code 0
+   to 3 the output swung by up to 192 mV and took over 150 ns to settle, and over the 8 seeds at tt the
+   equaliser's offset after calibration reached 5.3 mV at code 3 (9.0 mV with the disabled gates at vcm
+   instead of vss). Three enabled cascodes draw about 1 pC from vbnc, a line of about 3 pF behind roughly 60
+   kOhm in the bias (10 uA through the diode and its 50 kOhm), so every cascode of the equaliser droops and
+   recovers in about 200 ns, which the 4-clock wait before the LP-node search does not cover. The cell was
+   dropped and the boost units are rufvga_unit again. A steered unit needs a cascode bias of its own with a
+   low impedance, which is not built.
+
+The common-mode bench with the amplifier's trim DACs
+   The eq_cmfb deck builds the equaliser from its blocks to bring the loops' sense pins out, and it first
+   took the amplifier's trim DAC for both of the equaliser's. That DAC sinks about five times the current of
+   the equaliser's own at the mid code and has larger switches on the nodes, so the deck did not load the
+   loops as the top does. It now uses rufvga_eq_trim.
+
 Noise over 30 nV/rtHz
-   The noise at 10 MHz misses its 30 nV/rtHz at code 0 at ss_hot and at code 3 at every corner (see the
-   pending list). At code 0 the three disabled boost units give 39 % of the output noise (their vcm
-   switches about 5 % each) and the output node's loads and loop 14 %; at code 3 gm2 gives 25 % and the whole
-   LP path 35 %. gm2 of three units would bring code 3 near 33 nV/rtHz but takes the power over 10 mW, and
-   boost units disabled by steering their current need a cell that the unit does not have yet. Both are open.
+   With two feedthrough, two load and three boost units and gm2 and gm4 of two units each, the noise at 10
+   MHz is 32.08 nV/rtHz at code 0 and 37.05 at code 3 at ss_hot, against 30. At code 0 the three disabled
+   boost units give 39 % of the output noise power, their vcm switches about 5 % each, and the steered boost
+   cell above met code 0 but broke the calibration. Code 3, where the boost units are on and carry the
+   band-pass node's noise with a gain of 3/2, misses at every corner. Two attempts at it were not kept. gm2 of
+   four units with gm4 of one (the same product, so f0 and Q hold), with the LP loads doubled, gave 33.70
+   nV/rtHz at ss_hot at 9.80 mW, but the LP loop's margin fell to 54 to 57 degrees and the start-up at ss_hot
+   to 927 ns, close to their locked limits. Halving the load units' gate resistors as well, with a 3 by 3 um
+   MIM capacitor on each gate to keep their lag, gave 33.01. After both, the output node's own sources (the
+   seven units on it and its loads) come to 29.3 nV/rtHz at ss_hot, and the feedthrough, boost and load units
+   alone to about 25, so 30 at code 3 would take more feedthrough and load units than the 10 mW allows. Both
+   rows stay on the pending list with the kept design's figures.

@@ -390,8 +390,10 @@ run. The equaliser is a first cut of schematics: nothing of it is drawn.
  ieq ──► own bias        eq_cal holds the feedthrough units and gm1 at vcm while the logic trims the equaliser
 ```
 
-The 13 units are the amplifier's rufvga_unit (feedthrough, gm1 and boost units, which need a select switch)
-and rufvga_gm (gm2, gm3, gm4 and the load units, which are always on). C1 is a floating pair of 3.3 by 3.3 um
+The 13 units are the amplifier's rufvga_unit (feedthrough units, gm1 and boost units, which need a select
+switch) and rufvga_gm (gm2, gm3, gm4 and the load units, which are always on). A disabled boost unit has its
+gates at vcm and keeps its tail, as in the amplifier, so the output's current and capacitance do not move with
+the boost code. C1 is a floating pair of 3.3 by 3.3 um
 MIM capacitors and C2 a grounded 36.7 by 36.7 um MIM capacitor a side. Each of the three node pairs has the
 amplifier's PMOS loads and fast and slow common-mode loops (cells/rufvga_eq_cm.spice), scaled by finger
 counts to the pair's current. Two small trim DACs (cells/rufvga_eq_trim.spice, written by
