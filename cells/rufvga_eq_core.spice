@@ -52,7 +52,7 @@ xld2 gl2p gl2n outp outn vbn vbnc vss rufvga_gm
 * C1 as a floating pair with the plates swapped, so each side sees the same bottom plate
 * C2 goes to vss on each side. Floating, it left the LP node's common mode as fast as the BP node's,
 * and gm2 and gm4 couple the two common modes with the wrong sign: the LP loop's margin was 19 to 32
-* degrees. Grounded, C2 slows that loop to 26 to 41 MHz, well under the BP loop.
+* degrees. Grounded, C2 slows that loop to 27 to 43 MHz, with 70 degrees or more.
 * gm2 and gm4 each lag about 13 degrees at f0, which raises Q from the capacitor ratio's value.
 * The ratio is set for about 0.55 without that lag, and the lag brings Q to near 0.72 at every
 * corner. About half of C1 is the node's own devices, and C1 (one unit's damping) sets Q and f0.

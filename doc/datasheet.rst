@@ -510,7 +510,7 @@ The calibration logic trims it with the through input high (see Calibration logi
 search it searches the output DAC at boost code 0 and the LP-node DAC at boost code 3, with the feedthrough
 units and gm1 at vcm (eq_cal high), read by the amplifier's comparator at gain code 7.
 
-The figures below come from ``signoff run signoff/rufvga_eq.toml`` at commit 0f76986, which ended SIGNOFF OPEN
+The figures below come from ``signoff run signoff/rufvga_eq.toml`` at commit f567146, which ended SIGNOFF OPEN
 with the two noise rows on the pending list and the planted fault caught. The equaliser's benches (eq_*) run its
 schematic with a drawn core at code 7 as its load, in place of the amplifier's input stage. The receive path's
 benches (rx_*) run the equaliser's schematic ahead of the amplifier with its extracted core, the amplifier's
@@ -539,8 +539,8 @@ written from the plan's table of targets, and none of their limits has been ease
    * - Common-mode loop phase margin, worst of the three pairs, every loop closed
      - eq_cmfb
      - 50 deg or more
-     - 68.70 deg
-     - 66.26 deg
+     - 72.01 deg
+     - 70.03 deg
      - ss_hot
      - met
    * - Start-up to 25 mV of vcm on all three pairs
@@ -751,7 +751,7 @@ Known limits of this release
 Every row that is not met, and every part of the specification or the plan that is not built, is listed in
 ``signoff/pending`` with its reason and its best figure, and CI prints that list. ``signoff run
 signoff/rufvga.toml`` ends SIGNOFF PASS at commit b3eea9d and ``signoff run signoff/rufvga_eq.toml`` ends SIGNOFF
-OPEN at commit 0f76986. The list holds the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at
+OPEN at commit f567146. The list holds the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at
 ss_hot against 30), boost units disabled by steering their current, and the drawn amplifier. The stretch
 bandwidth of 500 MHz is missed at every corner (337.6 MHz at ss_hot), the headroom row is judged on the core's
 schematic only, and the bias, trim DAC, comparator and top, and the whole equaliser, are still schematics

@@ -305,7 +305,7 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - ``eq_ac`` (lift and peaking) and ``rx_ac`` (lift and ``rx_bandwidth_c0``) at every corner in
        ``signoff/rufvga_eq.toml``: lift at code 3 of 8.63 dB at ss_cold, the worst, against 7.5 dB; the
        receive path at code 0 at 323.9 MHz at ss_hot against 300 MHz; peaking 0 dB at every corner
-       (``signoff run`` at commit 0f76986, equaliser schematic ahead of the extracted core).
+       (``signoff run`` at commit f567146, equaliser schematic ahead of the extracted core).
    * - 33
      - Calibration through the equaliser with the amplifier's trim alone is right only at code 7: the search
        at code 7 leaves (N - 8) times the equaliser's offset at code k, seven times it at code 0.
@@ -316,7 +316,7 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        by 5.4 mV a step.
      - ``rx_cal`` at every corner and 8 seeds at tt, offset at the equaliser's input at every gain code:
        the equaliser's part (the slope of a fit against N) is at most 0.79 mV at ss_hot without mismatch
-       and 0.44 mV over the seeds, against 1 mV (``signoff run`` at commit 0f76986); the logic bench covers
+       and 0.44 mV over the seeds, against 1 mV (``signoff run`` at commit f567146); the logic bench covers
        both modes.
    * - 34
      - The equaliser's offset is near 8.5 mV sigma and moves with the boost code, because enabled boost
@@ -327,18 +327,20 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        after the output DAC, with the output word held.
      - ``rx_cal`` at boost codes 0 and 3: ``eq_offset_b0_mv`` and ``eq_offset_b3_mv`` are 0.26 and 0.65 mV
        at tt without mismatch, and the worst over the 8 seeds is 0.38 and 0.44 mV (``signoff run`` at commit
-       0f76986).
+       f567146).
    * - 35
      - Noise at the boost codes and the power of the levers: the LP node's noise reaches the BP node
        undivided at 10 MHz and the boost units carry it to the output, about 60 nV/rtHz at code 3 with one
        unit each.
      - serious
      - Two feedthrough and two load units, gm2 and gm4 of two units each with C2 scaled, 13 units in all at
-       9.18 mW at tt against 10 mW. The targets stay at 30 nV/rtHz; boost units disabled by steering their
-       current and a third gm2 unit are not built, and the misses stay on the pending list.
+       9.18 mW at tt against 10 mW. The targets stay at 30 nV/rtHz. Boost units disabled by steering their
+       current met code 0 but upset the calibration, and gm2 of four units with gm4 of one reached 33.01
+       nV/rtHz at code 3 at the cost of the loop margin; neither was kept, and the misses stay on the pending
+       list (see the design failures).
      - ``eq_noise`` at every corner: 29.44 and 34.28 nV/rtHz at codes 0 and 3 at tt, 32.08 and 37.05 at
        ss_hot, so code 0 misses at ss_hot and code 3 at every corner; ``eq_power`` 9.175 mW at tt
-       (``signoff run`` at commit 0f76986).
+       (``signoff run`` at commit f567146).
    * - 36
      - The new benches would take CI far past 30 minutes: a receive-path calibration run costs 150 to 175 s,
        and 20 seeds at four corners is 25 to 29 more minutes.

@@ -377,15 +377,15 @@ Output pole at 664 MHz, then peaking of 1.7 dB
 Common-mode loop of the LP node at 19 to 32 degrees
    With C2 as a floating pair, the LP node's common mode was as fast as the BP node's, and gm2 and gm4 couple
    the two common modes with the wrong sign, so eq_cmfb read a phase margin of 19 to 32 degrees on the LP
-   loop with every loop closed. C2 now goes to vss on each side, which slows the LP loop to 26 to 41 MHz, and
-   the LP node's fast loads went to 14 fingers against 21 fixed. The margin is 66 to 69 degrees.
+   loop with every loop closed. C2 now goes to vss on each side, which slows the LP loop to 27 to 43 MHz, and
+   the LP node's fast loads went to 14 fingers against 21 fixed. The margin is 70 to 72 degrees.
 
 Start-up of 1168 ns at ss_hot
    With the amplifier's slow-loop capacitor (1000 um2 on vslow) in the LP node's loop, the LP common mode was
    the last to settle, in 1168 ns at ss_hot against the locked 1000 ns. Its fast loads (14 fingers) outweigh
    its trim loads (8), so the slow loop that must make up the rest is weak there, and at start-up its DDA
    slews the large capacitor. The loop cell takes a scale cs for its capacitors, the LP node uses 0.35, and
-   the start-up is 515 to 725 ns over the corners, with the LP loop's margin at 66 to 69 degrees.
+   the start-up is 515 to 725 ns over the corners, with the LP loop's margin at 70 to 72 degrees.
 
 Trim step of 5.4 mV at the equaliser's output
    The first equaliser trim DACs were copies of the amplifier's (2.65 uA unit). Against the equaliser's two

@@ -415,7 +415,7 @@ written beside the devices in cells/rufvga_eq_core.spice.
 
 ### Results of the equaliser
 
-The figures below come from `signoff run signoff/rufvga_eq.toml` at commit 0f76986, which ended SIGNOFF OPEN
+The figures below come from `signoff run signoff/rufvga_eq.toml` at commit f567146, which ended SIGNOFF OPEN
 with the two noise rows on the pending list and the planted fault caught. The equaliser's benches (eq_*) run its
 schematic with a drawn core at code 7 as its load, in place of the amplifier's input stage. The receive path's
 benches (rx_*) run the equaliser's schematic ahead of the amplifier with its extracted core, the amplifier's
@@ -427,7 +427,7 @@ written from the plan's table of targets, and none of their limits has been ease
 | Figure | Bench | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|
 | Lift of boost code 3 over code 0 at f0, receive path | rx_ac | 7.5 dB or more, at tt and every corner | 9.190 dB | 8.628 dB | ss_cold | met |
-| Common-mode loop phase margin, worst of the three pairs, every loop closed | eq_cmfb | 50 deg or more | 68.70 deg | 66.26 deg | ss_hot | met |
+| Common-mode loop phase margin, worst of the three pairs, every loop closed | eq_cmfb | 50 deg or more | 72.01 deg | 70.03 deg | ss_hot | met |
 | Start-up to 25 mV of vcm on all three pairs | eq_startup | 1000 ns or less | 546.8 ns | 724.5 ns | ss_hot | met |
 | Lift of boost code 1 over code 0 at f0, receive path | rx_ac | 3 dB or more | 4.240 dB | 3.903 dB | ss_cold | met |
 | Lift of boost code 2 over code 0 at f0, receive path | rx_ac | 5.5 dB or more | 7.046 dB | 6.586 dB | ss_cold | met |
@@ -742,7 +742,7 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 ## Status
 
 `signoff run signoff/rufvga.toml` ends `SIGNOFF PASS` at commit b3eea9d, and `signoff run
-signoff/rufvga_eq.toml` ends `SIGNOFF OPEN` at commit 0f76986; the drawn core's configuration ended `SIGNOFF
+signoff/rufvga_eq.toml` ends `SIGNOFF OPEN` at commit f567146; the drawn core's configuration ended `SIGNOFF
 PASS` in the CI run at d9a974e, and the core has not changed since. The pending list `signoff/pending`, which
 CI prints, holds the equaliser's two noise rows with their figures (32.08 nV/rtHz at code 0 at ss_hot and 37.05
 nV/rtHz at code 3 at ss_hot, against 30) and two parts of the plan that are not built: boost units disabled by
