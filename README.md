@@ -393,13 +393,12 @@ run. The equaliser is a first cut of schematics: nothing of it is drawn.
 The 13 units are the amplifier's rufvga_unit (feedthrough units, gm1 and boost units, which need a select
 switch) and rufvga_gm (gm2, gm3, gm4 and the load units, which are always on). A disabled boost unit has its
 gates at vcm and keeps its tail, as in the amplifier, so the output's current and capacitance do not move with
-the boost code. C1 is a floating pair of 3.3 by 3.3 um
-MIM capacitors and C2 a grounded 36.7 by 36.7 um MIM capacitor a side. Each of the three node pairs has the
-amplifier's PMOS loads and fast and slow common-mode loops (cells/rufvga_eq_cm.spice), scaled by finger
-counts to the pair's current. Two small trim DACs (cells/rufvga_eq_trim.spice, written by
-cells/rufvga_trim.py) with a unit of about 0.53 uA sit on the output and on the LP node, kit inverters give the
-select lines' complements, and a copy of rufvga_bias takes its own 10 uA. The counts and their reasons are
-written beside the devices in cells/rufvga_eq_core.spice.
+the boost code. C1 is a floating pair of 3.3 by 3.3 um MIM capacitors and C2 a grounded 36.7 by 36.7 um MIM
+capacitor a side. Each of the three node pairs has the amplifier's PMOS loads and fast and slow common-mode
+loops (cells/rufvga_eq_cm.spice), scaled by finger counts to the pair's current. Two small trim DACs
+(cells/rufvga_eq_trim.spice, written by cells/rufvga_trim.py) with a unit of about 0.53 uA sit on the output and
+on the LP node, kit inverters give the select lines' complements, and a copy of rufvga_bias takes its own 10 uA.
+The counts and their reasons are written beside the devices in cells/rufvga_eq_core.spice.
 
 | Port of rufvga_eq | Direction | Notes |
 |---|---|---|
@@ -460,6 +459,23 @@ code (the amplifier's own residual divided by N plus the equaliser's), worst ove
 
 The amplifier's own output residual (the intercept of the fit, up to 4.69 mV over the seeds) sets the low codes,
 as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seeds.
+
+### Calibration over 20 seeds at every corner
+
+`make rx-cal` runs the rx_cal bench at the four corners without mismatch and with 20 fixed seeds at each, outside
+CI. At commit 8c8f89c (the circuit of the results above) all 84 runs ended, in 11,803.5 s of ngspice CPU time,
+and none failed: the equaliser's offset at its input after calibration is at most 0.614 mV (ss_hot, seed 12)
+against 1 mV, and no search reached the end of its word.
+
+| Corner | Equaliser's offset, worst seed, boost 0 and 3 | eqo_trim over the seeds | eql_trim over the seeds | Receive path offset at gain code 7, worst seed, boost 0 and 3 | At gain code 0 |
+|---|---|---|---|---|---|
+| tt | 0.402 and 0.507 mV | 12 to 51 | 22 to 44 | 0.632 and 0.782 mV | 5.428 and 5.303 mV |
+| ss_hot | 0.470 and 0.614 mV | 14 to 50 | 23 to 44 | 0.567 and 0.838 mV | 5.920 and 6.056 mV |
+| ss_cold | 0.492 and 0.603 mV | 12 to 53 | 21 to 45 | 0.619 and 0.710 mV | 4.981 and 4.495 mV |
+| ff_cold | 0.523 and 0.502 mV | 12 to 54 | 21 to 45 | 0.567 and 0.763 mV | 4.062 and 3.750 mV |
+
+The receive path's offset at the equaliser's input includes the amplifier's own residual divided by N, which
+sets the figure at the low gain codes as it does for the amplifier alone.
 
 ### Benches of the equaliser
 
