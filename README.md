@@ -463,7 +463,7 @@ as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seed
 ### Calibration over 20 seeds at every corner
 
 `make rx-cal` runs the rx_cal bench at the four corners without mismatch and with 20 fixed seeds at each, outside
-CI. At commit 8c8f89c (the circuit of the results above) all 84 runs ended, in 11,803.5 s of ngspice CPU time,
+CI. At commit f567146, the run of the results above, all 84 runs ended, in 11,803.5 s of ngspice CPU time,
 and none failed: the equaliser's offset at its input after calibration is at most 0.614 mV (ss_hot, seed 12)
 against 1 mV, and no search reached the end of its word.
 
