@@ -742,16 +742,17 @@ as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seed
 
 The equaliser's input-referred noise misses its 30 nV/rtHz at boost code 0 at ss_hot and at boost code 3 at
 every corner. If your link needs less noise, put gain ahead of the equaliser or use a lower boost code. Three
-to six of the operating points of the receive path's ac runs come from ngspice's transient fallback, so take the
-receive path's ac figures to about 2 %; the equaliser's own benches solve every operating point directly.
+to six of the operating points of the receive path's ac runs come from ngspice's transient fallback, and their
+figures move a little from run to run (up to 0.11 dB of lift between the run above and the CI run at d140f13),
+so take the receive path's ac figures to about 3 %; the equaliser's own benches solve every operating point
+directly and repeat to the last digit.
 
 Known limits of this release
 ----------------------------
 
 Every row that is not met, and every part of the specification or the plan that is not built, is listed in
-``signoff/pending`` with its reason and its best figure, and CI prints that list. ``signoff run
-signoff/rufvga.toml`` ends SIGNOFF PASS at commit b3eea9d and ``signoff run signoff/rufvga_eq.toml`` ends SIGNOFF
-OPEN at commit f567146. The list holds the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at
+``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit
+d140f13 the amplifier and the drawn core end SIGNOFF PASS and the equaliser ends SIGNOFF OPEN. The list holds the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at
 ss_hot against 30), boost units disabled by steering their current, and the drawn amplifier. The stretch
 bandwidth of 500 MHz is missed at every corner (337.6 MHz at ss_hot), the headroom row is judged on the core's
 schematic only, and the bias, trim DAC, comparator and top, and the whole equaliser, are still schematics

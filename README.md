@@ -129,34 +129,42 @@ Input-referred offsets at the other codes are the output offset divided by the n
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-That run of `.ci/run`, with an empty HOME and alone on the machine, took 1623 s (27.1 minutes) of wall time on 8
-cores and ended SIGNOFF PASS for the amplifier and SIGNOFF PASS for the core, with the five planted faults caught
-and only the equaliser, which is not built yet, on the pending list. The amplifier's spec check took 1353 s of it
-and its fault checks 166 s. `make cpu-time`, which CI runs at its end, gave the CPU seconds below. The benches
-spent 11,062 s of ngspice CPU time, and the runs without ngspice 112 s of wall time, so on a machine
-with two cores the same run takes about 95 minutes of the 120 that CI may take. Two later runs of `.ci/run` on clean clones, at
-954683d and 3d8c5b2 (documents, comments and the results table writer changed, not the circuit), printed the
-same figures to the last digit but took 1876 s and 2004 s of wall time, with 12,623 s and 13,636 s of ngspice
-CPU time, as this machine's speed varied. The slowest of them is 33.4 minutes, over the 30-minute aim, and on
-two cores at that speed the run would take about 115 minutes, close to the 120-minute limit.
+`bash .ci/run` on a clean clone at commit d140f13, with an empty HOME and alone on the machine, took 1408 s (23.5
+minutes) of wall time on 8 cores, with the three configurations run side by side. It ended SIGNOFF PASS for the
+amplifier (1407 s) and for the core (180 s) and SIGNOFF OPEN for the equaliser (987 s), with the six planted
+faults caught and the pending list as in Status. The amplifier's figures in the table above are the same to the
+last digit as in that run. `make cpu-time`, which CI runs at its end, gave the CPU seconds below: 9,885 s of
+ngspice CPU time and 117 s of wall time without ngspice, so on a machine with two cores the same run takes about
+85 minutes of the 120 that CI may take. Each trim DAC bit is one device of 2^k unit fingers since commit 8bbbf08,
+which took the 80 cal samples from 6,794 s in the CI run at d9a974e to 4,076 s here. The rows with an asterisk
+are the equaliser's new benches.
 
 | Bench | ngspice runs | CPU seconds |
 |---|---|---|
-| cal (80 samples) | 80 | 6794.0 |
-| ac (with the mismatch rows) | 65 | 2304.5 |
-| whole | 4 | 509.7 |
-| model | 8 | 349.0 |
-| noise | 4 | 135.1 |
-| hd3 | 4 | 114.1 |
-| startup | 4 | 82.2 |
-| cmfb | 9 | 67.4 |
-| trim | 4 | 67.0 |
-| headroom | 4 | 37.3 |
-| startup_late | 4 | 31.3 |
-| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 460.8 |
-| ac of the core's configuration | 4 | 109.9 |
-| Total | 210 | 11062.3 |
-| logic, flow, and the faults short_wait and uncrossed_load (no ngspice, wall time) | 4 | 112.2 |
+| cal (80 samples) | 80 | 4075.9 |
+| ac (with the mismatch rows) | 65 | 1235.4 |
+| whole | 4 | 486.8 |
+| model | 8 | 182.7 |
+| noise | 4 | 123.2 |
+| hd3 | 4 | 119.6 |
+| trim | 4 | 57.8 |
+| startup | 4 | 46.7 |
+| cmfb | 9 | 43.7 |
+| headroom | 4 | 18.4 |
+| startup_late | 4 | 16.0 |
+| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 301.8 |
+| ac of the core's configuration | 4 | 106.7 |
+| rx_cal (one run a corner and 8 seeds at tt) * | 12 | 1959.1 |
+| rx_ac * | 4 | 430.6 |
+| rx_eye (tt) * | 1 | 216.3 |
+| eq_hd3 * | 4 | 124.7 |
+| eq_cmfb * | 4 | 88.7 |
+| eq_ac * | 4 | 77.3 |
+| eq_noise * | 4 | 61.4 |
+| eq_startup * | 4 | 55.0 |
+| fault uncrossed_boost, eq_ac * | 4 | 57.4 |
+| Total | 251 | 9885.2 |
+| logic, flow, and the faults short_wait and uncrossed_load (no ngspice, wall time) | 4 | 117.1 |
 
 ### CI time
 
@@ -171,9 +179,16 @@ mismatch sample in CI and was slower on others (see the design failures), so KLU
 shown to help. The noise deck stays on Sparse because `.noise` refuses to run with KLU, and so do the decks that
 only solve operating points (headroom and trim).
 
+The equaliser's decks follow the same rule: eq_startup and rx_cal ramp their supplies and run on KLU, and eq_ac,
+eq_noise, eq_hd3, eq_cmfb, rx_ac and rx_eye stay on Sparse. Timed before the rows were settled, rx_cal took 144
+s of CPU time a run (12 runs in 1733 s in the first `signoff run` of the equaliser, commit 8bbbf08) and rx_eye
+231 s at tt (`signoff sim` at commit a7f6390), so CI runs rx_cal once a corner and at 8 seeds at tt, and rx_eye
+at tt only. CI starts the three configurations side by side, so that the equaliser's long rx_cal and rx_eye runs
+overlap the amplifier's many short ones.
+
 Every deck ends by printing the kernel's stat line of its ngspice process (/proc/PID/stat) to stderr, which
 lands in the run's log. Note that ngspice's own `rusage` reports elapsed time, not CPU time, in this build.
-After a `signoff run` of both configurations, `make cpu-time` prints the number of ngspice runs of each bench,
+After a `signoff run` of the three configurations, `make cpu-time` prints the number of ngspice runs of each bench,
 their CPU seconds and the total. The logic and flow benches start no ngspice, so they are listed with their
 wall time, from the times of their command logs, because report.json holds seconds per check only. A log
 without the stat line is an error, never a zero. For a `signoff sim` folder, which has no report.json, run
@@ -498,11 +513,13 @@ The planted fault `uncrossed_boost` (tests/faults/uncrossed_boost.patch) takes t
 band-pass node uncrossed, which turns the lift into a cut; signoff applies it to a copy and the row
 `eq_lift_c1` must fail, which it does in that run.
 
-Operating points: at tt, ss_cold and ff_cold, 3 to 6 of the six operating points of an rx_ac run and the rx_eye
-run at tt come from ngspice's transient fallback after gmin and source stepping fail on the whole receive
+Operating points: at tt, ss_cold and ff_cold, 3 to 6 of the six operating points of an rx_ac run, and 3 of the
+four of the rx_eye run at tt, come from ngspice's transient fallback after gmin and source stepping fail on the whole receive
 path, and signoff notes it. Those runs read the same lift as the equaliser alone within 0.04 dB at tt, but the
-bandwidth at ss_cold moved between 363.2 and 369.2 MHz over runs of the same circuit, so take the receive
-path's figures to about 2 %. The design failures note what was tried.
+figures move a little from run to run. In the CI run at d140f13 every equaliser bench printed the same figures
+as the run at f567146 except rx_ac and rx_eye: there the lifts moved by up to 0.11 dB (rx_lift_c1 at ss_cold
+read 4.016 against 3.903 dB) and the bandwidth at code 0 by up to 0.6 %, and the eye by under 0.01 mV. Take the
+receive path's ac figures to about 3 %. The design failures note what was tried.
 
 ![Gain of the receive path against frequency at the four boost codes, tt](doc/rx_gain_tt.png)
 
@@ -554,7 +571,7 @@ Other targets:
 | `make model-records` | HD3 sweeps and calibration over 200 offsets on the model, outside CI |
 | `make flow` | the calibration logic through the stock OpenROAD flow into build/flow |
 | `make netlists` | writes cells/rufvga_trim.spice and cells/rufvga_eq_trim.spice again from cells/rufvga_trim.py |
-| `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration, the pending list |
+| `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration side by side, CPU time, the pending list |
 
 To run one bench at one corner while you work, use `signoff sim signoff/rufvga.toml BENCH --corner tt`
 (`--samples N` for mismatch).
@@ -757,9 +774,8 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 
 ## Status
 
-`signoff run signoff/rufvga.toml` ends `SIGNOFF PASS` at commit b3eea9d, and `signoff run
-signoff/rufvga_eq.toml` ends `SIGNOFF OPEN` at commit f567146; the drawn core's configuration ended `SIGNOFF
-PASS` in the CI run at d9a974e, and the core has not changed since. The pending list `signoff/pending`, which
+In the CI run at commit d140f13 (`bash .ci/run` on a clean clone, 1408 s) the amplifier and the drawn core end
+`SIGNOFF PASS` and the equaliser ends `SIGNOFF OPEN`. The pending list `signoff/pending`, which
 CI prints, holds the equaliser's two noise rows with their figures (32.08 nV/rtHz at code 0 at ss_hot and 37.05
 nV/rtHz at code 3 at ss_hot, against 30) and two parts of the plan that are not built: boost units disabled by
 steering their current, and the drawn amplifier (bias, trim DAC, comparator and top). Every other row of the
