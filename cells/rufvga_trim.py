@@ -31,6 +31,28 @@ def write(path, lines):
     print(f"wrote {path}")
 
 
+def half_and_switches(out, sink, switch_widths, switch_notes=(), half_notes=()):
+    """Half cell's sink, then the bit and half-cell switches, shared by both DACs."""
+    out("")
+    out("* Sink the half cell")
+    out(nfet("sinkh", "mh", "vbt", "vss", **sink))
+    out(nfet("casch", "bush", "vbtc", "mh", **CASC))
+    out("")
+    out("* Steer each bit, tk high to outn")
+    for note in switch_notes:
+        out(note)
+    for bit in range(6):
+        out(nfet(f"swn{bit}", "outn", f"t{bit}", f"bus{bit}", switch_widths[bit], SWITCH_L))
+        out(nfet(f"swp{bit}", "outp", f"tb{bit}", f"bus{bit}", switch_widths[bit], SWITCH_L))
+    out("")
+    out("* Steer the half cell, half high to outp")
+    for note in half_notes:
+        out(note)
+    out(nfet("swhp", "outp", "half", "bush", HALF_W, SWITCH_L))
+    out(nfet("swhd", "vdd", "halfb", "bush", HALF_W, SWITCH_L))
+    out("")
+
+
 def small(path):
     lines = []
     out = lines.append
@@ -45,20 +67,7 @@ def small(path):
     for bit in range(6):
         out(nfet(f"sink{bit}", f"m{bit}", "vbt", "vss", SMALL_SINK["w"], SMALL_SINK["l"], 2 ** bit))
         out(nfet(f"casc{bit}", f"bus{bit}", "vbtc", f"m{bit}", CASC["w"], CASC["l"], 2 ** bit))
-    out("")
-    out("* Sink the half cell")
-    out(nfet("sinkh", "mh", "vbt", "vss", **SMALL_SINK))
-    out(nfet("casch", "bush", "vbtc", "mh", **CASC))
-    out("")
-    out("* Steer each bit, tk high to outn")
-    for bit in range(6):
-        out(nfet(f"swn{bit}", "outn", f"t{bit}", f"bus{bit}", SMALL_SWITCH_W[bit], SWITCH_L))
-        out(nfet(f"swp{bit}", "outp", f"tb{bit}", f"bus{bit}", SMALL_SWITCH_W[bit], SWITCH_L))
-    out("")
-    out("* Steer the half cell, half high to outp")
-    out(nfet("swhp", "outp", "half", "bush", HALF_W, SWITCH_L))
-    out(nfet("swhd", "vdd", "halfb", "bush", HALF_W, SWITCH_L))
-    out("")
+    half_and_switches(out, SMALL_SINK, SMALL_SWITCH_W)
     out(".ends rufvga_eq_trim")
     write(path, lines)
 
@@ -85,27 +94,11 @@ def main(path):
             out("* cut the calibration deck from 74.9 to 52.0 s of CPU time at tt.")
         out(nfet(f"sink{bit}", f"m{bit}", "vbt", "vss", SINK["w"], SINK["l"], 2 ** bit))
         out(nfet(f"casc{bit}", f"bus{bit}", "vbtc", f"m{bit}", CASC["w"], CASC["l"], 2 ** bit))
-    out("")
-    out("* Sink the half cell")
-    out(nfet("sinkh", "mh", "vbt", "vss", **SINK))
-    out(nfet("casch", "bush", "vbtc", "mh", **CASC))
-    out("")
-    out("* Steer each bit, tk high to outn")
-    out("* Widths follow the bit current from bit 3 up, which holds the bus "
-        "above 0.58 V at 1.7 V.")
-    out("* Bits 0 to 2 stay at the minimum width to keep outp and outn "
-        "light.")
-    for bit in range(6):
-        w = SWITCH_W[bit]
-        out(nfet(f"swn{bit}", "outn", f"t{bit}", f"bus{bit}", w, SWITCH_L))
-        out(nfet(f"swp{bit}", "outp", f"tb{bit}", f"bus{bit}", w, SWITCH_L))
-    out("")
-    out("* Steer the half cell, half high to outp")
-    out("* The idle half cell goes to vdd rather than off, so vbt and vbtc "
-        "see a constant load.")
-    out(nfet("swhp", "outp", "half", "bush", HALF_W, SWITCH_L))
-    out(nfet("swhd", "vdd", "halfb", "bush", HALF_W, SWITCH_L))
-    out("")
+    half_and_switches(
+        out, SINK, SWITCH_W,
+        switch_notes=["* Widths follow the bit current from bit 3 up, which holds the bus above 0.58 V at 1.7 V.",
+                      "* Bits 0 to 2 stay at the minimum width to keep outp and outn light."],
+        half_notes=["* The idle half cell goes to vdd rather than off, so vbt and vbtc see a constant load."])
     out(".ends rufvga_trim")
     write(path, lines)
 

@@ -40,7 +40,8 @@ def band_pass(frequency, response, path):
     return centre, centre / (upper - 1 / lower)
 
 
-def measure(arguments):
+def read_codes(arguments):
+    """Sweeps of every boost code, checked for one frequency axis and the output's polarity."""
     paths = [data_path(None, f"{arguments.prefix}_c{code}.dat") for code in range(arguments.codes)]
     waves = [read(path, "frequency") for path in paths]
     frequency = waves[0].scale
@@ -54,15 +55,31 @@ def measure(arguments):
 
     # Check the polarity at low frequency
     for path, output in zip(paths, outputs):
+        if np.any(output == 0):
+            raise MeasureError(f"{path}: gain is exactly zero")
         phase = math.degrees(np.angle(output[0]))
         if abs(phase) > 90:
             raise MeasureError(f"{path}: phase is {phase:.1f} degrees at {frequency[0]:.6g} Hz, "
                                "the differential inputs or outputs are swapped")
 
     # Read each code's gain at 1 MHz
-    log_f = np.log10(frequency)
     levels = [20 * np.log10(np.abs(output)) for output in outputs]
-    gains = [float(np.interp(math.log10(REFERENCE_HZ), log_f, level)) for level in levels]
+    gains = [float(np.interp(math.log10(REFERENCE_HZ), np.log10(frequency), level)) for level in levels]
+    return paths, frequency, band, levels, gains
+
+
+def lifts(paths, frequency, band, levels):
+    """Lift of code k over code 0 in dB at code k's own f0."""
+    figures = []
+    for code in range(1, len(paths)):
+        centre, _ = band_pass(frequency, band[code], paths[code])
+        ratio = levels[code] - levels[0]
+        figures.append((f"lift_c{code}_db", float(np.interp(math.log10(centre), np.log10(frequency), ratio))))
+    return figures
+
+
+def measure(arguments):
+    paths, frequency, band, levels, gains = read_codes(arguments)
     figures = [(f"gain_c{code}_db", gain) for code, gain in enumerate(gains)]
 
     # Read code 0's bandwidth and peaking
@@ -78,12 +95,7 @@ def measure(arguments):
     figures.append(("f0_mhz", centre / 1e6))
     figures.append(("q", quality))
 
-    # Lift of code k over code 0 at code k's own f0
-    for code in range(1, arguments.codes):
-        centre_k, _ = band_pass(frequency, band[code], paths[code])
-        ratio = levels[code] - levels[0]
-        lift = float(np.interp(math.log10(centre_k), log_f, ratio))
-        figures.append((f"lift_c{code}_db", lift))
+    figures += lifts(paths, frequency, band, levels)
     return figures
 
 

@@ -2,49 +2,23 @@
 """Receive path gain, bandwidth, lift and noise per boost code."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 # Put the project root on the path, because signoff runs this file as a script
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.eqac import band_pass  # noqa: E402
+from measure.eqac import HALF_POWER_DB, REFERENCE_HZ, band_pass, lifts, read_codes  # noqa: E402
 from measure.noiseshare import input_noise  # noqa: E402
-from measure.wrdata import MeasureError, data_path, first_fall, read, run  # noqa: E402
+from measure.wrdata import MeasureError, data_path, first_fall, run  # noqa: E402
 
-REFERENCE_HZ = 1e6
 NOISE_HZ = 10e6
-HALF_POWER_DB = 10 * math.log10(2)
 
 
 def measure(arguments):
-    paths = [data_path(None, f"{arguments.prefix}_c{code}.dat") for code in range(arguments.codes)]
-    waves = [read(path, "frequency") for path in paths]
-    frequency = waves[0].scale
-    for path, wave in zip(paths, waves):
-        if len(wave.scale) != len(frequency) or np.any(wave.scale != frequency):
-            raise MeasureError(f"{path}: its sweep differs from code 0's")
-    if frequency[0] > REFERENCE_HZ or frequency[-1] < arguments.fstop * (1 - 1e-6):
-        raise MeasureError(f"{paths[0]}: the sweep must run from 1 MHz or below to {arguments.fstop:.6g} Hz")
-    outputs = [wave.vector(arguments.output, "complex") for wave in waves]
-    band = [wave.vector(arguments.band, "complex") for wave in waves]
-
-    # Check the polarity at low frequency
-    for path, output in zip(paths, outputs):
-        if np.any(output == 0):
-            raise MeasureError(f"{path}: gain is exactly zero")
-        phase = math.degrees(np.angle(output[0]))
-        if abs(phase) > 90:
-            raise MeasureError(f"{path}: phase is {phase:.1f} degrees at {frequency[0]:.6g} Hz, "
-                               "the differential inputs or outputs are swapped")
-
-    # Read each code's gain at 1 MHz and its half-power point above it
-    log_f = np.log10(frequency)
-    levels = [20 * np.log10(np.abs(output)) for output in outputs]
-    gains = [float(np.interp(math.log10(REFERENCE_HZ), log_f, level)) for level in levels]
+    paths, frequency, band, levels, gains = read_codes(arguments)
     figures = [(f"gain_c{code}_db", gain) for code, gain in enumerate(gains)]
+
+    # Read each code's half-power point above 1 MHz
     for code, (path, level, gain) in enumerate(zip(paths, levels, gains)):
         corner = first_fall(frequency, level, REFERENCE_HZ, gain - HALF_POWER_DB)
         if corner is None:
@@ -55,12 +29,7 @@ def measure(arguments):
     # Read f0 from the band-pass node at code 0
     centre, _ = band_pass(frequency, band[0], paths[0])
     figures.append(("f0_mhz", centre / 1e6))
-
-    # Lift of code k over code 0 at code k's own f0
-    for code in range(1, arguments.codes):
-        centre_k, _ = band_pass(frequency, band[code], paths[code])
-        ratio = levels[code] - levels[0]
-        figures.append((f"lift_c{code}_db", float(np.interp(math.log10(centre_k), log_f, ratio))))
+    figures += lifts(paths, frequency, band, levels)
 
     # Read the input-referred noise at 10 MHz
     for code in arguments.noise_codes:
