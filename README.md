@@ -132,12 +132,14 @@ one (see the datasheet).
 `bash .ci/run` on a clean clone at commit d140f13, with an empty HOME and alone on the machine, took 1408 s (23.5
 minutes) of wall time on 8 cores, with the three configurations run side by side. It ended SIGNOFF PASS for the
 amplifier (1407 s) and for the core (180 s) and SIGNOFF OPEN for the equaliser (987 s), with the six planted
-faults caught and the pending list as in Status. The amplifier's figures in the table above are the same to the
-last digit as in that run. `make cpu-time`, which CI runs at its end, gave the CPU seconds below: 9,885 s of
-ngspice CPU time and 117 s of wall time without ngspice, so on a machine with two cores the same run takes about
-85 minutes of the 120 that CI may take. Each trim DAC bit is one device of 2^k unit fingers since commit 8bbbf08,
-which took the 80 cal samples from 6,794 s in the CI run at d9a974e to 4,076 s here. The rows with an asterisk
-are the equaliser's new benches.
+faults caught and the pending list as in Status. The results table written from that run's values is the same as
+the one above, from the run at b3eea9d. `make cpu-time`, which CI runs at its end, gave the CPU seconds below:
+9,885 s of ngspice CPU time and 117 s of wall time without ngspice, so on a machine with two cores the same run
+takes about 85 minutes of the 120 that CI may take. Each trim DAC bit is one device of 2^k unit fingers since
+commit 8bbbf08, which took the 80 cal samples from 6,794 s in the CI run at d9a974e to 4,076 s here. A second run
+on a clean clone at 3b7b2ad, where only scripts changed and the netlists stayed the same, took 1639 s with 11,633
+s of ngspice CPU time as the machine's speed varied, and ended with the same verdicts; on two cores at that speed
+it would take about 99 minutes. The rows with an asterisk are the equaliser's new benches.
 
 | Bench | ngspice runs | CPU seconds |
 |---|---|---|
