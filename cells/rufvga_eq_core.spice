@@ -2,6 +2,7 @@
 
 .include rufvga_gm.spice
 .include rufvga_unit.spice
+.include rufvga_load.spice
 .include rufvga_eq_cm.spice
 
 .subckt rufvga_eq_core inp inn vcm calt calb bsel0 bsel1 bsel2 bselb0 bselb1 bselb2 outp outn senseop senseon bpp bpn sensebp sensebn lpp lpn senselp senseln vbn vbnc vbp vbpc vbd vdd vss
@@ -39,15 +40,11 @@ xbst0 bpn bpp vcm bsel0 bselb0 outp outn vbn vbnc vdd vss rufvga_unit
 xbst1 bpn bpp vcm bsel1 bselb1 outp outn vbn vbnc vdd vss rufvga_unit
 xbst2 bpn bpp vcm bsel2 bselb2 outp outn vbn vbnc vdd vss rufvga_unit
 
-* load units, gates crossed onto the outputs through short gate resistors
+* load units, the amplifier's load cell with shorter gate resistors
 * Without them the output pole sat at 664 MHz; the amplifier load's 9 kOhm lag peaked code 0 by
-* 1.7 dB, because this pole lies near 1 GHz. About 4.9 kOhm (l 4) gives 1.0 GHz with no peaking at tt.
-xrl1p outn gl1p vss sky130_fd_pr__res_high_po_0p35 l=4
-xrl1n outp gl1n vss sky130_fd_pr__res_high_po_0p35 l=4
-xld1 gl1p gl1n outp outn vbn vbnc vss rufvga_gm
-xrl2p outn gl2p vss sky130_fd_pr__res_high_po_0p35 l=4
-xrl2n outp gl2n vss sky130_fd_pr__res_high_po_0p35 l=4
-xld2 gl2p gl2n outp outn vbn vbnc vss rufvga_gm
+* 1.7 dB, because this pole lies near 1 GHz. About 4.9 kOhm (rl 4) gives 1.0 GHz with no peaking at tt.
+xld1 outn outp outp outn vbn vbnc vss rufvga_load rl=4
+xld2 outn outp outp outn vbn vbnc vss rufvga_load rl=4
 
 * C1 as a floating pair with the plates swapped, so each side sees the same bottom plate
 * C2 goes to vss on each side. Floating, it left the LP node's common mode as fast as the BP node's,

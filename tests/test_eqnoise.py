@@ -7,7 +7,7 @@ from tests.test_noiseshare import rawfile
 CODES = 4
 PAIR = "onoise.m.xeq.xcore.{unit}.xgm.xm{side}.msky130_fd_pr__nfet_01v8"
 LOAD = "onoise.m.xeq.xcore.xcmo.xlf{side}.msky130_fd_pr__pfet_01v8"
-GATE = "onoise_r.xeq.xcore.xrl1{side}.x0.rbody"
+GATE = "onoise_r.xeq.xcore.xld1.xrg{side}.x0.rbody"
 
 
 def code_noise(code):
