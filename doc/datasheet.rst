@@ -528,6 +528,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - tt
      - Worst
      - Worst at
+     - Netlist
      - Status
    * - Lift of boost code 3 over code 0 at f0, receive path
      - rx_ac
@@ -535,6 +536,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 9.190 dB
      - 8.628 dB
      - ss_cold
+     - equaliser schematic, extracted amplifier core
      - met
    * - Common-mode loop phase margin, worst of the three pairs, every loop closed
      - eq_cmfb
@@ -542,6 +544,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 72.01 deg
      - 70.03 deg
      - ss_hot
+     - equaliser schematic
      - met
    * - Start-up to 25 mV of vcm on all three pairs
      - eq_startup
@@ -549,6 +552,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 546.8 ns
      - 724.5 ns
      - ss_hot
+     - equaliser schematic
      - met
    * - Lift of boost code 1 over code 0 at f0, receive path
      - rx_ac
@@ -556,6 +560,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 4.240 dB
      - 3.903 dB
      - ss_cold
+     - equaliser schematic, extracted amplifier core
      - met
    * - Lift of boost code 2 over code 0 at f0, receive path
      - rx_ac
@@ -563,6 +568,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 7.046 dB
      - 6.586 dB
      - ss_cold
+     - equaliser schematic, extracted amplifier core
      - met
    * - Receive path bandwidth at boost code 0, amplifier code 7
      - rx_ac
@@ -570,6 +576,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 399.1 MHz
      - 323.9 MHz
      - ss_hot
+     - equaliser schematic, extracted amplifier core
      - met
    * - Equaliser gain at 1 MHz, boost codes 0 to 3
      - eq_ac
@@ -577,6 +584,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - -0.071 to -0.055 dB
      - -0.097 dB
      - ss_hot, code 0
+     - equaliser schematic
      - met
    * - Lift of boost code 1 over code 0 at f0, equaliser
      - eq_ac
@@ -584,6 +592,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 4.203 dB
      - 3.913 dB
      - ss_cold
+     - equaliser schematic
      - met
    * - Lift of boost code 2 over code 0 at f0, equaliser
      - eq_ac
@@ -591,6 +600,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 7.044 dB
      - 6.618 dB
      - ss_cold
+     - equaliser schematic
      - met
    * - Lift of boost code 3 over code 0 at f0, equaliser
      - eq_ac
@@ -598,6 +608,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 9.173 dB
      - 8.665 dB
      - ss_cold
+     - equaliser schematic
      - met
    * - f0 of the band-pass node, boost code 0
      - eq_ac
@@ -605,6 +616,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 412.7 MHz
      - 319.2 and 503.2 MHz
      - ss_hot and ff_cold
+     - equaliser schematic
      - met
    * - Q of the band-pass node, boost code 0
      - eq_ac
@@ -612,6 +624,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 0.737
      - 0.717 and 0.761
      - ss_hot and ff_cold
+     - equaliser schematic
      - met
    * - Gain peaking at boost code 0
      - eq_ac
@@ -619,6 +632,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 0 dB
      - 0 dB
      - every corner
+     - equaliser schematic
      - printed
    * - HD3 at 300 mVppd at the output, 20 MHz, boost code 3
      - eq_hd3
@@ -626,6 +640,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - -52.97 dBc
      - -48.17 dBc
      - ss_cold
+     - equaliser schematic
      - met
    * - Input-referred noise at 10 MHz, boost code 0
      - eq_noise
@@ -633,6 +648,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 29.44 nV/rtHz
      - 32.08 nV/rtHz
      - ss_hot
+     - equaliser schematic
      - missed at ss_hot, pending
    * - Input-referred noise at 10 MHz, boost code 3
      - eq_noise
@@ -640,6 +656,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 34.28 nV/rtHz
      - 37.05 nV/rtHz
      - ss_hot
+     - equaliser schematic
      - missed at every corner, pending
    * - Output common mode after start-up
      - eq_startup
@@ -647,6 +664,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 1.0998 V
      - 1.0995 V
      - ss_cold
+     - equaliser schematic
      - met
    * - Supply power, boost code 3
      - eq_startup
@@ -654,6 +672,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 9.175 mW
      - 
      - 
+     - equaliser schematic
      - met
    * - Offset at the equaliser's input after calibration, worse of boost codes 0 and 3
      - rx_cal
@@ -661,6 +680,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 0.649 mV
      - 0.790 mV
      - ss_hot
+     - equaliser schematic, extracted amplifier core
      - met
    * - The same, 8 seeds
      - rx_cal
@@ -668,6 +688,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 0.437 mV, worst seed
      - 0.437 mV
      - tt, seed 5
+     - equaliser schematic, extracted amplifier core
      - met
    * - Receive path offset at the equaliser's input, worst gain code, amplifier's own included
      - rx_cal
@@ -675,6 +696,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 2.263 mV
      - 2.867 mV
      - ss_cold
+     - equaliser schematic, extracted amplifier core
      - printed
    * - Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7
      - rx_ac
@@ -682,6 +704,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 30.54 and 35.23 nV/rtHz
      - 33.28 and 38.07 nV/rtHz
      - ss_hot
+     - equaliser schematic, extracted amplifier core
      - printed
    * - Vertical eye opening, boost codes 0 to 3, amplifier code 3
      - rx_eye
@@ -689,6 +712,7 @@ written from the plan's table of targets, and none of their limits has been ease
      - 29.3, 70.3, 88.5 and 100.8 mV
      - 
      - tt only
+     - equaliser schematic, extracted amplifier core
      - printed
 
 In the same run, the receive path's offset at the equaliser's input after calibration through it, at each gain

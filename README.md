@@ -408,7 +408,8 @@ run. The equaliser is a first cut of schematics: nothing of it is drawn.
 ```
 
 The 13 units are the amplifier's rufvga_unit (feedthrough units, gm1 and boost units, which need a select
-switch) and rufvga_gm (gm2, gm3, gm4 and the load units, which are always on). A disabled boost unit has its
+switch), rufvga_gm (gm2, gm3 and gm4, which are always on) and rufvga_load (the two load units, with 4.9 kOhm
+gate resistors against the amplifier's 9 kOhm, for an output pole near 1 GHz). A disabled boost unit has its
 gates at vcm and keeps its tail, as in the amplifier, so the output's current and capacitance do not move with
 the boost code. C1 is a floating pair of 3.3 by 3.3 um MIM capacitors and C2 a grounded 36.7 by 36.7 um MIM
 capacitor a side. Each of the three node pairs has the amplifier's PMOS loads and fast and slow common-mode
@@ -440,31 +441,31 @@ over the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seed
 first three rows are the locked main function, loop margin and start-up; the others are the project's own rows,
 written from the plan's table of targets, and none of their limits has been eased.
 
-| Figure | Bench | Limit | tt | Worst | Worst at | Status |
-|---|---|---|---|---|---|---|
-| Lift of boost code 3 over code 0 at f0, receive path | rx_ac | 7.5 dB or more, at tt and every corner | 9.190 dB | 8.628 dB | ss_cold | met |
-| Common-mode loop phase margin, worst of the three pairs, every loop closed | eq_cmfb | 50 deg or more | 72.01 deg | 70.03 deg | ss_hot | met |
-| Start-up to 25 mV of vcm on all three pairs | eq_startup | 1000 ns or less | 546.8 ns | 724.5 ns | ss_hot | met |
-| Lift of boost code 1 over code 0 at f0, receive path | rx_ac | 3 dB or more | 4.240 dB | 3.903 dB | ss_cold | met |
-| Lift of boost code 2 over code 0 at f0, receive path | rx_ac | 5.5 dB or more | 7.046 dB | 6.586 dB | ss_cold | met |
-| Receive path bandwidth at boost code 0, amplifier code 7 | rx_ac | 300 MHz or more | 399.1 MHz | 323.9 MHz | ss_hot | met |
-| Equaliser gain at 1 MHz, boost codes 0 to 3 | eq_ac | -1 to 1 dB | -0.071 to -0.055 dB | -0.097 dB | ss_hot, code 0 | met |
-| Lift of boost code 1 over code 0 at f0, equaliser | eq_ac | 3 dB or more | 4.203 dB | 3.913 dB | ss_cold | met |
-| Lift of boost code 2 over code 0 at f0, equaliser | eq_ac | 5.5 dB or more | 7.044 dB | 6.618 dB | ss_cold | met |
-| Lift of boost code 3 over code 0 at f0, equaliser | eq_ac | 7.5 dB or more | 9.173 dB | 8.665 dB | ss_cold | met |
-| f0 of the band-pass node, boost code 0 | eq_ac | 300 to 550 MHz | 412.7 MHz | 319.2 and 503.2 MHz | ss_hot and ff_cold | met |
-| Q of the band-pass node, boost code 0 | eq_ac | 0.55 to 0.9 | 0.737 | 0.717 and 0.761 | ss_hot and ff_cold | met |
-| Gain peaking at boost code 0 | eq_ac | printed | 0 dB | 0 dB | every corner | printed |
-| HD3 at 300 mVppd at the output, 20 MHz, boost code 3 | eq_hd3 | -35 dBc or less | -52.97 dBc | -48.17 dBc | ss_cold | met |
-| Input-referred noise at 10 MHz, boost code 0 | eq_noise | 30 nV/rtHz or less | 29.44 nV/rtHz | 32.08 nV/rtHz | ss_hot | missed at ss_hot, pending |
-| Input-referred noise at 10 MHz, boost code 3 | eq_noise | 30 nV/rtHz or less | 34.28 nV/rtHz | 37.05 nV/rtHz | ss_hot | missed at every corner, pending |
-| Output common mode after start-up | eq_startup | 1.075 to 1.125 V | 1.0998 V | 1.0995 V | ss_cold | met |
-| Supply power, boost code 3 | eq_startup | 10 mW or less at tt | 9.175 mW | | | met |
-| Offset at the equaliser's input after calibration, worse of boost codes 0 and 3 | rx_cal | 1 mV or less | 0.649 mV | 0.790 mV | ss_hot | met |
-| The same, 8 seeds | rx_cal | 1 mV or less | 0.437 mV, worst seed | 0.437 mV | tt, seed 5 | met |
-| Receive path offset at the equaliser's input, worst gain code, amplifier's own included | rx_cal | printed | 2.263 mV | 2.867 mV | ss_cold | printed |
-| Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7 | rx_ac | printed | 30.54 and 35.23 nV/rtHz | 33.28 and 38.07 nV/rtHz | ss_hot | printed |
-| Vertical eye opening, boost codes 0 to 3, amplifier code 3 | rx_eye | printed | 29.3, 70.3, 88.5 and 100.8 mV | | tt only | printed |
+| Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Lift of boost code 3 over code 0 at f0, receive path | rx_ac | 7.5 dB or more, at tt and every corner | 9.190 dB | 8.628 dB | ss_cold | equaliser schematic, extracted amplifier core | met |
+| Common-mode loop phase margin, worst of the three pairs, every loop closed | eq_cmfb | 50 deg or more | 72.01 deg | 70.03 deg | ss_hot | equaliser schematic | met |
+| Start-up to 25 mV of vcm on all three pairs | eq_startup | 1000 ns or less | 546.8 ns | 724.5 ns | ss_hot | equaliser schematic | met |
+| Lift of boost code 1 over code 0 at f0, receive path | rx_ac | 3 dB or more | 4.240 dB | 3.903 dB | ss_cold | equaliser schematic, extracted amplifier core | met |
+| Lift of boost code 2 over code 0 at f0, receive path | rx_ac | 5.5 dB or more | 7.046 dB | 6.586 dB | ss_cold | equaliser schematic, extracted amplifier core | met |
+| Receive path bandwidth at boost code 0, amplifier code 7 | rx_ac | 300 MHz or more | 399.1 MHz | 323.9 MHz | ss_hot | equaliser schematic, extracted amplifier core | met |
+| Equaliser gain at 1 MHz, boost codes 0 to 3 | eq_ac | -1 to 1 dB | -0.071 to -0.055 dB | -0.097 dB | ss_hot, code 0 | equaliser schematic | met |
+| Lift of boost code 1 over code 0 at f0, equaliser | eq_ac | 3 dB or more | 4.203 dB | 3.913 dB | ss_cold | equaliser schematic | met |
+| Lift of boost code 2 over code 0 at f0, equaliser | eq_ac | 5.5 dB or more | 7.044 dB | 6.618 dB | ss_cold | equaliser schematic | met |
+| Lift of boost code 3 over code 0 at f0, equaliser | eq_ac | 7.5 dB or more | 9.173 dB | 8.665 dB | ss_cold | equaliser schematic | met |
+| f0 of the band-pass node, boost code 0 | eq_ac | 300 to 550 MHz | 412.7 MHz | 319.2 and 503.2 MHz | ss_hot and ff_cold | equaliser schematic | met |
+| Q of the band-pass node, boost code 0 | eq_ac | 0.55 to 0.9 | 0.737 | 0.717 and 0.761 | ss_hot and ff_cold | equaliser schematic | met |
+| Gain peaking at boost code 0 | eq_ac | printed | 0 dB | 0 dB | every corner | equaliser schematic | printed |
+| HD3 at 300 mVppd at the output, 20 MHz, boost code 3 | eq_hd3 | -35 dBc or less | -52.97 dBc | -48.17 dBc | ss_cold | equaliser schematic | met |
+| Input-referred noise at 10 MHz, boost code 0 | eq_noise | 30 nV/rtHz or less | 29.44 nV/rtHz | 32.08 nV/rtHz | ss_hot | equaliser schematic | missed at ss_hot, pending |
+| Input-referred noise at 10 MHz, boost code 3 | eq_noise | 30 nV/rtHz or less | 34.28 nV/rtHz | 37.05 nV/rtHz | ss_hot | equaliser schematic | missed at every corner, pending |
+| Output common mode after start-up | eq_startup | 1.075 to 1.125 V | 1.0998 V | 1.0995 V | ss_cold | equaliser schematic | met |
+| Supply power, boost code 3 | eq_startup | 10 mW or less at tt | 9.175 mW | | | equaliser schematic | met |
+| Offset at the equaliser's input after calibration, worse of boost codes 0 and 3 | rx_cal | 1 mV or less | 0.649 mV | 0.790 mV | ss_hot | equaliser schematic, extracted amplifier core | met |
+| The same, 8 seeds | rx_cal | 1 mV or less | 0.437 mV, worst seed | 0.437 mV | tt, seed 5 | equaliser schematic, extracted amplifier core | met |
+| Receive path offset at the equaliser's input, worst gain code, amplifier's own included | rx_cal | printed | 2.263 mV | 2.867 mV | ss_cold | equaliser schematic, extracted amplifier core | printed |
+| Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7 | rx_ac | printed | 30.54 and 35.23 nV/rtHz | 33.28 and 38.07 nV/rtHz | ss_hot | equaliser schematic, extracted amplifier core | printed |
+| Vertical eye opening, boost codes 0 to 3, amplifier code 3 | rx_eye | printed | 29.3, 70.3, 88.5 and 100.8 mV | | tt only | equaliser schematic, extracted amplifier core | printed |
 
 In the same run, the receive path's offset at the equaliser's input after calibration through it, at each gain
 code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
@@ -480,7 +481,7 @@ as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seed
 ### Calibration over 20 seeds at every corner
 
 `make rx-cal` runs the rx_cal bench at the four corners without mismatch and with 20 fixed seeds at each, outside
-CI. At commit f567146, the run of the results above, all 84 runs ended, in 11,803.5 s of ngspice CPU time,
+CI, on the equaliser's schematic ahead of the amplifier with its extracted core. At commit f567146, the run of the results above, all 84 runs ended, in 11,803.5 s of ngspice CPU time,
 and none failed: the equaliser's offset at its input after calibration is at most 0.614 mV (ss_hot, seed 12)
 against 1 mV, and no search reached the end of its word.
 
