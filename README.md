@@ -227,58 +227,58 @@ loads' gates. The figures of the release with the load unit sized apart are in b
 
 `make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
 specification's ranges, outside CI, with the extracted core. The table below is from that target at commit
-5087f23 (the circuit and layout of this release), failures included. The four crossings ran side by side with
-one ngspice thread each and took 16 to 26 minutes. The worst seed is given for the rows with mismatch samples.
+27f9822, the first with each trim DAC bit drawn as one device of 2^k unit fingers, failures included. The four
+crossings ran side by side with two ngspice threads each, and took 1035 to 1282 s of ngspice CPU time each. The
+worst seed is given for the rows with mismatch samples.
 
 | Row | Limit | Unit | ff_hot_lv | ss_cold_hv | ss_hot_lrc | ff_cold_hrc |
 |---|---|---|---|---|---|---|
-| gain at code 0 (N = 1) | -1 to 1 | dB | -0.45677 met | -0.12006 met | -0.39679 met | -0.18032 met |
-| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.5638 met | 5.9005 met | 5.6238 met | 5.8403 met |
-| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 9.0856 met | 9.4223 met | 9.1456 met | 9.3621 met |
-| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.584 met | 11.921 met | 11.644 met | 11.861 met |
-| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.523 met | 13.859 met | 13.583 met | 13.799 met |
-| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 15.106 met | 15.443 met | 15.166 met | 15.383 met |
-| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.445 met | 16.782 met | 16.505 met | 16.722 met |
-| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.605 met | 17.942 met | 17.665 met | 17.881 met |
-| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 328.89 met | 417.63 met | 339.07 met | 433.82 met |
-| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 328.89 missed (stretch) | 417.63 missed (stretch) | 339.07 missed (stretch) | 433.82 missed (stretch) |
-| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.406 met | -43.268 met | -36.721 met | -43.625 met |
-| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.7485 met | 8.141 met | 8.4252 met | 8.499 met |
-| common-mode feedback phase margin | at least 50 | deg | 107.7 met | 115.93 met | 105.25 met | 111.76 met |
-| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 395.31 met | 406.38 met | 405.61 met | 460.88 met |
+| gain at code 0 (N = 1) | -1 to 1 | dB | -0.45551 met | -0.12031 met | -0.39842 met | -0.18004 met |
+| gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.5651 met | 5.9003 met | 5.6222 met | 5.8406 met |
+| gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 9.0869 met | 9.4221 met | 9.144 met | 9.3624 met |
+| gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.586 met | 11.921 met | 11.643 met | 11.861 met |
+| gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.524 met | 13.859 met | 13.581 met | 13.799 met |
+| gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 15.107 met | 15.443 met | 15.165 met | 15.383 met |
+| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.446 met | 16.782 met | 16.503 met | 16.722 met |
+| gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.606 met | 17.942 met | 17.663 met | 17.882 met |
+| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 328.88 met | 417.64 met | 339.08 met | 433.8 met |
+| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 328.88 missed (stretch) | 417.64 missed (stretch) | 339.08 missed (stretch) | 433.8 missed (stretch) |
+| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.404 met | -43.266 met | -36.724 met | -43.627 met |
+| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.7455 met | 8.1425 met | 8.4288 met | 8.4973 met |
+| common-mode feedback phase margin | at least 50 | deg | 107.8 met | 115.94 met | 105.12 met | 111.73 met |
+| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 395.62 met | 406 met | 405.26 met | 461.24 met |
 | output common mode | at least 1.075, at most 1.125 | V | 1.0997 met | 1.0993 met | 1.0992 met | 1.0997 met |
-| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.53926 met | 0.43655 met | 0.35643 met | 0.42419 met |
-| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 1.3738 to 3.1588 printed | 1.8631 to 3.4125 printed | 1.2267 to 3.1646 printed | 2.0459 to 3.4355 printed |
-| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.2155 met | 0 met | 0.20441 met |
-| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.65427 met | 0.17089 met | 0.61102 met | 0.21945 met |
-| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.14519 printed | 0.054035 printed | 0.14577 printed | 0.063222 printed |
-| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 356.42 met | 417.63 met | 369.64 met | 433.82 met |
-| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.65427 met | 0.32272 met | 0.61102 met | 0.39578 met |
+| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.43681 met | 0.20448 met | 0.39012 met | 0.30025 met |
+| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 1.3579 to 3.1706 printed | 1.7585 to 3.3325 printed | 1.0901 to 3.0562 printed | 2.0398 to 3.4501 printed |
+| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.2153 met | 0 met | 0.20451 met |
+| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.65202 met | 0.17178 met | 0.61409 met | 0.21908 met |
+| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.14483 printed | 0.054477 printed | 0.14591 printed | 0.063068 printed |
+| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 356.39 met | 417.64 met | 369.65 met | 433.8 met |
+| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.65202 met | 0.32365 met | 0.61409 met | 0.39524 met |
 | largest -3 dB bandwidth over the codes divided by the smallest (printed, no limit) | no limit |  | 1.054 printed | 1.2538 printed | 1.0989 printed | 1.1203 printed |
-| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 72.828 printed | 71.859 printed | 72.181 printed | 71.19 printed |
-| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 36.13 printed | 35.419 printed | 35.674 printed | 35.318 printed |
-| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 23.914 printed | 23.276 printed | 23.52 printed | 23.37 printed |
-| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 17.82 printed | 17.21 printed | 17.456 printed | 17.405 printed |
-| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 14.174 printed | 13.575 printed | 13.827 printed | 13.832 printed |
-| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.753 printed | 11.155 printed | 11.417 printed | 11.456 printed |
-| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 10.032 printed | 9.4311 printed | 9.7034 printed | 9.7637 printed |
-| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.7485 printed | 8.141 printed | 8.4252 printed | 8.499 printed |
+| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 72.805 printed | 71.871 printed | 72.209 printed | 71.178 printed |
+| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 36.118 printed | 35.425 printed | 35.688 printed | 35.312 printed |
+| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 23.906 printed | 23.28 printed | 23.529 printed | 23.366 printed |
+| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 17.814 printed | 17.213 printed | 17.462 printed | 17.401 printed |
+| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 14.17 printed | 13.577 printed | 13.833 printed | 13.829 printed |
+| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.749 printed | 11.158 printed | 11.422 printed | 11.454 printed |
+| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 10.029 printed | 9.4328 printed | 9.7075 printed | 9.7618 printed |
+| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.7455 printed | 8.1425 printed | 8.4288 printed | 8.4973 printed |
 | output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.0871 met | 1.0865 met | 1.0865 met | 1.087 met |
-| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 107.24 met | 117.05 met | 105.06 met | 116.69 met |
+| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 107.35 met | 117.03 met | 104.92 met | 116.7 met |
 
-Every row is met at the four crossings, and only the stretch bandwidth is missed. HD3 is -37.4 dBc at ff, 1.7 V,
-100 C with low passives (ff_hot_lv) and -36.7 dBc at ss, 1.7 V, 100 C with low passives (ss_hot_lrc), against
--37.0 and -36.4 dBc at commit 71debd5 with the load unit sized apart. Both are inside the specification's
--35 dBc but above the -38 dBc that the unit is sized for at the four corners. The lowest bandwidth is 328.9 MHz at ff_hot_lv.
-The common-mode loops keep 105 degrees or more. One ac run at ff_cold_hrc (seed 4, with vdd 1.7 V and 100 C
-from the gain-error crossing row) failed its gmin and source stepping at code 6 and fell back to a transient
-operating point, which took about 7.5 minutes of CPU time; its gain error of 0.327 dB does not set the column's
-worst. The two rows named after a crossing
-(the bandwidth at ss, 1.9 V, -40 C and the gain error at ff, 1.7 V, 100 C) set their own supply and temperature
-over whatever corner runs them, so here they read each column's process and passives at those conditions, not
-the named crossing; they hold the named crossings in CI as rows at ss_cold and ff_cold. signoff labels these
-runs as schematic because the bias, trim DAC and comparator are still schematics; the core in them is the
-extracted one, from signoff's own extraction of the same layout.
+Every row is met at the four crossings, and only the stretch bandwidth is missed. Against the run at 5087f23,
+with the trim DAC's units drawn one device each, the rows without mismatch moved in the fourth digit at most,
+and the offset after calibration at code 7 is 0.20 to 0.44 mV against 0.36 to 0.54 mV, another draw of the same
+mismatch. HD3 is -37.4 dBc at ff, 1.7 V, 100 C with low passives (ff_hot_lv) and -36.7 dBc at ss, 1.7 V, 100 C
+with low passives (ss_hot_lrc). Both are inside the specification's -35 dBc but above the -38 dBc that the unit
+is sized for at the four corners. The lowest bandwidth is 328.9 MHz at ff_hot_lv, and the common-mode loops keep
+104.9 degrees or more. No operating point of this run needed ngspice's transient fallback. The two rows named
+after a crossing (the bandwidth at ss, 1.9 V, -40 C and the gain error at ff, 1.7 V, 100 C) set their own supply
+and temperature over whatever corner runs them, so here they read each column's process and passives at those
+conditions, not the named crossing; they hold the named crossings in CI as rows at ss_cold and ff_cold. signoff
+labels these runs as schematic because the bias, trim DAC and comparator are still schematics; the core in them
+is the extracted one, from signoff's own extraction of the same layout.
 
 ### Late clock
 
