@@ -283,15 +283,16 @@ is the extracted one, from signoff's own extraction of the same layout.
 ### Late clock
 
 `make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
-seeds at each corner, with the extracted core, outside CI. The table is from that target at commit 06896d3
-(the circuit and layout of this release).
+seeds at each corner, with the extracted core, outside CI. The table is from that target at commit 7b3e3af,
+with each trim DAC bit drawn as one device of 2^k unit fingers (0.37 to 0.53 mV at code 7 after calibration at
+commit 06896d3, with the units drawn one device each).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.53187 met | 0.40726 met | 0.36644 met | 0.36667 met |
+| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.72135 met | 0.42037 met | 0.25917 met | 0.4467 met |
 | output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.0931 met | 1.0928 met | 1.092 met | 1.0931 met |
 | time of cal_done, clock late (printed) | no limit | ns | 2120.2 printed | 2120.2 printed | 2120.2 printed | 2120.2 printed |
-| trim code after calibration, clock late (printed) | no limit |  | 27 to 35 printed | 27 to 35 printed | 26 to 36 printed | 26 to 36 printed |
+| trim code after calibration, clock late (printed) | no limit |  | 28 to 36 printed | 28 to 35 printed | 27 to 36 printed | 27 to 36 printed |
 
 Every row is met. The trim codes are those of the three seeds, and cal_done rises on the 72nd rising edge of the
 clock: two in the reset synchroniser, 64 in the wait and six in the search.
