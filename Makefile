@@ -89,29 +89,36 @@ netlists:
 	$(PYTHON) cells/rufvga_trim.py cells/rufvga_trim.spice
 	$(PYTHON) cells/rufvga_trim.py --small cells/rufvga_eq_trim.spice
 
-# Drawn core from the kit's device generators in Magic
+# Drawn blocks from the kit's device generators in Magic: one script a block in layout/, each
+# sourcing layout/draw.tcl, run in a folder of its own so that the generated device cells of
+# one block never meet another's. The top (rufvga) places the other blocks' GDS.
 # Magic goes on after an error in its script, so a missing GDS is the failure.
-layout: build/layout/rufvga_core.gds build/layout/rufvga_core.spice
+MAGIC_RUN = PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := $(filter-out rufvga,$(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl layout/extract.tcl,$(wildcard layout/rufvga*.tcl))))
+TOP := $(if $(wildcard layout/rufvga.tcl),rufvga)
+FLAT := rufvga_core $(TOP)
 
-build/layout/rufvga_core.gds: layout/rufvga_core.tcl
-	mkdir -p $(dir $@)
-	rm -f $@
-	cd $(dir $@) && PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		$(CURDIR)/layout/rufvga_core.tcl </dev/null >magic.log 2>&1 \
+layout: $(foreach cell,$(BLOCKS) $(TOP),build/layout/$(cell).gds) $(foreach cell,$(FLAT),build/layout/$(cell).spice)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC_RUN) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
 		|| (tail -20 magic.log; false)
-	grep "^rufvga_core:" $(dir $@)magic.log
-	test -s $@ || (tail -20 $(dir $@)magic.log; false)
+	grep "^$*:" build/layout/$*/magic.log
+	test -s build/layout/$*/$*.gds || (tail -20 build/layout/$*/magic.log; false)
+	mv build/layout/$*/$*.gds $@
 
-# Simulation netlist of the core, with parallel fingers merged into the schematic's devices
-build/layout/rufvga_core.spice: build/layout/rufvga_core.gds layout/extract.tcl layout/netlist.py cells/rufvga_core.spice
-	rm -f $@ build/layout/rufvga_core.merged.spice
-	cd $(dir $@) && PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		$(CURDIR)/layout/extract.tcl </dev/null >extract.log 2>&1 \
+build/layout/rufvga.gds: $(foreach cell,$(BLOCKS),build/layout/$(cell).gds)
+
+# Simulation netlists of the core and the top, flat, with parallel fingers merged into the
+# schematic's devices
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/netlist.py cells/%.spice
+	rm -f $@ build/layout/$*.merged.spice
+	cd build/layout/$* && CELL=$* $(MAGIC_RUN) $(CURDIR)/layout/extract.tcl </dev/null >extract.log 2>&1 \
 		|| (tail -20 extract.log; false)
-	grep "^rufvga_core: extracted" $(dir $@)extract.log
-	$(PYTHON) layout/netlist.py build/layout/rufvga_core.merged.spice cells/rufvga_core.spice $@
+	grep "^$*: extracted" build/layout/$*/extract.log
+	$(PYTHON) layout/netlist.py --cell $* build/layout/$*.merged.spice cells/$*.spice $@
 
 # Datasheet picture of the drawn core
 layout-png: doc/rufvga_core_layout.png

@@ -1,18 +1,19 @@
-# rufvga core extraction
+# Flat extraction of a drawn cell (rufvga_core or the top rufvga), named by the environment's CELL
 
 crashbackups stop
 drc off
 
-# Read the drawn core
+# Read the drawn cell
+set cell $env(CELL)
 set root [file dirname [file dirname [file normalize [info script]]]]
-gds read $root/build/layout/rufvga_core.gds
-load rufvga_core
+gds read $root/build/layout/$cell.gds
+load $cell
 select top cell
 expand
 
 # Flatten first, as for LVS, so that no net is split at a cell boundary
-flatten rufvga_core_flat
-load rufvga_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # Extract capacitance only, with parallel fingers merged
@@ -26,6 +27,6 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge aggressive
-ext2spice -o $root/build/layout/rufvga_core.merged.spice
-puts "rufvga_core: extracted"
+ext2spice -o $root/build/layout/$cell.merged.spice
+puts "$cell: extracted"
 quit -noprompt
