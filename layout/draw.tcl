@@ -49,12 +49,14 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Via with its metal pads, width and height of each
 # The metal2 pads are exactly as tall as a track, so that pads and tracks leave no notches.
+# Magic draws the cuts inside the painted contact, less its border: a via4 area of 1.18 um
+# holds one 0.8 um cut, and a smaller one holds none.
 proc via {level x y} {
     switch $level {
         1 {set cut 0.26; set low {metal1 0.26 0.32}; set high {metal2 0.32 0.30}; set type via1}
         2 {set cut 0.28; set low {metal2 0.40 0.30}; set high {metal3 0.40 0.40}; set type via2}
         3 {set cut 0.32; set low {metal3 0.40 0.40}; set high {metal4 0.40 0.40}; set type via3}
-        4 {set cut 0.80; set low {metal4 1.20 1.20}; set high {metal5 1.60 1.60}; set type via4}
+        4 {set cut 1.18; set low {metal4 1.20 1.20}; set high {metal5 1.60 1.60}; set type via4}
     }
     foreach pad [list $low $high] {
         lassign $pad layer w h
@@ -484,23 +486,21 @@ proc pin {name layer x y {h 0.15}} {
     label $name c $layer
 }
 
-# Place a kit standard cell (sky130_fd_sc_hd) with its lower left corner at x y, flipped
-# upside down if asked, so that rows can share their rails
-proc stdcell {cell name x y {flip 0}} {
+# Place a kit standard cell (sky130_fd_sc_hd) with its origin, the lower left corner of its
+# row box, at x y
+proc stdcell {cell x y} {
     global env
-    set path $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-    box values 0 0 0 0
-    getcell $path/sky130_fd_sc_hd__$cell $name
-    if {$flip} {
-        select cell $name
-        upsidedown
-        select clear
+    setbox $x $y $x $y
+    getcell $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__$cell child 0 0
+}
+
+# Write a block's GDS, its generated device cells renamed after the block
+# The kit's generator names cells by a short random suffix, so two blocks can hold different
+# devices under one name, and the top that reads both would take one for the other.
+proc write_block {cell folder} {
+    foreach child [cellname list allcells] {
+        if {[string match sky130_fd_pr__* $child]} {cellname rename $child ${cell}_$child}
     }
-    select cell $name
-    set b [box values]
-    set dx [g [expr {$x - [lindex $b 0] / 200.0}]]
-    set dy [g [expr {$y - [lindex $b 1] / 200.0}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
+    select top cell
+    gds write $folder/$cell.gds
 }

@@ -530,6 +530,6 @@ foreach key {inp inn vcm vbn vbnc vbp vbpc vdd vss outp outn} {
 # Write the layout
 select top cell
 puts "rufvga_core: bounding box [box values]"
-gds write $work/rufvga_core.gds
+write_block rufvga_core $work
 puts "rufvga_core: wrote $work/rufvga_core.gds"
 quit -noprompt
