@@ -23,7 +23,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 set bare_keys {pmirror pmirror5 preplica pcasc pdiode nmirror ndiode npair ntail tsink tcasc}
 
-# Correct a generated device whose cell Magic wrote at magscale 1 1
+# Correct the contacts of a device that Magic wrote at magscale 1 1
 # read_device takes every .mag at 200 units an um, but a device whose sizes all fall on the
 # 10 nm grid (W 1.07) is written at 100, and its contacts would come out at half their places.
 # This would belong in draw.tcl.
@@ -57,13 +57,13 @@ proc mend_scale {key} {
     unset -nocomplain dims($key)
 }
 
-# Edge pin: a labelled metal3 rectangle
+# Label a pin on a metal3 rectangle
 proc edge_pin {name x1 y1 x2 y2} {
     rect metal3 $x1 $y1 $x2 $y2
     label $name c metal3
 }
 
-# Pin on the left or right edge, on a band's track
+# Take a band's track out to a pin on the left or right edge
 proc side_pin {name band x half} {
     set y [track_y $band $name]
     reach $band $name $x
@@ -72,22 +72,31 @@ proc side_pin {name band x half} {
     edge_pin $name [expr {$x - 0.4}] [expr {$y - $half}] [expr {$x + 0.4}] [expr {$y + $half}]
 }
 
-# Row of bare devices in a tap ring; returns the ring's top
+# Join a trunk to a pin on the left edge in metal2, at a height where no track runs
+proc stub_pin {name y} {
+    global trunk_x
+    hwire metal2 $y 0.2 [expr {$trunk_x($name) + 0.2}]
+    via 2 0.4 $y
+    via 2 $trunk_x($name) $y
+    trunk_reach $name $y
+    edge_pin $name 0.0 [expr {$y - 0.3}] 0.8 [expr {$y + 0.3}]
+}
+
+# Place a row of bare devices between two bands in one tap ring; returns the ring's top
 proc ring_row {p type cx y names keys gaps below above tie_net} {
-    global device
     set half [expr {[row_width $keys $gaps] / 2.0 + 0.8}]
+    set bottom $y
     set y [band ${p}_b [expr {$y + 0.3}] $below]
     set y [row $p $cx $y $names $keys $gaps]
     set y [band ${p}_a $y $above]
     set top [expr {$y + 0.3}]
-    set bottom [expr {[track_y ${p}_b [lindex $below 0]] - 0.6}]
     tap_ring $type [expr {$cx - $half}] $bottom [expr {$cx + $half}] $top
     tie [expr {$cx - $half}] $bottom ${p}_b $tie_net
     tie [expr {$cx + $half}] $bottom ${p}_b $tie_net
     return $top
 }
 
-# Hook every device of a row: drain (left stripe), source (right stripe) and gate nets
+# Hook up a row: left stripes, right stripes and gates
 proc hook_row {p names drains sources gates} {
     foreach name $names drain $drains source $sources gate $gates {
         hook $p$name D ${p}_b $drain
@@ -96,7 +105,7 @@ proc hook_row {p names drains sources gates} {
     }
 }
 
-# Resistor laid flat above a band of its end nets; ties its guard ring up to vss
+# Lay a resistor flat above a band of its end nets, and tie its guard ring up to vss
 proc resistor_row {name key cx y left right} {
     global device
     lassign [device_width $key] w h
@@ -107,7 +116,7 @@ proc resistor_row {name key cx y left right} {
     set top [expr {$y + 0.3 + $w}]
     set y [band ${name}_a [expr {$top + 0.1}] {vss}]
 
-    # The ring carries metal1 along its upper side only
+    # Tie the ring on its upper side, the only one with metal1
     set ring_y [expr {[dict get $device($name) y] + $w / 2.0}]
     foreach x [list [expr {$cx - 6.0}] [expr {$cx + 6.0}]] {
         vwire metal1 $x $ring_y [track_y ${name}_a vss]
@@ -125,7 +134,7 @@ snap internal
 
 foreach key [array names size] {mend_scale $key}
 
-# Trunks on the left, the top pins' trunks 2 um apart
+# Set the trunks on the left, those of the top pins 2 um apart
 set index 0
 foreach net {vss vdd iref vcm dnc vbn dpc vbnc vpm vbp vbt vbpc vbtc vbd} {
     set trunk_x($net) [g [expr {1.6 + $index * 1.0}]]
@@ -134,7 +143,7 @@ foreach net {vss vdd iref vcm dnc vbn dpc vbnc vpm vbp vbt vbpc vbtc vbd} {
 set cx 37.0
 set rx 30.0
 
-# Poly resistors, flat
+# Place the poly resistors flat, the longest at the bottom
 puts "rufvga_bias: resistors"
 set y [resistor_row rnc rnc $rx -0.3 dnc vss]
 set y [resistor_row rtr rtrim $rx $y vbt vbtc]
@@ -144,7 +153,7 @@ foreach {band nets} {rnc_b {dnc vss} rnc_a vss rtr_b {vbt vbtc} rtr_a vss rpc_b 
 }
 draw_tracks
 
-# Trim bias unit cells, each sink beside its cascode, dummies at the ends
+# Place the trim bias unit cells, each sink beside its cascode, dummies at the ends
 puts "rufvga_bias: trim cells"
 set names {dl s0 c0 s1 c1 s2 c2 s3 c3 dr}
 set keys {tsink tsink tcasc tsink tcasc tsink tcasc tsink tcasc tsink}
@@ -157,7 +166,7 @@ hook_row t $names \
 foreach {band net} {t_b vss t_b vbt t_a vbt t_a vbtc t_a vss} {to_trunk $band $net}
 draw_tracks
 
-# Reference mirror interdigitated between dummies, then the DDA tail diode and the cascode diode
+# Interdigitate the reference mirror between dummies; the DDA tail and cascode diodes follow
 puts "rufvga_bias: nmos mirror"
 set names {dl npm nref npc dr nbd nnc}
 set keys {nmirror nmirror nmirror nmirror nmirror nmirror ndiode}
@@ -171,7 +180,7 @@ foreach net {vss iref vpm vbpc vbd vbnc dnc} {to_trunk m_b $net}
 foreach net {iref vbd vbnc vss} {to_trunk m_a $net}
 draw_tracks
 
-# Replica half-units, mirrored about the centre, dummies at the ends
+# Place the replica half-units mirrored about the centre, dummies at the ends
 puts "rufvga_bias: replicas"
 set names {dl nta nra nrb ntb dr}
 set keys {ntail ntail npair npair ntail ntail}
@@ -185,11 +194,12 @@ foreach net {vss vbn vbp} {to_trunk r_b $net}
 foreach net {vbn vcm vss} {to_trunk r_a $net}
 draw_tracks
 
-# PMOS mirror from vpm: the replica mirror's three fingers spread over the row
+# Spread the replica mirror's three fingers over the PMOS mirror row
 puts "rufvga_bias: pmos mirror"
-set well_bottom [expr {$y + 1.8 + 0.3 - 0.265}]
+set well_bottom [expr {$y + 1.8 - 0.265}]
 set names {dl ra1 pbd ppm ra2 pnc ptr ra3 dr}
 set keys {pmirror pmirror5 pmirror pmirror pmirror5 pmirror pmirror pmirror5 pmirror}
+set well_half [expr {[row_width $keys [lrepeat 8 0.6]] / 2.0 + 0.8}]
 set y [ring_row q n $cx [expr {$y + 1.8}] $names $keys [lrepeat 8 0.6] \
     {vdd vpm vbn vbd vbnc vbtc} {vpm vdd} vdd]
 hook_row q $names \
@@ -200,7 +210,7 @@ foreach net {vdd vpm vbn vbd vbnc vbtc} {to_trunk q_b $net}
 foreach net {vpm vdd} {to_trunk q_a $net}
 draw_tracks
 
-# Replica load under its cascode, and the load cascode's diode
+# Place the replica load under its cascode, and the load cascode's diode
 puts "rufvga_bias: replica load"
 set names {prb pcb ppc}
 set keys {preplica pcasc pdiode}
@@ -211,19 +221,19 @@ foreach net {vdd vbp vbpc dpc} {to_trunk s_b $net}
 foreach net {vbp vbpc} {to_trunk s_a $net}
 draw_tracks
 
-# One well over both PMOS rows
-set half [expr {[row_width $keys {1.2 1.2}] / 2.0 + 0.8}]
-set half [expr {max($half, [row_width {pmirror pmirror5 pmirror pmirror pmirror5 pmirror pmirror pmirror5 pmirror} [lrepeat 8 0.6]] / 2.0 + 0.8)}]
-rect nwell [expr {$cx - $half - 0.265}] $well_bottom [expr {$cx + $half + 0.265}] [expr {$y + 0.265}]
+# Join the wells of both PMOS rows; the mirror row is the wider
+rect nwell [expr {$cx - $well_half - 0.265}] $well_bottom [expr {$cx + $well_half + 0.265}] [expr {$y + 0.265}]
 
-# Pins on the left edge
+# Put the supply pins on their tracks, and iref and vcm beside the replica load, where no track
+# comes near the left edge
 side_pin vss rnc_a 0.4 1.0
-side_pin iref m_b 0.4 0.3
-side_pin vcm r_a 0.4 0.3
 side_pin vdd s_b 0.4 1.0
 draw_tracks
+set y_iref [track_y s_a vbp]
+stub_pin iref $y_iref
+stub_pin vcm [expr {$y_iref - 2.4}]
 
-# Pins on the top and right edges, at the bounding box
+# Put the top and right pins on the bounding box
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 set top [g [expr {$by2 / 200.0 + 0.3}]]
@@ -232,7 +242,7 @@ foreach net {vbn vbnc vbp vbpc vbd} {
     trunk_reach $net [expr {$top - 0.3}]
     edge_pin $net [expr {$trunk_x($net) - 0.3}] [expr {$top - 0.6}] [expr {$trunk_x($net) + 0.3}] $top
 }
-foreach net {vbt vbtc} band {t_a q_b} {
+foreach net {vbt vbtc} band {t_a rtr_b} {
     side_pin $net $band [expr {$right - 0.4}] 0.3
 }
 draw_tracks
