@@ -15,7 +15,7 @@ vout out 0 1.1
 
 * vbn and vbnc: half of a transconductor unit, tail, pair device and cascode
 xut us vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
-xup ud vcmsrc us vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.32 pd=14.32 ps=18.64
+xup ud vcmsrc us vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=2.09 pd=15.16 ps=19.16
 xuc ucd vbnc ud vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 vun out ucd 0
 
@@ -38,6 +38,9 @@ vsd ss std 0
 xtc tcd vbtc tm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
 xts tm vbt vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=2.8 nf=1 ad=0.4292 as=0.4292 pd=4.12 ps=4.12
 vtd out tcd 0
+
+* nodes and currents that the figures read
+.save v(iref) v(ud) v(xp) v(tm) i(vun) i(vlp) i(vfd) i(vtd) i(vsd)
 
 .control
 set num_threads=1
