@@ -94,20 +94,24 @@ proc vwire {layer x y1 y2 {width {}}} {
 }
 
 # Read a generated device's contacts from its written cell
+# Magic writes a cell at magscale 1 2 (200 units an um), or with no magscale line (100 units
+# an um) where every size falls on the 10 nm grid (a W 1.07 device, for one).
 proc read_device {def} {
     set file [open $def.mag]
     set layer {}
     set rects {}
     set fixed {}
+    set unit 100.0
     while {[gets $file line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {100.0 * $b / $a}]}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend rects $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
+            lappend rects $layer [expr {$x1 / $unit}] [expr {$y1 / $unit}] \
+                [expr {$x2 / $unit}] [expr {$y2 / $unit}]
         }
         if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            set fixed [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            set fixed [list [expr {$x1 / $unit}] [expr {$y1 / $unit}] \
+                [expr {$x2 / $unit}] [expr {$y2 / $unit}]]
         }
     }
     close $file

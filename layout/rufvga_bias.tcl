@@ -23,40 +23,6 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 set bare_keys {pmirror pmirror5 preplica pcasc pdiode nmirror ndiode npair ntail tsink tcasc}
 
-# Correct the contacts of a device that Magic wrote at magscale 1 1
-# read_device takes every .mag at 200 units an um, but a device whose sizes all fall on the
-# 10 nm grid (W 1.07) is written at 100, and its contacts would come out at half their places.
-# This would belong in draw.tcl.
-proc mend_scale {key} {
-    global device_cache dims
-    place probe_$key $key 0 0
-    set def [instance list celldef probe_$key]
-    select cell probe_$key
-    delete
-    set file [open $def.mag]
-    set text [read $file]
-    close $file
-    if {[string match "*magscale 1 2*" $text]} return
-    set id [lindex [dict keys $device_cache] end]
-    set info [dict get $device_cache $id]
-    foreach field {fixed} {
-        set values {}
-        foreach v [dict get $info $field] {lappend values [expr {2 * $v}]}
-        dict set info $field $values
-    }
-    foreach field {stripes top bottom} {
-        set points {}
-        foreach point [dict get $info $field] {
-            set scaled {}
-            foreach v $point {lappend scaled [expr {2 * $v}]}
-            lappend points $scaled
-        }
-        dict set info $field $points
-    }
-    dict set device_cache $id $info
-    unset -nocomplain dims($key)
-}
-
 # Label a pin on a metal3 rectangle
 proc edge_pin {name x1 y1 x2 y2} {
     rect metal3 $x1 $y1 $x2 $y2
@@ -132,7 +98,6 @@ set work [pwd]
 load rufvga_bias -silent
 snap internal
 
-foreach key [array names size] {mend_scale $key}
 
 # Set the trunks on the left, those of the top pins 2 um apart
 set index 0
@@ -251,6 +216,6 @@ draw_trunks
 # Write the layout
 select top cell
 puts "rufvga_bias: bounding box [box values]"
-gds write $work/rufvga_bias.gds
+write_block rufvga_bias $work
 puts "rufvga_bias: wrote $work/rufvga_bias.gds"
 quit -noprompt
