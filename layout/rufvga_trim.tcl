@@ -246,6 +246,6 @@ draw_tracks
 # Write the layout
 select top cell
 puts "rufvga_trim: bounding box [box values] centre $cx"
-gds write $work/rufvga_trim.gds
+write_block rufvga_trim $work
 puts "rufvga_trim: wrote $work/rufvga_trim.gds"
 quit -noprompt
