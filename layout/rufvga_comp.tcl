@@ -90,7 +90,7 @@ set left_edge -38.0
 # Clock gating, output buffers and SR latch in one row of kit cells
 # A tap cell stands between every two cells, so that the pins' columns keep metal3 spacing.
 puts "rufvga_comp: kit cells"
-set band_bottom [band BB 0.8 {cmp_en}]
+set band_bottom [band BB 0.8 {cmp_en latchclk}]
 set row_y 2.4
 set row_x -9.685
 set x $row_x
@@ -148,12 +148,12 @@ hwire metal1 $rail_top $column_x(vdd) $row_x 0.48
 stack 1 3 $column_x(vss) $row_y
 stack 1 3 $column_x(vdd) $rail_top
 
-# Latch nmos: input pair common-centroid about the tail, cross-coupled pair outside it
+# Latch nmos: input pair mirrored about the tail, cross-coupled pair outside it
 puts "rufvga_comp: latch"
-set y [band L1_b [expr {$rail_top + 1.0}] {vss tail xn xp on op}]
-set y [row "" 0 $y {l1dl lnn inn0 inp0 tail inp1 inn1 lnp l1dr} \
+set y [band L1_b [expr {$rail_top + 1.0}] {vss - xn on tail op xp}]
+set y [row "" 0 $y {l1dl lnn inn0 inn1 tail inp0 inp1 lnp l1dr} \
     {latch_n latch_n latch_in latch_in enable latch_in latch_in latch_n latch_n}]
-set y [band L1_a $y {latchclk qn qp op on vss}]
+set y [band L1_a $y {qn on latchclk op qp - vss}]
 hook_row {
     l1dl vss vss vss vss   lnn on op xn vss   inn0 xn qn tail vss   inp0 xp qp tail vss
     tail tail latchclk vss vss   inp1 xp qp tail vss   inn1 xn qn tail vss
@@ -161,10 +161,10 @@ hook_row {
 } L1_b L1_a
 
 # Latch pmos and reset switches, mirrored
-set y [band L2_b [expr {$y + 0.6}] {vdd xn xp on op}]
+set y [band L2_b [expr {$y + 0.6}] {vdd - xn on - op xp}]
 set y [row "" 0 $y {l2dl rxn ron lpn lpp rop rxp l2dr} \
     {latch_p reset reset latch_p latch_p reset reset latch_p}]
-set y [band L2_a $y {latchclk op on vdd}]
+set y [band L2_a $y {on latchclk op - vdd}]
 hook_row {
     l2dl vdd vdd vdd vdd   rxn xn latchclk vdd vdd   ron on latchclk vdd vdd
     lpn on op vdd vdd   lpp op on vdd vdd   rop op latchclk vdd vdd
@@ -175,14 +175,15 @@ row_well l2dl l2dr
 # Latch nodes and clock up from the kit cells
 column op $std_x(op) {s2 L1_b L1_a L2_b L2_a}
 column on $std_x(on) {s2 L1_b L1_a L2_b L2_a}
-column latchclk $std_x(latchclk) {s1 L1_a L2_a}
+column latchclk $std_x(latchclk) {s1 BB}
+column latchclk 0 {BB L1_a L2_a}
 
 # Second stage, its pair mirrored between dummies, and the two enable switches
 puts "rufvga_comp: second stage"
-set y [band Q_b [expr {$y + 0.6}] {vss pt qn qs qp qt}]
+set y [band Q_b [expr {$y + 0.6}] {vss - qn qs qp - pt qt}]
 set y [row "" 0 $y {pen qdl qinp qinn qdr qen} {enable second second second second enable} \
     {2.0 1.2 1.2 1.2 2.0}]
-set y [band Q_a $y {pp pn cmp_en vss}]
+set y [band Q_a $y {vss - pp cmp_en pn}]
 hook_row {
     pen pt cmp_en vss vss   qdl vss vss vss vss   qinp qn pp qs vss
     qinn qp pn qs vss   qdr vss vss vss vss   qen qt cmp_en vss vss
@@ -200,7 +201,7 @@ foreach {prefix key count} {qlp r_qload 8 ldn r_load 6 tln r_tail 4 dgl r_deg 1 
     }
 }
 set ring_bottom [expr {$y + 0.8}]
-set y [band R_b [expr {$ring_bottom + 0.4}] {vss vdd qn pp pt srcn qs srcp pn qp}]
+set y [band R_b [expr {$ring_bottom + 0.4}] {vss vdd qn pp srcn qs srcp pn qp pt}]
 set y [row "" 0 [expr {$y + 0.6}] $names $keys [lrepeat [expr {[llength $names] - 1}] 0.6]]
 set y [band R_a [expr {$y + 0.6}] {degm qt}]
 set ring_top [expr {$y + 0.4}]
@@ -225,10 +226,10 @@ foreach {name end net} {
 
 # Preamplifier: pair interleaved ABBAABBA between the cascodes, dummies at the ends
 puts "rufvga_comp: preamplifier"
-set y [band P_b [expr {$ring_top + 0.8}] {vss pp cp srcn srcp cn pn}]
+set y [band P_b [expr {$ring_top + 0.8}] {vss pp cp srcn - srcp cn pn}]
 set y [row "" 0 $y {pdl cn0 cn1 m0 m1 m2 m3 m4 m5 m6 m7 cp0 cp1 pdr} \
     {pre cas cas pre pre pre pre pre pre pre pre cas cas pre}]
-set y [band P_a $y {gn gp cmp_en vss}]
+set y [band P_a $y {gn cmp_en gp vss}]
 hook_row {
     pdl vss vss vss vss   cn0 pp cmp_en cp vss   cn1 pp cmp_en cp vss
     m0 cp gn srcn vss   m1 cn gp srcp vss   m2 cn gp srcp vss   m3 cp gn srcn vss
@@ -238,7 +239,7 @@ hook_row {
 
 # Input switches, mirrored, pmos in one well
 puts "rufvga_comp: input switches"
-set y [band T_b [expr {$y + 0.6}] {vss vdd inn gn gp inp}]
+set y [band T_b [expr {$y + 0.6}] {vss vdd inn gn - gp inp}]
 set y [row "" 0 $y {tgnn tgnp tgpp tgpn} {tg_n tg_p tg_p tg_n} {2.0 1.2 2.0}]
 set y [band T_a $y {cmp_en enb}]
 hook_row {
