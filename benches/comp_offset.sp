@@ -39,11 +39,10 @@ while step < 9
   alter vin dc = $&minus
   tran 0.1n 10n
   let decision = v(cmp)[length(v(cmp)) - 1]
+  let middle = 2*half
   if decision > 0.9
-    let middle = 2*half
     set high = "$&middle"
   else
-    let middle = 2*half
     set low = "$&middle"
   end
   destroy all
