@@ -18,23 +18,25 @@ Xtgnp inn enb gn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * Preamplify the inputs
 * A static stage keeps the latch kickback off the input switches. Without it, the kickback
 * through the mismatched switches set most of the offset (sigma near 17 mV).
-* 10 um2 of gate each side sets most of the remaining offset, a sigma near 1.6 mV.
-Xpinp cn gp srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.64 ps=44.64
-Xpinn cp gn srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.64 ps=44.64
+* 15 um2 of gate each side sets most of the remaining offset, a sigma near 1.2 mV of the
+* 1.3 mV total.
+Xpinp cn gp srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.75 nf=4 ad=5.8 as=5.8 pd=44.64 ps=44.64
+Xpinn cp gn srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.75 nf=4 ad=5.8 as=5.8 pd=44.64 ps=44.64
 * The split tail degenerates the pair and so lowers the gate capacitance that each input sees.
-* Xdeg (10 kOhm) gives back part of the gain, for a gain near 4 and 33 fF at each enabled input.
-Xdeg srcp srcn vss sky130_fd_pr__res_high_po_0p69 l=20
-* 20 kOhm each for 20 uA a side. Tail and loads are of one resistor type, so gain and output
-* common mode hold over corners.
-Xtailp srcp pt vss sky130_fd_pr__res_high_po_0p69 l=42
-Xtailn srcn pt vss sky130_fd_pr__res_high_po_0p69 l=42
+* Xdeg (10 kOhm) gives back part of the gain, for a gain near 4 and 46 fF at each enabled input.
+Xdeg srcp srcn vss sky130_fd_pr__res_high_po_1p41 l=42
+* 20 kOhm each for 20 uA a side. Tail, Xdeg and loads are of one resistor type, so gain and
+* output common mode hold over corners. They are 1.41 um wide because at 0.69 um the loads and
+* tails alone set a sigma near 0.8 mV.
+Xtailp srcp pt vss sky130_fd_pr__res_high_po_1p41 l=87
+Xtailn srcn pt vss sky130_fd_pr__res_high_po_1p41 l=87
 Xpen pt cmp_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * Cascodes on cmp_en remove the Miller capacitance from the input pins.
 Xcasp pn cmp_en cn vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Xcasn pp cmp_en cp vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * 31 kOhm drop about 0.6 V and settle a 50 mV overdrive within the 10 ns high phase.
-Xloadp vdd pn vss sky130_fd_pr__res_high_po_0p69 l=65
-Xloadn vdd pp vss sky130_fd_pr__res_high_po_0p69 l=65
+Xloadp vdd pn vss sky130_fd_pr__res_high_po_1p41 l=134
+Xloadn vdd pp vss sky130_fd_pr__res_high_po_1p41 l=134
 
 * Amplify again
 * Strong inversion (4/1) holds the gain between 5 and 8 and the Miller load on the first stage small.

@@ -4,7 +4,7 @@
 array set size {
     tg_n    {nfet 0.42 0.15 1}
     tg_p    {pfet 2    0.15 1}
-    pre     {nfet 5    0.5  1}
+    pre     {nfet 5    0.75 1}
     cas     {nfet 4    0.18 1}
     enable  {nfet 4    0.18 1}
     second  {nfet 4    1    1}
@@ -13,9 +13,9 @@ array set size {
     latch_p {pfet 2    0.15 1}
     reset   {pfet 1    0.15 1}
     r_qload {res_0p69 10.5}
-    r_load  {res_0p69 10.835}
-    r_tail  {res_0p69 10.5}
-    r_deg   {res_0p69 10}
+    r_load  {res_1p41 22.335}
+    r_tail  {res_1p41 21.75}
+    r_deg   {res_1p41 21}
     r_qtail {res_0p69 10.335}
 }
 
