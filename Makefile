@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF  ?= openvaf
 
-.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout cpu-time plots-eq signoff-eq rx-cal
+.PHONY: all deps rtl model model-cards logic test whole signoff plots netlists layout lef layout-png clean crossings crossings-table late-clock late-clock-table flow model-records gout cpu-time plots-eq signoff-eq rx-cal
 
 all: rtl
 
@@ -98,7 +98,19 @@ BLOCKS := $(filter-out rufvga,$(patsubst layout/%.tcl,%,$(filter-out layout/draw
 TOP := $(if $(wildcard layout/rufvga.tcl),rufvga)
 FLAT := rufvga_core $(TOP)
 
-layout: $(foreach cell,$(BLOCKS) $(TOP),build/layout/$(cell).gds) $(foreach cell,$(FLAT),build/layout/$(cell).spice)
+layout: $(foreach cell,$(BLOCKS) $(TOP),build/layout/$(cell).gds) $(foreach cell,$(FLAT),build/layout/$(cell).spice) \
+	build/layout/rufvga.lef build/layout/rufvga_wiring.spice
+
+# LEF abstract of the top, written by its script
+lef: build/layout/rufvga.lef
+
+build/layout/rufvga.lef: build/layout/rufvga.gds
+	test -s build/layout/rufvga/rufvga.lef
+	cp build/layout/rufvga/rufvga.lef $@
+
+# The top's own output wiring, for the common-mode loop bench, which assembles the blocks itself
+build/layout/rufvga_wiring.spice: build/layout/rufvga.spice build/layout/rufvga_core.spice layout/net_caps.py
+	$(PYTHON) layout/net_caps.py build/layout/rufvga.spice --wiring build/layout/rufvga_core.spice $@
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$* $@
@@ -109,7 +121,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	test -s build/layout/$*/$*.gds || (tail -20 build/layout/$*/magic.log; false)
 	mv build/layout/$*/$*.gds $@
 
-build/layout/rufvga.gds: $(foreach cell,$(BLOCKS),build/layout/$(cell).gds)
+build/layout/rufvga.gds: build/layout/pins.tcl
+
+# Port labels of the blocks, which the top's script reads
+build/layout/pins.tcl: $(foreach cell,$(BLOCKS),build/layout/$(cell).gds) layout/pins.py
+	$(PYTHON_EXE) layout/pins.py $@ $(foreach cell,$(BLOCKS),build/layout/$(cell).gds)
 
 # Simulation netlists of the core and the top, flat, with parallel fingers merged into the
 # schematic's devices

@@ -1,6 +1,5 @@
 * rufvga ac response at every code
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static.inc

@@ -1,6 +1,5 @@
 * rufvga offset before and after calibration, shorted input at every code
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/logic.inc

@@ -1,6 +1,10 @@
 * rufvga common-mode loop gain, both loops closed
 
 .include $ROOT/cells/rufvga_core.spice
+.include $ROOT/cells/rufvga_bias.spice
+.include $ROOT/cells/rufvga_trim.spice
+.include $ROOT/cells/rufvga_comp.spice
+.include $ROOT/build/layout/rufvga_wiring.spice
 .include $ROOT/benches/fixture.inc
 
 .param vinject=1 iinject=0
@@ -14,10 +18,13 @@ rip vcmsrc inp 100
 rin vcmsrc inn 100
 
 * the top's blocks, with the sense pins of the loop brought out
+* The drawn top joins the sense pins to the outputs inside its flat extraction, so the deck assembles
+* the blocks itself, with the top's extracted output wiring (make layout writes it) on the outputs.
 xbias iref vcm vbn vbnc vbp vbpc vbd vbt vbtc vdd vss rufvga_bias
 xcore inp inn vcm vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss outp outn sensep sensen vbn vbnc vbp vbpc vbd vdd vss rufvga_core
 xtrim outp outn vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss vdd vss vbt vbtc vdd vss rufvga_trim
 xcomp outp outn vdd vss cmp vdd vss rufvga_comp
+xwire outp outn vss rufvga_wiring
 
 * Tian probes in both sense wires, driven alike, so they break the common-mode loop only
 * The post reads both sides and takes their means, because mismatch puts a differential part on each side.

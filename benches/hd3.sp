@@ -1,6 +1,5 @@
 * rufvga third harmonic at full scale, 20 MHz, code 7
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static.inc

@@ -1,7 +1,6 @@
 * rufvga headroom at code 0, full swing
 * The headroom command bench writes this deck with the corner's header and the schematics ahead of it.
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static.inc

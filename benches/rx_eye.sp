@@ -1,6 +1,5 @@
 * rufvga receive path eye, PRBS-7 through an RC channel at every boost code
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/cells/rufvga_rx.spice
 .include $ROOT/benches/fixture.inc

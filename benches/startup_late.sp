@@ -1,6 +1,5 @@
 * rufvga start-up with vcm 100 ns behind the inputs
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static.inc

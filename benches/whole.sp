@@ -1,6 +1,5 @@
 * rufvga whole circuit: supply ramp, calibration, then every code
 
-.include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/logic.inc

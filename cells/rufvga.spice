@@ -1,5 +1,10 @@
 * rufvga top
 
+.include rufvga_core.spice
+.include rufvga_bias.spice
+.include rufvga_trim.spice
+.include rufvga_comp.spice
+
 .subckt rufvga vdd vss inp inn outp outn vcm iref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 trim5 half cmp_en cmp
 
 * select line drivers, both polarities from two inverters
@@ -47,10 +52,5 @@ xtrim outp outn tt0 tt1 tt2 tt3 tt4 tt5 tb0 tb1 tb2 tb3 tb4 tb5 ht hb vbt vbtc v
 
 * calibration comparator
 xcomp outp outn clk cmp_en cmp vdd vss rufvga_comp
-
-* estimated output wiring, removed once the top is drawn
-* about 150 um of metal 2 and 3 a side from the core to the trim DAC, the comparator and the pins, near 0.1 fF/um
-cwtop outp vss 15f
-cwton outn vss 15f
 
 .ends rufvga

@@ -195,6 +195,11 @@ Preamplifier stages
 Trim DAC
 --------
 
+Whole bias block in the DAC's bench
+   Every point of a DC sweep of the whole bias block fell back to gmin stepping, because its load cascode bias
+   branch (xrpc, xppc, xnpc) fails Newton's first step, and the DAC's bench took 7.4 s a run. The bench now
+   copies the block's trim branch line for line, and a test checks that the copy is the block's own.
+
 Unit current from the bias mirror
    With an ideal 10 uA the trim unit cell carries 2.50 uA at every corner, but the PMOS mirror of the bias
    block delivers 9.6 uA at tt and 9.2 uA at ss_cold into the trim branch, so the unit is 4 to 8 % low. The
@@ -253,6 +258,62 @@ Hierarchical extraction
    The first merged extraction ran on the core's hierarchy and gave 339 MHz at tt against 409 MHz from
    signoff's flat extraction of the same layout, with the same capacitance on the port nets. Flattened first,
    as for LVS, the merged netlist gives 409.2 MHz against 409.5 MHz.
+
+Device cells of one name in two blocks
+   The kit's generator names each device cell by a short random suffix, so the core and the bias block each
+   held a different device called sky130_fd_pr__nfet_01v8_PQMT4M. The top read both blocks' GDS, kept one
+   cell for both, and showed hundreds of contact and implant errors inside the core. Every block's script now
+   writes its GDS through ``write_block``, which renames its device cells after the block.
+
+Via4 with no cut
+   Magic draws a contact's cuts inside the painted area less a border, and a via4 painted at the 0.8 um cut
+   size holds no cut. The top passed DRC, but LVS found the core's vdd and the outputs' metal5 open. The
+   via4 area is now 1.18 um.
+
+Device at half scale
+   The bias block's W 1.07 diode came out at half its coordinates. Magic writes a device whose sizes all fall
+   on the 10 nm grid with no magscale line, at 100 units an um, and the shared device reader took every cell
+   at 200. It now reads the scale from the cell.
+
+Ring tie of a turned resistor
+   The shared ``hook R`` takes the ring position of the unturned device, and the resistor generator puts metal1
+   on one side of its ring only, which is on top once the resistor is turned. The bias block ties each
+   resistor ring by hand from that side.
+
+Latch-up spacing in the trim array
+   The first trim DAC array had 30 LU.2 errors, because its middle lay more than 15 um from the tap ring. A
+   p-tap strip in every inner band of the array fixed it, and every unit now has the same strips above and
+   below.
+
+Trim outputs off the centre line
+   Magic's box of the trim DAC came out 55 nm wider than its GDS, so the outn and outp pins sat 30 nm off the
+   block's centre line. A vss track now ends the block on the right, on the 10 nm grid.
+
+Kit cells missing from the comparator
+   The first shared ``stdcell`` passed an instance name to ``getcell``, which refused it, so the comparator's
+   GDS held none of its kit cells; it also placed a cell by its bounding box, wells included, not by its
+   origin. It now places the cell's origin with ``getcell ... child 0 0``.
+
+Columns drawn after their tracks
+   A ``column`` or ``to_trunk`` call after the ``draw_tracks`` that draws its band leaves only a stub, so the
+   comparator's cascode and enable gates lost cmp_en. The comparator draws its tracks once, at the end.
+
+Comparator offset from its routing
+   The first extracted comparator had a systematic offset of +1.2 to +2.1 mV, and decided +2 mV wrong at
+   ss_hot. The latch clock ran beside op, xn ran beside vdd and the tail, and the common-centroid latch pair
+   made xn's track longer than xp's. Every band was ordered mirror-symmetric with spare tracks, the latch clock
+   goes up the axis, and the latch pair is mirrored, which left -0.03 to -1.03 mV.
+
+Fractional dummies in the top's extraction
+   Magic's merged extraction of the top joined dummies of unequal widths, all terminals on vss, into one
+   device with M=103.333, which the netlist writer refused. Shorted dummies are now dropped, as LVS drops them.
+
+Output wiring of the drawn top
+   The top's schematic carried 15 fF a side for its output wiring. The drawn top, which takes the outputs from
+   the core down past the trim DAC and the comparator to pins on the bottom edge, extracted at 66 and 71 fF a
+   side with its first metal5 routes, 1.6 um wide, and at 58 and 62 fF with the routes on metal4 of the
+   trunks' width (both counts less the core's own). The lowest bandwidth at ss_hot fell from 337.6 MHz to
+   310.0 MHz, still above 300 MHz (``signoff sim`` of the ac bench at ss_hot, first routes).
 
 Calibration logic and benches
 -----------------------------

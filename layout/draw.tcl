@@ -490,12 +490,14 @@ proc pin {name layer x y {h 0.15}} {
     label $name c $layer
 }
 
-# Place a kit standard cell (sky130_fd_sc_hd) with its origin, the lower left corner of its
-# row box, at x y
-proc stdcell {cell x y} {
+# Place a kit standard cell (sky130_fd_sc_hd) under an instance name, its origin at x y
+proc stdcell {cell name x y} {
     global env
-    setbox $x $y $x $y
-    getcell $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__$cell child 0 0
+    box values 0 0 0 0
+    getcell $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__$cell child 0 0 \
+        parent [expr {round($x * 200)}] [expr {round($y * 200)}]
+    identify $name
+    select clear
 }
 
 # Write a block's GDS, its generated device cells renamed after the block

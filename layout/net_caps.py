@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Extracted capacitance of the core's port nets, from the pex netlist."""
+"""Extracted capacitance of the core's port nets, from the pex netlist.
+
+With --wiring, write the top's own output wiring (the top's extracted capacitance on outp and outn less
+the core's) as a subcircuit, for decks that assemble the amplifier from its blocks."""
 
 import argparse
 import collections
@@ -19,18 +22,11 @@ def farads(value):
     return float(value)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", nargs="?",
-                        default="build/layout/rufvga_core.spice",
-                        help="extracted netlist of the core")
-    parser.add_argument("--top", type=int, default=0, help="list the largest couplings of each net")
-    arguments = parser.parse_args()
-
-    # Add every capacitor to both of its nets
+def read_caps(path):
+    """Every capacitor added to both of its nets."""
     total = collections.Counter()
     coupling = collections.defaultdict(collections.Counter)
-    with open(arguments.netlist) as netlist:
+    with open(path) as netlist:
         for line in netlist:
             if not line.startswith("C"):
                 continue
@@ -40,6 +36,37 @@ def main():
             total[second] += femto
             coupling[first][second] += femto
             coupling[second][first] += femto
+    return total, coupling
+
+
+def write_wiring(path, femto):
+    """The top's output wiring as grounded capacitors."""
+    if min(femto.values()) <= 0:
+        raise SystemExit(f"net_caps: error: no wiring of the top on the outputs: {femto}")
+    lines = ["* rufvga output wiring of the drawn top: written by layout/net_caps.py, not by hand",
+             ".subckt rufvga_wiring outp outn vss"]
+    lines += [f"cw{net} {net} vss {femto[net]:.2f}f" for net in ("outp", "outn")]
+    lines.append(".ends rufvga_wiring")
+    with open(path, "w") as output:
+        output.write("\n".join(lines) + "\n")
+    print(f"net_caps: wrote {path} (outp {femto['outp']:.1f} fF, outn {femto['outn']:.1f} fF)")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", nargs="?",
+                        default="build/layout/rufvga_core.spice",
+                        help="extracted netlist of the core")
+    parser.add_argument("--top", type=int, default=0, help="list the largest couplings of each net")
+    parser.add_argument("--wiring", nargs=2, metavar=("CORE", "OUTPUT"),
+                        help="core's extracted netlist, and the wiring subcircuit to write")
+    arguments = parser.parse_args()
+
+    total, coupling = read_caps(arguments.netlist)
+    if arguments.wiring:
+        core, _ = read_caps(arguments.wiring[0])
+        write_wiring(arguments.wiring[1], {net: total[net] - core[net] for net in ("outp", "outn")})
+        return 0
 
     # Print each net against its budget
     print(f"{'net':6} {'fF':>7} {'budget':>7}")

@@ -44,6 +44,8 @@ def unmerge(line):
 
 
 def convert(extracted, ports, cell):
+    """The cell's netlist in the schematic's port order; a dummy with every terminal on one net
+    is dropped, as LVS drops it, because Magic merges dummies of unequal widths into fractions."""
     lines = extracted.splitlines()
     header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     if len(header) != 1 or lines[header[0]].split()[1] not in (cell, f"{cell}_flat"):
@@ -70,6 +72,8 @@ def convert(extracted, ports, cell):
         if index == header[0]:
             out.append(f".subckt {cell} {' '.join(ports)}")
         elif line.startswith("X"):
+            if len(set(line.split()[1:5])) == 1:
+                continue
             out.append(unmerge(line))
         elif line.startswith("*"):
             continue

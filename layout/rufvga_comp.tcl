@@ -38,18 +38,6 @@ proc chain {names} {
     }
 }
 
-# Place a kit standard cell with its origin at x y
-# The shared stdcell passes the instance name to getcell, which refuses it, and aligns the
-# cell's bounding box (wells included) rather than its origin: this one belongs in draw.tcl.
-proc kit_cell {cell name x y} {
-    global env
-    set path $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-    box values 0 0 0 0
-    getcell $path/sky130_fd_sc_hd__$cell child 0 0 parent [expr {round($x * 200)}] [expr {round($y * 200)}]
-    identify $name
-    select clear
-}
-
 # Hook a row of devices: each entry is name, drain, gate, source and ring net
 proc hook_row {entries low high} {
     foreach {name drain gate source ring} $entries {
@@ -98,14 +86,14 @@ set cells {enbar inv_1 gate nor2_1 clkbuf buf_2 bufp inv_1 latqb nor2_1 latq nor
 set widths {inv_1 1.38 nor2_1 1.38 buf_2 1.84}
 set index 0
 foreach {name cell} $cells {
-    kit_cell tapvpwrvgnd_1 tap$index $x $row_y
+    stdcell tapvpwrvgnd_1 tap$index $x $row_y
     set x [expr {$x + 0.46}]
-    kit_cell $cell $name $x $row_y
+    stdcell $cell $name $x $row_y
     set cell_x($name) $x
     set x [expr {$x + [dict get $widths $cell]}]
     incr index
 }
-kit_cell tapvpwrvgnd_1 tap$index $x $row_y
+stdcell tapvpwrvgnd_1 tap$index $x $row_y
 set row_right [expr {$x + 0.46}]
 
 # Tracks over the cells, between the rails
@@ -283,6 +271,6 @@ label vdd c metal3
 # Write the layout
 select top cell
 puts "rufvga_comp: bounding box [box values]"
-gds write $work/rufvga_comp.gds
+write_block rufvga_comp $work
 puts "rufvga_comp: wrote $work/rufvga_comp.gds"
 quit -noprompt

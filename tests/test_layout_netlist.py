@@ -44,9 +44,15 @@ def test_convert_writes_ports_in_schematic_order():
     lines = text.splitlines()
     assert [line for line in lines if line.startswith(".subckt")] == [
         ".subckt rufvga_core " + " ".join(PORTS)]
-    assert sum(line.startswith("X") for line in lines) == 4
-    assert "w=294 l=0.18 nf=98" in text
+    assert sum(line.startswith("X") for line in lines) == 3
     assert "C0 outp vss 7.42218f" in text
+
+
+def test_shorted_dummies_dropped():
+    # Magic merges dummies of unequal widths into fractional copies, so they go as LVS drops them
+    text = netlist.convert(EXTRACTED.replace("M=98", "M=103.333"), PORTS, "rufvga_core")
+    assert "vss vss vss vss" not in text
+    assert "outp vbpc" in text
 
 
 def test_missing_port_fails():
