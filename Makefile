@@ -136,8 +136,11 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/netlist.py ce
 	grep "^$*: extracted" build/layout/$*/extract.log
 	$(PYTHON) layout/netlist.py --cell $* build/layout/$*.merged.spice cells/$*.spice $@
 
-# Datasheet picture of the drawn core
-layout-png: doc/rufvga_core_layout.png
+# Datasheet pictures of the drawn amplifier and its core
+layout-png: doc/rufvga_layout.png doc/rufvga_core_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 doc/rufvga_core_layout.png: build/layout/rufvga_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout picture of the drawn core for the datasheet."""
+"""Layout picture of a drawn cell for the datasheet."""
 
 import argparse
 import sys
@@ -30,7 +30,7 @@ def main():
         info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
         layer.visible = info is not None and (info.layer, info.datatype) in shown
 
-    # Keep the core's aspect ratio
+    # Keep the cell's aspect ratio
     box = layout.top_cell().dbbox()
     width = int(arguments.size * box.width() / box.height())
     view.zoom_box(box.enlarged(db.DVector(box.width() * 0.02, box.height() * 0.02)))

@@ -61,35 +61,44 @@ def read_raw(path):
     return dict(zip(names, values)), dict(zip(names, units))
 
 
-def extracted_pairs(netlist, length):
-    """Noise-vector prefixes of the pair devices of an extracted core, or None for a schematic core.
+def extracted_pairs(netlist, length, width):
+    """Noise-vector prefixes of the pair devices of the amplifier under test, or None for schematics.
 
-    Extraction renumbers the devices and renames the inner nets, so a pair device is found as the
-    core's nfet of the pair's length whose gate is not on vss, where the dummies' gates are.
+    Extraction renumbers the devices and renames the inner nets, so a pair device is found as an nfet
+    of the pair's length and width whose gate is not on vss, where the dummies' gates are. The drawn top
+    is extracted flat, so its core's devices sit right under xdut; a drawn core alone sits under
+    xdut.xcore.
     """
     try:
         lines = netlist.read_text().splitlines()
     except FileNotFoundError:
         return None
+    for cell, prefix in (("rufvga", "onoise.m.xdut."), ("rufvga_core", "onoise.m.xdut.xcore.")):
+        body = subckt_body(lines, cell)
+        devices = [fields for fields in body if len(fields) > 5 and fields[0][0] in "xX"
+                   and fields[5].startswith("sky130_fd_pr__")]
+        if devices:
+            return {f"{prefix}{fields[0].lower()}" for fields in devices
+                    if fields[5] == "sky130_fd_pr__nfet_01v8" and f"l={length}" in fields[6:]
+                    and f"w={width}" in fields[6:] and fields[2] != "vss"}
+        if body:
+            return None
+    return None
+
+
+def subckt_body(lines, cell):
+    """Fields of each line of a subcircuit, empty when the netlist does not define it."""
     try:
         start = next(index for index, line in enumerate(lines)
-                     if line.lower().startswith(".subckt rufvga_core "))
+                     if line.lower().startswith(f".subckt {cell} "))
     except StopIteration:
-        return None
+        return []
     body = []
     for line in lines[start + 1:]:
         if line.lower().startswith(".ends"):
             break
         body.append(line.split())
-
-    # A schematic core holds subcircuits, an extracted one the kit's devices
-    devices = [fields for fields in body if len(fields) > 5 and fields[0][0] in "xX"
-               and fields[5].startswith("sky130_fd_pr__")]
-    if not devices:
-        return None
-    return {f"onoise.m.xdut.xcore.{fields[0].lower()}" for fields in devices
-            if fields[5] == "sky130_fd_pr__nfet_01v8" and f"l={length}" in fields[6:]
-            and fields[2] != "vss"}
+    return body
 
 
 def input_noise(path, frequency):
@@ -130,7 +139,7 @@ def measure(arguments):
         raise MeasureError(f"{path}: total output noise is {total}, not positive")
 
     # Sum the flicker terms of the pair devices
-    prefixes = extracted_pairs(path.parent / arguments.netlist, arguments.length)
+    prefixes = extracted_pairs(path.parent / arguments.netlist, arguments.length, arguments.width)
     if prefixes is None:
         pattern = re.compile(arguments.pair)
         terms = [value for name, value in values.items()
@@ -162,6 +171,8 @@ def main():
                         help="the run's netlist; an extracted core there is searched by gate net")
     parser.add_argument("--length", default="0.18",
                         help="gate length of the pair devices, as the extracted netlist writes it")
+    parser.add_argument("--width", default="12",
+                        help="total width of a pair device, as the merged extraction writes it")
     parser.add_argument("--codes", type=int, default=8, help="number of codes (default 8)")
     parser.add_argument("--per-code", default="noise_c{code}.raw",
                         help="rawfile of each code, with {code} for its number (default noise_c{code}.raw)")

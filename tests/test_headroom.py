@@ -73,8 +73,11 @@ def test_schematic_includes_close(tmp_path):
     assert text.startswith("* rufvga headroom")
     assert f".include {header}" in text
     assert "$ROOT" not in text
-    for block in ("rufvga_bias", "rufvga_trim", "rufvga_comp"):
-        assert f"cells/{block}.spice" in text
+    # The top's schematic includes its blocks
+    assert "cells/rufvga.spice" in text
+    schematics = headroom.gather(ROOT / "cells" / "rufvga.spice")
+    for block in ("rufvga_core", "rufvga_bias", "rufvga_trim", "rufvga_comp"):
+        assert f".subckt {block} " in schematics
     assert "SIGNOFF_NETLIST" not in text
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
 

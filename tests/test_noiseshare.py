@@ -148,6 +148,27 @@ def test_extracted_pairs_by_length(measure, tmp_path):
     assert figures["pair_flicker_pct"] == pytest.approx(3.0, abs=0.01)
 
 
+def test_extracted_top_pairs(measure, tmp_path):
+    # The drawn top is flat: the comparator's 0.18 um devices are not the pair, and the devices sit under xdut
+    (tmp_path / "cells.spice").write_text("\n".join([
+        ".subckt rufvga_core inp inn outp outn vss",
+        "X0 a b c vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4",
+        ".ends",
+        ".subckt rufvga vdd vss inp inn outp outn",
+        "X0 m1_10_20# m1_11_21# m1_12_22# vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4",
+        "X1 m1_13_23# m1_14_24# m1_15_25# vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4",
+        "X2 pn cmp_en cn vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2",
+        "X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=294 l=0.18 nf=98",
+        ".ends",
+        ""]))
+    values = extracted_noise()
+    values = {name.replace("xdut.xcore.", "xdut."): value for name, value in values.items()}
+    rawfile(tmp_path / "noise_10mhz.raw", values)
+    figures = measure("noiseshare.py").passed()
+    assert figures["pair_devices"] == 2
+    assert figures["pair_flicker_pct"] == pytest.approx(3.0, abs=0.01)
+
+
 def test_extracted_without_pair_fails(measure, tmp_path):
     (tmp_path / "cells.spice").write_text(
         ".subckt rufvga_core outp outn vss\n"
