@@ -26,6 +26,7 @@ rin sin inn 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(outp) v(outn)
 foreach k 0 1 2 3 4 5 6 7
   alterparam code = $k
   reset

@@ -3,6 +3,7 @@
 .include $ROOT/cells/rufvga_core.spice
 .include $ROOT/cells/rufvga_eq_core.spice
 .include $ROOT/cells/rufvga_eq_trim.spice
+.include $ROOT/cells/rufvga_bias.spice
 .include $ROOT/benches/fixture.inc
 
 .param boost=3 vout=0 iout=0 vbp=0 ibp=0 vlp=0 ilp=0

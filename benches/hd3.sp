@@ -27,6 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+save v(inp) v(inn) v(outp) v(outn)
+
 * set the input for 150 mV peak differential output from the gain at 20 MHz
 ac lin 1 20e6 20e6
 let gain20 = mag(v(outp) - v(outn))

@@ -23,6 +23,7 @@ rin vcmsrc inn 100
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(vcm)
 tran 0.2n 2u 0 1n
 let vocm_out = (v(outp) + v(outn))/2
 let vocm_err = abs(vocm_out - v(vcm))

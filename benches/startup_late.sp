@@ -25,6 +25,7 @@ rin insrc inn 100
 
 .control
 set num_threads=1
+save i(vwell)
 tran 0.2n 500n 0 1n
 
 * Read the current that leaves the vcm pin, because the select pfets' input-side junctions

@@ -2,6 +2,7 @@
 
 .include rufvga_eq_core.spice
 .include rufvga_eq_trim.spice
+.include rufvga_bias.spice
 
 .subckt rufvga_eq vdd vss inp inn outp outn vcm iref bsel0 bsel1 bsel2 eq_cal eqo0 eqo1 eqo2 eqo3 eqo4 eqo5 eqoh eql0 eql1 eql2 eql3 eql4 eql5 eqlh
 

@@ -16,10 +16,11 @@ CONFIG = ROOT / "signoff" / "rufvga.toml"
 README_START = "<!-- results table: written by doc/results_table.py -->"
 README_END = "<!-- end of results table -->"
 
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted amplifier"
 SOURCES = {
-    "headroom": "core schematic",
-    "model": "model against the extracted core",
+    "headroom": "amplifier schematic",
+    "cmfb": "extracted core, block schematics",
+    "model": "model against the extracted amplifier",
     "logic": "RTL",
     "flow": "routed logic",
 }

@@ -57,9 +57,9 @@ def test_table_reads_each_row(tmp_path):
     assert completed.returncode == 0
     text = readme.read_text()
     assert "stale table" not in text and text.endswith("tail\n")
-    assert line(text, "Gain error after calibration, worst code").endswith("| 0.36 dB | 0.69 dB | ss_hot | extracted core | met |")
+    assert line(text, "Gain error after calibration, worst code").endswith("| 0.36 dB | 0.69 dB | ss_hot | extracted amplifier | met |")
     assert "| -1 to 1 dB | -0.33 dB | -0.63 dB | ss_hot |" in line(text, "Gain at code 0")
-    assert line(text, "-3 dB bandwidth, lowest code").endswith("| 290 MHz | ss_cold | extracted core | missed |")
+    assert line(text, "-3 dB bandwidth, lowest code").endswith("| 290 MHz | ss_cold | extracted amplifier | missed |")
     assert "| 0.38 mV | 0.46 mV | ff_cold |" in line(text, "Offset after calibration, code 7, 20 seeds")
     assert line(text, "Gain at code 5").endswith("| not measured |")
     assert (tmp_path / "results.rst").read_text().count("   * - ") == text.count("\n| ")
@@ -75,9 +75,9 @@ def test_spread_as_signoff_judged(tmp_path):
     assert completed.returncode == 0
     text = readme.read_text()
     assert line(text, "Gain spread over the corners, code 0").endswith(
-        "| 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |")
-    assert line(text, "Gain spread over the corners, code 1").endswith("| 0.3 dB | 4 corners | extracted core | missed |")
-    assert line(text, "Gain spread over the corners, code 2").endswith("| 1.2 dB | 4 corners | extracted core | missed |")
+        "| 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted amplifier | met |")
+    assert line(text, "Gain spread over the corners, code 1").endswith("| 0.3 dB | 4 corners | extracted amplifier | missed |")
+    assert line(text, "Gain spread over the corners, code 2").endswith("| 1.2 dB | 4 corners | extracted amplifier | missed |")
     assert line(text, "Gain spread over the corners, code 3").endswith("| not measured |")
 
 
