@@ -61,9 +61,11 @@ rx-cal: deps rtl layout
 	  --out build/rx_cal > build/rx_cal.log 2>&1 || echo "signoff sim of rx_cal exited non-zero" >> build/rx_cal.log
 	tail -n 40 build/rx_cal.log
 
-# ngspice CPU time of each bench in the last signoff runs of the three configurations
+# ngspice CPU time of each bench in the last signoff runs of every configuration
+CONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 cpu-time:
-	$(PYTHON) doc/cpu_time.py build/signoff/rufvga build/signoff/rufvga_core build/signoff/rufvga_eq
+	$(PYTHON) doc/cpu_time.py $(addprefix build/signoff/,$(CONFIGS))
 
 # Datasheet plots from fresh runs at typical
 plots: deps rtl layout model
