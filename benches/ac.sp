@@ -27,9 +27,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
+* Turn one more unit on each code with alter, because alterparam and reset reload the whole netlist
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code = $k
-  reset
+  if $k > 0
+    alter esel{$k} gain = 1
+  end
   ac dec 40 1e5 10e9
   let vout = v(outp) - v(outn)
   set datafile = "ac_c{$k}.dat"

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Build and run the calibration logic testbenches."""
 
+import os
 import pathlib
 import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "logic"
+# One folder a run, because the tests and a sign-off run can run this bench side by side
+BUILD = ROOT / "build" / "logic" / f"run{os.getpid()}"
 SOURCES = [ROOT / "rtl" / "rufvga_cal.sv", ROOT / "tb" / "comparator_model.sv"]
 RUN_TIMEOUT_S = 600
 
