@@ -7,9 +7,9 @@ one more of the same kind wired as a grounded resistor, so the gain is set by de
 absolute value of any device, and it holds over the corners without trim. Common-mode feedback holds the outputs
 at vcm, and a 6-bit trim DAC, a StrongARM comparator and a calibration SAR null the offset after power-up.
 
-You get four views of it. The transistor netlists are the reference: the core (the nine units and the
-common-mode loops) is drawn and extracted, while the bias, the trim DAC, the comparator and the top are
-schematics with junction areas, and the top's output nets carry an estimate of 15 fF a side. A Verilog-A model
+You get four views of it. The transistor netlists are the reference: the whole amplifier (the core of nine
+units and common-mode loops, the bias, the trim DAC, the comparator and the kit inverters of the top) is drawn
+and extracted flat, and a LEF abstract of the top is there to place it. A Verilog-A model
 (model/rufvga.va) with a card for each corner stands in for the transistors in system simulation. The
 calibration logic is SystemVerilog (rtl/rufvga_cal.sv) and has been taken through the kit's stock OpenROAD
 flow. Each figure below says which of these it comes from.
@@ -121,16 +121,23 @@ V, -40 C, high) and ff_cold (ff, 1.9 V, -40 C, low).
 Results
 -------
 
-The figures are from ``signoff run signoff/rufvga.toml`` at commit b3eea9d, the first run with each trim DAC bit
-drawn as one device of 2^k unit fingers, which ended SIGNOFF PASS. The amplifier's figures are simulated
-with the extracted core in place and a second extracted core at code 7 as the load. The headroom row alone runs
-on the core's schematic, because it probes devices by name. The model rows compare the model with those
-transistor runs, and the logic rows come from Icarus and from the routed logic. The tt column holds the typical
-value (for rows with mismatch, the worst of the 20 seeds at tt), and the worst is taken over the four corners and
-their seeds. The gain spread at each code is the highest less the lowest gain over the four corners, against the
-specification's 1 dB and the project's own 0.2 dB. signoff's own table marks the amplifier's rows as met on the
-schematic, because the bias, trim DAC and comparator beside the extracted core are still schematics. The table
+The figures are from the CI run on a clean clone at commit cf5d569 (``signoff run signoff/rufvga.toml``), which
+ended SIGNOFF PASS. The amplifier's figures are simulated on the top's flat extraction, with a second extracted
+core at code 7 as the load. The common-mode loop bench assembles the drawn core with the schematics of the bias,
+trim DAC and comparator and the top's extracted output wiring, because it breaks the loop at the sense pins that
+the drawn top joins inside its extraction; signoff marks its rows as met on the schematic. The headroom row runs
+on the schematics, because it probes devices by name, and reads an operating point, which wiring does not move.
+The model rows compare the model with the transistor runs, and the logic rows come from Icarus and from the
+routed logic. The tt column holds the typical value (for rows with mismatch, the worst of the 20 seeds at tt),
+and the worst is taken over the four corners and their seeds. The gain spread at each code is the highest less
+the lowest gain over the four corners, against the specification's 1 dB and the project's own 0.2 dB. The table
 is written by ``doc/results_table.py`` from that run's values.
+
+Against the previous release, with the drawn core and 15 fF of estimated output wiring, the lowest bandwidth
+fell from 411.6 to 381.8 MHz at tt and from 337.6 to 314.3 MHz at ss_hot, because the drawn top puts 59 and 63 fF
+of wiring on outp and outn. HD3 (-42.34 dBc at tt, -40.06 dBc at ff_cold) and the noise at code 7 (8.236 and
+8.974 nV/rtHz) are unchanged to the last digit shown, and the offset after calibration at code 7 fell from 0.786
+to 0.636 mV at worst, with the comparator's lower offset.
 
 .. include:: results.rst
 
@@ -268,9 +275,9 @@ Calibration runs once, at code 7 with every unit at vcm, and one trim word then 
 at the output after calibration (up to half a trim step, whose full size is 4.75 to 5.79 mV at the output, 0.60
 to 0.74 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
 every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
-figure. In ``signoff run signoff/rufvga.toml`` at commit b3eea9d the worst of 80 samples after calibration is
-0.79 mV at code 7 and 6.29 mV at code 0, on the extracted core (0.58 and 4.66 mV in the CI run at d9a974e, with
-the trim DAC's units drawn one device each: another draw of the same mismatch). If your system needs a small offset at a low gain, calibrate it in the digital domain
+figure. In the CI run at commit cf5d569 the worst of 80 samples after calibration is 0.64 mV at code 7 and
+5.09 mV at code 0, on the drawn amplifier (0.79 and 6.29 mV at b3eea9d, with the core drawn and the comparator
+of the previous release as a schematic). If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
 
 Behavioural model
@@ -442,14 +449,49 @@ synchronised reset is launched by clk and keeps its recovery and removal checks 
 Layout
 ------
 
+.. image:: rufvga_layout.png
+
+The drawn amplifier, 243.6 by 525.5 um. The core is at the top, under the 16 select-line inverters; the trim DAC
+is centred under the outputs with the bias block on its left and the 14 trim-line inverters below, and the
+comparator is at the bottom. The outputs leave the core's trunks on metal4, mirrored about the centre line, to
+the trim DAC, the comparator and the pins on the bottom edge. In the CI run at cf5d569 every drawn block's
+configuration (core, bias, trim DAC, comparator and top) ended SIGNOFF PASS: Magic's full rules and the kit's
+KLayout deck report no error, netgen's LVS matches each schematic, and signoff's lef check passes the top's LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Row of its own configuration
+     - Worst, CI run at cf5d569
+   * - core
+     - 166.5 x 256.7 um
+     - lowest bandwidth over the codes, 300 MHz or more
+     - 314.3 MHz at ss_hot
+   * - bias
+     - 58.9 x 79.3 um
+     - bias line currents within 10 % of their design ratios to iref
+     - 4.46 % at ss_cold
+   * - trim DAC
+     - 77.8 x 85.1 um
+     - step 2.2 to 3.1 uA, and DNL 0.5 LSB or less over 20 seeds
+     - 2.464 uA at ss_cold, 0.296 LSB
+   * - comparator
+     - 76.0 x 112.8 um
+     - offset within 5 mV over 20 seeds, and right decisions at +-2 mV
+     - -2.59 to +1.84 mV, 4 of 4
+   * - top
+     - 243.6 x 525.5 um
+     - trim range at code 7, 17.6 mV or more
+     - 18.39 mV at ff_cold
+
 .. image:: rufvga_core_layout.png
 
 The drawn core, 166.5 by 256.7 um, with the 3 x 3 array of units (the load unit at the centre, drawn as the same
 transconductor as the input units), the PMOS loads mirrored above and below (a cascode row next to the array and
-two far rows a side), and the common-mode amplifiers with their MIM capacitors at the right. In the CI run at
-d9a974e, ``signoff run signoff/rufvga_core.toml`` ended SIGNOFF PASS: Magic's full rules and the kit's KLayout deck
-report no error, netgen's LVS matches the schematic, and the extracted core meets the bandwidth row at the four
-corners. The picture is drawn by ``layout/plot_layout.py`` (``make layout-png``).
+two far rows a side), and the common-mode amplifiers with their MIM capacitors at the right. The pictures are
+drawn by ``layout/plot_layout.py`` (``make layout-png``).
 
 Records outside CI
 ------------------
@@ -510,13 +552,15 @@ The calibration logic trims it with the through input high (see Calibration logi
 search it searches the output DAC at boost code 0 and the LP-node DAC at boost code 3, with the feedthrough
 units and gm1 at vcm (eq_cal high), read by the amplifier's comparator at gain code 7.
 
-The figures below come from ``signoff run signoff/rufvga_eq.toml`` at commit f567146, which ended SIGNOFF OPEN
-with the two noise rows on the pending list and the planted fault caught. The equaliser's benches (eq_*) run its
-schematic with a drawn core at code 7 as its load, in place of the amplifier's input stage. The receive path's
-benches (rx_*) run the equaliser's schematic ahead of the amplifier with its extracted core, the amplifier's
-bias, trim DAC and comparator as schematics, and a second drawn core at code 7 as the load. The worst is taken
-over the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seeds over the 8 seeds at tt. The
-first three rows are the locked main function, loop margin and start-up; the others are the project's own rows,
+The figures below come from the CI run on a clean clone at commit cf5d569 (``signoff run
+signoff/rufvga_eq.toml``), which ended SIGNOFF OPEN with the two noise rows on the pending list and the planted
+fault caught. The equaliser's benches (eq_*) run its schematic with a drawn core at code 7 as its load, in place
+of the amplifier's input stage. The receive path's benches (rx_*) run the equaliser's schematic ahead of the
+drawn amplifier (the top's flat extraction), with a second drawn core at code 7 as the load. The equaliser's own
+rows are as they were before the amplifier was drawn whole; the receive path's moved with the top's output
+wiring. The worst is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seeds over
+the 8 seeds at tt. The first three rows are the locked main function, loop margin and start-up; the others are
+the project's own rows,
 written from the plan's table of targets, and none of their limits has been eased.
 
 .. list-table::
@@ -533,10 +577,10 @@ written from the plan's table of targets, and none of their limits has been ease
    * - Lift of boost code 3 over code 0 at f0, receive path
      - rx_ac
      - 7.5 dB or more, at tt and every corner
-     - 9.190 dB
-     - 8.628 dB
+     - 9.175 dB
+     - 8.679 dB
      - ss_cold
-     - equaliser schematic, extracted amplifier core
+     - equaliser schematic, extracted amplifier
      - met
    * - Common-mode loop phase margin, worst of the three pairs, every loop closed
      - eq_cmfb
@@ -557,26 +601,26 @@ written from the plan's table of targets, and none of their limits has been ease
    * - Lift of boost code 1 over code 0 at f0, receive path
      - rx_ac
      - 3 dB or more
-     - 4.240 dB
-     - 3.903 dB
+     - 4.246 dB
+     - 3.826 dB
      - ss_cold
-     - equaliser schematic, extracted amplifier core
+     - equaliser schematic, extracted amplifier
      - met
    * - Lift of boost code 2 over code 0 at f0, receive path
      - rx_ac
      - 5.5 dB or more
-     - 7.046 dB
-     - 6.586 dB
+     - 7.047 dB
+     - 6.585 dB
      - ss_cold
-     - equaliser schematic, extracted amplifier core
+     - equaliser schematic, extracted amplifier
      - met
    * - Receive path bandwidth at boost code 0, amplifier code 7
      - rx_ac
      - 300 MHz or more
-     - 399.1 MHz
-     - 323.9 MHz
+     - 369.6 MHz
+     - 301.4 MHz
      - ss_hot
-     - equaliser schematic, extracted amplifier core
+     - equaliser schematic, extracted amplifier
      - met
    * - Equaliser gain at 1 MHz, boost codes 0 to 3
      - eq_ac
@@ -678,45 +722,45 @@ written from the plan's table of targets, and none of their limits has been ease
      - rx_cal
      - 1 mV or less
      - 0.649 mV
-     - 0.790 mV
-     - ss_hot
-     - equaliser schematic, extracted amplifier core
+     - 0.649 mV
+     - tt
+     - equaliser schematic, extracted amplifier
      - met
    * - The same, 8 seeds
      - rx_cal
      - 1 mV or less
-     - 0.437 mV, worst seed
-     - 0.437 mV
-     - tt, seed 5
-     - equaliser schematic, extracted amplifier core
+     - 0.393 mV, worst seed
+     - 0.393 mV
+     - tt, seed 7
+     - equaliser schematic, extracted amplifier
      - met
    * - Receive path offset at the equaliser's input, worst gain code, amplifier's own included
      - rx_cal
      - printed
-     - 2.263 mV
-     - 2.867 mV
-     - ss_cold
-     - equaliser schematic, extracted amplifier core
+     - 2.265 mV
+     - 3.342 mV
+     - ss_hot
+     - equaliser schematic, extracted amplifier
      - printed
    * - Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7
      - rx_ac
      - printed
-     - 30.54 and 35.23 nV/rtHz
+     - 30.54 and 35.22 nV/rtHz
      - 33.28 and 38.07 nV/rtHz
      - ss_hot
-     - equaliser schematic, extracted amplifier core
+     - equaliser schematic, extracted amplifier
      - printed
    * - Vertical eye opening, boost codes 0 to 3, amplifier code 3
      - rx_eye
      - printed
-     - 29.3, 70.3, 88.5 and 100.8 mV
+     - 23.7, 64.2, 79.9 and 92.4 mV
      - 
      - tt only
-     - equaliser schematic, extracted amplifier core
+     - equaliser schematic, extracted amplifier
      - printed
 
-In the same run, the receive path's offset at the equaliser's input after calibration through it, at each gain
-code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
+In the run at f567146, before the amplifier was drawn whole, the receive path's offset at the equaliser's input
+after calibration through it, at each gain code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
 
 .. list-table::
    :header-rows: 1
@@ -776,10 +820,14 @@ Known limits of this release
 
 Every row that is not met, and every part of the specification or the plan that is not built, is listed in
 ``signoff/pending`` with its reason and its best figure, and CI prints that list. In the CI run at commit
-d140f13 the amplifier and the drawn core end SIGNOFF PASS and the equaliser ends SIGNOFF OPEN. The list holds the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at
-ss_hot against 30), boost units disabled by steering their current, and the drawn amplifier. The stretch
-bandwidth of 500 MHz is missed at every corner (337.6 MHz at ss_hot), the headroom row is judged on the core's
-schematic only, and the bias, trim DAC, comparator and top, and the whole equaliser, are still schematics
-beside the drawn core. HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the
-specification but not the -38 dBc that the unit is sized for at the four corners. Some operating points of the
-receive path's ac and eye runs come from ngspice's transient fallback (see Equaliser and receive path).
+cf5d569 the amplifier and every drawn block end SIGNOFF PASS and the equaliser ends SIGNOFF OPEN. The list holds
+the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at ss_hot against 30), boost units disabled
+by steering their current, and the project's 330 MHz target for the lowest bandwidth, which the drawn top's
+output wiring took to 314.3 MHz at ss_hot (the specification's 300 MHz is met). The stretch bandwidth of 500 MHz
+is missed at every corner. The common-mode loop rows use the schematics of the bias, trim DAC and comparator
+beside the drawn core and the top's extracted output wiring, the headroom row the schematics, and the whole
+equaliser is a schematic. The receive path's bandwidth at ss_hot, 301.4 MHz against 300, has the thinnest margin
+of any row. HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc, with the core drawn and the other
+blocks schematics) meets the specification but not the -38 dBc that the unit is sized for at the four corners.
+Some operating points of the receive path's ac and eye runs come from ngspice's transient fallback (see
+Equaliser and receive path).

@@ -192,6 +192,16 @@ Preamplifier stages
    wrong at ss_cold, which only a slow ramp showed. The second stage has a smaller strong-inversion pair, twice
    the first-stage current, and 40 kOhm loads that put the latch input near 1.25 V.
 
+Offset of the drawn comparator
+   Drawn and extracted, the comparator's offset over 20 seeds at tt ran from -6.47 to +3.41 mV (sigma 2.19 mV)
+   against the project's 5 mV, and its schematic from -4.97 to +2.47 mV (sigma 1.89 mV). Runs with one device
+   group's mismatch at a time showed that the 0.69 um resistors of the preamplifier (loads, tails and Xdeg)
+   gave almost as much offset as the pair (0.58 and 0.57 mV sigma against 1.45 mV), because the degenerated
+   pair refers a load's mismatch to the input through I/Gm, near 155 mV. Each chained segment of the drawn
+   resistors also added its own contact head. The resistors went to 1.41 um at the same values, and the pair
+   from 20/0.5 to 20/0.75, which gave -2.59 to +1.84 mV (sigma 1.30 mV) on the extracted comparator. Each
+   enabled input now loads the outputs with 46 fF against 33 fF, only while cmp_en is high.
+
 Trim DAC
 --------
 

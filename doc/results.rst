@@ -14,18 +14,18 @@
    * - Gain error after calibration, worst code
      - whole
      - 0.5 dB or less at tt, 1 dB or less
-     - 0.2112 dB
-     - 0.2811 dB
+     - 0.2116 dB
+     - 0.2818 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain error after calibration at tt, worst code (project row)
      - whole
      - 0.25 dB or less
-     - 0.2112 dB
-     - 0.2112 dB
+     - 0.2116 dB
+     - 0.2116 dB
      - tt
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 0
      - ac
@@ -33,7 +33,7 @@
      - -0.1939 dB
      - -0.2551 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 1
      - ac
@@ -41,7 +41,7 @@
      - 5.827 dB
      - 5.766 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 2
      - ac
@@ -49,7 +49,7 @@
      - 9.349 dB
      - 9.287 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 3
      - ac
@@ -57,7 +57,7 @@
      - 11.85 dB
      - 11.79 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 4
      - ac
@@ -65,7 +65,7 @@
      - 13.79 dB
      - 13.72 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 5
      - ac
@@ -73,7 +73,7 @@
      - 15.37 dB
      - 15.31 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 6
      - ac
@@ -81,7 +81,7 @@
      - 16.71 dB
      - 16.65 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain at code 7
      - ac
@@ -89,79 +89,79 @@
      - 17.87 dB
      - 17.81 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Worst gain error over the codes, 20 seeds (project row)
      - ac
      - 1 dB or less
-     - 0.3207 dB
-     - 0.3608 dB
+     - 0.4063 dB
+     - 0.4626 dB
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Spread of that error, sigma of 20 seeds (project row)
      - ac
      - printed
-     - 0.06887 dB
-     - 0.06887 dB
+     - 0.09064 dB
+     - 0.09064 dB
      - tt
-     - extracted core
+     - extracted amplifier
      - printed
    * - Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row)
      - ac
      - 1 dB or less
      - 
-     - 0.7708 dB
+     - 0.6681 dB
      - ff_cold temp=100 vdd=1.7
-     - extracted core
+     - extracted amplifier
      - met
    * - -3 dB bandwidth, lowest code
      - ac
      - 300 MHz or more
-     - 411.6 MHz
-     - 337.6 MHz
+     - 381.8 MHz
+     - 314.3 MHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - -3 dB bandwidth, lowest code (stretch)
      - ac
      - 500 MHz or more
-     - 411.6 MHz
-     - 337.6 MHz
+     - 381.8 MHz
+     - 314.3 MHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - missed (stretch)
    * - -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row)
      - ac
      - 300 MHz or more
      - 
-     - 417.6 MHz
+     - 388.1 MHz
      - ss_cold vdd=1.9
-     - extracted core
+     - extracted amplifier
      - met
    * - Highest over lowest bandwidth of the codes (project row)
      - ac
      - printed
-     - 1.11
-     - 1.253
+     - 1.105
+     - 1.25
      - ss_cold
-     - extracted core
+     - extracted amplifier
      - printed
    * - Gain peaking, worst code (project row)
      - ac
      - 0.5 dB or less
-     - 0.03538 dB
-     - 0.1373 dB
+     - 0.000925 dB
+     - 0.05535 dB
      - ss_cold
-     - extracted core
+     - extracted amplifier
      - met
    * - HD3, 300 mVppd out, 20 MHz, code 7
      - hd3
      - -35 dBc or less
-     - -42.32 dBc
+     - -42.34 dBc
      - -40.06 dBc
      - ff_cold
-     - extracted core
+     - extracted amplifier
      - met
    * - Input noise at 10 MHz, code 7
      - noise
@@ -169,15 +169,15 @@
      - 8.236 nV/rtHz
      - 8.974 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Input noise at 10 MHz, code 0 (project row)
      - noise
      - printed
-     - 69.91 nV/rtHz
+     - 69.9 nV/rtHz
      - 76.3 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Input noise at 10 MHz, code 1 (project row)
      - noise
@@ -185,7 +185,7 @@
      - 34.6 nV/rtHz
      - 37.76 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Input noise at 10 MHz, code 2 (project row)
      - noise
@@ -193,7 +193,7 @@
      - 22.85 nV/rtHz
      - 24.92 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Input noise at 10 MHz, code 3 (project row)
      - noise
@@ -201,15 +201,15 @@
      - 16.98 nV/rtHz
      - 18.52 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Input noise at 10 MHz, code 4 (project row)
      - noise
      - printed
      - 13.47 nV/rtHz
-     - 14.69 nV/rtHz
+     - 14.68 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Input noise at 10 MHz, code 5 (project row)
      - noise
@@ -217,7 +217,7 @@
      - 11.14 nV/rtHz
      - 12.14 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Input noise at 10 MHz, code 6 (project row)
      - noise
@@ -225,31 +225,31 @@
      - 9.475 nV/rtHz
      - 10.33 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - CMFB phase margin, both loops
      - cmfb
      - 50 deg or more
-     - 115.5 deg
-     - 111.5 deg
+     - 114.2 deg
+     - 110.3 deg
      - ff_cold
-     - extracted core
+     - extracted core, block schematics
      - met
    * - CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row)
      - cmfb
      - 50 deg or more
      - 
-     - 107.3 deg
+     - 104.3 deg
      - ff_cold temp=100 vdd=1.7
-     - extracted core
+     - extracted core, block schematics
      - met
    * - Start-up to 25 mV of vcm, from the ramp start
      - startup
      - 1000 ns or less
-     - 402.5 ns
-     - 445 ns
+     - 402.6 ns
+     - 436.6 ns
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Output common mode
      - startup
@@ -257,23 +257,23 @@
      - 1.1 V
      - 1.099 V
      - ss_cold
-     - extracted core
+     - extracted amplifier
      - met
    * - Peak current out of vcm, vcm 100 ns behind the inputs (project row)
      - startup_late
      - printed
-     - 85.69 uA
-     - 153.6 uA
+     - 90.88 uA
+     - 163.8 uA
      - ss_cold
-     - extracted core
+     - extracted amplifier
      - printed
    * - Output common mode after calibration, 20 seeds (project row)
      - cal
      - 1.075 to 1.125 V
-     - 1.108 V
-     - 1.084 V
+     - 1.109 V
+     - 1.09 V
      - ss_cold
-     - extracted core
+     - extracted amplifier
      - met
    * - Power after calibration
      - whole
@@ -281,7 +281,7 @@
      - 6.348 mW
      - 6.348 mW
      - tt
-     - extracted core
+     - extracted amplifier
      - met
    * - Trim range at code 7, smaller sign
      - trim
@@ -289,79 +289,79 @@
      - 20.8 mV
      - 18.39 mV
      - ff_cold
-     - extracted core
+     - extracted amplifier
      - met
    * - Offset after calibration, code 7, 20 seeds
      - cal
      - 1.5 mV or less
-     - 0.7214 mV
-     - 0.7859 mV
+     - 0.5784 mV
+     - 0.636 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - met
    * - Offset before calibration, code 7, 20 seeds
      - cal
      - printed
-     - 3.447 mV
-     - 3.691 mV
-     - ss_cold
-     - extracted core
+     - 3.673 mV
+     - 3.783 mV
+     - ff_cold
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 0, 20 seeds
      - cal
      - printed
-     - 5.771 mV
-     - 6.288 mV
+     - 4.626 mV
+     - 5.088 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 1, 20 seeds
      - cal
      - printed
-     - 2.885 mV
-     - 3.144 mV
+     - 2.313 mV
+     - 2.544 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 2, 20 seeds
      - cal
      - printed
-     - 1.924 mV
-     - 2.096 mV
+     - 1.542 mV
+     - 1.696 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 3, 20 seeds
      - cal
      - printed
-     - 1.443 mV
-     - 1.572 mV
+     - 1.157 mV
+     - 1.272 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 4, 20 seeds
      - cal
      - printed
-     - 1.154 mV
-     - 1.258 mV
+     - 0.9253 mV
+     - 1.018 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 5, 20 seeds
      - cal
      - printed
-     - 0.9618 mV
-     - 1.048 mV
+     - 0.7709 mV
+     - 0.8478 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Offset after calibration, code 6, 20 seeds
      - cal
      - printed
-     - 0.8244 mV
-     - 0.8982 mV
+     - 0.661 mV
+     - 0.727 mV
      - ss_hot
-     - extracted core
+     - extracted amplifier
      - printed
    * - Smallest Vds - Vdsat, code 0, 75 mV a side (project row)
      - headroom
@@ -369,15 +369,15 @@
      - 45.38 mV
      - 25.55 mV
      - ss_hot
-     - core schematic
+     - amplifier schematic
      - met
    * - Model against the transistors at 10 and 150 MHz, worst code
      - model
      - 0.3 dB or less
-     - 0.1696 dB
-     - 0.2182 dB
+     - 0.1426 dB
+     - 0.1844 dB
      - ss_cold
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 0 (project row)
      - model
@@ -385,7 +385,7 @@
      - -0.1939 dB
      - -0.2551 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 1 (project row)
      - model
@@ -393,7 +393,7 @@
      - 5.827 dB
      - 5.766 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 2 (project row)
      - model
@@ -401,7 +401,7 @@
      - 9.349 dB
      - 9.287 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 3 (project row)
      - model
@@ -409,7 +409,7 @@
      - 11.85 dB
      - 11.79 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 4 (project row)
      - model
@@ -417,7 +417,7 @@
      - 13.79 dB
      - 13.72 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 5 (project row)
      - model
@@ -425,7 +425,7 @@
      - 15.37 dB
      - 15.31 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 6 (project row)
      - model
@@ -433,7 +433,7 @@
      - 16.71 dB
      - 16.65 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Model gain at code 7 (project row)
      - model
@@ -441,7 +441,7 @@
      - 17.87 dB
      - 17.81 dB
      - ss_hot
-     - model against the extracted core
+     - model against the extracted amplifier
      - met
    * - Logic bench failures
      - logic
@@ -489,7 +489,7 @@
      - 
      - 0.09448 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 1
      - ac
@@ -497,7 +497,7 @@
      - 
      - 0.09448 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 2
      - ac
@@ -505,7 +505,7 @@
      - 
      - 0.09447 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 3
      - ac
@@ -513,7 +513,7 @@
      - 
      - 0.0945 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 4
      - ac
@@ -521,7 +521,7 @@
      - 
      - 0.0945 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 5
      - ac
@@ -529,7 +529,7 @@
      - 
      - 0.0944 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 6
      - ac
@@ -537,7 +537,7 @@
      - 
      - 0.0945 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met
    * - Gain spread over the corners, code 7
      - ac
@@ -545,5 +545,5 @@
      - 
      - 0.0945 dB
      - 4 corners
-     - extracted core
+     - extracted amplifier
      - met

@@ -33,90 +33,105 @@ calibrates it (see Equaliser and receive path).
 
 ## Results
 
-The core (the eight input units, the load unit and the common-mode loops) is drawn and extracted, and every
-figure of the amplifier below is simulated with that extracted core in place, with a second extracted core at
-code 7 as the load on the outputs. The bias, the trim DAC, the comparator, the kit inverters of the top and the
-top's output wiring (15 fF a side) are still schematics. The headroom row alone runs on the schematic of the core,
-because it probes devices by name. The model rows compare the Verilog-A model with those transistor runs at each
-corner, and the logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty
-corners. The figures come from `signoff run signoff/rufvga.toml` at commit b3eea9d, the first run with each
-trim DAC bit drawn as one device of 2^k unit fingers, and the table is written by `doc/results_table.py` from
-that run's values. The gain spread at each code is the highest
-less the lowest gain over the four corners, against the specification's 1 dB and the project's own 0.2 dB. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for the rows
-with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table marks
-these rows as met on the schematic, because the bias, trim DAC and comparator beside the extracted core are
-still schematics.
+The whole amplifier is drawn and extracted: the core, the bias, the trim DAC, the comparator and the kit
+inverters, placed and routed by the top. Every figure of the amplifier below is simulated on the top's flat
+extraction, with a second extracted core at code 7 as the load on the outputs. Two benches still name a
+schematic, and the netlist column says so. The common-mode loop bench breaks the loop at the sense pins, which
+the drawn top joins to the outputs inside its flat extraction, so it assembles the drawn core with the
+schematics of the bias, trim DAC and comparator and puts the top's extracted output wiring (59.2 and 62.7 fF,
+written by `make layout`) on the outputs. The headroom bench probes devices by name, which extraction
+renumbers, so it runs on the schematics; it reads an operating point, which wiring capacitance does not move.
+The copy of the input stage that loads the outputs takes its bias from the bias block's schematic, as part of
+the test fixture. The model rows compare the Verilog-A model with the transistor runs at each corner, and the
+logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty corners. The figures
+come from the CI run on a clean clone at commit cf5d569 (`signoff run signoff/rufvga.toml` inside `bash
+.ci/run`), and the table is written by `doc/results_table.py` from that run's values. The gain spread at each
+code is the highest less the lowest gain over the four corners, against the specification's 1 dB and the
+project's own 0.2 dB. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for
+the rows with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table
+marks the common-mode loop rows as met on the schematic, for the reason above, and every other row of the
+amplifier as met.
+
+Against the previous release (the run at b3eea9d, with the drawn core and the other blocks as schematics with
+15 fF of estimated output wiring), the drawn top moved these figures:
+
+| Figure | Previous, tt | Previous, worst | Now, tt | Now, worst | Cause |
+|---|---|---|---|---|---|
+| -3 dB bandwidth, lowest code | 411.6 MHz | 337.6 MHz (ss_hot) | 381.8 MHz | 314.3 MHz (ss_hot) | the top's output wiring, 59 and 63 fF a side against 15 fF |
+| HD3, 300 mVppd out, 20 MHz, code 7 | -42.32 dBc | -40.06 dBc (ff_cold) | -42.34 dBc | -40.06 dBc (ff_cold) | |
+| Input noise at 10 MHz, code 7 | 8.236 nV/rtHz | 8.974 nV/rtHz (ss_hot) | 8.236 nV/rtHz | 8.974 nV/rtHz (ss_hot) | |
+| Offset after calibration, code 7, 20 seeds | 0.7214 mV | 0.7859 mV (ss_hot) | 0.5784 mV | 0.636 mV (ss_hot) | the comparator's wider resistors and longer input pair |
 
 <!-- results table: written by doc/results_table.py -->
 | Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.2112 dB | 0.2811 dB | ss_hot | extracted core | met |
-| Gain error after calibration at tt, worst code (project row) | whole | 0.25 dB or less | 0.2112 dB | 0.2112 dB | tt | extracted core | met |
-| Gain at code 0 | ac | -1 to 1 dB | -0.1939 dB | -0.2551 dB | ss_hot | extracted core | met |
-| Gain at code 1 | ac | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | extracted core | met |
-| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.349 dB | 9.287 dB | ss_hot | extracted core | met |
-| Gain at code 3 | ac | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | extracted core | met |
-| Gain at code 4 | ac | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | extracted core | met |
-| Gain at code 5 | ac | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | extracted core | met |
-| Gain at code 6 | ac | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | extracted core | met |
-| Gain at code 7 | ac | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | extracted core | met |
-| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.3207 dB | 0.3608 dB | ss_hot | extracted core | met |
-| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.06887 dB | 0.06887 dB | tt | extracted core | printed |
-| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.7708 dB | ff_cold temp=100 vdd=1.7 | extracted core | met |
-| -3 dB bandwidth, lowest code | ac | 300 MHz or more | 411.6 MHz | 337.6 MHz | ss_hot | extracted core | met |
-| -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 411.6 MHz | 337.6 MHz | ss_hot | extracted core | missed (stretch) |
-| -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row) | ac | 300 MHz or more |  | 417.6 MHz | ss_cold vdd=1.9 | extracted core | met |
-| Highest over lowest bandwidth of the codes (project row) | ac | printed | 1.11 | 1.253 | ss_cold | extracted core | printed |
-| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0.03538 dB | 0.1373 dB | ss_cold | extracted core | met |
-| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -42.32 dBc | -40.06 dBc | ff_cold | extracted core | met |
-| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 8.236 nV/rtHz | 8.974 nV/rtHz | ss_hot | extracted core | met |
-| Input noise at 10 MHz, code 0 (project row) | noise | printed | 69.91 nV/rtHz | 76.3 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 1 (project row) | noise | printed | 34.6 nV/rtHz | 37.76 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 2 (project row) | noise | printed | 22.85 nV/rtHz | 24.92 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 3 (project row) | noise | printed | 16.98 nV/rtHz | 18.52 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 4 (project row) | noise | printed | 13.47 nV/rtHz | 14.69 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 5 (project row) | noise | printed | 11.14 nV/rtHz | 12.14 nV/rtHz | ss_hot | extracted core | printed |
-| Input noise at 10 MHz, code 6 (project row) | noise | printed | 9.475 nV/rtHz | 10.33 nV/rtHz | ss_hot | extracted core | printed |
-| CMFB phase margin, both loops | cmfb | 50 deg or more | 115.5 deg | 111.5 deg | ff_cold | extracted core | met |
-| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 107.3 deg | ff_cold temp=100 vdd=1.7 | extracted core | met |
-| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 402.5 ns | 445 ns | ss_hot | extracted core | met |
-| Output common mode | startup | 1.075 to 1.125 V | 1.1 V | 1.099 V | ss_cold | extracted core | met |
-| Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 85.69 uA | 153.6 uA | ss_cold | extracted core | printed |
-| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.108 V | 1.084 V | ss_cold | extracted core | met |
-| Power after calibration | whole | 10 mW or less | 6.348 mW | 6.348 mW | tt | extracted core | met |
-| Trim range at code 7, smaller sign | trim | 16 mV or more | 20.8 mV | 18.39 mV | ff_cold | extracted core | met |
-| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.7214 mV | 0.7859 mV | ss_hot | extracted core | met |
-| Offset before calibration, code 7, 20 seeds | cal | printed | 3.447 mV | 3.691 mV | ss_cold | extracted core | printed |
-| Offset after calibration, code 0, 20 seeds | cal | printed | 5.771 mV | 6.288 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 1, 20 seeds | cal | printed | 2.885 mV | 3.144 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 2, 20 seeds | cal | printed | 1.924 mV | 2.096 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 3, 20 seeds | cal | printed | 1.443 mV | 1.572 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 4, 20 seeds | cal | printed | 1.154 mV | 1.258 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 5, 20 seeds | cal | printed | 0.9618 mV | 1.048 mV | ss_hot | extracted core | printed |
-| Offset after calibration, code 6, 20 seeds | cal | printed | 0.8244 mV | 0.8982 mV | ss_hot | extracted core | printed |
-| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 45.38 mV | 25.55 mV | ss_hot | core schematic | met |
-| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.1696 dB | 0.2182 dB | ss_cold | model against the extracted core | met |
-| Model gain at code 0 (project row) | model | -1 to 1 dB | -0.1939 dB | -0.2551 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.349 dB | 9.287 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 6 (project row) | model | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | model against the extracted core | met |
-| Model gain at code 7 (project row) | model | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | model against the extracted core | met |
+| Gain error after calibration, worst code | whole | 0.5 dB or less at tt, 1 dB or less | 0.2116 dB | 0.2818 dB | ss_hot | extracted amplifier | met |
+| Gain error after calibration at tt, worst code (project row) | whole | 0.25 dB or less | 0.2116 dB | 0.2116 dB | tt | extracted amplifier | met |
+| Gain at code 0 | ac | -1 to 1 dB | -0.1939 dB | -0.2551 dB | ss_hot | extracted amplifier | met |
+| Gain at code 1 | ac | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | extracted amplifier | met |
+| Gain at code 2 | ac | 8.542 to 10.542 dB | 9.349 dB | 9.287 dB | ss_hot | extracted amplifier | met |
+| Gain at code 3 | ac | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | extracted amplifier | met |
+| Gain at code 4 | ac | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | extracted amplifier | met |
+| Gain at code 5 | ac | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | extracted amplifier | met |
+| Gain at code 6 | ac | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | extracted amplifier | met |
+| Gain at code 7 | ac | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | extracted amplifier | met |
+| Worst gain error over the codes, 20 seeds (project row) | ac | 1 dB or less | 0.4063 dB | 0.4626 dB | ss_hot | extracted amplifier | met |
+| Spread of that error, sigma of 20 seeds (project row) | ac | printed | 0.09064 dB | 0.09064 dB | tt | extracted amplifier | printed |
+| Worst gain error at ff, 1.7 V, 100 C, 20 seeds (project row) | ac | 1 dB or less |  | 0.6681 dB | ff_cold temp=100 vdd=1.7 | extracted amplifier | met |
+| -3 dB bandwidth, lowest code | ac | 300 MHz or more | 381.8 MHz | 314.3 MHz | ss_hot | extracted amplifier | met |
+| -3 dB bandwidth, lowest code (stretch) | ac | 500 MHz or more | 381.8 MHz | 314.3 MHz | ss_hot | extracted amplifier | missed (stretch) |
+| -3 dB bandwidth, lowest code, at ss, 1.9 V, -40 C (project row) | ac | 300 MHz or more |  | 388.1 MHz | ss_cold vdd=1.9 | extracted amplifier | met |
+| Highest over lowest bandwidth of the codes (project row) | ac | printed | 1.105 | 1.25 | ss_cold | extracted amplifier | printed |
+| Gain peaking, worst code (project row) | ac | 0.5 dB or less | 0.000925 dB | 0.05535 dB | ss_cold | extracted amplifier | met |
+| HD3, 300 mVppd out, 20 MHz, code 7 | hd3 | -35 dBc or less | -42.34 dBc | -40.06 dBc | ff_cold | extracted amplifier | met |
+| Input noise at 10 MHz, code 7 | noise | 12 nV/rtHz or less | 8.236 nV/rtHz | 8.974 nV/rtHz | ss_hot | extracted amplifier | met |
+| Input noise at 10 MHz, code 0 (project row) | noise | printed | 69.9 nV/rtHz | 76.3 nV/rtHz | ss_hot | extracted amplifier | printed |
+| Input noise at 10 MHz, code 1 (project row) | noise | printed | 34.6 nV/rtHz | 37.76 nV/rtHz | ss_hot | extracted amplifier | printed |
+| Input noise at 10 MHz, code 2 (project row) | noise | printed | 22.85 nV/rtHz | 24.92 nV/rtHz | ss_hot | extracted amplifier | printed |
+| Input noise at 10 MHz, code 3 (project row) | noise | printed | 16.98 nV/rtHz | 18.52 nV/rtHz | ss_hot | extracted amplifier | printed |
+| Input noise at 10 MHz, code 4 (project row) | noise | printed | 13.47 nV/rtHz | 14.68 nV/rtHz | ss_hot | extracted amplifier | printed |
+| Input noise at 10 MHz, code 5 (project row) | noise | printed | 11.14 nV/rtHz | 12.14 nV/rtHz | ss_hot | extracted amplifier | printed |
+| Input noise at 10 MHz, code 6 (project row) | noise | printed | 9.475 nV/rtHz | 10.33 nV/rtHz | ss_hot | extracted amplifier | printed |
+| CMFB phase margin, both loops | cmfb | 50 deg or more | 114.2 deg | 110.3 deg | ff_cold | extracted core, block schematics | met |
+| CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 104.3 deg | ff_cold temp=100 vdd=1.7 | extracted core, block schematics | met |
+| Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 402.6 ns | 436.6 ns | ss_hot | extracted amplifier | met |
+| Output common mode | startup | 1.075 to 1.125 V | 1.1 V | 1.099 V | ss_cold | extracted amplifier | met |
+| Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 90.88 uA | 163.8 uA | ss_cold | extracted amplifier | printed |
+| Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.109 V | 1.09 V | ss_cold | extracted amplifier | met |
+| Power after calibration | whole | 10 mW or less | 6.348 mW | 6.348 mW | tt | extracted amplifier | met |
+| Trim range at code 7, smaller sign | trim | 16 mV or more | 20.8 mV | 18.39 mV | ff_cold | extracted amplifier | met |
+| Offset after calibration, code 7, 20 seeds | cal | 1.5 mV or less | 0.5784 mV | 0.636 mV | ss_hot | extracted amplifier | met |
+| Offset before calibration, code 7, 20 seeds | cal | printed | 3.673 mV | 3.783 mV | ff_cold | extracted amplifier | printed |
+| Offset after calibration, code 0, 20 seeds | cal | printed | 4.626 mV | 5.088 mV | ss_hot | extracted amplifier | printed |
+| Offset after calibration, code 1, 20 seeds | cal | printed | 2.313 mV | 2.544 mV | ss_hot | extracted amplifier | printed |
+| Offset after calibration, code 2, 20 seeds | cal | printed | 1.542 mV | 1.696 mV | ss_hot | extracted amplifier | printed |
+| Offset after calibration, code 3, 20 seeds | cal | printed | 1.157 mV | 1.272 mV | ss_hot | extracted amplifier | printed |
+| Offset after calibration, code 4, 20 seeds | cal | printed | 0.9253 mV | 1.018 mV | ss_hot | extracted amplifier | printed |
+| Offset after calibration, code 5, 20 seeds | cal | printed | 0.7709 mV | 0.8478 mV | ss_hot | extracted amplifier | printed |
+| Offset after calibration, code 6, 20 seeds | cal | printed | 0.661 mV | 0.727 mV | ss_hot | extracted amplifier | printed |
+| Smallest Vds - Vdsat, code 0, 75 mV a side (project row) | headroom | 0 mV or more | 45.38 mV | 25.55 mV | ss_hot | amplifier schematic | met |
+| Model against the transistors at 10 and 150 MHz, worst code | model | 0.3 dB or less | 0.1426 dB | 0.1844 dB | ss_cold | model against the extracted amplifier | met |
+| Model gain at code 0 (project row) | model | -1 to 1 dB | -0.1939 dB | -0.2551 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 1 (project row) | model | 5.021 to 7.021 dB | 5.827 dB | 5.766 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 2 (project row) | model | 8.542 to 10.542 dB | 9.349 dB | 9.287 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 3 (project row) | model | 11.041 to 13.041 dB | 11.85 dB | 11.79 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 4 (project row) | model | 12.979 to 14.979 dB | 13.79 dB | 13.72 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 5 (project row) | model | 14.563 to 16.563 dB | 15.37 dB | 15.31 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 6 (project row) | model | 15.902 to 17.902 dB | 16.71 dB | 16.65 dB | ss_hot | model against the extracted amplifier | met |
+| Model gain at code 7 (project row) | model | 17.062 to 19.062 dB | 17.87 dB | 17.81 dB | ss_hot | model against the extracted amplifier | met |
 | Logic bench failures | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Unknown outputs after reset | logic | 0 or less |  | 0 | Icarus | RTL | met |
 | Routing and DRC violations of the stock flow | flow | 0 or less |  | 0 | slow and fast Liberty | routed logic | met |
 | Worst setup slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 1.534 ns | slow and fast Liberty | routed logic | met |
 | Worst hold slack, slow and fast, 5 % derate | flow | 0 ns or more |  | 0.0934 ns | slow and fast Liberty | routed logic | met |
-| Gain spread over the corners, code 0 | ac | 1 dB or less, project 0.2 dB |  | 0.09448 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 1 | ac | 1 dB or less, project 0.2 dB |  | 0.09448 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 2 | ac | 1 dB or less, project 0.2 dB |  | 0.09447 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 3 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 4 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 5 | ac | 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 6 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
-| Gain spread over the corners, code 7 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted core | met |
+| Gain spread over the corners, code 0 | ac | 1 dB or less, project 0.2 dB |  | 0.09448 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 1 | ac | 1 dB or less, project 0.2 dB |  | 0.09448 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 2 | ac | 1 dB or less, project 0.2 dB |  | 0.09447 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 3 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 4 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 5 | ac | 1 dB or less, project 0.2 dB |  | 0.0944 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 6 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted amplifier | met |
+| Gain spread over the corners, code 7 | ac | 1 dB or less, project 0.2 dB |  | 0.0945 dB | 4 corners | extracted amplifier | met |
 <!-- end of results table -->
 
 The nine units are identical, so the gain is N·Gm_u/(Gm_u + G_out), and it lies about 0.19 dB below
@@ -129,44 +144,55 @@ Input-referred offsets at the other codes are the output offset divided by the n
 offset after calibration is nearly the same at every code, so the code-0 figure is six to eight times the code-7
 one (see the datasheet).
 
-`bash .ci/run` on a clean clone at commit d140f13, with an empty HOME and alone on the machine, took 1408 s (23.5
-minutes) of wall time on 8 cores, with the three configurations run side by side. It ended SIGNOFF PASS for the
-amplifier (1407 s) and for the core (180 s) and SIGNOFF OPEN for the equaliser (987 s), with the six planted
-faults caught and the pending list as in Status. The results table written from that run's values is the same as
-the one above, from the run at b3eea9d. `make cpu-time`, which CI runs at its end, gave the CPU seconds below:
-9,885 s of ngspice CPU time and 117 s of wall time without ngspice, so on a machine with two cores the same run
-takes about 85 minutes of the 120 that CI may take. Each trim DAC bit is one device of 2^k unit fingers since
-commit 8bbbf08, which took the 80 cal samples from 6,794 s in the CI run at d9a974e to 4,076 s here. A second run
-on a clean clone at 3b7b2ad, where only scripts changed and the netlists stayed the same, took 1639 s with 11,633
-s of ngspice CPU time as the machine's speed varied, and ended with the same verdicts; on two cores at that speed
-it would take about 99 minutes. The rows with an asterisk are the equaliser's new benches.
+`bash .ci/run` on a clean clone at commit cf5d569, with an empty HOME and alone on the machine, took 1700 s (28.3
+minutes) of wall time on 8 cores, with the seven configurations run side by side and the tests beside them. It
+ended SIGNOFF PASS for the amplifier (1700 s), the core (255 s), the top (165 s), the bias (44 s), the trim DAC
+(55 s) and the comparator (47 s), and SIGNOFF OPEN for the equaliser (1129 s), with the seven planted faults
+caught and the pending list as in Status. `make cpu-time`, which CI runs at its end, gave the CPU seconds below:
+12,047 s of ngspice CPU time and 139 s of wall time without ngspice, so on a machine with two cores the same run
+takes about 102 minutes of the 120 that CI may take. The first CI run with the drawn top, at 7dc89b6, took 1861 s
+with 12,776 s of ngspice CPU time, the tests run before the sign-off and the blocks drawn one after another; the
+ac deck then turned each code on by `alterparam` and `reset`, which reload the netlist, where it now alters the
+select source of one more unit, with the same figures to the last digit.
+
+One cal sample takes longer with the whole amplifier extracted: run by hand at tt with signoff's start-up file and
+nothing else on the machine, the cal deck took 60.5 s of CPU time on the drawn top of 7a4c465 against 51.7 s on the
+release before it (35d8e9f, the core drawn and the rest schematics), with the same trim code and cal_done time.
+Run side by side with the rest of CI, its 80 samples took 4,948 s, about 62 s each. The cal deck saves only the
+nodes that its measurements read, as the whole, start-up, hd3, ac and receive-path decks do; adding such a save
+took the start-up deck at tt from 19.0 to 10.3 s and the hd3 deck from 38.2 to 26.5 s (`signoff sim` at tt on
+the drawn top, figures equal). The model bench's deck does not save selectively yet.
 
 | Bench | ngspice runs | CPU seconds |
 |---|---|---|
-| cal (80 samples) | 80 | 4075.9 |
-| ac (with the mismatch rows) | 65 | 1235.4 |
-| whole | 4 | 486.8 |
-| model | 8 | 182.7 |
-| noise | 4 | 123.2 |
-| hd3 | 4 | 119.6 |
-| trim | 4 | 57.8 |
-| startup | 4 | 46.7 |
-| cmfb | 9 | 43.7 |
-| headroom | 4 | 18.4 |
-| startup_late | 4 | 16.0 |
-| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 301.8 |
-| ac of the core's configuration | 4 | 106.7 |
-| rx_cal (one run a corner and 8 seeds at tt) * | 12 | 1959.1 |
-| rx_ac * | 4 | 430.6 |
-| rx_eye (tt) * | 1 | 216.3 |
-| eq_hd3 * | 4 | 124.7 |
-| eq_cmfb * | 4 | 88.7 |
-| eq_ac * | 4 | 77.3 |
-| eq_noise * | 4 | 61.4 |
-| eq_startup * | 4 | 55.0 |
-| fault uncrossed_boost, eq_ac * | 4 | 57.4 |
-| Total | 251 | 9885.2 |
-| logic, flow, and the faults short_wait and uncrossed_load (no ngspice, wall time) | 4 | 117.1 |
+| cal (80 samples) | 80 | 4948.2 |
+| ac (with the mismatch rows) | 65 | 1507.7 |
+| whole | 4 | 672.1 |
+| model | 8 | 231.2 |
+| noise | 4 | 141.6 |
+| hd3 | 4 | 132.9 |
+| trim | 4 | 68.0 |
+| startup | 4 | 64.5 |
+| cmfb | 9 | 47.5 |
+| headroom | 4 | 19.9 |
+| startup_late | 4 | 16.1 |
+| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 334.3 |
+| ac of the core's configuration | 4 | 153.8 |
+| trim of the top's configuration | 4 | 77.3 |
+| trim_dac of the trim DAC's configuration (4 corners and 20 seeds) | 24 | 44.1 |
+| comp_offset (20 seeds) and comp_decide of the comparator's configuration | 24 | 26.8 |
+| bias of the bias block's configuration | 4 | 1.6 |
+| rx_cal (one run a corner and 8 seeds at tt) | 12 | 2427.7 |
+| rx_ac | 4 | 453.5 |
+| rx_eye (tt) | 1 | 241.5 |
+| eq_hd3 | 4 | 119.2 |
+| eq_cmfb | 4 | 80.6 |
+| eq_ac | 4 | 70.7 |
+| eq_noise | 4 | 59.6 |
+| eq_startup | 4 | 55.6 |
+| fault uncrossed_boost, eq_ac | 4 | 51.3 |
+| Total | 312 | 12047.4 |
+| logic, flow, and the faults short_wait, uncrossed_load and crossed_trim_taps (no ngspice, wall time) | 5 | 139.2 |
 
 ### CI time
 
@@ -185,12 +211,14 @@ The equaliser's decks follow the same rule: eq_startup and rx_cal ramp their sup
 eq_noise, eq_hd3, eq_cmfb, rx_ac and rx_eye stay on Sparse. Timed before the rows were settled, rx_cal took 144
 s of CPU time a run (12 runs in 1733 s in the first `signoff run` of the equaliser, commit 8bbbf08) and rx_eye
 231 s at tt (`signoff sim` at commit a7f6390), so CI runs rx_cal once a corner and at 8 seeds at tt, and rx_eye
-at tt only. CI starts the three configurations side by side, so that the equaliser's long rx_cal and rx_eye runs
-overlap the amplifier's many short ones.
+at tt only. CI starts the seven configurations side by side, so that the equaliser's long rx_cal and rx_eye runs
+overlap the amplifier's many short ones, and runs the tests beside them (each run of the logic bench compiles into
+a folder of its own, so the tests' run and signoff's never share one). Magic draws the four blocks side by side
+(`make -j 4 layout`), each in its own folder.
 
 Every deck ends by printing the kernel's stat line of its ngspice process (/proc/PID/stat) to stderr, which
 lands in the run's log. Note that ngspice's own `rusage` reports elapsed time, not CPU time, in this build.
-After a `signoff run` of the three configurations, `make cpu-time` prints the number of ngspice runs of each bench,
+After a `signoff run` of the configurations, `make cpu-time` prints the number of ngspice runs of each bench,
 their CPU seconds and the total. The logic and flow benches start no ngspice, so they are listed with their
 wall time, from the times of their command logs, because report.json holds seconds per check only. A log
 without the stat line is an error, never a zero. For a `signoff sim` folder, which has no report.json, run
@@ -223,11 +251,60 @@ loads' gates. The figures of the release with the load unit sized apart are in b
 | vcm | 169.8 fF (168.5) | 20 fF |
 | vbn, vbnc, vbp, vbpc | 81.9, 83.7, 298.0, 72.8 fF (71.6, 72.0, 115.8, 65.9) | 30 fF each |
 
+### The drawn amplifier
+
+The whole amplifier is drawn. `make layout` runs one short Magic script a block, each from the kit's device
+generators and each sourcing the shared procedures in layout/draw.tcl (snapping, rectangles, vias, wires,
+placing a generated device and reading its terminals, tracks and columns, kit cells), and then the top's
+script, which reads the blocks' GDS and places and routes them with the kit inverters. The top is extracted
+flat with parallel fingers merged, as the core is, and that netlist takes the place of the core, the bias, the
+trim DAC, the comparator and the kit inverters in every configuration that instantiates the top. The second
+core at code 7 that loads the outputs stays the drawn core. `make lef` writes the top's LEF abstract, with
+every pin on metal, which signoff's lef check reads.
+
+| Block | Script | Size | Matching | Configuration and its row | Worst, CI run at cf5d569 |
+|---|---|---|---|---|---|
+| core | layout/rufvga_core.tcl | 166.5 x 256.7 um | see The drawn core | signoff/rufvga_core.toml, lowest bandwidth over the codes, 300 MHz or more | 314.3 MHz at ss_hot |
+| bias | layout/rufvga_bias.tcl | 58.9 x 79.3 um | PMOS mirrors on vpm interdigitated in one row with dummies (the replica mirror as three W 5 devices), NMOS mirrors on iref interdigitated with dummies, the two replica half-units side by side and mirrored, the trim bias cells in one row with dummies | signoff/rufvga_bias.toml, largest deviation of the vbn, vbp, vbd and vbt load currents from their design ratios to iref, 10 % or less | 4.46 % at ss_cold |
+| trim DAC | layout/rufvga_trim.tcl | 77.8 x 85.1 um | 64 unit sinks in an 8 x 8 array, point-symmetric so that bits 1 to 5 have their centroid at the centre, in a ring of 36 dummies with a tap strip in every band; cascodes and switches in rows above | signoff/rufvga_trim.toml, mean step 2.2 to 3.1 uA at every corner, and largest DNL 0.5 LSB or less over 20 seeds at tt | step 2.464 uA at ss_cold (2.571 at ff_cold), DNL 0.296 LSB |
+| comparator | layout/rufvga_comp.tcl | 76.0 x 112.8 um | every pair and the latch mirrored about one axis, the preamplifier pair interleaved ABBAABBA, resistors as mirrored chains of segments, kit cells in a row with tap cells | signoff/rufvga_comp.toml, offset within 5 mV over 20 seeds at tt, and four right decisions at +-2 mV at every corner | -2.59 to +1.84 mV, 4 of 4 decisions at every corner |
+| top | layout/rufvga.tcl | 243.6 x 525.5 um | outputs taken down from the core's trunks on two lines mirrored about the centre, to the trim DAC and the comparator stacked below and to the pins | signoff/rufvga_top.toml, trim range at code 7 through the top's wiring, 17.6 mV or more (the trim unit's sizing target) | 18.39 mV at ff_cold |
+
+Every one of these configurations passes Magic's full rules and the kit's KLayout deck with no error and netgen's
+LVS, and signoff's pex check reads the merged extractions of the core and the top. The blocks' pins lie on
+metal3 at their outlines, and nothing inside a block uses metal4 or metal5, which carry the top's wiring over it:
+the select lines come down from the drivers above the core on metal4, the bias lines leave the core's trunks
+for the bias block through a channel of metal3 tracks below the core, and the supplies run in two metal4
+spines down the left side.
+
+![rufvga](doc/rufvga_layout.png)
+
+The top measures 243.6 x 525.5 um. The core sits at the top, under the select drivers (16 kit inverters with tap
+cells). The trim DAC is centred under the outputs, with the bias block on its left and the trim drivers (14 kit
+inverters) below, and the comparator is at the bottom. The outputs leave the core's trunks on metal4 of the trunks'
+width, mirrored about the centre, and reach the trim DAC, the comparator and the pins on the bottom edge. Its
+merged flat extraction holds 361 devices and 2,597 capacitors. It puts 126.3 and 130.3 fF on outp and outn, 59.2
+and 62.7 fF more than the core alone, where the schematic had 15 fF (`python3 layout/net_caps.py
+build/layout/rufvga.spice` after `make layout` at cf5d569). Of that, 26 to 28 fF a side lies below the trim DAC's
+taps, on the lines past the trim DAC and the comparator to the pins: an extraction with the lines cut at the
+taps gave 100.3 and 102.6 fF.
+
+| Edge | Pins (metal) |
+|---|---|
+| top | inp, inn (metal5); sel0 to sel7 (metal2) |
+| bottom | outp, outn, trim0 to trim5, half (metal4); clk, cmp_en, cmp (metal3); vdd, vss (metal4, 2 um spines) |
+| left | iref, vcm (metal3) |
+
+Two layout faults are planted: uncrossed_load in the core, and crossed_trim_taps in the top, whose outputs cross
+on the way to the trim DAC and short in the layout while the schematic stays right; LVS catches each.
+
 ### Crossings of the ranges
 
 `make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
-specification's ranges, outside CI, with the extracted core. The table below is from that target at commit
-27f9822, the first with each trim DAC bit drawn as one device of 2^k unit fingers, failures included. The four
+specification's ranges, outside CI, now on the drawn amplifier. The table below is from that target at commit
+27f9822, with the core drawn and the other blocks as schematics, the first with each trim DAC bit drawn as one
+device of 2^k unit fingers, failures included; the target has not been run again since the whole amplifier was
+drawn. The four
 crossings ran side by side with two ngspice threads each, and took 1035 to 1282 s of ngspice CPU time each. The
 worst seed is given for the rows with mismatch samples.
 
@@ -283,7 +360,8 @@ is the extracted one, from signoff's own extraction of the same layout.
 ### Late clock
 
 `make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
-seeds at each corner, with the extracted core, outside CI. The table is from that target at commit 7b3e3af,
+seeds at each corner, outside CI. The table is from that target at commit 7b3e3af, with the core drawn and the
+other blocks as schematics (not run again since the whole amplifier was drawn),
 with each trim DAC bit drawn as one device of 2^k unit fingers (0.37 to 0.53 mV at code 7 after calibration at
 commit 06896d3, with the units drawn one device each).
 
@@ -433,23 +511,25 @@ The counts and their reasons are written beside the devices in cells/rufvga_eq_c
 
 ### Results of the equaliser
 
-The figures below come from `signoff run signoff/rufvga_eq.toml` at commit f567146, which ended SIGNOFF OPEN
-with the two noise rows on the pending list and the planted fault caught. The equaliser's benches (eq_*) run its
-schematic with a drawn core at code 7 as its load, in place of the amplifier's input stage. The receive path's
-benches (rx_*) run the equaliser's schematic ahead of the amplifier with its extracted core, the amplifier's
-bias, trim DAC and comparator as schematics, and a second drawn core at code 7 as the load. The worst is taken
-over the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seeds over the 8 seeds at tt. The
-first three rows are the locked main function, loop margin and start-up; the others are the project's own rows,
-written from the plan's table of targets, and none of their limits has been eased.
+The figures below come from the CI run on a clean clone at commit cf5d569 (`signoff run signoff/rufvga_eq.toml`
+inside `bash .ci/run`), which ended SIGNOFF OPEN with the two noise rows on the pending list and the planted
+fault caught. The equaliser's benches (eq_*) run its schematic with a drawn core at code 7 as its load, in place of
+the amplifier's input stage. The receive path's benches (rx_*) run the equaliser's schematic ahead of the drawn
+amplifier (the top's flat extraction), with a second drawn core at code 7 as the load. The worst is taken over
+the four corners tt, ss_hot, ss_cold and ff_cold, and for the row with seeds over the 8 seeds at tt. The first
+three rows are the locked main function, loop margin and start-up; the others are the project's own rows,
+written from the plan's table of targets, and none of their limits has been eased. The equaliser's own rows
+are the same as in the run at f567146, before the amplifier was drawn whole; the receive path's moved with the
+top's output wiring, and its bandwidth at ss_hot, 301.4 MHz against 300, has the thinnest margin of any row.
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Lift of boost code 3 over code 0 at f0, receive path | rx_ac | 7.5 dB or more, at tt and every corner | 9.190 dB | 8.628 dB | ss_cold | equaliser schematic, extracted amplifier core | met |
+| Lift of boost code 3 over code 0 at f0, receive path | rx_ac | 7.5 dB or more, at tt and every corner | 9.175 dB | 8.679 dB | ss_cold | equaliser schematic, extracted amplifier | met |
 | Common-mode loop phase margin, worst of the three pairs, every loop closed | eq_cmfb | 50 deg or more | 72.01 deg | 70.03 deg | ss_hot | equaliser schematic | met |
 | Start-up to 25 mV of vcm on all three pairs | eq_startup | 1000 ns or less | 546.8 ns | 724.5 ns | ss_hot | equaliser schematic | met |
-| Lift of boost code 1 over code 0 at f0, receive path | rx_ac | 3 dB or more | 4.240 dB | 3.903 dB | ss_cold | equaliser schematic, extracted amplifier core | met |
-| Lift of boost code 2 over code 0 at f0, receive path | rx_ac | 5.5 dB or more | 7.046 dB | 6.586 dB | ss_cold | equaliser schematic, extracted amplifier core | met |
-| Receive path bandwidth at boost code 0, amplifier code 7 | rx_ac | 300 MHz or more | 399.1 MHz | 323.9 MHz | ss_hot | equaliser schematic, extracted amplifier core | met |
+| Lift of boost code 1 over code 0 at f0, receive path | rx_ac | 3 dB or more | 4.246 dB | 3.826 dB | ss_cold | equaliser schematic, extracted amplifier | met |
+| Lift of boost code 2 over code 0 at f0, receive path | rx_ac | 5.5 dB or more | 7.047 dB | 6.585 dB | ss_cold | equaliser schematic, extracted amplifier | met |
+| Receive path bandwidth at boost code 0, amplifier code 7 | rx_ac | 300 MHz or more | 369.6 MHz | 301.4 MHz | ss_hot | equaliser schematic, extracted amplifier | met |
 | Equaliser gain at 1 MHz, boost codes 0 to 3 | eq_ac | -1 to 1 dB | -0.071 to -0.055 dB | -0.097 dB | ss_hot, code 0 | equaliser schematic | met |
 | Lift of boost code 1 over code 0 at f0, equaliser | eq_ac | 3 dB or more | 4.203 dB | 3.913 dB | ss_cold | equaliser schematic | met |
 | Lift of boost code 2 over code 0 at f0, equaliser | eq_ac | 5.5 dB or more | 7.044 dB | 6.618 dB | ss_cold | equaliser schematic | met |
@@ -462,14 +542,14 @@ written from the plan's table of targets, and none of their limits has been ease
 | Input-referred noise at 10 MHz, boost code 3 | eq_noise | 30 nV/rtHz or less | 34.28 nV/rtHz | 37.05 nV/rtHz | ss_hot | equaliser schematic | missed at every corner, pending |
 | Output common mode after start-up | eq_startup | 1.075 to 1.125 V | 1.0998 V | 1.0995 V | ss_cold | equaliser schematic | met |
 | Supply power, boost code 3 | eq_startup | 10 mW or less at tt | 9.175 mW | | | equaliser schematic | met |
-| Offset at the equaliser's input after calibration, worse of boost codes 0 and 3 | rx_cal | 1 mV or less | 0.649 mV | 0.790 mV | ss_hot | equaliser schematic, extracted amplifier core | met |
-| The same, 8 seeds | rx_cal | 1 mV or less | 0.437 mV, worst seed | 0.437 mV | tt, seed 5 | equaliser schematic, extracted amplifier core | met |
-| Receive path offset at the equaliser's input, worst gain code, amplifier's own included | rx_cal | printed | 2.263 mV | 2.867 mV | ss_cold | equaliser schematic, extracted amplifier core | printed |
-| Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7 | rx_ac | printed | 30.54 and 35.23 nV/rtHz | 33.28 and 38.07 nV/rtHz | ss_hot | equaliser schematic, extracted amplifier core | printed |
-| Vertical eye opening, boost codes 0 to 3, amplifier code 3 | rx_eye | printed | 29.3, 70.3, 88.5 and 100.8 mV | | tt only | equaliser schematic, extracted amplifier core | printed |
+| Offset at the equaliser's input after calibration, worse of boost codes 0 and 3 | rx_cal | 1 mV or less | 0.649 mV | 0.649 mV | tt | equaliser schematic, extracted amplifier | met |
+| The same, 8 seeds | rx_cal | 1 mV or less | 0.393 mV, worst seed | 0.393 mV | tt, seed 7 | equaliser schematic, extracted amplifier | met |
+| Receive path offset at the equaliser's input, worst gain code, amplifier's own included | rx_cal | printed | 2.265 mV | 3.342 mV | ss_hot | equaliser schematic, extracted amplifier | printed |
+| Receive path noise at 10 MHz, boost codes 0 and 3, amplifier code 7 | rx_ac | printed | 30.54 and 35.22 nV/rtHz | 33.28 and 38.07 nV/rtHz | ss_hot | equaliser schematic, extracted amplifier | printed |
+| Vertical eye opening, boost codes 0 to 3, amplifier code 3 | rx_eye | printed | 23.7, 64.2, 79.9 and 92.4 mV | | tt only | equaliser schematic, extracted amplifier | printed |
 
-In the same run, the receive path's offset at the equaliser's input after calibration through it, at each gain
-code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
+In the run at f567146, before the amplifier was drawn whole, the receive path's offset at the equaliser's input
+after calibration through it, at each gain code (the amplifier's own residual divided by N plus the equaliser's), worst over the 8 seeds at tt:
 
 | Gain code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -482,7 +562,8 @@ as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seed
 ### Calibration over 20 seeds at every corner
 
 `make rx-cal` runs the rx_cal bench at the four corners without mismatch and with 20 fixed seeds at each, outside
-CI, on the equaliser's schematic ahead of the amplifier with its extracted core. At commit f567146, the run of the results above, all 84 runs ended, in 11,803.5 s of ngspice CPU time,
+CI, on the equaliser's schematic ahead of the amplifier. At commit f567146, with the amplifier's core drawn and
+its other blocks as schematics (not run again since the whole amplifier was drawn), all 84 runs ended, in 11,803.5 s of ngspice CPU time,
 and none failed: the equaliser's offset at its input after calibration is at most 0.614 mV (ss_hot, seed 12)
 against 1 mV, and no search reached the end of its word.
 
@@ -532,7 +613,8 @@ receive path's ac figures to about 3 %. The design failures note what was tried.
 The gain of the receive path against frequency at the four boost codes and its eye at boost codes 0 and 3 (the
 best), both at tt, are drawn by `doc/plots_eq.py` from the runs of `make plots-eq` at commit f4bf8f0
 (`signoff sim signoff/rufvga_eq.toml rx_ac --corner tt` and `rx_eye --corner tt`; the equaliser's schematic
-ahead of the amplifier with its extracted core).
+ahead of the amplifier with its core drawn and its other blocks as schematics, before the whole amplifier was
+drawn, so the eye is wider than the table above gives now).
 
 ## Getting started
 
@@ -544,8 +626,8 @@ project's sign-off tool, which runs every bench at every corner and judges each 
 specification. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
-On a fresh machine these two commands do all the set-up. The first draws the core, then runs the whole-circuit
-bench at typical with the extracted core and prints the gain at every code (`gain_c0_vv` to `gain_c7_vv`), the
+On a fresh machine these two commands do all the set-up. The first draws the amplifier, then runs the
+whole-circuit bench at typical on its extraction and prints the gain at every code (`gain_c0_vv` to `gain_c7_vv`), the
 gain error and the power:
 
 ```
@@ -564,11 +646,12 @@ Other targets:
 | `make rx-cal` | calibration through the equaliser, 20 seeds at every corner, outside CI (about 84 runs of 145 s of CPU time) |
 | `make plots-eq` | fresh rx_ac and rx_eye runs at tt, and the receive path's plots in doc/ |
 | `make gout` | the output conductance a side by source, from an operating point of the schematic at tt, outside CI |
-| `make cpu-time` | the ngspice CPU seconds of each bench in the last `signoff run` of the three configurations, and their total |
+| `make cpu-time` | the ngspice CPU seconds of each bench in the last `signoff run` of every configuration, and their total |
 | `make model` | compiles the Verilog-A model into build/model/rufvga.osdi |
 | `make model-cards` | fits the model at the four corners and writes model/cards/ |
-| `make layout` | draws the core into build/layout/rufvga_core.gds (the GDS is never committed) |
-| `make layout-png` | the picture of the core in doc/ |
+| `make layout` | draws the core, the bias, the trim DAC, the comparator and the top into build/layout/ (the GDS is never committed), and writes the merged flat extractions of the core and the top, the top's LEF and its output wiring |
+| `make lef` | the top's LEF abstract, build/layout/rufvga.lef |
+| `make layout-png` | the pictures of the whole amplifier and of the core in doc/ |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI (about 40 minutes with two ngspice threads) |
 | `make late-clock` | the cal bench with the clock starting 500 ns after rst_n rises, outside CI |
 | `make plots` | fresh ac, model and whole runs at tt, and the datasheet plots in doc/ |
@@ -765,45 +848,49 @@ the slow corner, and the worst hold path is the synchroniser's first flop to its
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the amplifier's and the equaliser's; rufvga_trim.spice and rufvga_eq_trim.spice are written by rufvga_trim.py |
 | model/ | the Verilog-A model, its cards at each corner (written by `make model-cards`) and the script that collects them |
-| layout/ | the Magic script that draws the core, its picture script and a report of the extracted net capacitance |
+| layout/ | the shared drawing procedures (draw.tcl), one Magic script a drawn block and one for the top, the extraction script, the netlist writer, the pin reader of the top, the picture script and a report of the extracted net capacitance |
 | rtl/ | the calibration logic |
 | benches/ | plain ngspice decks, one a bench, with the shared fixture, static logic levels and d_cosim lines; the command benches headroom.py and model.py with the decks they write from |
 | measure/ | Python measurements that read what the decks write |
 | tests/ | pytest tests of the measurements and of the generated trim netlist, and the planted faults (tests/faults) |
 | tb/ | the self-checking logic bench, the reset test and their runner |
-| signoff/ | the sign-off configurations of the amplifier, of the drawn core and of the equaliser, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the amplifier, of each drawn block (core, bias, trim DAC, comparator, top) and of the equaliser, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossings, the late-clock and the output conductance runs, the script that tabulates them, and the model records |
 | flow/ | the OpenROAD flow of the calibration logic: its settings, SDC, timing script and report readers |
 | doc/ | datasheet, design review, design failures, the plot scripts, the results table writer and the CPU time reader |
 
 ## Status
 
-In the CI run at commit d140f13 (`bash .ci/run` on a clean clone, 1408 s) the amplifier and the drawn core end
-`SIGNOFF PASS` and the equaliser ends `SIGNOFF OPEN`. The pending list `signoff/pending`, which
-CI prints, holds the equaliser's two noise rows with their figures (32.08 nV/rtHz at code 0 at ss_hot and 37.05
-nV/rtHz at code 3 at ss_hot, against 30) and two parts of the plan that are not built: boost units disabled by
-steering their current, and the drawn amplifier (bias, trim DAC, comparator and top). Every other row of the
-equaliser is met at the four corners, its locked main function among them: the receive path lifts boost code 3
-over code 0 by 8.63 dB at ss_cold, the worst, against 7.5 dB.
+In the CI run at commit cf5d569 (`bash .ci/run` on a clean clone, 1700 s) the amplifier, the core, the top, the
+bias, the trim DAC and the comparator end `SIGNOFF PASS` and the equaliser ends `SIGNOFF OPEN`. The whole
+amplifier is drawn, and every configuration that instantiates its top simulates the top's flat extraction. The
+pending list `signoff/pending`, which CI prints, holds the equaliser's two noise rows with their figures (32.08
+nV/rtHz at code 0 at ss_hot and 37.05 nV/rtHz at code 3 at ss_hot, against 30), a part of the plan that is not
+built (boost units disabled by steering their current), and the project's 330 MHz target for the lowest
+bandwidth, which the drawn top's output wiring took to 314.3 MHz at ss_hot. Every other row of the equaliser is
+met at the four corners, its locked main function among them: the receive path lifts boost code 3 over code 0
+by 8.68 dB at ss_cold, the worst, against 7.5 dB.
 
-The nine units are one cell, and the project's own targets for them are met on the extracted core: the gain
-spread over the four corners is 0.094 dB at every code (0.2 dB target), the whole bench's gain error at tt
-0.211 dB (0.25 dB), the lowest bandwidth over the codes 337.6 MHz at ss_hot (330 MHz), HD3 -40.06 dBc at ff_cold
-(-38 dBc), the noise at code 7 8.97 nV/rtHz at ss_hot (10.8 nV/rtHz) and the trim range 18.39 mV at ff_cold
-(17.6 mV). HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc) meets the specification's -35 dBc
-but not the -38 dBc that the unit is sized for at the four corners. The stretch bandwidth of 500 MHz is missed at
-every corner (337.6 MHz at ss_hot) and printed as such.
+The nine units are one cell, and the project's other targets for them are met on the extracted amplifier: the
+gain spread over the four corners is 0.094 dB at every code (0.2 dB target), the whole bench's gain error at tt
+0.212 dB (0.25 dB), HD3 -40.06 dBc at ff_cold (-38 dBc), the noise at code 7 8.97 nV/rtHz at ss_hot (10.8
+nV/rtHz) and the trim range 18.39 mV at ff_cold (17.6 mV, also the top's own row). The lowest bandwidth over the
+codes, 314.3 MHz at ss_hot, meets the specification's 300 MHz but not the 330 MHz target. HD3 at the hot
+crossings with low passives (-37.4 and -36.7 dBc, with the core drawn and the rest schematics) meets the
+specification's -35 dBc but not the -38 dBc that the unit is sized for at the four corners. The stretch
+bandwidth of 500 MHz is missed at every corner (314.3 MHz at ss_hot) and printed as such.
 
-Six faults are planted as patches that a test applies to a copy, and CI must catch each one:
+Seven faults are planted as patches that a test applies to a copy, and CI must catch each one:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_select | the top drives unit 7 with its select lines exchanged | gain_c0_hi |
+| swapped_select | the top drives unit 7 with its select lines exchanged, in the schematic and the layout alike | gain_c0_hi |
 | swapped_select_model | the same slip, with the model refitted on it | model_gain_c7 |
 | slow_loop_sign | the slow common-mode amplifier has its sense and vcm inputs exchanged, in the schematic and the layout alike | vocm |
 | short_wait | the start-up wait ends one clock early (63 clocks), an off-by-one in the count compare | logic_bench |
 | uncrossed_load | the load unit's gate resistors drawn uncrossed, which makes it positive feedback (signoff/rufvga_core.toml) | lvs |
 | uncrossed_boost | the equaliser's boost units take the band-pass node uncrossed, which turns the lift into a cut (signoff/rufvga_eq.toml) | eq_lift_c1 |
+| crossed_trim_taps | the top takes each output to the other output pin of the trim DAC, so the taps cross and short in the layout (signoff/rufvga_top.toml) | lvs |
 
 The design review is in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
 the datasheet in `doc/datasheet.rst`.
