@@ -452,8 +452,8 @@ Layout
 .. image:: rufvga_layout.png
 
 The drawn amplifier, 243.6 by 525.5 um. The core is at the top, under the 16 select-line inverters; the trim DAC
-is centred under the outputs with the bias block on its left and the 14 trim-line inverters below, and the
-comparator is at the bottom. The outputs leave the core's trunks on metal4, mirrored about the centre line, to
+is centred under the outputs with the bias block on its left and the 14 trim-line inverters below it and to the
+right, and the comparator is at the bottom. The outputs leave the core's trunks on metal4, mirrored about the centre line, to
 the trim DAC, the comparator and the pins on the bottom edge. In the CI run at cf5d569 every drawn block's
 configuration (core, bias, trim DAC, comparator and top) ended SIGNOFF PASS: Magic's full rules and the kit's
 KLayout deck report no error, netgen's LVS matches each schematic, and signoff's lef check passes the top's LEF.

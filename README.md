@@ -153,7 +153,9 @@ caught and the pending list as in Status. `make cpu-time`, which CI runs at its 
 takes about 102 minutes of the 120 that CI may take. The first CI run with the drawn top, at 7dc89b6, took 1861 s
 with 12,776 s of ngspice CPU time, the tests run before the sign-off and the blocks drawn one after another; the
 ac deck then turned each code on by `alterparam` and `reset`, which reload the netlist, where it now alters the
-select source of one more unit, with the same figures to the last digit.
+select source of one more unit, with the same figures to the last digit. A second run on a clean clone at
+dbb7e3f, where only documents had changed, took 1650 s with 11,769 s of ngspice CPU time and ended with the same
+verdicts.
 
 One cal sample takes longer with the whole amplifier extracted: run by hand at tt with signoff's start-up file and
 nothing else on the machine, the cal deck took 60.5 s of CPU time on the drawn top of 7a4c465 against 51.7 s on the
@@ -271,8 +273,10 @@ every pin on metal, which signoff's lef check reads.
 | top | layout/rufvga.tcl | 243.6 x 525.5 um | outputs taken down from the core's trunks on two lines mirrored about the centre, to the trim DAC and the comparator stacked below and to the pins | signoff/rufvga_top.toml, trim range at code 7 through the top's wiring, 17.6 mV or more (the trim unit's sizing target) | 18.39 mV at ff_cold |
 
 Every one of these configurations passes Magic's full rules and the kit's KLayout deck with no error and netgen's
-LVS, and signoff's pex check reads the merged extractions of the core and the top. The blocks' pins lie on
-metal3 at their outlines, and nothing inside a block uses metal4 or metal5, which carry the top's wiring over it:
+LVS, and signoff's pex check reads the merged extractions of the core and the top. The pins of the bias, trim DAC
+and comparator lie on metal3 at their outlines, and nothing inside them uses metal4 or metal5, which carry the
+top's wiring over them; in the core, metal4 holds only the input and output trunks, the vcm strap and the
+capacitor wires, and metal5 is free:
 the select lines come down from the drivers above the core on metal4, the bias lines leave the core's trunks
 for the bias block through a channel of metal3 tracks below the core, and the supplies run in two metal4
 spines down the left side.
@@ -281,7 +285,7 @@ spines down the left side.
 
 The top measures 243.6 x 525.5 um. The core sits at the top, under the select drivers (16 kit inverters with tap
 cells). The trim DAC is centred under the outputs, with the bias block on its left and the trim drivers (14 kit
-inverters) below, and the comparator is at the bottom. The outputs leave the core's trunks on metal4 of the trunks'
+inverters) below it and to the right, and the comparator is at the bottom. The outputs leave the core's trunks on metal4 of the trunks'
 width, mirrored about the centre, and reach the trim DAC, the comparator and the pins on the bottom edge. Its
 merged flat extraction holds 361 devices and 2,597 capacitors. It puts 126.3 and 130.3 fF on outp and outn, 59.2
 and 62.7 fF more than the core alone, where the schematic had 15 fF (`python3 layout/net_caps.py
