@@ -96,12 +96,10 @@ netlists:
 # one block never meet another's. The top (rufvga) places the other blocks' GDS.
 # Magic goes on after an error in its script, so a missing GDS is the failure.
 MAGIC_RUN = PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := $(filter-out rufvga,$(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl layout/extract.tcl,$(wildcard layout/rufvga*.tcl))))
-TOP := $(if $(wildcard layout/rufvga.tcl),rufvga)
-FLAT := rufvga_core $(TOP)
+BLOCKS := $(filter-out rufvga,$(patsubst layout/%.tcl,%,$(wildcard layout/rufvga*.tcl)))
 
-layout: $(foreach cell,$(BLOCKS) $(TOP),build/layout/$(cell).gds) $(foreach cell,$(FLAT),build/layout/$(cell).spice) \
-	build/layout/rufvga.lef build/layout/rufvga_wiring.spice
+layout: $(foreach cell,$(BLOCKS) rufvga,build/layout/$(cell).gds) build/layout/rufvga_core.spice \
+	build/layout/rufvga.spice build/layout/rufvga.lef build/layout/rufvga_wiring.spice
 
 # LEF abstract of the top, written by its script
 lef: build/layout/rufvga.lef

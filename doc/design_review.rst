@@ -5,7 +5,8 @@ The plan of rufvga was reviewed before any circuit was drawn, by reviewers who h
 concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, case 26
 was added when the model was built, and cases 27 to 31 come from the review of the drawn core, which ran the ac
 and noise benches on the extracted core at single corners. Cases 32 to 36 concern the equaliser, built as
-schematics in this release, and cases 37 to 41 the drawn amplifier, which is not built yet, and cases 42 to 51 come from the review of the release that held every row
+schematics in this release, and cases 37 to 41 the drawn amplifier, found while the top was assembled and checked on its extraction, and
+cases 42 to 51 come from the review of the release that held every row
 over the operating range, with review runs on the schematic at the four corners. The table
 keeps each finding, its severity, what was done, and the test or run that covers it. A run named here is one
 of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
@@ -220,9 +221,11 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - The bandwidth was checked with less load than the real output: the copy of the input stage had no
        input wiring, and the top had no output wiring.
      - serious
-     - The load is a second extracted core at code 7 on its own supply and bias, and the top carries 15 fF a
-       side for its output wiring until it is drawn.
-     - ``ac.bw_min_mhz`` in ``signoff/rufvga.toml`` and ``core_bandwidth`` in ``signoff/rufvga_core.toml``.
+     - The load is a second extracted core at code 7 on its own supply and bias. The top is drawn, and its flat
+       extraction carries its own output wiring (59 and 63 fF a side, against the 15 fF that the schematic
+       carried before).
+     - ``ac.bw_min_mhz`` in ``signoff/rufvga.toml`` and ``core_bandwidth`` in ``signoff/rufvga_core.toml``, on
+       the drawn top in the CI run at cf5d569 (314.3 MHz at ss_hot).
    * - 25
      - The headroom deck probes devices by name inside the core, which extraction renumbers, so the run would
        be voided.
@@ -349,6 +352,42 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        every corner outside CI and its results are recorded in the README. Each trim DAC bit became one device
        of 2^k unit fingers, which cut a calibration run of the amplifier from 74.9 to 52.0 s of CPU time.
      - CI's wall time and the CPU seconds of each bench, recorded in the README.
+   * - 37
+     - Each block's script names its generated device cells by a short random suffix, so two blocks can hold
+       different devices under one name, and the top that reads both GDS keeps one cell for both.
+     - critical
+     - Every block writes its GDS through ``write_block``, which renames its device cells after the block.
+     - The drc check of ``signoff/rufvga_top.toml`` on the whole top, no error (CI run at cf5d569); the first
+       top showed hundreds of contact and implant errors inside the core.
+   * - 38
+     - A via4 painted at its 0.8 um cut size holds no cut in Magic's output, so the top's metal5 routes and the
+       core's vdd taps were open while DRC passed.
+     - critical
+     - The via4 area is 1.18 um, which holds one cut.
+     - The lvs check of ``signoff/rufvga_top.toml`` (CI run at cf5d569).
+   * - 39
+     - The common-mode loop bench breaks the loop at the core's sense pins, which the drawn top joins to the
+       outputs inside its flat extraction, so it cannot run on that extraction.
+     - serious
+     - The bench assembles the drawn core with the schematics of the bias, trim DAC and comparator, and puts the
+       top's extracted output wiring (written by ``make layout``) on the outputs; the README says so.
+     - ``cmfb.pm_deg`` at every corner: 110.3 degrees at ff_cold, the worst (CI run at cf5d569).
+   * - 40
+     - The top's output wiring was estimated at 15 fF a side; routes from the core's trunks past the trim DAC and
+       the comparator to pins on the bottom edge are about 300 um long.
+     - serious
+     - The routes run on metal4 of the trunks' width rather than 1.6 um metal5 (66 and 71 fF became 59 and 63
+       fF). The specification's bandwidth holds; the project's 330 MHz target does not, and is on the pending
+       list.
+     - ``ac.bw_min_mhz``: 314.3 MHz at ss_hot, the worst (CI run at cf5d569).
+   * - 41
+     - The drawn comparator's offset over 20 seeds reached -6.47 mV against the project's 5 mV: the 0.69 um
+       preamplifier resistors gave almost as much offset as the pair, and each chained segment added a contact
+       head.
+     - serious
+     - The preamplifier's resistors are 1.41 um wide at the same values and its pair 20/0.75.
+     - ``comp_offset.offset_mv`` over 20 seeds at tt in ``signoff/rufvga_comp.toml``: -2.59 to +1.84 mV (CI run
+       at cf5d569).
    * - 42
      - The gain was no longer a ratio of identical transconductors. The load unit had a quarter more tail
        current and Rs of 2.2 against 1.3 um, so the gain at code 7 moved by 0.305 dB over the four corners,

@@ -430,6 +430,23 @@ Release of rst_n without a synchroniser
    second rising edge. The logic starts two clocks later, and the logic bench and the reset test count those
    edges.
 
+Pair devices not found in the flat top
+   With the top extracted flat, the noise bench's post found no pair device: it searched the drawn core's
+   subcircuit under xdut.xcore, and the core's devices now sit right under xdut, among the comparator's and
+   the bias's devices of the same length. It now searches the top first, by the pair's length and width.
+
+Equaliser decks without the bias block
+   Once the bias block left the configurations' schematic cells, the equaliser's decks stopped on "unknown
+   subckt rufvga_bias", because rufvga_eq uses the amplifier's bias and never included it. The equaliser's
+   schematic and the common-mode deck that assembles it now include it.
+
+CI over 30 minutes with the drawn top
+   The first CI run with the drawn top took 1861 s, with 12,776 s of ngspice CPU time against 12,096 s, as the
+   drawn top made a cal run about 17 % longer (60.5 s against 51.7 s at tt). The ac, hd3 and start-up decks now
+   save only the vectors that they read, the ac deck turns one more unit on with alter instead of reloading the
+   netlist each code, the tests run beside the sign-off runs, and Magic draws the blocks side by side: the next
+   runs took 1700 s and 1650 s with the same figures.
+
 Equaliser
 ---------
 

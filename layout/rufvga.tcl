@@ -16,7 +16,7 @@ proc pin_of {cell name} {
     return [dict get $::pins $cell $name]
 }
 
-# Place a block so that its outline's lower left corner lands at x y; returns the offset
+# Place a block so that its outline's lower left corner lands at x y, and note its offset
 proc block {cell x y} {
     lassign [dict get $::pins $cell outline] x1 y1
     set dx [g [expr {$x - $x1}]]
@@ -137,9 +137,9 @@ set row_x 32.0
 set sel_pairs [driver_pairs [inverter_row sel_ $row_x $row_y 16] $row_y]
 set top_edge [expr {$row_y + 8.0}]
 
-# Each unit's select tracks are reached at an x of its own, by array row
-array set unit_at {0 {-25.16 1} 1 {25.16 1} 2 {0 0} 3 {0 2} 4 {-25.16 0} 5 {25.16 2} 6 {25.16 0} 7 {-25.16 2}}
-array set row_offset {0 -4.5 1 -1.5 2 1.5}
+# Each unit's select tracks are reached at an x of its own: its label's x, less 4.5 um in the array's
+# bottom row and 3 um more a row up, so that no two units' verticals share an x
+set rows [lsort -real -unique [lmap k {0 1 2 3 4 5 6 7} {lindex [pin_of rufvga_core sel$k] 2}]]
 
 # The core's lines that each pair drives, from the first inverter's output and the second's
 array set driven {
@@ -151,11 +151,12 @@ array set driven {
 set track [expr {$core_top + 1.6}]
 foreach k {0 1 2 3 4 5 6 7} pair $sel_pairs {
     lassign $pair ain pin yb yt high
-    lassign $unit_at($k) ox r
+    lassign [pin_of rufvga_core sel$k] layer ox oy
+    set r [lsearch -exact $rows $oy]
     foreach net $driven($k) from [list $yb $yt] {
         lassign [pin_of rufvga_core $net] layer x y
         set offset [expr {[string match selb* $net] ? 1.0 : 0.0}]
-        set x [g [expr {$ox + $row_offset($r) + $offset}]]
+        set x [g [expr {$ox - 4.5 + 3.0 * $r + $offset}]]
         land $layer $x $y
         channel $from $high $track $x $y
         set track [expr {$track + $pitch}]
@@ -233,6 +234,8 @@ lassign [outline rufvga_bias] bias_left bias_bottom bias_right bias_top
 puts "rufvga: blocks placed"
 
 # Bias lines from the core's trunks down to the bias block, one channel track each
+# Each line leaves its metal3 trunk just above the trunk's lower end, and vbd its metal2 track right of
+# the amplifiers' columns; the points are the drawn core's, so LVS fails if the core moves them.
 set drops [dict create \
     vbn  [list -12.08 71.6] vbnc [list -13.08 90.6] vbp [list 43.44 18.8] \
     vbpc [list 46.44 40.5] vbd [list 70.0 83.98]]
@@ -379,8 +382,9 @@ foreach net {vdd vss} {
 }
 vwire metal4 $vss_x $bottom_edge [expr {$row_y + 1.0}] 2.0
 vwire metal4 $vdd_x $bottom_edge [expr {$row_y + 3.72}] 2.0
-foreach net {vdd vss} {
+foreach net {vdd vss} use {power ground} {
     top_pin $net metal4 [set ${net}_x] [expr {$bottom_edge + 1.0}] 1.0
+    port use $use
 }
 puts "rufvga: comparator"
 

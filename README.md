@@ -264,7 +264,7 @@ trim DAC, the comparator and the kit inverters in every configuration that insta
 core at code 7 that loads the outputs stays the drawn core. `make lef` writes the top's LEF abstract, with
 every pin on metal, which signoff's lef check reads.
 
-| Block | Script | Size | Matching | Configuration and its row | Worst, CI run at cf5d569 |
+| Block | Script | Size | Matching | Configuration and its row | Worst on the extracted layout, CI run at cf5d569 |
 |---|---|---|---|---|---|
 | core | layout/rufvga_core.tcl | 166.5 x 256.7 um | see The drawn core | signoff/rufvga_core.toml, lowest bandwidth over the codes, 300 MHz or more | 314.3 MHz at ss_hot |
 | bias | layout/rufvga_bias.tcl | 58.9 x 79.3 um | PMOS mirrors on vpm interdigitated in one row with dummies (the replica mirror as three W 5 devices), NMOS mirrors on iref interdigitated with dummies, the two replica half-units side by side and mirrored, the trim bias cells in one row with dummies | signoff/rufvga_bias.toml, largest deviation of the vbn, vbp, vbd and vbt load currents from their design ratios to iref, 10 % or less | 4.46 % at ss_cold |
@@ -305,61 +305,60 @@ on the way to the trim DAC and short in the layout while the schematic stays rig
 ### Crossings of the ranges
 
 `make crossings` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) at four crossings of the
-specification's ranges, outside CI, now on the drawn amplifier. The table below is from that target at commit
-27f9822, with the core drawn and the other blocks as schematics, the first with each trim DAC bit drawn as one
-device of 2^k unit fingers, failures included; the target has not been run again since the whole amplifier was
-drawn. The four
-crossings ran side by side with two ngspice threads each, and took 1035 to 1282 s of ngspice CPU time each. The
-worst seed is given for the rows with mismatch samples.
+specification's ranges, outside CI, on the drawn amplifier. The table below is from that target's commands at
+commit eb21ee4, the four crossings run side by side with two ngspice threads each (815.9 to 972.7 s of ngspice
+CPU time each), then `make crossings-table`, failures included. The worst seed is given for the rows with
+mismatch samples.
 
 | Row | Limit | Unit | ff_hot_lv | ss_cold_hv | ss_hot_lrc | ff_cold_hrc |
 |---|---|---|---|---|---|---|
-| gain at code 0 (N = 1) | -1 to 1 | dB | -0.45551 met | -0.12031 met | -0.39842 met | -0.18004 met |
+| gain at code 0 (N = 1) | -1 to 1 | dB | -0.45551 met | -0.12031 met | -0.3984 met | -0.18004 met |
 | gain at code 1 (N = 2) | 5.021 to 7.021 | dB | 5.5651 met | 5.9003 met | 5.6222 met | 5.8406 met |
 | gain at code 2 (N = 3) | 8.542 to 10.542 | dB | 9.0869 met | 9.4221 met | 9.144 met | 9.3624 met |
 | gain at code 3 (N = 4) | 11.041 to 13.041 | dB | 11.586 met | 11.921 met | 11.643 met | 11.861 met |
 | gain at code 4 (N = 5) | 12.979 to 14.979 | dB | 13.524 met | 13.859 met | 13.581 met | 13.799 met |
 | gain at code 5 (N = 6) | 14.563 to 16.563 | dB | 15.107 met | 15.443 met | 15.165 met | 15.383 met |
-| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.446 met | 16.782 met | 16.503 met | 16.722 met |
+| gain at code 6 (N = 7) | 15.902 to 17.902 | dB | 16.446 met | 16.782 met | 16.504 met | 16.722 met |
 | gain at code 7 (N = 8) | 17.062 to 19.062 | dB | 17.606 met | 17.942 met | 17.663 met | 17.882 met |
-| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 328.88 met | 417.64 met | 339.08 met | 433.8 met |
-| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 328.88 missed (stretch) | 417.64 missed (stretch) | 339.08 missed (stretch) | 433.8 missed (stretch) |
-| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.404 met | -43.266 met | -36.724 met | -43.627 met |
-| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.7455 met | 8.1425 met | 8.4288 met | 8.4973 met |
-| common-mode feedback phase margin | at least 50 | deg | 107.8 met | 115.94 met | 105.12 met | 111.73 met |
-| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 395.62 met | 406 met | 405.26 met | 461.24 met |
+| -3 dB bandwidth, lowest over the eight codes | at least 300 | MHz | 303.66 met | 388.11 met | 314.7 met | 401.73 met |
+| -3 dB bandwidth, lowest over the eight codes (stretch) | at least 500 | MHz | 303.66 missed (stretch) | 388.11 missed (stretch) | 314.7 missed (stretch) | 401.73 missed (stretch) |
+| HD3 at 300 mVppd output, 20 MHz, code 7 | at most -35 | dBc | -37.412 met | -43.278 met | -36.728 met | -43.597 met |
+| input-referred noise at 10 MHz, code 7 | at most 12 | nV/rtHz | 8.7452 met | 8.1424 met | 8.4285 met | 8.4973 met |
+| common-mode feedback phase margin | at least 50 | deg | 106.85 met | 114.85 met | 104.41 met | 111.11 met |
+| supply ramp to output common mode within 25 mV of vcm | at most 1000 | ns | 390.6 met | 406.97 met | 403.28 met | 461.93 met |
 | output common mode | at least 1.075, at most 1.125 | V | 1.0997 met | 1.0993 met | 1.0992 met | 1.0997 met |
-| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.43681 met | 0.20448 met | 0.39012 met | 0.30025 met |
-| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 1.3579 to 3.1706 printed | 1.7585 to 3.3325 printed | 1.0901 to 3.0562 printed | 2.0398 to 3.4501 printed |
-| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.2153 met | 0 met | 0.20451 met |
-| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.65202 met | 0.17178 met | 0.61409 met | 0.21908 met |
-| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.14483 printed | 0.054477 printed | 0.14591 printed | 0.063068 printed |
-| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 356.39 met | 417.64 met | 369.65 met | 433.8 met |
-| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.65202 met | 0.32365 met | 0.61409 met | 0.39524 met |
-| largest -3 dB bandwidth over the codes divided by the smallest (printed, no limit) | no limit |  | 1.054 printed | 1.2538 printed | 1.0989 printed | 1.1203 printed |
-| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 72.805 printed | 71.871 printed | 72.209 printed | 71.178 printed |
-| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 36.118 printed | 35.425 printed | 35.688 printed | 35.312 printed |
-| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 23.906 printed | 23.28 printed | 23.529 printed | 23.366 printed |
-| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 17.814 printed | 17.213 printed | 17.462 printed | 17.401 printed |
-| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 14.17 printed | 13.577 printed | 13.833 printed | 13.829 printed |
-| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.749 printed | 11.158 printed | 11.422 printed | 11.454 printed |
-| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 10.029 printed | 9.4328 printed | 9.7075 printed | 9.7618 printed |
-| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.7455 printed | 8.1425 printed | 8.4288 printed | 8.4973 printed |
-| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.0871 met | 1.0865 met | 1.0865 met | 1.087 met |
-| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 107.35 met | 117.03 met | 104.92 met | 116.7 met |
+| input-referred offset at code 7 after calibration, magnitude | at most 1.5 | mV | 0.30394 met | 0.24468 met | 0.3159 met | 0.24372 met |
+| input-referred offset at code 7 before calibration, magnitude (printed, no limit) | no limit | mV | 0.35518 to 2.8698 printed | 0.49691 to 3.1342 printed | 0.44116 to 2.9604 printed | 0.4046 to 3.0564 printed |
+| largest gain above its 1 MHz value over the sweep, worst code | at most 0.5 | dB | 0 met | 0.10672 met | 0 met | 0.086776 met |
+| worst gain error from 20 log10(k + 1) over the codes, every seed inside the locked gain limits | at most 1 | dB | 0.66814 met | 0.28912 met | 0.6128 met | 0.34882 met |
+| spread of the worst gain error over the seeds (printed, no limit) | no limit | dB | 0.12981 printed | 0.08487 printed | 0.12839 printed | 0.12507 printed |
+| -3 dB bandwidth at the lowest code at ss, 1.9 V, -40 C | at least 300 | MHz | 324.14 met | 388.11 met | 341.28 met | 401.73 met |
+| worst gain error from 20 log10(k + 1) over the codes at ff, 1.7 V, 100 C, every seed | at most 1 | dB | 0.66814 met | 0.40061 met | 0.6128 met | 0.4762 met |
+| largest -3 dB bandwidth over the codes divided by the smallest (printed, no limit) | no limit |  | 1.0493 printed | 1.2521 printed | 1.0907 printed | 1.1151 printed |
+| input-referred noise at 10 MHz, code 0 (N = 1) (printed, no limit) | no limit | nV/rtHz | 72.802 printed | 71.869 printed | 72.206 printed | 71.177 printed |
+| input-referred noise at 10 MHz, code 1 (N = 2) (printed, no limit) | no limit | nV/rtHz | 36.117 printed | 35.424 printed | 35.686 printed | 35.311 printed |
+| input-referred noise at 10 MHz, code 2 (N = 3) (printed, no limit) | no limit | nV/rtHz | 23.905 printed | 23.28 printed | 23.528 printed | 23.366 printed |
+| input-referred noise at 10 MHz, code 3 (N = 4) (printed, no limit) | no limit | nV/rtHz | 17.813 printed | 17.213 printed | 17.462 printed | 17.401 printed |
+| input-referred noise at 10 MHz, code 4 (N = 5) (printed, no limit) | no limit | nV/rtHz | 14.169 printed | 13.577 printed | 13.832 printed | 13.829 printed |
+| input-referred noise at 10 MHz, code 5 (N = 6) (printed, no limit) | no limit | nV/rtHz | 11.749 printed | 11.157 printed | 11.421 printed | 11.454 printed |
+| input-referred noise at 10 MHz, code 6 (N = 7) (printed, no limit) | no limit | nV/rtHz | 10.028 printed | 9.4327 printed | 9.7071 printed | 9.7617 printed |
+| input-referred noise at 10 MHz, code 7 (N = 8) (printed, no limit) | no limit | nV/rtHz | 8.7452 printed | 8.1424 printed | 8.4285 printed | 8.4973 printed |
+| output common mode after calibration, every seed | at least 1.075, at most 1.125 | V | 1.1052 met | 1.1053 met | 1.1049 met | 1.1054 met |
+| common-mode feedback phase margin at ff, 1.7 V, 100 C, every seed | at least 50 | deg | 104.32 met | 114.53 met | 101.96 met | 114.14 met |
 
-Every row is met at the four crossings, and only the stretch bandwidth is missed. Against the run at 5087f23,
-with the trim DAC's units drawn one device each, the rows without mismatch moved in the fourth digit at most,
-and the offset after calibration at code 7 is 0.20 to 0.44 mV against 0.36 to 0.54 mV, another draw of the same
-mismatch. HD3 is -37.4 dBc at ff, 1.7 V, 100 C with low passives (ff_hot_lv) and -36.7 dBc at ss, 1.7 V, 100 C
-with low passives (ss_hot_lrc). Both are inside the specification's -35 dBc but above the -38 dBc that the unit
-is sized for at the four corners. The lowest bandwidth is 328.9 MHz at ff_hot_lv, and the common-mode loops keep
-104.9 degrees or more. No operating point of this run needed ngspice's transient fallback. The two rows named
+Every row is met at the four crossings, and only the stretch bandwidth is missed. The lowest bandwidth is 303.7
+MHz at ff, 1.7 V, 100 C with low passives (ff_hot_lv), against 328.9 MHz at 27f9822 with the core drawn and the
+other blocks as schematics carrying 15 fF of output wiring; that is the thinnest margin of any row, and comes
+from the drawn top's output wiring (see The drawn amplifier). HD3 is -37.4 dBc at ff_hot_lv and -36.7 dBc at ss,
+1.7 V, 100 C with low passives (ss_hot_lrc), as before: inside the specification's -35 dBc but above the -38 dBc
+that the unit is sized for at the four corners. The offset after calibration at code 7 is 0.24 to 0.32 mV, and
+the common-mode loops keep 102.0 degrees or more. Some operating points at ss_cold_hv needed source stepping after
+gmin stepping failed, and all of them converged; none came from ngspice's transient fallback. The two rows named
 after a crossing (the bandwidth at ss, 1.9 V, -40 C and the gain error at ff, 1.7 V, 100 C) set their own supply
 and temperature over whatever corner runs them, so here they read each column's process and passives at those
 conditions, not the named crossing; they hold the named crossings in CI as rows at ss_cold and ff_cold. signoff
-labels these runs as schematic because the bias, trim DAC and comparator are still schematics; the core in them
-is the extracted one, from signoff's own extraction of the same layout.
+labels these runs as schematic because the common-mode loop bench uses the schematics of the bias, trim DAC and
+comparator (see Results); every other bench in them runs the top's flat extraction.
 
 ### Late clock
 
