@@ -146,12 +146,12 @@ Gain and bandwidth
 
 .. image:: ac_gain_tt.png
 
-The gain at each code at tt, from the ac bench with the extracted core and a second extracted core at code 7 as
-the load (solid), and the model fitted in the model bench at tt (dashed). The dotted lines are the model's
+The gain at each code at tt, from the ac bench on the extracted amplifier with a second extracted core at code 7
+as the load (solid), and the model fitted in the model bench at tt (dashed). The dotted lines are the model's
 comparison points, 10 MHz and 150 MHz. The output pole is Gm_u/C_out at every code, but the drawn core's wiring
 couples the input bus onto the gates of disabled units, so at the lower codes the response is a little wider
-(457 MHz at code 0 against 412 MHz at code 7 at tt in the CI run at d9a974e; the ratio is printed at every corner,
-up to 1.25 at ss_cold, where code 0 peaks by 0.14 dB).
+(421.9 MHz at code 0 against 381.8 MHz at code 7 at tt in the CI run at cf5d569; the ratio is printed at every
+corner, up to 1.25 at ss_cold, where the worst code peaks by 0.06 dB).
 
 The gain at tt lies about 0.19 dB below 20 log10(N) at every code. The nine units are identical, so the gain is N·Gm_u/(Gm_u + G_out), and the error is the output conductance G_out against Gm_u.
 The table gives G_out a side by source, from an operating point of the schematic at tt and code 0 (``make
@@ -180,7 +180,7 @@ by giving the load unit more current and a longer Rs, at the cost of a gain that
 transconductors over the corners. With identical units the gain moves by 0.094 dB over the four corners at every code
 (CI run at d9a974e), against 0.31 dB in that release.
 
-The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit d9a974e.
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots`` at commit 4b91b64.
 
 Linearity
 ---------
@@ -188,9 +188,9 @@ Linearity
 .. image:: hd3_model.png
 
 HD3 at code 7 against the output amplitude at 20 MHz and against frequency at 300 mVppd, from the model with the
-tt card (``make model-records`` at commit 5087f23, with the card fitted on the same circuit). On the transistors
-HD3 at 300 mVppd and 20 MHz is -42.32 dBc at tt and -40.06 dBc at ff_cold, the worst corner, in the CI run at
-d9a974e, against -42.38 dBc for the model at tt. The fitted a3 is positive at every corner, so the output
+tt card (``make model-records`` at commit 4b91b64, with the card fitted on the drawn amplifier). On the
+transistors HD3 at 300 mVppd and 20 MHz is -42.34 dBc at tt and -40.06 dBc at ff_cold, the worst corner, in the
+CI run at cf5d569, against -42.41 dBc for the model at tt. The fitted a3 is positive at every corner, so the output
 expands: at 300 mVppd set from the small-signal gain the model reads 307 mVppd. HD3 stays below the
 specification's -35 dBc up to about 450 mVppd at tt. Above 50 MHz the pole pair filters the third harmonic, and
 HD3 falls.
@@ -261,8 +261,8 @@ Calibration and gain steps
 
 .. image:: whole_tt.png
 
-The whole-circuit bench at tt (extracted core, the other blocks from their schematics, logic through d_cosim),
-from ``signoff sim signoff/rufvga.toml whole --corner tt`` at commit d9a974e (``make plots``). The supply ramps in 100 ns, rst_n
+The whole-circuit bench at tt (extracted amplifier, logic through d_cosim), from ``signoff sim
+signoff/rufvga.toml whole --corner tt`` at commit 4b91b64 (``make plots``). The supply ramps in 100 ns, rst_n
 is released at 200 ns, the synchroniser holds the logic for two clocks, the 64-clock wait ends at 1.53 us, and
 the six-bit search takes six clocks (cal_done at 1630 ns). The clock is stopped at 1.71 us, after cal_done, and
 each code then gets a 50 ns window with the input shorted and 50 ns with a step that gives 100 mV of
@@ -272,8 +272,8 @@ Offset at the lower codes
 -------------------------
 
 Calibration runs once, at code 7 with every unit at vcm, and one trim word then nulls the output. What is left
-at the output after calibration (up to half a trim step, whose full size is 4.75 to 5.79 mV at the output, 0.60
-to 0.74 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
+at the output after calibration (up to half a trim step, whose full size is 4.60 to 5.94 mV at the output, 0.59
+to 0.77 mV at the input of code 7, and the comparator's offset divided by the gain) is nearly the same at every code, because every unit stays biased in
 every code. Referred to the input it is divided by N, so the offset at code 0 is about eight times the code-7
 figure. In the CI run at commit cf5d569 the worst of 80 samples after calibration is 0.64 mV at code 7 and
 5.09 mV at code 0, on the drawn amplifier (0.79 and 6.29 mV at b3eea9d, with the core drawn and the comparator
@@ -335,10 +335,10 @@ transition width of ``cmp_width``. The supply draws ``idd``, and iref is loaded 
      - not fitted, set by you (defaults 0, 0.1 mV and 60 kOhm)
 
 The model bench (the bench ``model`` in signoff/rufvga.toml) fits the model at every corner in the same CI run
-that signs off the transistors. It simulates the top with the extracted core and the specified load, fits the
+that signs off the transistors. It simulates the top's flat extraction with the specified load, fits the
 parameters above, compiles and simulates the model, and compares the two at every code at 10 MHz and 150 MHz,
 away from the fit points. The fitted pole pair includes the specified load, so run the model without it.
-In the CI run at commit d9a974e the worst difference was:
+In the CI run at commit cf5d569 the worst difference was:
 
 .. list-table::
    :header-rows: 1
@@ -350,43 +350,43 @@ In the CI run at commit d9a974e the worst difference was:
      - f0 and Q at code 7
      - a3 (V/V^3)
    * - tt
-     - 0.0011
-     - 0.170
-     - 491 MHz, 0.66
-     - 440 MHz, 0.66
-     - 663
+     - 0.0010
+     - 0.143
+     - 473 MHz, 0.64
+     - 425 MHz, 0.64
+     - 662
    * - ss_hot
-     - 0.0012
-     - 0.148
-     - 411 MHz, 0.64
-     - 376 MHz, 0.64
+     - 0.0011
+     - 0.118
+     - 397 MHz, 0.61
+     - 364 MHz, 0.62
      - 579
    * - ss_cold
-     - 0.0015
-     - 0.218
-     - 516 MHz, 0.68
-     - 445 MHz, 0.64
-     - 608
+     - 0.0014
+     - 0.184
+     - 497 MHz, 0.66
+     - 429 MHz, 0.62
+     - 607
    * - ff_cold
      - 0.0008
-     - 0.128
-     - 574 MHz, 0.65
-     - 502 MHz, 0.64
-     - 854
+     - 0.107
+     - 553 MHz, 0.62
+     - 483 MHz, 0.62
+     - 853
 
-The specification's limit is 0.3 dB, so the model is met at every corner, with 0.08 dB to spare at ss_cold, the
-worst. The comparison at 150 MHz is wider than in the release with the load unit sized apart (0.118 dB at
-ss_cold), because the load unit's gate resistors now lag its current a little more and code 0 peaks by 0.14 dB at
-ss_cold, which a pole pair fitted at the -3 dB frequency follows only in part. With 11 kOhm gate resistors code 0
-peaked by 0.32 dB there and the model missed its 0.3 dB (see the design failures). At every corner a3 is
-positive, so the amplifier expands. The load unit, which sees the whole output swing while each input unit sees
-an eighth of it at code 7, would give that by compressing more than the input units, but no run has isolated the
-cause. The fitted trim step is 4.75 to 5.79 mV at the output and rout is 899 to 1117 Ohm.
+The specification's limit is 0.3 dB, so the model is met at every corner, with 0.12 dB to spare at ss_cold, the
+worst (0.218 dB there in the CI run at d9a974e, before the top was drawn). Code 0 peaks a little at ss_cold, which
+a pole pair fitted at the -3 dB frequency follows only in part. With 11 kOhm gate resistors code 0 peaked by 0.32
+dB there and the model missed its 0.3 dB (see the design failures). At every corner a3 is positive, so the
+amplifier expands. The load unit, which sees the whole output swing while each input unit sees an eighth of it
+at code 7, would give that by compressing more than the input units, but no run has isolated the cause. The
+fitted trim step is 4.60 to 5.94 mV at the output and rout is 899 to 1117 Ohm (the committed cards, made by
+``make model-cards`` at 4b91b64).
 
 Note that a3 is fitted at code 7 only and applied to the output at every code, and that the corners carry no
 mismatch, so ``vos_out`` is the systematic offset (near zero). For a calibration record you set ``vos_out`` to
-the offset you want to study. The committed cards were written by ``make model-cards`` on the circuit of commit
-5087f23 (each card's header names it).
+the offset you want to study. The committed cards were written by ``make model-cards`` on the drawn amplifier at commit
+4b91b64 (each card's header names it).
 
 Calibration logic
 -----------------
@@ -499,27 +499,27 @@ Records outside CI
 These runs are too long for CI. They are make targets, and their results are recorded here with their
 failures.
 
-``make crossings`` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) with the extracted core at four
-crossings of the ranges (commit 5087f23, the circuit and layout of this release; the table is in the README).
-Every row is met at ff, 1.7 V, 100 C with low passives, at ss, 1.9 V, -40 C with high passives, at ss, 1.7 V,
-100 C with low passives and at ff, 1.9 V, -40 C with high passives. The lowest bandwidth is 328.9 MHz (ff, 1.7 V,
-100 C), and HD3 is -37.4 dBc there and -36.7 dBc at ss, 1.7 V, 100 C with low passives, the worst. Those two hot
-crossings with low passives are the only points above the -38 dBc that the unit is sized for at the four
-corners. The worst gain error over five seeds is 0.654 dB (ff, 1.7 V, 100 C), and the common-mode loops keep
-105 degrees or more.
+``make crossings`` runs the ac, hd3, noise, cmfb, startup and cal benches (5 seeds) on the drawn amplifier at
+four crossings of the ranges (commit eb21ee4, the circuit and layout of this release; the table is in the
+README). Every row is met at ff, 1.7 V, 100 C with low passives, at ss, 1.9 V, -40 C with high passives, at ss,
+1.7 V, 100 C with low passives and at ff, 1.9 V, -40 C with high passives. The lowest bandwidth is 303.7 MHz (ff,
+1.7 V, 100 C), the thinnest margin of any row, and HD3 is -37.4 dBc there and -36.7 dBc at ss, 1.7 V, 100 C with
+low passives, the worst. Those two hot crossings with low passives are the only points above the -38 dBc that
+the unit is sized for at the four corners. The worst gain error over five seeds is 0.668 dB (ff, 1.7 V, 100 C),
+and the common-mode loops keep 102 degrees or more.
 
 ``make late-clock`` runs the cal bench with the clock starting 500 ns after rst_n rises, three seeds at each
-corner (commit 06896d3, the circuit and layout of this release). Every row is met: the offset after calibration
-is at most 0.53 mV, the output common mode stays at 1.092 V or more, and cal_done rises at 2120 ns.
+corner (commit 4b91b64, the circuit and layout of this release). Every row is met: the offset after calibration
+is at most 0.31 mV, the output common mode stays at 1.104 V or more, and cal_done rises at 2120 ns.
 
-``make model-records CAL_SAMPLES=20`` runs on the model with the tt card (commit 5087f23, the card fitted on the
-same circuit). Over 200 output offsets from -199.7 to +199.7 mV (1.2 times the trim reach of 166.4 mV at the
+``make model-records CAL_SAMPLES=20`` runs on the model with the tt card (commit 4b91b64, the card fitted on the
+drawn amplifier). Over 200 output offsets from -199.7 to +199.7 mV (1.2 times the trim reach of 166.4 mV at the
 output, 21.27 mV at the input of code 7), every run calibrates, and all 166 offsets inside the reach end within
 0.324 mV at code 7 and 2.60 mV at code 0. The 24 offsets above 1.5 mV are all outside the reach. Against the
 transistor cal bench at tt, the model ends on the same trim code as the nominal run (31, with -0.315 mV on the
-transistors and -0.325 mV on the model) and on the same code in 17 of 20 seeds, and one code apart in the other
-3, where the raw offset lies near a decision level and the transistors' comparator offset and trim mismatch tip
-the decision.
+transistors and -0.325 mV on the model), and on the same code in 10 of 20 seeds and one code apart in the other
+10, in both directions, where the transistors' comparator offset and trim mismatch, which the model does not
+have, tip a decision (3 of 20 apart at 5087f23, with the comparator and trim DAC of the release before).
 
 .. image:: cal_model.png
 
@@ -799,14 +799,14 @@ as in the amplifier alone; the equaliser's part is at most 0.44 mV over the seed
 .. figure:: rx_gain_tt.png
 
    Gain of the receive path (equaliser, then the amplifier at gain code 7) against frequency at the four boost
-   codes at tt, from ``signoff sim signoff/rufvga_eq.toml rx_ac --corner tt`` at commit f4bf8f0 (``make
-   plots-eq``): the equaliser's schematic ahead of the amplifier with its extracted core.
+   codes at tt, from ``signoff sim signoff/rufvga_eq.toml rx_ac --corner tt`` at commit 4b91b64 (``make
+   plots-eq``): the equaliser's schematic ahead of the drawn amplifier.
 
 .. figure:: rx_eye_tt.png
 
    Eye of the receive path at boost codes 0 and 3 (the best) at tt: PRBS-7 at 1 Gb/s, 40 mVppd through a
    passive RC channel with a 250 MHz pole, amplifier gain code 3, from ``signoff sim signoff/rufvga_eq.toml
-   rx_eye --corner tt`` at commit f4bf8f0 (``make plots-eq``).
+   rx_eye --corner tt`` at commit 4b91b64 (``make plots-eq``).
 
 The equaliser's input-referred noise misses its 30 nV/rtHz at boost code 0 at ss_hot and at boost code 3 at
 every corner. If your link needs less noise, put gain ahead of the equaliser or use a lower boost code. Three

@@ -363,17 +363,17 @@ comparator (see Results); every other bench in them runs the top's flat extracti
 ### Late clock
 
 `make late-clock` runs the cal bench with the clock starting 500 ns after rst_n rises (700 ns), three fixed
-seeds at each corner, outside CI. The table is from that target at commit 7b3e3af, with the core drawn and the
-other blocks as schematics (not run again since the whole amplifier was drawn),
-with each trim DAC bit drawn as one device of 2^k unit fingers (0.37 to 0.53 mV at code 7 after calibration at
-commit 06896d3, with the units drawn one device each).
+seeds at each corner, outside CI. The table is from that target's commands at commit 4b91b64, on the drawn
+amplifier, the four corners run side by side with one ngspice thread each, then `make late-clock-table`
+(0.26 to 0.72 mV at code 7 after calibration at 7b3e3af, with the core drawn and the other blocks as
+schematics).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.72135 met | 0.42037 met | 0.25917 met | 0.4467 met |
-| output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.0931 met | 1.0928 met | 1.092 met | 1.0931 met |
+| input-referred offset at code 7 after calibration, clock late | at most 1.5 | mV | 0.30118 met | 0.28287 met | 0.24739 met | 0.30758 met |
+| output common mode after calibration, clock late | at least 1.075, at most 1.125 | V | 1.1051 met | 1.1049 met | 1.1048 met | 1.1054 met |
 | time of cal_done, clock late (printed) | no limit | ns | 2120.2 printed | 2120.2 printed | 2120.2 printed | 2120.2 printed |
-| trim code after calibration, clock late (printed) | no limit |  | 28 to 36 printed | 28 to 35 printed | 27 to 36 printed | 27 to 36 printed |
+| trim code after calibration, clock late (printed) | no limit |  | 26 to 33 printed | 27 to 32 printed | 26 to 32 printed | 25 to 33 printed |
 
 Every row is met. The trim codes are those of the three seeds, and cal_done rises on the 72nd rising edge of the
 clock: two in the reset synchroniser, 64 in the wait and six in the search.
@@ -417,29 +417,30 @@ that load.
 ### Results at tt
 
 Every figure in this section comes from the model with the card model/cards/rufvga_tt.mod, fitted by `make
-model-cards` at commit 5087f23 on the circuit of this release, except the transistor columns. Those come from
-the cal bench with the extracted core, nominal and over 20 seeds at tt, run by `make model-records
-CAL_SAMPLES=20` at the same commit, which then ran `python3 sweeps/model_records.py --card
-model/cards/rufvga_tt.mod --corner tt --circuit-run build/run_cal_tt build/run_cal_tt_seeds`.
+model-cards` on the drawn amplifier (the card's header names commit 4b91b64), except the transistor columns.
+Those come from the cal bench on the drawn amplifier, nominal and over 20 seeds at tt, run at 4b91b64 with the
+commands of `make model-records CAL_SAMPLES=20` (the seeds with four ngspice threads), then `python3
+sweeps/model_records.py --card model/cards/rufvga_tt.mod --corner tt --circuit-run build/run_cal_tt
+build/run_cal_tt_seeds`.
 
 | Record | Limit | Model | Status |
 |---|---|---|---|
-| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -42.38 dBc | met |
+| HD3 at 300 mVppd out (set), 20 MHz, code 7 | -35 dBc | -42.41 dBc | met |
 | Offset at code 7 after calibration, worst inside the trim reach | 1.5 mV | 0.324 mV | met on all 166 |
 | Offsets above 1.5 mV at code 7 after calibration | printed | 24 of 200 | all outside the trim reach |
 
 | Output set at 20 MHz (mVppd) | 50 | 100 | 150 | 200 | 250 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|
-| Output read (mVppd) | 50.0 | 100.3 | 150.9 | 202.1 | 254.1 | 307.0 | 416.6 | 532.5 | 656.1 |
-| HD3 (dBc) | -73.31 | -61.29 | -54.27 | -49.32 | -45.49 | -42.38 | -37.54 | -33.85 | -30.92 |
+| Output read (mVppd) | 50.0 | 100.3 | 150.9 | 202.1 | 254.1 | 307.0 | 416.6 | 532.4 | 656.0 |
+| HD3 (dBc) | -73.34 | -61.32 | -54.30 | -49.34 | -45.52 | -42.41 | -37.57 | -33.88 | -30.95 |
 
 | Tone at 300 mVppd set (MHz) | 1 | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|---|
-| HD3 (dBc) | -42.37 | -42.37 | -42.37 | -42.38 | -42.51 | -43.43 |
+| HD3 (dBc) | -42.39 | -42.39 | -42.39 | -42.41 | -42.60 | -43.70 |
 
 The fitted a3 is positive, so the output expands and reads above the amplitude set from the small-signal gain.
-The transient agrees with the card's equations within 0.01 dB at every point. The model's -42.38 dBc compares
-with -42.32 dBc for the extracted core at tt in the CI run at d9a974e. HD3 passes the specification's -35 dBc up to
+The transient agrees with the card's equations within 0.01 dB at every point. The model's -42.41 dBc compares
+with -42.34 dBc for the extracted amplifier at tt in the CI run at cf5d569. HD3 passes the specification's -35 dBc up to
 about 450 mVppd. The third harmonic falls above 50 MHz because the pole pair filters it.
 
 ![HD3 of the model](doc/hd3_model.png)
@@ -458,14 +459,17 @@ from 0 to 63 occurs, and half is low after every run.
 | Transistor run | Raw output | Trim code, transistors and model | Code 7 after calibration, transistors and model |
 |---|---|---|---|
 | nominal, model with the card's vos_out (0.0015 mV) | 0.0015 mV | 31, 31 | -0.315, -0.325 mV |
-| 20 seeds, model at each raw output | -27.0 to +23.5 mV | the same in 17 seeds, one apart in 3 | worst 0.565, 0.288 mV |
+| 20 seeds, model at each raw output | -29.4 to +24.1 mV | the same in 10 seeds, one apart in 10 | worst 0.578, 0.303 mV |
 
-The model calibrates like the circuit. In the three seeds that end one code apart (3, 11 and 16), the raw
-output lies near a decision level of the search, where the comparator's offset and the trim DAC's mismatch in
-the transistors, which the model does not have, tip the decision. build/model_records/summary.md lists every
+The model calibrates like the circuit in the nominal run. Over the seeds it ends one code apart in half of them
+(2, 5, 7, 8, 11, 14, 15, 16, 18 and 19), in both directions, against 3 of 20 with the comparator and the
+schematic trim DAC of the release before (commit 5087f23). The model has neither the comparator's offset nor the
+trim DAC's mismatch; the drawn comparator's offset over seeds (sigma 1.3 mV at its input, at the amplifier's
+output during the search) is a quarter of a 5.2 mV trim step, so it tips a decision wherever a seed's raw offset
+lies within about that of a decision level, and no run has shown why half the seeds do here. build/model_records/summary.md lists every
 seed.
 
-The model runs took 46 s on two ngspice processes. A first version of the model stalled the calibration deck on
+The model runs took 31 s on two ngspice processes. A first version of the model stalled the calibration deck on
 194 of 200 offsets with "Timestep too small" (see the failure notes).
 
 ## Equaliser and receive path
@@ -614,10 +618,9 @@ receive path's ac figures to about 3 %. The design failures note what was tried.
 ![Eye of the receive path at boost codes 0 and 3, tt](doc/rx_eye_tt.png)
 
 The gain of the receive path against frequency at the four boost codes and its eye at boost codes 0 and 3 (the
-best), both at tt, are drawn by `doc/plots_eq.py` from the runs of `make plots-eq` at commit f4bf8f0
+best), both at tt, are drawn by `doc/plots_eq.py` from the runs of `make plots-eq` at commit 4b91b64
 (`signoff sim signoff/rufvga_eq.toml rx_ac --corner tt` and `rx_eye --corner tt`; the equaliser's schematic
-ahead of the amplifier with its core drawn and its other blocks as schematics, before the whole amplifier was
-drawn, so the eye is wider than the table above gives now).
+ahead of the drawn amplifier).
 
 ## Getting started
 
@@ -775,8 +778,8 @@ continuous-time Verilog-A correctly.
 
 The fitted pole pair holds the specified load (a second core at code 7 and the output wiring), so run the model
 without that load. A positive a3 is applied as a cubic, a negative one as a tanh limit with the same cubic term.
-At every corner the circuit's a3 is positive (579 to 854 V/V^3 in the `make model-cards` run on the circuit of
-commit 5087f23). The load unit is the same cell as the input units but sees the whole output swing, eight times an
+At every corner the circuit's a3 is positive (579 to 853 V/V^3 in the `make model-cards` run on the drawn amplifier at
+commit 4b91b64). The load unit is the same cell as the input units but sees the whole output swing, eight times an
 input unit's at code 7, so it compresses more, which would give that, but no run has isolated the cause.
 
 The model bench (`benches/model.py`, the bench `model` in signoff/rufvga.toml) fits the model at each corner in
