@@ -827,7 +827,8 @@ output wiring took to 314.3 MHz at ss_hot (the specification's 300 MHz is met). 
 is missed at every corner. The common-mode loop rows use the schematics of the bias, trim DAC and comparator
 beside the drawn core and the top's extracted output wiring, the headroom row the schematics, and the whole
 equaliser is a schematic. The receive path's bandwidth at ss_hot, 301.4 MHz against 300, has the thinnest margin
-of any row. HD3 at the hot crossings with low passives (-37.4 and -36.7 dBc, with the core drawn and the other
-blocks schematics) meets the specification but not the -38 dBc that the unit is sized for at the four corners.
+of any row in CI, and the lowest bandwidth at ff, 1.7 V, 100 C with low passives, 303.7 MHz, outside it. HD3 at
+the hot crossings with low passives (-37.4 and -36.7 dBc, on the drawn amplifier at eb21ee4) meets the
+specification but not the -38 dBc that the unit is sized for at the four corners.
 Some operating points of the receive path's ac and eye runs come from ngspice's transient fallback (see
 Equaliser and receive path).

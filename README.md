@@ -154,8 +154,10 @@ takes about 102 minutes of the 120 that CI may take. The first CI run with the d
 with 12,776 s of ngspice CPU time, the tests run before the sign-off and the blocks drawn one after another; the
 ac deck then turned each code on by `alterparam` and `reset`, which reload the netlist, where it now alters the
 select source of one more unit, with the same figures to the last digit. A second run on a clean clone at
-dbb7e3f, where only documents had changed, took 1650 s with 11,769 s of ngspice CPU time and ended with the same
-verdicts.
+dbb7e3f, where only documents had changed, took 1650 s with 11,769 s of ngspice CPU time, and a third at 20cef0b
+(the same netlists, new model cards and records) took 1782 s with 12,656 s as the machine's speed varied; both
+ended with the same verdicts. The margin to 30 minutes is about 20 to 150 s on this machine, so the next bench
+added to CI needs a cut elsewhere.
 
 One cal sample takes longer with the whole amplifier extracted: run by hand at tt with signoff's start-up file and
 nothing else on the machine, the cal deck took 60.5 s of CPU time on the drawn top of 7a4c465 against 51.7 s on the
@@ -882,9 +884,11 @@ gain spread over the four corners is 0.094 dB at every code (0.2 dB target), the
 0.212 dB (0.25 dB), HD3 -40.06 dBc at ff_cold (-38 dBc), the noise at code 7 8.97 nV/rtHz at ss_hot (10.8
 nV/rtHz) and the trim range 18.39 mV at ff_cold (17.6 mV, also the top's own row). The lowest bandwidth over the
 codes, 314.3 MHz at ss_hot, meets the specification's 300 MHz but not the 330 MHz target. HD3 at the hot
-crossings with low passives (-37.4 and -36.7 dBc, with the core drawn and the rest schematics) meets the
+crossings with low passives (-37.4 and -36.7 dBc, on the drawn amplifier at eb21ee4) meets the
 specification's -35 dBc but not the -38 dBc that the unit is sized for at the four corners. The stretch
-bandwidth of 500 MHz is missed at every corner (314.3 MHz at ss_hot) and printed as such.
+bandwidth of 500 MHz is missed at every corner (314.3 MHz at ss_hot) and printed as such. Outside CI, the
+crossings of the ranges meet every row on the drawn amplifier, the lowest bandwidth with the least margin (303.7
+MHz at ff, 1.7 V, 100 C with low passives).
 
 Seven faults are planted as patches that a test applies to a copy, and CI must catch each one:
 
