@@ -44,7 +44,7 @@ Ports
      - 1.1 V
      - gates and the select pfets' n-wells, no DC current; 169.8 fF on the net in the extracted core at
        commit 5087f23, against 97.1 fF with the wells at vdd at commit 683c30f. Let it rise no later than inp and inn, or the wells forward-bias from
-       the input bus.
+       the input bus and drive a current out of the pin, which grows as the vcm source's impedance falls.
    * - iref
      - input
      - 10 uA into the pin
@@ -56,7 +56,8 @@ Ports
    * - rst_n
      - input
      - low active
-     - hold low until vdd is at least 1.7 V and vcm and iref are valid, then release at any time against clk
+     - hold low until vdd is at least 1.7 V and vcm and iref are valid, then release at any time against clk; take
+       it low and release it again to calibrate after the temperature or supply has moved
    * - gain[2:0]
      - input
      - code k gives N = k + 1
@@ -114,6 +115,9 @@ Operating conditions
      - 50 MHz, 1.8 V logic, may be stopped after cal_done
    * - Load
      - a copy of the input stage at code 7, with its input wiring
+   * - Source
+     - 100 Ohm a side, as in every bench. The bandwidth is measured from the source and falls as the source
+       resistance rises; with 300 Ohm a side it falls below 300 MHz at ff, 1.7 V, 100 C with low passives.
 
 The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 100 C, high resistance and capacitance), ss_cold (ss, 1.7
 V, -40 C, high) and ff_cold (ff, 1.9 V, -40 C, low).
@@ -279,6 +283,12 @@ figure. In the CI run at commit cf5d569 the worst of 80 samples after calibratio
 5.09 mV at code 0, on the drawn amplifier (0.79 and 6.29 mV at b3eea9d, with the core drawn and the comparator
 of the previous release as a schematic). If your system needs a small offset at a low gain, calibrate it in the digital domain
 after the amplifier.
+
+The trim nulls the offset at the temperature and supply of the calibration, and the benches calibrate and read
+the offset at the same corner. The trim DAC's current comes from iref and does not follow Gm_u, so the offset
+that one trim word cancels moves with temperature and supply, and a die calibrated cold and then run hot can end
+above the specification's 1.5 mV at code 7. To calibrate again, take rst_n low and release it after the
+temperature or supply has moved.
 
 Behavioural model
 -----------------

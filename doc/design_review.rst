@@ -7,7 +7,8 @@ was added when the model was built, and cases 27 to 31 come from the review of t
 and noise benches on the extracted core at single corners. Cases 32 to 36 concern the equaliser, built as
 schematics in this release, and cases 37 to 41 the drawn amplifier, found while the top was assembled and checked on its extraction, and
 cases 42 to 51 come from the review of the release that held every row
-over the operating range, with review runs on the schematic at the four corners. The table
+over the operating range, with review runs on the schematic at the four corners, and case 52 from a reading of
+the documents against the benches' conditions. The table
 keeps each finding, its severity, what was done, and the test or run that covers it. A run named here is one
 of the sign-off benches in ``signoff/rufvga.toml`` unless it says otherwise.
 
@@ -476,3 +477,9 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
      - The README records the wall time on the 8-core machine and the CPU seconds of each bench summed over
        its runs, with their total.
      - ``make cpu-time`` on the CI run's folders: the README's table of CPU seconds per bench (CI run at d9a974e).
+   * - 52
+     - Three statements held under narrower conditions than stated: calibrated offset at another temperature,
+       bandwidth from a higher source resistance, late-vcm current from a stiffer source.
+     - minor
+     - The datasheet and README name each condition.
+     - Documents only; no run.

@@ -259,7 +259,7 @@
      - ss_cold
      - extracted amplifier
      - met
-   * - Peak current out of vcm, vcm 100 ns behind the inputs (project row)
+   * - Peak current out of vcm, vcm 100 ns behind the inputs, vcm through 1 kOhm (project row)
      - startup_late
      - printed
      - 90.88 uA

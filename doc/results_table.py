@@ -55,7 +55,7 @@ LINES = [
     ("CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row)", ["cmfb_pm_mismatch"]),
     ("Start-up to 25 mV of vcm, from the ramp start", ["startup"]),
     ("Output common mode", ["vocm"]),
-    ("Peak current out of vcm, vcm 100 ns behind the inputs (project row)", ["well_peak"]),
+    ("Peak current out of vcm, vcm 100 ns behind the inputs, vcm through 1 kOhm (project row)", ["well_peak"]),
     ("Output common mode after calibration, 20 seeds (project row)", ["vocm_cal"]),
     ("Power after calibration", ["power"]),
     ("Trim range at code 7, smaller sign", ["trim_range"]),

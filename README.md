@@ -35,22 +35,22 @@ calibrates it (see Equaliser and receive path).
 
 The whole amplifier is drawn and extracted: the core, the bias, the trim DAC, the comparator and the kit
 inverters, placed and routed by the top. Every figure of the amplifier below is simulated on the top's flat
-extraction, with a second extracted core at code 7 as the load on the outputs. Two benches still name a
-schematic, and the netlist column says so. The common-mode loop bench breaks the loop at the sense pins, which
-the drawn top joins to the outputs inside its flat extraction, so it assembles the drawn core with the
-schematics of the bias, trim DAC and comparator and puts the top's extracted output wiring (59.2 and 62.7 fF,
-written by `make layout`) on the outputs. The headroom bench probes devices by name, which extraction
-renumbers, so it runs on the schematics; it reads an operating point, which wiring capacitance does not move.
-The copy of the input stage that loads the outputs takes its bias from the bias block's schematic, as part of
-the test fixture. The model rows compare the Verilog-A model with the transistor runs at each corner, and the
-logic rows come from Icarus and from the routed logic at the flow's slow and fast Liberty corners. The figures
-come from the CI run on a clean clone at commit cf5d569 (`signoff run signoff/rufvga.toml` inside `bash
-.ci/run`), and the table is written by `doc/results_table.py` from that run's values. The gain spread at each
-code is the highest less the lowest gain over the four corners, against the specification's 1 dB and the
-project's own 0.2 dB. The worst value is taken over the four corners tt, ss_hot, ss_cold and ff_cold, and for
-the rows with mismatch over 20 fixed seeds at each (their tt column is the worst seed at tt). signoff's own table
-marks the common-mode loop rows as met on the schematic, for the reason above, and every other row of the
-amplifier as met.
+extraction, with the inputs driven through 100 Ohm a side and a second extracted core at code 7 as the load on the
+outputs (see Ports for the source). Two benches still name a schematic, and the netlist column says so. The
+common-mode loop bench breaks the loop at the sense pins, which the drawn top joins to the outputs inside its flat
+extraction, so it assembles the drawn core with the schematics of the bias, trim DAC and comparator and puts the
+top's extracted output wiring (59.2 and 62.7 fF, written by `make layout`) on the outputs. The headroom bench
+probes devices by name, which extraction renumbers, so it runs on the schematics; it reads an operating point,
+which wiring capacitance does not move. The copy of the input stage that loads the outputs takes its bias from the
+bias block's schematic, as part of the test fixture. The model rows compare the Verilog-A model with the
+transistor runs at each corner, and the logic rows come from Icarus and from the routed logic at the flow's slow
+and fast Liberty corners. The figures come from the CI run on a clean clone at commit cf5d569 (`signoff run
+signoff/rufvga.toml` inside `bash .ci/run`), and the table is written by `doc/results_table.py` from that run's
+values. The gain spread at each code is the highest less the lowest gain over the four corners, against the
+specification's 1 dB and the project's own 0.2 dB. The worst value is taken over the four corners tt, ss_hot,
+ss_cold and ff_cold, and for the rows with mismatch over 20 fixed seeds at each (their tt column is the worst seed
+at tt). signoff's own table marks the common-mode loop rows as met on the schematic, for the reason above, and
+every other row of the amplifier as met.
 
 Against the previous release (the run at b3eea9d, with the drawn core and the other blocks as schematics with
 15 fF of estimated output wiring), the drawn top moved these figures:
@@ -96,7 +96,7 @@ Against the previous release (the run at b3eea9d, with the drawn core and the ot
 | CMFB phase margin at ff, 1.7 V, 100 C, 5 seeds (project row) | cmfb | 50 deg or more |  | 104.3 deg | ff_cold temp=100 vdd=1.7 | extracted core, block schematics | met |
 | Start-up to 25 mV of vcm, from the ramp start | startup | 1000 ns or less | 402.6 ns | 436.6 ns | ss_hot | extracted amplifier | met |
 | Output common mode | startup | 1.075 to 1.125 V | 1.1 V | 1.099 V | ss_cold | extracted amplifier | met |
-| Peak current out of vcm, vcm 100 ns behind the inputs (project row) | startup_late | printed | 90.88 uA | 163.8 uA | ss_cold | extracted amplifier | printed |
+| Peak current out of vcm, vcm 100 ns behind the inputs, vcm through 1 kOhm (project row) | startup_late | printed | 90.88 uA | 163.8 uA | ss_cold | extracted amplifier | printed |
 | Output common mode after calibration, 20 seeds (project row) | cal | 1.075 to 1.125 V | 1.109 V | 1.09 V | ss_cold | extracted amplifier | met |
 | Power after calibration | whole | 10 mW or less | 6.348 mW | 6.348 mW | tt | extracted amplifier | met |
 | Trim range at code 7, smaller sign | trim | 16 mV or more | 20.8 mV | 18.39 mV | ff_cold | extracted amplifier | met |
@@ -676,12 +676,12 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | |
-| inp, inn | input | common mode 1.1 V | from the transimpedance stage |
+| inp, inn | input | common mode 1.1 V | from the transimpedance stage; 100 Ohm a side in every bench. The bandwidth is measured from the source and falls as the source resistance rises; with 300 Ohm a side it falls below 300 MHz at ff, 1.7 V, 100 C with low passives. |
 | outp, outn | output | common mode 1.1 V, 300 mVppd full scale | drives a copy of the input stage |
-| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. The wells load it: 169.8 fF on the net in the extracted core at commit 5087f23, against 97.1 fF with the wells at vdd at commit 683c30f (`layout/net_caps.py`). It must rise no later than inp and inn, or the wells forward-bias from the input bus. |
+| vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. The wells load it: 169.8 fF on the net in the extracted core at commit 5087f23, against 97.1 fF with the wells at vdd at commit 683c30f (`layout/net_caps.py`). It must rise no later than inp and inn, or the wells forward-bias from the input bus and drive a current out of the pin, which grows as the vcm source's impedance falls. |
 | iref | input | 10 uA into the pin | from a source of 10 MOhm or more |
 | clk | input | 50 MHz, 1.8 V logic | calibration clock; it can be stopped once cal_done is high |
-| rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid, and may then rise at any time against clk |
+| rst_n | input | low active | must stay low until vdd is at least 1.7 V and vcm and iref are valid, and may then rise at any time against clk; take it low and release it again to calibrate after the temperature or supply has moved |
 | gain[2:0] | input | code k gives N = k + 1 | applied once cal_done is high, without the clock |
 | cal_done | output | high when the trim is held | |
 | through | input | static, set before rst_n is released | high also calibrates the gm-C equaliser (logic only) |
@@ -712,6 +712,12 @@ A set trim bit sinks its current from outn and a clear bit from outp, and the ha
 outp during the search, so releasing it at the end leaves the residual within half a step. The logic then
 drops cmp_en, which idles and isolates the comparator, and raises cal_done. From then on sel is decoded from
 the gain pins without the clock. A reset at any time restarts calibration from the wait.
+
+The trim nulls the offset at the temperature and supply of the calibration, and the benches calibrate and read
+the offset at the same corner. The trim DAC's current comes from iref and does not follow Gm_u, so the offset
+that one trim word cancels moves with temperature and supply, and a die calibrated cold and then run hot can end
+above the specification's 1.5 mV at code 7. To calibrate again, take rst_n low and release it after the
+temperature or supply has moved.
 
 ### Through the equaliser
 
