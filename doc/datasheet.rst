@@ -117,7 +117,9 @@ Operating conditions
      - a copy of the input stage at code 7, with its input wiring
    * - Source
      - 100 Ohm a side, as in every bench. The bandwidth is measured from the source and falls as the source
-       resistance rises; with 300 Ohm a side it falls below 300 MHz at ff, 1.7 V, 100 C with low passives.
+       resistance rises; with 300 Ohm a side it falls below 300 MHz at ff, 1.7 V, 100 C with low passives
+       (292.1 MHz at code 7 against 303.7 MHz with 100 Ohm: the ac deck of that crossing run by hand with its
+       source resistors changed, on the top's flat extraction at commit fb9abf1).
 
 The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 100 C, high resistance and capacitance), ss_cold (ss, 1.7
 V, -40 C, high) and ff_cold (ff, 1.9 V, -40 C, low).
@@ -833,7 +835,9 @@ Every row that is not met, and every part of the specification or the plan that 
 cf5d569 the amplifier and every drawn block end SIGNOFF PASS and the equaliser ends SIGNOFF OPEN. The list holds
 the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at ss_hot against 30), boost units disabled
 by steering their current, and the project's 330 MHz target for the lowest bandwidth, which the drawn top's
-output wiring took to 314.3 MHz at ss_hot (the specification's 300 MHz is met). The stretch bandwidth of 500 MHz
+output wiring took to 314.3 MHz at ss_hot (the specification's 300 MHz is met), and CI's time, 5,304 s on a
+clean clone at fb9abf1 on a machine that runs ngspice about 3.5 times slower than the one of cf5d569, against
+the specification's 30-minute aim. The stretch bandwidth of 500 MHz
 is missed at every corner. The common-mode loop rows use the schematics of the bias, trim DAC and comparator
 beside the drawn core and the top's extracted output wiring, the headroom row the schematics, and the whole
 equaliser is a schematic. The receive path's bandwidth at ss_hot, 301.4 MHz against 300, has the thinnest margin

@@ -478,8 +478,7 @@ netlists at one corner each (cases 16 to 20). A reading of the later work agains
        its runs, with their total.
      - ``make cpu-time`` on the CI run's folders: the README's table of CPU seconds per bench (CI run at d9a974e).
    * - 52
-     - Three statements held under narrower conditions than stated: calibrated offset at another temperature,
-       bandwidth from a higher source resistance, late-vcm current from a stiffer source.
+     - Conditions unstated: the calibration's temperature, the source resistance, the vcm source's impedance.
      - minor
-     - The datasheet and README name each condition.
-     - Documents only; no run.
+     - The datasheet and README name each.
+     - ac by hand at ff, 1.7 V, 100 C, extracted top, fb9abf1: 292.1 MHz with 300 Ohm; the others not run.

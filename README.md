@@ -149,15 +149,19 @@ minutes) of wall time on 8 cores, with the seven configurations run side by side
 ended SIGNOFF PASS for the amplifier (1700 s), the core (255 s), the top (165 s), the bias (44 s), the trim DAC
 (55 s) and the comparator (47 s), and SIGNOFF OPEN for the equaliser (1129 s), with the seven planted faults
 caught and the pending list as in Status. `make cpu-time`, which CI runs at its end, gave the CPU seconds below:
-12,047 s of ngspice CPU time and 139 s of wall time without ngspice, so on a machine with two cores the same run
-takes about 102 minutes of the 120 that CI may take. The first CI run with the drawn top, at 7dc89b6, took 1861 s
+12,047 s of ngspice CPU time and 139 s of wall time without ngspice, so on a machine with two cores of that speed
+the same run takes about 102 minutes of the 120 that CI may take. The first CI run with the drawn top, at 7dc89b6, took 1861 s
 with 12,776 s of ngspice CPU time, the tests run before the sign-off and the blocks drawn one after another; the
 ac deck then turned each code on by `alterparam` and `reset`, which reload the netlist, where it now alters the
 select source of one more unit, with the same figures to the last digit. A second run on a clean clone at
 dbb7e3f, where only documents had changed, took 1650 s with 11,769 s of ngspice CPU time, and a third at 20cef0b
 (the same netlists, new model cards and records) took 1782 s with 12,656 s as the machine's speed varied; both
-ended with the same verdicts. The margin to 30 minutes is about 20 to 150 s on this machine, so the next bench
-added to CI needs a cut elsewhere.
+ended with the same verdicts. The margin to 30 minutes was about 20 to 150 s on that machine, so the next bench
+added to CI needs a cut elsewhere. A fourth run on a clean clone, at fb9abf1 (only documents changed), ended with
+the same verdicts but took 5,304 s (88 minutes) with 38,228 s of ngspice CPU time, on a later machine of 8 cores
+that runs ngspice about 3.5 times slower a thread: the cal deck of tt, seed 1, copied from that run and run by
+hand alone on it, took 214.3 s of CPU time against 60.5 s above. On such a machine CI misses the specification's
+30-minute aim and fits the 120 minutes only with 8 cores; `signoff/pending` lists it as ci_time.
 
 One cal sample takes longer with the whole amplifier extracted: run by hand at tt with signoff's start-up file and
 nothing else on the machine, the cal deck took 60.5 s of CPU time on the drawn top of 7a4c465 against 51.7 s on the
@@ -676,7 +680,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/rufvga.t
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | |
-| inp, inn | input | common mode 1.1 V | from the transimpedance stage; 100 Ohm a side in every bench. The bandwidth is measured from the source and falls as the source resistance rises; with 300 Ohm a side it falls below 300 MHz at ff, 1.7 V, 100 C with low passives. |
+| inp, inn | input | common mode 1.1 V | from the transimpedance stage; 100 Ohm a side in every bench. The bandwidth is measured from the source and falls as the source resistance rises; with 300 Ohm a side it falls below 300 MHz at ff, 1.7 V, 100 C with low passives (292.1 MHz at code 7 against 303.7 MHz with 100 Ohm: the ac deck of that crossing run by hand with its source resistors changed, on the top's flat extraction at commit fb9abf1). |
 | outp, outn | output | common mode 1.1 V, 300 mVppd full scale | drives a copy of the input stage |
 | vcm | input | 1.1 V | gates and the select pfets' n-wells, with no DC current. The wells load it: 169.8 fF on the net in the extracted core at commit 5087f23, against 97.1 fF with the wells at vdd at commit 683c30f (`layout/net_caps.py`). It must rise no later than inp and inn, or the wells forward-bias from the input bus and drive a current out of the pin, which grows as the vcm source's impedance falls. |
 | iref | input | 10 uA into the pin | from a source of 10 MOhm or more |
@@ -881,9 +885,10 @@ amplifier is drawn, and every configuration that instantiates its top simulates 
 pending list `signoff/pending`, which CI prints, holds the equaliser's two noise rows with their figures (32.08
 nV/rtHz at code 0 at ss_hot and 37.05 nV/rtHz at code 3 at ss_hot, against 30), a part of the plan that is not
 built (boost units disabled by steering their current), and the project's 330 MHz target for the lowest
-bandwidth, which the drawn top's output wiring took to 314.3 MHz at ss_hot. Every other row of the equaliser is
-met at the four corners, its locked main function among them: the receive path lifts boost code 3 over code 0
-by 8.68 dB at ss_cold, the worst, against 7.5 dB.
+bandwidth, which the drawn top's output wiring took to 314.3 MHz at ss_hot. It also holds CI's time, which misses
+the specification's 30-minute aim on a slower machine (5,304 s at fb9abf1, see Results). Every other row of the
+equaliser is met at the four corners, its locked main function among them: the receive path lifts boost code 3
+over code 0 by 8.68 dB at ss_cold, the worst, against 7.5 dB.
 
 The nine units are one cell, and the project's other targets for them are met on the extracted amplifier: the
 gain spread over the four corners is 0.094 dB at every code (0.2 dB target), the whole bench's gain error at tt
