@@ -835,8 +835,8 @@ Every row that is not met, and every part of the specification or the plan that 
 cf5d569 the amplifier and every drawn block end SIGNOFF PASS and the equaliser ends SIGNOFF OPEN. The list holds
 the equaliser's noise at boost codes 0 and 3 (32.08 and 37.05 nV/rtHz at ss_hot against 30), boost units disabled
 by steering their current, and the project's 330 MHz target for the lowest bandwidth, which the drawn top's
-output wiring took to 314.3 MHz at ss_hot (the specification's 300 MHz is met), and CI's time, 5,304 s on a
-clean clone at fb9abf1 on a machine that runs ngspice about 3.5 times slower than the one of cf5d569, against
+output wiring took to 314.3 MHz at ss_hot (the specification's 300 MHz is met), and CI's time, 5,119 s on a
+clean clone at b2556a7 on a machine that runs ngspice about 3.5 times slower than the one of cf5d569, against
 the specification's 30-minute aim. The stretch bandwidth of 500 MHz
 is missed at every corner. The common-mode loop rows use the schematics of the bias, trim DAC and comparator
 beside the drawn core and the top's extracted output wiring, the headroom row the schematics, and the whole

@@ -161,7 +161,10 @@ added to CI needs a cut elsewhere. A fourth run on a clean clone, at fb9abf1 (on
 the same verdicts but took 5,304 s (88 minutes) with 38,228 s of ngspice CPU time, on a later machine of 8 cores
 that runs ngspice about 3.5 times slower a thread: the cal deck of tt, seed 1, copied from that run and run by
 hand alone on it, took 214.3 s of CPU time against 60.5 s above. On such a machine CI misses the specification's
-30-minute aim and fits the 120 minutes only with 8 cores; `signoff/pending` lists it as ci_time.
+30-minute aim and fits the 120 minutes only with 8 cores; `signoff/pending` lists it as ci_time. A fifth run on
+the same machine, at b2556a7 (documents and the pending list changed), took 5,119 s with 36,841 s of ngspice CPU
+time and 376 s of wall time without ngspice, with the same verdicts, the faults caught and the tests passed; its
+CPU seconds are the right column below.
 
 One cal sample takes longer with the whole amplifier extracted: run by hand at tt with signoff's start-up file and
 nothing else on the machine, the cal deck took 60.5 s of CPU time on the drawn top of 7a4c465 against 51.7 s on the
@@ -171,36 +174,36 @@ nodes that its measurements read, as the whole, start-up, hd3, ac and receive-pa
 took the start-up deck at tt from 19.0 to 10.3 s and the hd3 deck from 38.2 to 26.5 s (`signoff sim` at tt on
 the drawn top, figures equal). The model bench's deck does not save selectively yet.
 
-| Bench | ngspice runs | CPU seconds |
-|---|---|---|
-| cal (80 samples) | 80 | 4948.2 |
-| ac (with the mismatch rows) | 65 | 1507.7 |
-| whole | 4 | 672.1 |
-| model | 8 | 231.2 |
-| noise | 4 | 141.6 |
-| hd3 | 4 | 132.9 |
-| trim | 4 | 68.0 |
-| startup | 4 | 64.5 |
-| cmfb | 9 | 47.5 |
-| headroom | 4 | 19.9 |
-| startup_late | 4 | 16.1 |
-| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 334.3 |
-| ac of the core's configuration | 4 | 153.8 |
-| trim of the top's configuration | 4 | 77.3 |
-| trim_dac of the trim DAC's configuration (4 corners and 20 seeds) | 24 | 44.1 |
-| comp_offset (20 seeds) and comp_decide of the comparator's configuration | 24 | 26.8 |
-| bias of the bias block's configuration | 4 | 1.6 |
-| rx_cal (one run a corner and 8 seeds at tt) | 12 | 2427.7 |
-| rx_ac | 4 | 453.5 |
-| rx_eye (tt) | 1 | 241.5 |
-| eq_hd3 | 4 | 119.2 |
-| eq_cmfb | 4 | 80.6 |
-| eq_ac | 4 | 70.7 |
-| eq_noise | 4 | 59.6 |
-| eq_startup | 4 | 55.6 |
-| fault uncrossed_boost, eq_ac | 4 | 51.3 |
-| Total | 312 | 12047.4 |
-| logic, flow, and the faults short_wait, uncrossed_load and crossed_trim_taps (no ngspice, wall time) | 5 | 139.2 |
+| Bench | ngspice runs | CPU seconds, cf5d569 | CPU seconds, b2556a7 (slower machine) |
+|---|---|---|---|
+| cal (80 samples) | 80 | 4948.2 | 16803.2 |
+| ac (with the mismatch rows) | 65 | 1507.7 | 5556.6 |
+| whole | 4 | 672.1 | 1656.4 |
+| model | 8 | 231.2 | 741.7 |
+| noise | 4 | 141.6 | 405.1 |
+| hd3 | 4 | 132.9 | 353.9 |
+| trim | 4 | 68.0 | 192.1 |
+| startup | 4 | 64.5 | 161.0 |
+| cmfb | 9 | 47.5 | 151.8 |
+| headroom | 4 | 19.9 | 63.2 |
+| startup_late | 4 | 16.1 | 62.0 |
+| faults of the amplifier (swapped_select, swapped_select_model, slow_loop_sign) | 16 | 334.3 | 1028.6 |
+| ac of the core's configuration | 4 | 153.8 | 465.0 |
+| trim of the top's configuration | 4 | 77.3 | 194.2 |
+| trim_dac of the trim DAC's configuration (4 corners and 20 seeds) | 24 | 44.1 | 114.4 |
+| comp_offset (20 seeds) and comp_decide of the comparator's configuration | 24 | 26.8 | 60.1 |
+| bias of the bias block's configuration | 4 | 1.6 | 3.1 |
+| rx_cal (one run a corner and 8 seeds at tt) | 12 | 2427.7 | 5644.3 |
+| rx_ac | 4 | 453.5 | 1234.9 |
+| rx_eye (tt) | 1 | 241.5 | 765.7 |
+| eq_hd3 | 4 | 119.2 | 325.0 |
+| eq_cmfb | 4 | 80.6 | 213.5 |
+| eq_ac | 4 | 70.7 | 195.7 |
+| eq_noise | 4 | 59.6 | 153.4 |
+| eq_startup | 4 | 55.6 | 146.1 |
+| fault uncrossed_boost, eq_ac | 4 | 51.3 | 150.2 |
+| Total | 312 | 12047.4 | 36841.3 |
+| logic, flow, and the faults short_wait, uncrossed_load and crossed_trim_taps (no ngspice, wall time) | 5 | 139.2 | 376.2 |
 
 ### CI time
 
@@ -886,7 +889,7 @@ pending list `signoff/pending`, which CI prints, holds the equaliser's two noise
 nV/rtHz at code 0 at ss_hot and 37.05 nV/rtHz at code 3 at ss_hot, against 30), a part of the plan that is not
 built (boost units disabled by steering their current), and the project's 330 MHz target for the lowest
 bandwidth, which the drawn top's output wiring took to 314.3 MHz at ss_hot. It also holds CI's time, which misses
-the specification's 30-minute aim on a slower machine (5,304 s at fb9abf1, see Results). Every other row of the
+the specification's 30-minute aim on a slower machine (5,119 s at b2556a7, see Results). Every other row of the
 equaliser is met at the four corners, its locked main function among them: the receive path lifts boost code 3
 over code 0 by 8.68 dB at ss_cold, the worst, against 7.5 dB.
 
